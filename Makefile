@@ -1,0 +1,49 @@
+# EUCLOS: loss-of-signal detector IP on SKY130. Builds from source; `make test` is the test command.
+#   make chain     the main job: the whole chain at typical, printing SD timing (sd_burst bench)
+#   make test      venv, decoder RTL and netlists from source, pytest, the decoder's logic bench
+#   make signoff   signoff run on the configuration (minutes; only SIGNOFF PASS is signed off)
+SHELL := bash
+export TMPDIR := /tmp
+export TERM := xterm
+PY := build/venv/bin/python
+CONFIG := signoff/euclos.toml
+
+.PHONY: all venv netlists test chain signoff string logic-sim clean
+all: netlists
+
+build/venv/done: model/pyproject.toml
+	python3 -m venv build/venv
+	build/venv/bin/pip install -q numpy scipy pytest matplotlib
+	build/venv/bin/pip install -q -e model
+	touch $@
+venv: build/venv/done
+
+build/rtl/thr_decoder.v: rtl/thr_decoder.sv rtl/synth.tcl
+	mkdir -p build/rtl
+	yosys -q -c rtl/synth.tcl > build/rtl/synth.log
+
+build/design/thr_decoder.spice: build/rtl/thr_decoder.v design/gates_to_spice.py
+	mkdir -p build/design
+	python3 design/gates_to_spice.py build/rtl/thr_decoder.v $@
+
+netlists: build/design/thr_decoder.spice
+
+# The threshold string is typed out from the measured squarer transfer (see design/thr_taps.py).
+string:
+	python3 design/thr_taps.py > design/thr_string.spice
+
+logic-sim: build/rtl/thr_decoder.v
+	bash rtl/logic_sim.sh
+
+test: venv netlists
+	$(PY) -m pytest -q tests
+	$(MAKE) logic-sim
+
+chain: venv netlists
+	signoff sim $(CONFIG) sd_burst --corner tt
+
+signoff: venv netlists
+	signoff run $(CONFIG)
+
+clean:
+	rm -rf build

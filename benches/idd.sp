@@ -1,0 +1,33 @@
+* idd: supply current of the whole EUCLOS chain with the hysteresis DAC at full code (7),
+* threshold code 8: idle, then a 500 MHz burst at 1.5 times the typical code-8 assert level.
+* The reference current is drawn from vdd too, so it is counted. Taken from a transient (not .op).
+* Prints idd_ua: the larger of the idle and burst averages.
+.include ../design/euclos.spice
+.param vdd=1.8
+.param a_c8_mv=80
+.param emf_per_pin=1.0
+.param amp={1.5*a_c8_mv*1e-3*emf_per_pin}
+.param t_on=600n t_off=1000n
+Vdd vdd 0 {vdd}
+Iref vdd iref 10u
+Vthr0 thr0 0 0
+Vthr1 thr1 0 0
+Vthr2 thr2 0 0
+Vthr3 thr3 0 {vdd}
+Vhyst0 hyst0 0 {vdd}
+Vhyst1 hyst1 0 {vdd}
+Vhyst2 hyst2 0 {vdd}
+Venv env 0 PWL(0 0 {t_on} 0 {t_on+1n} 1 {t_off} 1 {t_off+1n} 0)
+Bp srcp 0 V = 0.9 + 0.5*amp*v(env)*sin(2*pi*500e6*time)
+Bn srcn 0 V = 0.9 - 0.5*amp*v(env)*sin(2*pi*500e6*time)
+Rsp srcp inp 50
+Rsn srcn inn 50
+Xdut vdd 0 inp inn iref thr0 thr1 thr2 thr3 hyst0 hyst1 hyst2 sd euclos
+Xload sd 0 0 vdd vdd sdb sky130_fd_sc_hd__inv_2
+.tran 20p 1u 0 20p
+.meas tran i_idle avg i(Vdd) from=300n to=600n
+.meas tran i_burst avg i(Vdd) from=800n to=1000n
+.meas tran idd_idle_ua param='(-i_idle+10u)*1e6'
+.meas tran idd_burst_ua param='(-i_burst+10u)*1e6'
+.meas tran idd_ua param='max(idd_idle_ua, idd_burst_ua)'
+.end

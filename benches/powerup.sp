@@ -1,0 +1,34 @@
+* powerup: the whole EUCLOS chain from every node at 0 V (uic). vdd and iref ramp up in 1 us,
+* 5 us with no input, then the sd_burst burst (threshold code 8, hysteresis code 4).
+* Prints false_sd (SD rises before the burst; from benches/edges.py) and t_assert_ns.
+.include ../design/euclos.spice
+.param vdd=1.8
+.param a_c8_mv=80
+.param emf_per_pin=1.0
+.param amp={1.5*a_c8_mv*1e-3*emf_per_pin}
+.param t_on=6u t_off=6.5u
+Vdd vdd 0 PWL(0 0 1u {vdd})
+Iref vdd iref PWL(0 0 1u 10u)
+* code pins follow the supply, as logic driven from the same rail would
+Vthr0 thr0 0 0
+Vthr1 thr1 0 0
+Vthr2 thr2 0 0
+Ethr3 thr3 0 vdd 0 1
+Vhyst0 hyst0 0 0
+Vhyst1 hyst1 0 0
+Ehyst2 hyst2 0 vdd 0 1
+Venv env 0 PWL(0 0 {t_on} 0 {t_on+1n} 1 {t_off} 1 {t_off+1n} 0)
+Bp srcp 0 V = 0.9*v(vdd)/{vdd} + 0.5*amp*v(env)*sin(2*pi*500e6*time)
+Bn srcn 0 V = 0.9*v(vdd)/{vdd} - 0.5*amp*v(env)*sin(2*pi*500e6*time)
+Rsp srcp inp 50
+Rsn srcn inn 50
+Xdut vdd 0 inp inn iref thr0 thr1 thr2 thr3 hyst0 hyst1 hyst2 sd euclos
+Xload sd 0 0 vdd vdd sdb sky130_fd_sc_hd__inv_2
+.tran 20p 6.8u 0 1n uic
+.meas tran trise when v(sd)='vdd/2' rise=1 td=5.99u
+.meas tran t_assert_ns param='(trise-t_on)*1e9'
+.control
+run
+wrdata sd_wave.txt v(sd)
+.endc
+.end
