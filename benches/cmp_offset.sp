@@ -34,7 +34,7 @@ Xstr vdd 0 zero strbot vth sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel
 Vtri tri 0 PWL(0 20m 300n 20m 4300n -20m 8300n 20m)
 Bfin fdrv 0 V = v(vth) + v(tri)
 Rfin fdrv fin 10k
-Xfilt vdd 0 fin filt nb gmc_filter
+Xfilt vdd 0 fin filt nb filt gmc_filter
 Xcmp vdd 0 vth filt hyst0 hyst1 hyst2 nb ncgm sd comparator
 Xload sd 0 0 vdd vdd sdb sky130_fd_sc_hd__inv_2
 * half the supply: the logic threshold at which SD is read

@@ -7,13 +7,14 @@ corner's supply. Each argument asks for one figure:
   rises:NAME:FROM:TO          rising transitions with FROM <= t < TO (seconds), printed as NAME
   high:NAME:FROM:TO           time SD is high within [FROM, TO], in ns, printed as NAME
   low:NAME:FROM:TO            time SD is low within [FROM, TO], in ns, printed as NAME
+  delay:NAME:rise|fall:T0     time from T0 to SD's first rise (or fall) after it, in ns
 A missing or garbled file or argument fails.
 """
 import os
 import sys
 from pathlib import Path
 
-from euclos_model.measure import MeasureError, count_edges, count_rises, time_high, time_low
+from euclos_model.measure import MeasureError, count_edges, count_rises, first_crossing, time_high, time_low
 
 
 def main(args):
@@ -37,6 +38,10 @@ def main(args):
                 print(f"{name} = {time_high(times, values, vdd / 2, start, stop) * 1e9:.4g}")
             else:
                 print(f"{name} = {time_low(times, values, vdd / 2, start, stop) * 1e9:.4g}")
+        elif kind == "delay" and len(rest) == 3 and rest[1] in ("rise", "fall"):
+            start = float(rest[2])
+            when = first_crossing(times, values, vdd / 2, start, rising=rest[1] == "rise")
+            print(f"{rest[0]} = {(when - start) * 1e9:.5g}")
         else:
             raise MeasureError(f"cannot read the argument {arg!r}")
 

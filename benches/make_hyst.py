@@ -49,7 +49,7 @@ Xstr vdd 0 zero strbot vth {sel} {seln} thr_string
 Vtri tri 0 PWL(0 {span}m {t0n}n {span}m {t1n}n -{span}m {t2n}n {span}m)
 Bfin fdrv 0 V = v(vth) + v(tri)
 Rfin fdrv fin 10k
-Xfilt vdd 0 fin filt nb gmc_filter
+Xfilt vdd 0 fin filt nb filt gmc_filter
 Xcmp vdd 0 vth filt hyst0 hyst1 hyst2 nb ncgm sd comparator
 Xload sd 0 0 vdd vdd sdb sky130_fd_sc_hd__inv_2
 * half the supply: the logic threshold at which SD is read

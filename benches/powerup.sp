@@ -1,6 +1,7 @@
 * powerup: the whole EUCLOS chain from every node at 0 V (uic). vdd and iref ramp up in 1 us,
 * 5 us with no input, then the sd_burst burst (threshold code 8, hysteresis code 4).
-* Prints false_sd (SD rises before the burst; from benches/edges.py) and t_assert_ns.
+* It writes the SD waveform; benches/edges.py prints false_sd (SD rises before the burst) and
+* t_assert_ns (burst start to SD rise).
 .include ../design/euclos.spice
 .param vdd=1.8
 .param a_c8_mv=80
@@ -24,9 +25,11 @@ Rsp srcp inp 50
 Rsn srcn inn 50
 Xdut vdd 0 inp inn iref thr0 thr1 thr2 thr3 hyst0 hyst1 hyst2 sd euclos
 Xload sd 0 0 vdd vdd sdb sky130_fd_sc_hd__inv_2
-.tran 20p 6.8u 0 1n uic
-.meas tran trise when v(sd)='vdd/2' rise=1 td=5.99u
-.meas tran t_assert_ns param='(trise-t_on)*1e9'
+* Time step: tstep 0.37 ns sets the largest step (ngspice takes tmax = tstep) at 5.4 points a
+* carrier period, not a divisor of it, so that truncation-error control sees the sine and
+* refines the step in the bursts, and takes long steps between them. Against a fixed 20 ps
+* step at tt, SD rose and fell within 0.1 ns of the same times (docs/failures.md).
+.tran 0.37n 6.8u uic
 .control
 run
 wrdata sd_wave.txt v(sd)

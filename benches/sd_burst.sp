@@ -1,8 +1,9 @@
 * sd_burst: the whole EUCLOS chain at threshold code 8 and hysteresis code 4. A 500 MHz
 * differential burst at 1.5 times the typical assert level of code 8, through 50 ohm per phase
 * with 1 ns envelope edges, 0.5 us on then 1 us off; SD loads a sky130_fd_sc_hd__inv_2.
-* Prints t_assert_ns (burst start to SD rise), t_deassert_ns (burst end to SD fall), and, from
-* benches/edges.py, edges (SD transitions over the whole run: one rise and one fall expected).
+* It writes the SD waveform; benches/edges.py then prints t_assert_ns (burst start to SD rise),
+* t_deassert_ns (burst end to SD fall) and edges (SD transitions over the whole run: one rise and
+* one fall expected). arms is the pin amplitude (rms of v(inp) - v(inn)) during the burst.
 .include ../design/euclos.spice
 .param vdd=1.8
 * The typical assert level of code 8 at the pins (mV peak differential): the levels run at tt
@@ -29,13 +30,12 @@ Rsp srcp inp 50
 Rsn srcn inn 50
 Xdut vdd 0 inp inn iref thr0 thr1 thr2 thr3 hyst0 hyst1 hyst2 sd euclos
 Xload sd 0 0 vdd vdd sdb sky130_fd_sc_hd__inv_2
-.tran 20p 1.7u 0 20p
-.meas tran trise when v(sd)='vdd/2' rise=1
-.meas tran tfall when v(sd)='vdd/2' fall=1
-.meas tran t_assert_ns param='(trise-t_on)*1e9'
-.meas tran t_deassert_ns param='(tfall-t_off)*1e9'
-.meas tran arms rms v(inp,inn) from=400n to=700n
-.meas tran amp_pin_mv param='arms*1.41421356*1e3'
+* Time step: tstep 0.37 ns sets the largest step (ngspice takes tmax = tstep) at 5.4 points a
+* carrier period, not a divisor of it, so that truncation-error control sees the sine and
+* refines the step in the bursts, and takes long steps between them. Against a fixed 20 ps
+* step at tt, SD rose and fell within 0.1 ns of the same times (docs/failures.md).
+.tran 0.37n 1.7u
+.meas tran arms rms par('v(inp)-v(inn)') from=400n to=700n
 .control
 run
 wrdata sd_wave.txt v(sd)

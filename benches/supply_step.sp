@@ -25,7 +25,11 @@ Rsp srcp inp 50
 Rsn srcn inn 50
 Xdut vdd 0 inp inn iref thr0 thr1 thr2 thr3 hyst0 hyst1 hyst2 sd euclos
 Xload sd 0 0 vdd vdd sdb sky130_fd_sc_hd__inv_2
-.tran 20p 4.3u 0 20p
+* Time step: tstep 0.37 ns sets the largest step (ngspice takes tmax = tstep) at 5.4 points a
+* carrier period, not a divisor of it, so that truncation-error control sees the sine and
+* refines the step in the bursts, and takes long steps between them. Against a fixed 20 ps
+* step at tt, SD rose and fell within 0.1 ns of the same times (docs/failures.md).
+.tran 0.37n 4.3u
 .control
 run
 wrdata sd_wave.txt v(sd)

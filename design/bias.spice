@@ -1,38 +1,43 @@
-* EUCLOS bias block (hand-written).
+* EUCLOS bias block (hand-written SPICE).
 *
 * What it does
 *   - Takes the 10 uA bench reference current into an nfet diode of 10 unit devices; its gate is
 *     `nb`, the unit-mirror gate voltage used by the filter OTA tail (4 units) and by the
-*     comparator's hysteresis DAC (series stacks of units).
-*   - Copies it into the squarer: `id_sq` SOURCES Id = 2 uA (pfet mirror) into the diode replica
-*     node vb (0.45-0.6 V); `is_str` and `is_dum` SINK Is = 2 uA each (two matched nb copies,
-*     one from the bottom of the threshold string, one from sq).
+*     comparator's hysteresis DAC (series stacks of 8 units, 1/8 uA each).
+*   - Copies it into the squarer: `id_sq` SOURCES Id = 2 uA (pfet_01v8_lvt mirror) into the
+*     diode replica node vb (0.45-0.6 V); `is_str` and `is_dum` SINK Is = 2 uA each (two matched
+*     cascoded copies: one from the bottom of the threshold string, one from sq).
 *   - Makes `ncgm`, the gate voltage of the comparator preamp's tail, from a constant-gm cell:
 *     a weak-inversion beta multiplier of nfet_01v8_lvt (the SAME device, length and current
 *     density as the preamp input pair, body tied to source), K = 8, res_high_po R. In weak
 *     inversion I_c*R = n*UT*ln(K) and gm(M1) = I_c/(n*UT) = ln(K)/R, so a pair device m = 5
-*     times M1 at the same density has gm1 = m*ln(K)/R, whatever the temperature and process.
-*     I_c (1 uA) is copied by a pfet_01v8_lvt into an nfet_01v8 diode (the tail unit): ncgm.
-*     The comparator's tail and stage-2 sink are each 10 of these units (10 uA).
-*   - Start-up (D8): MSU, always in the circuit, pulls the cell's pfet gate down into M1's
-*     gate while the cell carries no current; it needs iref (its gate is nb) and cuts itself
-*     off once the cell runs (Vgs = nb - v(ng) ~ 0.25 V below its threshold).
+*     times M1 at the same density has gm1 = m*ln(K)/R over temperature and process; the
+*     hysteresis step 2*Iu/gm1 then goes as R (1.47-2.49 mV/code over the four corners).
+*     I_c (~0.9 uA at tt) is copied by a pfet_01v8_lvt into a cascoded nfet_01v8 diode, the
+*     tail unit: ncgm. The comparator's tail is 10 of these units.
+*   - Start-up (D8), part of the cell: a detector node su (1 uA pull-up from the iref mirror,
+*     4 tail-unit pull-down on ncgm) turns MSU on while the cell carries no current; MSU then
+*     pulls the pfet gate pg into M1's gate ng, and goes off once ncgm comes up.
 *
-* Ports: vdd vss iref nb ncgm id_sq is_str is_dum
+* Ports: vdd vss iref nb ncgm id_sq is_str is_dum   (no extra pins)
 *   iref   : 10 uA from the bench into the IP (the nb diode's drain)
 *   nb     : unit nfet mirror gate. UNIT = sky130_fd_pr__nfet_01v8 L=2 W=2 at 1 uA (the contract
-*            default, kept)
-*   ncgm   : comparator tail-unit gate. TAIL UNIT = sky130_fd_pr__nfet_01v8 L=2 W=8 at 1 uA
-*            (W/L = 4: Vdsat ~ 0.1 V, so the preamp tail keeps its current down to a 0.5 V
-*            input common mode)
-*   id_sq  : sourced 2 uA (pfet_01v8, L=4)
-*   is_str, is_dum : matched sunk 2 uA each (2 nb units each)
-*   No extra pins: the comparator takes its DAC unit from nb and its stage-2 sink from ncgm.
+*            default, kept); 0.64 V at tt
+*   ncgm   : comparator tail-unit gate. TAIL UNIT = sky130_fd_pr__nfet_01v8 L=4 W=16 (changed
+*            from a 1 uA W=2 L=2 default: W/L = 4 for Vdsat ~ 0.06 V, L=4 for a tail current
+*            that moves little with the input common mode); 0.54 V at tt, ~0.9 uA per unit
+*   id_sq  : sourced 2 uA (1.98 uA at tt into 0.55 V)
+*   is_str, is_dum : matched sunk Is, 1.95 uA each at tt (within 0.1% of each other from 0.5 to
+*            1.4 V; 2.7% below 2 uA because the cascoded units sit at VDS ~ 0.38 V)
 *
-* Operating point, tt (1.8 V, 27 C), from /work/runs/helper_b/bias_op.sp:
-*   see the helper report; v(nb) ~ 0.6 V, I_c ~ 1 uA, v(ncgm) ~ 0.5 V.
-* Supply current: iref 10 + cgm cell 2 x I_c + ncgm diode I_c + id_sq (2 diode + 2 out)
-*   = 17 uA from vdd, plus the 4 uA of Is that the squarer's resistors carry into is_str/is_dum.
+* Operating point, tt (1.8 V, 27 C), from /work/runs/helper_b/bias_op.sp and optab.sp:
+*   v(nb) 0.640, v(ncgm) 0.541, cgm cell: I_c 0.88 uA, v(ng) 0.409 (M1 gm/Id 24.8, IC ~ 0.25),
+*   v(ns) = I_c*R = 88 mV, v(pg) 1.156; cascode gates vc 1.09 V, vcg 1.04 V (tail diode drain nt
+*   0.35 V); start-up node su 12 mV (MSU off).
+* Supply current from vdd, tt (idd.sp, transient): 19.8 uA including iref (iref 10, cgm cell
+*   2 x 0.88, ncgm diode 0.88, its cascode gate 0.88, id_sq 2 + 2, cascode gate vc 1, start-up
+*   detector 1), plus the 4 uA of Is that the squarer's resistors carry into is_str/is_dum:
+*   23.8 uA of the 25 uA budget.
 *
 * Wire loads: estimated, 1 fF on each internal net and 5 fF on each inter-block net this block
 * drives (plain C elements, until drawn).
@@ -55,7 +60,7 @@ XMR9 iref nb vss vss sky130_fd_pr__nfet_01v8 L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.5
 RSTRAP iref nb sky130_fd_pr__res_generic_m1 w=0.5 l=1
 
 * ---- Is sinks: 2 units each, matched (interleave in layout), each under a cascode ----
-* The cascode holds the units' drains at ~0.25 V whatever the pin voltage (is_str 0.5-1.2 V,
+* The cascode holds the units' drains at ~0.38 V whatever the pin voltage (is_str 0.5-1.2 V,
 * is_dum 0.9-1.4 V): without it the L=2 units differ by ~6% over that VDS difference (met in
 * bias_op: 1.97 against 2.10 uA), i.e. ~4 mV of zero-level error through RL.
 XMS0 cs nb vss vss sky130_fd_pr__nfet_01v8 L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -73,16 +78,17 @@ XMC vc vc vss vss sky130_fd_pr__nfet_01v8 L=14 W=0.5 nf=1 ad=0.145 as=0.145 pd=1
 * ---- Id source: 2 units sink from a pfet diode, pfet copy sources into vb ----
 XMI0 pid nb vss vss sky130_fd_pr__nfet_01v8 L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMI1 pid nb vss vss sky130_fd_pr__nfet_01v8 L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* pfet_01v8 L=4: strong inversion (Vsg ~ 1.0 V) so its VSD difference (diode ~1 V, out
-* ~1.2-1.35 V) costs little; output stays in saturation down to vdd - 1.2 V = 0.42 V > ... vb.
-XPI0 pid pid vdd vdd sky130_fd_pr__pfet_01v8 L=4 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XPI1 pid pid vdd vdd sky130_fd_pr__pfet_01v8 L=4 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XPO0 id_sq pid vdd vdd sky130_fd_pr__pfet_01v8 L=4 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XPO1 id_sq pid vdd vdd sky130_fd_pr__pfet_01v8 L=4 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* pfet_01v8_lvt L=4 (Vsg ~ 0.7 V): with pfet_01v8 (Vsg 1.32 V at ss_cold) the sinking units sat
+* at VDS = 0.3 V and Id fell 5%; L=4 keeps the VSD difference (diode ~0.7 V, out ~1.0-1.3 V)
+* to ~1-2% of current.
+XPI0 pid pid vdd vdd sky130_fd_pr__pfet_01v8_lvt L=4 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XPI1 pid pid vdd vdd sky130_fd_pr__pfet_01v8_lvt L=4 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XPO0 id_sq pid vdd vdd sky130_fd_pr__pfet_01v8_lvt L=4 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XPO1 id_sq pid vdd vdd sky130_fd_pr__pfet_01v8_lvt L=4 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * 1 uA for the cascode gate diode
-XPC vc pid vdd vdd sky130_fd_pr__pfet_01v8 L=4 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XPC vc pid vdd vdd sky130_fd_pr__pfet_01v8_lvt L=4 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* ---- constant-gm cell (weak-inversion beta multiplier), I_c ~ 1 uA per branch ----
+* ---- constant-gm cell (weak-inversion beta multiplier), I_c ~ 0.9 uA per branch at tt ----
 * M1: the preamp input device's 1/5 (L=1, W=16; the pair is L=1, W=80 at 5 uA): same density.
 * Body tied to source (isolated p-well), as the pair.
 XM1 ng ng vss vss sky130_fd_pr__nfet_01v8_lvt L=1 W=16 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
@@ -96,24 +102,46 @@ XM2f pg ng ns ns sky130_fd_pr__nfet_01v8_lvt L=1 W=16 nf=1 ad=4.64 as=4.64 pd=32
 XM2g pg ng ns ns sky130_fd_pr__nfet_01v8_lvt L=1 W=16 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 XM2h pg ng ns ns sky130_fd_pr__nfet_01v8_lvt L=1 W=16 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 * R: sets gm1 = m*ln(K)/R; the hysteresis step is 2*Iu/gm1 = 2*Iu*R/(m*ln K), so R is chosen for
-* 2.0 mV per code at tt with Iu = 1/8 uA. res_high_po w=1, four segments (layout-friendly).
-XR1 ns nr1 vss sky130_fd_pr__res_high_po w=1 l=66
-XR2 nr1 nr2 vss sky130_fd_pr__res_high_po w=1 l=66
-XR3 nr2 nr3 vss sky130_fd_pr__res_high_po w=1 l=66
-XR4 nr3 vss vss sky130_fd_pr__res_high_po w=1 l=66
+* 2.0 mV per code at tt with Iu ~ 0.115 uA (4 x ~25 kohm, res_high_po w=1, layout-friendly).
+XR1 ns nr1 vss sky130_fd_pr__res_high_po w=1 l=77
+XR2 nr1 nr2 vss sky130_fd_pr__res_high_po w=1 l=77
+XR3 nr2 nr3 vss sky130_fd_pr__res_high_po w=1 l=77
+XR4 nr3 vss vss sky130_fd_pr__res_high_po w=1 l=77
 * pfet_01v8_lvt mirror, L=4 (VSD differs by ~0.7 V between the branches), Vsg ~ 0.6 V keeps
 * M2's drain at ~1 V even at 1.62 V.
 XP1 ng pg vdd vdd sky130_fd_pr__pfet_01v8_lvt L=4 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XP2 pg pg vdd vdd sky130_fd_pr__pfet_01v8_lvt L=4 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* output copy of I_c into the tail-unit diode
+* output copy of I_c into the tail-unit diode (cascoded, below)
 XP3 ncgm pg vdd vdd sky130_fd_pr__pfet_01v8_lvt L=4 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMT ncgm ncgm vss vss sky130_fd_pr__nfet_01v8 L=2 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-* start-up: narrow and long so its leakage in the running state is negligible; with the cell
-* off (v(ng) = 0, v(pg) = vdd) it pulls pg down into ng from nb.
-XMSU pg nb ng vss sky130_fd_pr__nfet_01v8 L=4 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* The tail-unit diode runs at the tail's mid-range VDS: its drain is held at ~0.35-0.45 V by a
+* cascode (a wide-swing cascode reference), not at its own Vgs (0.54 V).
+* The preamp tail's VDS spans ~0.1-0.8 V over the input range and the units' current moves ~6%/V
+* with VDS (L=4): referred to the middle, the tail (so gm1 and the loop) moves ~+-3%, not -6..-10%.
+XMT nt ncgm vss vss sky130_fd_pr__nfet_01v8 L=4 W=16 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XMTC ncgm vcg nt vss sky130_fd_pr__nfet_01v8 L=1 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* its gate vcg: a copy of I_c into a long narrow diode (as vc, but from the cell itself, so the
+* tail diode works whether or not iref is there; with vc, a cell running without iref left
+* ncgm floating up to 0.95 V)
+XP4 vcg pg vdd vdd sky130_fd_pr__pfet_01v8_lvt L=4 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMCG vcg vcg vss vss sky130_fd_pr__nfet_01v8 L=14 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* start-up (D8), always in circuit: a detector node su is pulled up by 1 uA from the iref-fed
+* pfet mirror (pid) and pulled down by 4 tail units on ncgm (~4 uA once the cell runs). With the
+* cell off (ncgm = 0) su rises to vdd and MSU pours current from the pfet gate pg into M1's gate
+* ng; once the cell carries its current su falls to ~0 V and MSU is off (Vgs = -v(ng)).
+* (A first version gated MSU from nb directly: at ss_cold and ff_cold it cut itself off at
+* v(ng) ~ 0.2 V, before M1 conducted, and the cell stayed at zero current.)
+XSUP su pid vdd vdd sky130_fd_pr__pfet_01v8_lvt L=4 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XSD0 su ncgm vss vss sky130_fd_pr__nfet_01v8 L=4 W=16 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XSD1 su ncgm vss vss sky130_fd_pr__nfet_01v8 L=4 W=16 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XSD2 su ncgm vss vss sky130_fd_pr__nfet_01v8 L=4 W=16 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XSD3 su ncgm vss vss sky130_fd_pr__nfet_01v8 L=4 W=16 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XMSU pg su ng vss sky130_fd_pr__nfet_01v8 L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * ---- estimated wire loads ----
 Cw_ng ng vss 1f
+Cw_su su vss 1f
+Cw_nt nt vss 1f
+Cw_vcg vcg vss 1f
 Cw_pg pg vss 1f
 Cw_ns ns vss 1f
 Cw_pid pid vss 1f

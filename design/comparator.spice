@@ -1,41 +1,45 @@
-* EUCLOS comparator with programmable internal hysteresis (hand-written; the 56 DAC unit lines
-* are a regular array).
+* EUCLOS comparator with programmable internal hysteresis (hand-written SPICE; the 56 DAC unit
+* lines are a regular array, typed out by a loop and checked by hand).
 *
 * What it does: out = high when v(inp) > v(inn), with a hysteresis loop of 2*Ih/gm1 centred on
-* the balance point, Ih = code * Iu set by the static pins hyst[2:0] (code 0 = no hysteresis).
+* the balance point; Ih = code * Iu, code = hyst[2:0] (static pins; code 0 = no hysteresis).
 *   Stage 1: differential preamp. nfet_01v8_lvt input pair, body tied to source (isolated
-*     p-well), in weak inversion at the constant-gm cell's density, so gm1 = 5*ln(K)/R (bias
-*     block); tail = 10 tail units on ncgm (~10 uA). pfet_01v8_lvt current-mirror load, diode on
-*     the inp side (d1), output on the inn side (d2).
-*   Stage 2: common-source pfet_01v8_lvt, two copies of the load device (the same Vsg as the
-*     load at balance, so twice its current = the 10-unit sink on ncgm: no systematic offset).
+*     p-well), in weak/moderate inversion (IC ~ 0.25) at the density of the bias block's
+*     constant-gm device M1, so gm1 = 5*gm(M1) ~ ln(K)*5/R; tail = 10 tail units on ncgm
+*     (~9 uA at tt). pfet_01v8_lvt mirror load, diode on the inp side (d1), output d2 (inn
+*     side); a ~300 kohm res_high_po between d1 and d2 limits the gain (~25) and d2's excursion.
+*   Stage 2: common-source pfet_01v8_lvt on d2 whose nfet sink mirrors an identical replica pfet
+*     on d1, so the stage trips exactly at d2 = d1, the preamp's balance (~3 uA per branch).
 *   Stage 3: inverter to `out`; a second inverter makes outb for the hysteresis pair.
 *   Hysteresis: nfet pair, gates on out and outb (CMOS levels), drains on d1 (gate out) and d2
-*     (gate outb): with out high, Ih is drawn from the diode side, the mirror pushes it into d2
-*     and the inn side must out-draw it: the lower trip is at -Ih/gm1; with out low, Ih loads d2:
+*     (gate outb). With out high, Ih is drawn from the diode side, the mirror copies it into d2
+*     and the inn side must out-draw it: the lower trip is at -Ih/gm1. With out low, Ih loads d2:
 *     the upper trip is at +Ih/gm1. Loop = 2*Ih/gm1 (positive feedback in the preamp load).
 *   DAC: 1, 2, 4 unit sinks switched into the hysteresis pair's tail by hyst0..2. A unit is 8
 *     nb units (nfet_01v8 W=2 L=2) in series: a W=2 L=16 composite at 1/8 of a unit mirror's
-*     current (Iu ~ 0.115 uA), exact by construction across corners (a single L=16 device was
-*     1.48x off and moved +-12% over corners). Step = 2*Iu/gm1 ~ 2 mV, proportional to R.
-*   Power-up (D2): with stage 2 starved (no ncgm), nothing pulls s2 down, the stage-2 pfet
-*     holds it high, out is low ("no signal").
+*     current (Iu ~ 0.115 uA at every corner; a single W=2 L=16 device was 1.48x off and moved
+*     +-12% over corners). Iu is a fixed copy of iref and gm1 ~ 1/R: step = 2*Iu/gm1 ~ R.
+*   Power-up (D2): with the preamp and stage 2 starved (ncgm = 0), XPU holds s2 high and out
+*     rests low ("no signal").
 *
-* Ports: vdd vss inp inn hyst0 hyst1 hyst2 nb ncgm out
-*   inp, inn : inputs, 0.5 V (ss_cold bottom; see report) to zero + 50 mV
+* Ports: vdd vss inp inn hyst0 hyst1 hyst2 nb ncgm out   (no extra bias pins)
+*   inp, inn : inputs; work from zero + 50 mV down to ~0.65 V at ss_cold (see the report)
 *   hyst0..2 : static CMOS code pins, LSB first
-*   nb       : unit nfet mirror gate (bias block), for the DAC units
-*   ncgm     : tail-unit gate from the constant-gm cell (bias block), 1 uA per unit
+*   nb       : unit nfet mirror gate (bias block), feeds the DAC unit stacks
+*   ncgm     : tail-unit gate from the constant-gm cell (bias block), ~0.9 uA per unit at tt
 *   out      : CMOS output, drives one sky130_fd_sc_hd__inv_2 gate
-* Operating point, tt: see the report (/work/runs/helper_b/cmp_op.sp).
-* Wire loads: estimated, 1 fF on each internal net, 5 fF on `out` (inter-block net it drives),
-* plain C elements until drawn.
+* Operating point, tt (inputs 1.2 V): tail 9.1 uA, pair 4.6 uA/side at gm/Id 24.8, load Vsg
+*   0.61 V (gm/Id 10.9), stage 2 ~3 uA per branch; supply 17.4 uA (out low, code 7) / 13.9 uA
+*   (out high). Step 1.90-2.04 mV/code at tt; delay 19-20 ns (tt), 23 ns (ss_hot) for a
+*   0.3 mV/ns ramp. Offset sigma 1.35 mV (tt_mm, 30 seeds, code 0, centre of 0.1 mV/ns ramps).
+* Wire loads: estimated, 1 fF on each internal net, 5 fF on `out` (the inter-block net it
+* drives), plain C elements until drawn.
 
 .subckt comparator vdd vss inp inn hyst0 hyst1 hyst2 nb ncgm out
 
-* ---- stage 1: input pair, 4 x W=20 L=1 per side (W*L = 80 um^2: sigma(Vt) ~ 0.6 mV per side)
-* at 5 uA per side = 0.0625 uA/sq, the density of the bias cell's M1 (W=16 at 1 uA/...);
-* split into 4 for a common-centroid ABBA x 2 layout.
+* ---- stage 1: input pair, 4 x W=20 L=1 per side (W*L = 80 um^2: sigma(Vt) = 5.46/sqrt(80)
+* = 0.61 mV per side), at 5x the current of the bias cell's M1 (W=16 L=1): the same density, so
+* the same gm/Id. Split into 4 per side for a common-centroid ABBA x 2 layout.
 XMA0 d1 inp t t sky130_fd_pr__nfet_01v8_lvt L=1 W=20 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 XMA1 d1 inp t t sky130_fd_pr__nfet_01v8_lvt L=1 W=20 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 XMA2 d1 inp t t sky130_fd_pr__nfet_01v8_lvt L=1 W=20 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
@@ -44,34 +48,49 @@ XMB0 d2 inn t t sky130_fd_pr__nfet_01v8_lvt L=1 W=20 nf=1 ad=5.8 as=5.8 pd=40.58
 XMB1 d2 inn t t sky130_fd_pr__nfet_01v8_lvt L=1 W=20 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 XMB2 d2 inn t t sky130_fd_pr__nfet_01v8_lvt L=1 W=20 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 XMB3 d2 inn t t sky130_fd_pr__nfet_01v8_lvt L=1 W=20 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
-* tail: 10 tail units (W=8 L=2, 1 uA each in the bias cell's diode), Vdsat ~ 0.1 V
-XT0 t ncgm vss vss sky130_fd_pr__nfet_01v8 L=2 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XT1 t ncgm vss vss sky130_fd_pr__nfet_01v8 L=2 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XT2 t ncgm vss vss sky130_fd_pr__nfet_01v8 L=2 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XT3 t ncgm vss vss sky130_fd_pr__nfet_01v8 L=2 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XT4 t ncgm vss vss sky130_fd_pr__nfet_01v8 L=2 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XT5 t ncgm vss vss sky130_fd_pr__nfet_01v8 L=2 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XT6 t ncgm vss vss sky130_fd_pr__nfet_01v8 L=2 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XT7 t ncgm vss vss sky130_fd_pr__nfet_01v8 L=2 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XT8 t ncgm vss vss sky130_fd_pr__nfet_01v8 L=2 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XT9 t ncgm vss vss sky130_fd_pr__nfet_01v8 L=2 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-* load: pfet_01v8_lvt mirror (low |Vt| keeps d1, d2 high enough for the top of the input range)
-XL1 d1 d1 vdd vdd sky130_fd_pr__pfet_01v8_lvt L={LL} W={WL} nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XL2 d2 d1 vdd vdd sky130_fd_pr__pfet_01v8_lvt L={LL} W={WL} nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* tail: 10 tail units, copies of the bias cell's ncgm diode (W=16 L=4, Vdsat ~ 0.06 V). L=4:
+* the units' current moves ~6%/V with VDS (12%/V at L=2), and the tail's VDS spans ~0.1-0.8 V
+* over the input range; with L=2 the step rose 10% at a 0.65 V input at ss_cold.
+XT0 t ncgm vss vss sky130_fd_pr__nfet_01v8 L=4 W=16 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XT1 t ncgm vss vss sky130_fd_pr__nfet_01v8 L=4 W=16 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XT2 t ncgm vss vss sky130_fd_pr__nfet_01v8 L=4 W=16 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XT3 t ncgm vss vss sky130_fd_pr__nfet_01v8 L=4 W=16 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XT4 t ncgm vss vss sky130_fd_pr__nfet_01v8 L=4 W=16 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XT5 t ncgm vss vss sky130_fd_pr__nfet_01v8 L=4 W=16 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XT6 t ncgm vss vss sky130_fd_pr__nfet_01v8 L=4 W=16 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XT7 t ncgm vss vss sky130_fd_pr__nfet_01v8 L=4 W=16 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XT8 t ncgm vss vss sky130_fd_pr__nfet_01v8 L=4 W=16 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XT9 t ncgm vss vss sky130_fd_pr__nfet_01v8 L=4 W=16 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+* load: pfet_01v8_lvt mirror, W=16 L=2 (32 um^2). Low |Vt| and W/L = 8 keep Vsg ~0.62 V at tt
+* (0.65 V at ff_cold, 0.81 V at ss_cold) so the pair keeps VDS > ~0.1 V up to zero + 50 mV;
+* area for offset: sigma(Vt) = 10.9/sqrt(32) = 1.9 mV, times gm_p/gm1 ~ 0.44 at the input.
+XL1 d1 d1 vdd vdd sky130_fd_pr__pfet_01v8_lvt L=2 W=16 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XL2 d2 d1 vdd vdd sky130_fd_pr__pfet_01v8_lvt L=2 W=16 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+* gain limiter: res_high_po between the load nodes, 4 x ~75 kohm = ~300 kohm. At the trip d2 = d1
+* (stage 2 is matched to the load's Vsg) so it carries no current there and leaves the trip
+* points and loop width alone; it cuts the preamp gain to gm1*(R||rout) ~ 25 and, above all, the
+* resting excursion of d2 (0.33 V without it), which set most of the delay (77 ns -> ~17 ns).
+XRC1 d1 rc1 vss sky130_fd_pr__res_high_po w=0.35 l=74
+XRC2 rc1 rc2 vss sky130_fd_pr__res_high_po w=0.35 l=74
+XRC3 rc2 rc3 vss sky130_fd_pr__res_high_po w=0.35 l=74
+XRC4 rc3 d2 vss sky130_fd_pr__res_high_po w=0.35 l=74
 
-* ---- stage 2: two copies of the load device, gate on d2; sink 10 tail units (10 uA)
-XP2a s2 d2 vdd vdd sky130_fd_pr__pfet_01v8_lvt L={LL} W={WL} nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XP2b s2 d2 vdd vdd sky130_fd_pr__pfet_01v8_lvt L={LL} W={WL} nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XK0 s2 ncgm vss vss sky130_fd_pr__nfet_01v8 L=2 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XK1 s2 ncgm vss vss sky130_fd_pr__nfet_01v8 L=2 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XK2 s2 ncgm vss vss sky130_fd_pr__nfet_01v8 L=2 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XK3 s2 ncgm vss vss sky130_fd_pr__nfet_01v8 L=2 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XK4 s2 ncgm vss vss sky130_fd_pr__nfet_01v8 L=2 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XK5 s2 ncgm vss vss sky130_fd_pr__nfet_01v8 L=2 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XK6 s2 ncgm vss vss sky130_fd_pr__nfet_01v8 L=2 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XK7 s2 ncgm vss vss sky130_fd_pr__nfet_01v8 L=2 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XK8 s2 ncgm vss vss sky130_fd_pr__nfet_01v8 L=2 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XK9 s2 ncgm vss vss sky130_fd_pr__nfet_01v8 L=2 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* ---- stage 2: common-source pfet on d2, its sink set by a replica on d1 (matched Vsg) ----
+* XP2a and its replica XP2r are the same small device (W=4 L=1: 18 fF of gate on d2 instead of
+* the ~70 fF of a load copy); XP2r sees the load's Vsg on d1, so its current, mirrored 1:1 by
+* XN2d/XK, equals XP2a's exactly when d2 = d1: the stage trips at the preamp's balance, whatever
+* the corner (~4 uA each branch at tt). As d1 falls with a rising input the sink also grows
+* (push-pull), which speeds the slow edge of s2. Their mismatch (sigma ~5.5 mV) is divided by
+* the preamp gain (~25) at the input.
+XP2a s2 d2 vdd vdd sky130_fd_pr__pfet_01v8_lvt L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XP2r n2 d1 vdd vdd sky130_fd_pr__pfet_01v8_lvt L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XN2d n2 n2 vss vss sky130_fd_pr__nfet_01v8 L=1 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XK s2 n2 vss vss sky130_fd_pr__nfet_01v8 L=1 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* starved-stage pull-up (D2): with no tail current (ncgm = 0) this long pfet holds s2 high, so
+* out rests low ("no signal"); running (ncgm ~0.54 V) it leaks ~45 nA (~1.5% of stage 2).
+* (two L=20 in series: the kit's pfet_01v8 has no model above L=20)
+XPUa s2 ncgm pu vdd sky130_fd_pr__pfet_01v8 L=20 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XPUb pu ncgm vdd vdd sky130_fd_pr__pfet_01v8 L=20 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * ---- stage 3: inverter to out; outb for the hysteresis pair
 XI1n out s2 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -154,6 +173,8 @@ XU237 u23_7 nb vss vss sky130_fd_pr__nfet_01v8 L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4
 Cw_t t vss 1f
 Cw_d1 d1 vss 1f
 Cw_d2 d2 vss 1f
+Cw_n2 n2 vss 1f
+Cw_pu pu vss 1f
 Cw_s2 s2 vss 1f
 Cw_outb outb vss 1f
 Cw_th th vss 1f

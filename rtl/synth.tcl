@@ -10,7 +10,12 @@ file mkdir build/rtl
 read_liberty -lib $lib
 read_slang rtl/thr_decoder.sv
 synth -top thr_decoder -flatten
-abc -liberty $lib
+# Two-input gates and inverters only: the decoder is static in every analog bench, but ngspice
+# evaluates each of its transistors at every time step of a 500 MHz burst. Four-input gates gave
+# 32 cells of 356 transistors; this set gives 48 cells of 216, and cut a whole-chain run by a third.
+abc -liberty $lib -dont_use sky130_fd_sc_hd__lpflow* -dont_use sky130_fd_sc_hd__*_0 \
+    -dont_use sky130_fd_sc_hd__*4* -dont_use sky130_fd_sc_hd__*3* \
+    -dont_use sky130_fd_sc_hd__*o2* -dont_use sky130_fd_sc_hd__*a2*
 setundef -zero
 opt_clean -purge
 check -assert

@@ -121,3 +121,12 @@ def test_hysteresis_steps_fail_on_a_missing_code():
     loops = {(0, h): 2.0 * h for h in range(7)}
     with pytest.raises(m.MeasureError):
         m.hysteresis_steps(loops)
+
+
+def test_first_crossing_interpolates_and_tells_rise_from_fall():
+    times = [0.0, 1.0, 2.0, 3.0, 4.0]
+    values = [0.0, 0.0, 1.8, 1.8, 0.0]
+    assert m.first_crossing(times, values, 0.9, 0.0, rising=True) == pytest.approx(1.5)
+    assert m.first_crossing(times, values, 0.9, 0.0, rising=False) == pytest.approx(3.5)
+    with pytest.raises(m.MeasureError):
+        m.first_crossing(times, values, 0.9, 2.0, rising=True)

@@ -52,7 +52,7 @@ def chain_deck(env, root):
     for i, amp in enumerate(AMPLITUDES_MV):
         lines += [f"alterparam amp={amp * 1e-3:g}", "reset",
                   f"tran 20p {T_END_NS}n 0 20p",
-                  f"meas tran arms{i} rms v(inp,inn) from={lo}n to={hi}n",
+                  f"meas tran arms{i} rms par('v(inp)-v(inn)') from={lo}n to={hi}n",
                   f"meas tran zero{i} avg v(xdut.zero) from={lo}n to={hi}n",
                   f"meas tran filt{i} avg v(xdut.filt) from={lo}n to={hi}n",
                   "destroy all"]
@@ -78,7 +78,7 @@ def threshold_deck(env, root, vth_volts, hyst=4, rate_mv_per_ns=0.005, span_mv=(
              "* The ramp stands in for the squarer output at the filter's input, through 10 kohm.",
              f"Vramp ramp 0 PWL(0 {start:.6f} 200n {start:.6f} {200 + t_ramp:g}n {stop:.6f})",
              "Rramp ramp fin 10k",
-             "Xfilt vdd 0 fin filt nb gmc_filter",
+             "Xfilt vdd 0 fin filt nb filt gmc_filter",
              "Xdec vdd 0 thr0 thr1 thr2 thr3 " + " ".join(f"sel{k}" for k in range(16)) + " "
              + " ".join(f"seln{k}" for k in range(16)) + " thr_decoder",
              "Xstr vdd 0 zero strbot vth " + " ".join(f"sel{k}" for k in range(16)) + " "

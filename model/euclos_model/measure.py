@@ -195,3 +195,20 @@ def hysteresis_steps(loops_mv, codes=8):
         widths = _checked([loops_mv[thr, h] for h in range(codes)], "loop width")
         steps += [b - a for a, b in zip(widths, widths[1:])]
     return min(steps), max(steps)
+
+
+def first_crossing(times, values, threshold, after, rising):
+    """Time of the first crossing of threshold (rising or falling) at or after `after`, linearly
+    interpolated between samples. None crossing there is an error."""
+    values = _checked(values, "sample")
+    times = _checked(times, "time")
+    if len(values) != len(times) or len(values) < 2:
+        raise MeasureError("times and values differ in length, or are too short")
+    for i in range(1, len(values)):
+        v0, v1 = values[i - 1], values[i]
+        crossed = v0 <= threshold < v1 if rising else v0 >= threshold > v1
+        if crossed and times[i] >= after:
+            t = times[i - 1] + (threshold - v0) * (times[i] - times[i - 1]) / (v1 - v0)
+            if t >= after:
+                return t
+    raise MeasureError(f"no {'rising' if rising else 'falling'} crossing of {threshold:g} after {after:g} s")

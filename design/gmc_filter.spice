@@ -1,0 +1,61 @@
+* gmc_filter -- EUCLOS first-order gm-C averaging filter (hand-written)
+*
+* What it does: a five-transistor OTA wired as a unity-gain follower (the top ties fb to out)
+* with Cf from out to vdd. It averages the squarer's sq into filt with tau = Cf/gm1. Cf returns
+* to vdd (D2): unpowered, out starts at vdd, above `zero`, i.e. "no signal".
+* Input pair: nfet_01v8_lvt, each with its body tied to its source (the common tail) in an
+* isolated p-well over deep n-well (D1, D6), so no body effect: the pair works from ~0.55 V up
+* to zero + 50 mV at every corner. Load: pfet_01v8_lvt mirror (D1). Tail: four bias-block unit
+* devices on nb (4 x 1 uA).
+*
+* Ports:
+*   vdd, vss  supply
+*   in        non-inverting input (diode side), = sq
+*   out       output, = filt; Cf to vdd inside
+*   nb        gate of the bias block's nfet unit mirror (unit nfet_01v8 L=2 W=2, 1 uA)
+*   fb        inverting input; the top ties it to out (unity gain). It is a port so that the
+*             filter_loop bench can break the loop there (L to out, C to an AC source).
+*
+* Operating point, tt (1.8 V, 27 C), in = sq = 1.309 V (runs in /work/runs/helper_a: op_all.sp,
+* f_dc_final.sp, f_slew.sp, and benches/filter_loop.sp through wrap.sh):
+*   tail 4.1 uA at 0.84 V; input devices 2.04 uA each, Vgs = 0.47 V, gm = 39.9 uS (gm/Id 19.5);
+*   mirror Vsg = 0.54 V (dg = 1.26 V). Cf/gm = 42.6 ns (tt), ~58 ns at ss_hot (cap high);
+*   step response 63 % in 48 ns (63 ns at ss_hot). Slew 1.8 V/us falling, 2.1 V/us rising.
+*   Loop gain 41 dB, unity-gain 3.4 MHz, phase margin 73 deg (71-75 over the four corners).
+*   Follower error out - in: +0.5 mV at 1.2 V, -0.4 mV at 1.3 V; |error| < 2 mV from 1.02 V to
+*   1.46 V; the rest is a gain error of ~9 mV/V (finite 5T gain), +6.5 mV at 0.5 V; it follows
+*   down to 0.3 V (the tail leaves saturation below ~0.55 V, the error stays < 12 mV).
+*
+* Sizes:
+.subckt gmc_filter vdd vss in out nb fb
+XM1 dg in tail tail sky130_fd_pr__nfet_01v8_lvt L=4 W=15 nf=1 ad=4.35 as=4.35 pd=30.58 ps=30.58
+* input (+), moderate inversion at 2 uA: gm = 40 uS sets tau with Cf; L = 4 for gain (gm/gds
+* ~ 200: the follower's systematic error is (gds1 + gds4)/gm per volt away from balance);
+* W*L = 60 um^2 >= 40 for offset (5.46 mV*um -> 0.7 mV per device)
+XM2 out fb tail tail sky130_fd_pr__nfet_01v8_lvt L=4 W=15 nf=1 ad=4.35 as=4.35 pd=30.58 ps=30.58
+* input (-), matched copy of XM1
+XM3 dg dg vdd vdd sky130_fd_pr__pfet_01v8_lvt L=3 W=24 nf=1 ad=6.96 as=6.96 pd=48.58 ps=48.58
+* mirror diode: W/L = 8 for Vsg ~ 0.54 V, so dg ~ 1.26 V, near zero at tt (the follower balances
+* where out = dg) and the input device on this side stays saturated up to zero + 50 mV at every
+* corner (pfet_01v8 would put dg near 0.75 V, D1); L = 3 for gm/gds ~ 200 while the mirror pole
+* (gm 28 uS on 0.6 pF, ~ 7 MHz) stays 2x above the unity-gain frequency
+XM4 out dg vdd vdd sky130_fd_pr__pfet_01v8_lvt L=3 W=24 nf=1 ad=6.96 as=6.96 pd=48.58 ps=48.58
+* mirror output, matched copy of XM3
+XT1 tail nb vss vss sky130_fd_pr__nfet_01v8 L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* tail unit 1 of 4 (bias block unit, 1 uA each): tail 4 uA -> slew 4 uA / 1.7 pF = 2.3 V/us
+XT2 tail nb vss vss sky130_fd_pr__nfet_01v8 L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* tail unit 2
+XT3 tail nb vss vss sky130_fd_pr__nfet_01v8 L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* tail unit 3
+XT4 tail nb vss vss sky130_fd_pr__nfet_01v8 L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* tail unit 4
+XCf out vdd sky130_fd_pr__cap_mim_m3_1 w=29 l=29
+* Cf = 1.70 pF: tau = Cf/gm ~ 41 ns (54 ns at ss_hot, <= 70), returned to vdd (D2)
+*
+* Estimate until drawn: isolated p-well (the pair's body = tail) to deep n-well (at vdd),
+* ~270 um^2 and 70 um of edge at 0.38 fF/um^2 and 0.37 fF/um: 0.13 pF, rounded up (plain C).
+Cpw tail vdd 0.14p
+* estimated wire loads until drawn (plain C, 1 fF per short internal net)
+Cwdg dg vss 1f
+Cwtl tail vss 1f
+.ends gmc_filter

@@ -1,0 +1,64 @@
+* squarer -- EUCLOS pseudo-differential common-source squarer (hand-written)
+*
+* What it does: the two input phases reach the gates of M1 and M2 through Cc; the gates sit at
+* the replica bias vb through Rb. M1 and M2 share one drain load RL, so the fundamental cancels
+* at sq and the even-order (square-law) part of their current remains: a signal of A mV peak
+* differential raises the summed current by dI ~ I0*(gm/Id)^2*(k*A/2)^2/4 (k = Cc coupling) and
+* pulls sq below zero by dV = RL*dI. M4a/M4b are copies of M1/M2 with their gates at vb (no
+* signal); with RL' they set the reference level `zero` that the threshold string hangs from.
+* M3, a diode fed with Id by the bias block, sets vb, and so I0 = 2 x (200/73) x Id x 1.19 (the
+* 1.19 is the DIBL of M1/M2 at Vds = 1.3 V against M3 at 0.48 V) = 13.0 uA at Id = 2 uA.
+*
+* Ports:
+*   vdd, vss  supply
+*   inp, inn  input phases (50-ohm driven, AC-coupled here)
+*   vb        M3 diode node; the bias block SOURCES Id = 2 uA into it
+*   sq        summed drain node of M1+M2 on RL; the bias block SINKS a dummy Is = 2 uA from it
+*   zero      RL' node of the replica M4a+M4b; the threshold string and its Is = 2 uA hang from it
+*             (RL and RL' each carry I0 + Is)
+*
+* Operating point, tt (1.8 V, 27 C), Id = Is = 2 uA, gmc_filter on sq (runs in
+* /work/runs/helper_a: op_all.sp, ac_k.sp, sq_table.sp through wrap.sh):
+*   vb = 0.484 V; I0 = 13.0 uA in M1+M2 (6.52 uA each), the same in M4a+M4b;
+*   M1: gm = 157 uS, gm/Id = 24.1 /V (the kit's weak-inversion ceiling is ~27 /V): IC ~ 0.13;
+*   sq = zero = 1.309 V; RL*I0 = 0.43 V; M1 Vds - Vdsat = 1.27 V idle, 0.92 V at the lowest sq
+*   of a 165 mV burst (0.52 V at ss_cold).
+*   Coupling v(gate)/v(inp) = 0.87 at 500 MHz (gate 0.35 pF + Rb + wiring against Cc = 3 pF).
+*   dV = zero - sq (settled average, 500 MHz, 50-ohm source EMF A pk diff): 15.9 mV at 39 mV,
+*   316 mV at 165 mV; law error at 165 mV +0.23 dB input-referred. sq pole 12.9 MHz
+*   (RL || ro = 30 kohm on ~0.4 pF incl. the filter input).
+*   The conversion follows dV ~ RL*I0*(k*gm/Id)^2*A^2/16 less ~8 % for ro: it scales with RL*I0.
+*
+* Sizes:
+.subckt squarer vdd vss inp inn vb sq zero
+XCc1 inp g1 sky130_fd_pr__cap_mim_m3_1 w=38.5 l=38.5
+* Cc = 2.99 pF, the input-capacitance budget (<= 3 pF); 1/(w*Cc) = 106 ohm at 500 MHz
+XCc2 inn g2 sky130_fd_pr__cap_mim_m3_1 w=38.5 l=38.5
+* matched copy of XCc1
+XRb1 vb g1 vss sky130_fd_pr__res_high_po w=1 l=15
+* Rb ~ 5.0 kohm: high-pass 9.5 MHz, far below 500 MHz; small so that the gate's DC level
+* settles in Rb*(Cc+Cg) = 17 ns after a burst edge and a tiny gate charge error stays tiny
+XRb2 vb g2 vss sky130_fd_pr__res_high_po w=1 l=15
+* matched copy of XRb1
+XM1 sq g1 vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=200 nf=2 ad=29 as=58 pd=200.58 ps=401.16
+* W*L = 100 um^2 for the zero-level match (D4); L = 0.5 (minimum allowed) for the most gm/Id
+* at this area; 6.6 uA gives IC ~ 0.13: law error +0.3 dB at 165 mV; two fingers, shared drain
+* (halves the sq junction area: sq pole 14 MHz instead of 12 MHz)
+XM2 sq g2 vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=200 nf=2 ad=29 as=58 pd=200.58 ps=401.16
+* matched copy of XM1 (other phase)
+XM3 vb vb vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=73 nf=1 ad=21.17 as=21.17 pd=146.58 ps=146.58
+* diode replica: W = 200/3.25 made 19 % wider to take out the DIBL of M1/M2 (Vds 1.3 V against
+* 0.48 V here), so that Id = 2 uA gives I0 = 13.0 uA
+XM4a zero vb vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=200 nf=2 ad=29 as=58 pd=200.58 ps=401.16
+* copy of XM1 at common mode: sets `zero`; same size and Vds as M1 so zero tracks sq at no signal
+XM4b zero vb vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=200 nf=2 ad=29 as=58 pd=200.58 ps=401.16
+* copy of XM2
+XRL vdd sq vss sky130_fd_pr__res_high_po w=2 l=200
+* RL = 32.7 kohm: RL*I0 = 0.43 V (D5); w = 2 um for the RL/RL' match (D4)
+XRLp vdd zero vss sky130_fd_pr__res_high_po w=2 l=200
+* RL', matched copy of RL
+*
+* estimated wire loads until drawn (plain C, 1 fF per short internal net)
+Cwg1 g1 vss 1f
+Cwg2 g2 vss 1f
+.ends squarer
