@@ -51,14 +51,16 @@ def chain_deck(env, root):
     lo, hi = WINDOW_NS
     for i, amp in enumerate(AMPLITUDES_MV):
         lines += [f"alterparam amp={amp * 1e-3:g}", "reset",
-                  f"tran 20p {T_END_NS}n 0 20p",
-                  f"meas tran arms{i} rms par('v(inp)-v(inn)') from={lo}n to={hi}n",
+                  f"tran 0.37n {T_END_NS}n",
+                  "let din = v(inp) - v(inn)",
+                  f"meas tran arms{i} rms din from={lo}n to={hi}n",
                   f"meas tran zero{i} avg v(xdut.zero) from={lo}n to={hi}n",
                   f"meas tran filt{i} avg v(xdut.filt) from={lo}n to={hi}n",
                   "destroy all"]
+    lines += ["alterparam amp=0", "reset"]  # reset drops alter's changes, so it comes first
     for code in range(16):
         lines += [f"alter vthr{b} dc={vdd if code >> b & 1 else 0}" for b in range(4)]
-        lines += ["alterparam amp=0", "reset", "op",
+        lines += ["op",
                   f"let tap{code} = v(xdut.zero) - v(xdut.vth)", f"print tap{code}",
                   f"let vth{code} = v(xdut.vth)", f"print vth{code}",
                   f"let vzero{code} = v(xdut.zero)", f"print vzero{code}", "destroy all"]

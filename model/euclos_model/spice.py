@@ -6,7 +6,7 @@ from pathlib import Path
 
 from .measure import MeasureError
 
-VALUE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+0-9.eE]+)\s*$")
+VALUE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+0-9.eE]+)(?:\s|$)")
 ERROR = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|Timestep too small|no such vector|"
                    r"Unable to open|Too (few|many) parameters|could not find a valid modelname", re.I | re.M)
 
