@@ -1,5 +1,5 @@
 * EUCLOS comparator with programmable internal hysteresis (hand-written SPICE; the 56 DAC unit
-* lines are a regular array, typed out by a loop and checked by hand).
+* lines are a regular array, typed out by design/comparator_dac.py and pasted in).
 *
 * What it does: out = high when v(inp) > v(inn), with a hysteresis loop of 2*Ih/gm1 centred on
 * the balance point; Ih = code * Iu, code = hyst[2:0] (static pins; code 0 = no hysteresis).

@@ -14,13 +14,15 @@ import math
 import sys
 
 # Settled drop of filt below zero (mV) against amplitude (mV peak differential), tt.
-TRANSFER_RUN = "placeholder: square law through 22 mV at 39 mV, to be replaced by the levels run at tt"
-TRANSFER = [(a, 22.0 * (a / 39.0) ** 2) for a in (20, 30, 39, 50, 70, 100, 130, 165, 200)]
+TRANSFER_RUN = ("levels bench at tt (signoff sim signoff/euclos.toml levels --corner tt), on the blocks of "
+                "commit 'levels bench runs: transfer, taps and upper threshold at tt'")
+TRANSFER = [(13.86, 2.361), (19.81, 4.507), (26.74, 7.972), (35.65, 13.962), (47.53, 24.655), (63.38, 43.828),
+            (84.17, 77.815), (111.90, 139.486), (148.54, 252.214), (198.05, 467.610), (264.71, 842.397)]
 
-A_LOWEST_MV = 38.5      # code 0 assert level: under the 40 mV limit with 0.3 dB to spare
+A_LOWEST_MV = 39.3      # code 0 assert level: under the 40 mV limit with 0.15 dB to spare
 A_HIGHEST_MV = 165.0    # code 15 assert level: over the 160 mV limit with 0.27 dB to spare
-H_UP_MV = 4.0           # comparator upper threshold at hysteresis code 4 (half of a 8 mV loop)
-IS_UA = 2.0             # string current, a fixed copy of iref from the bias block
+H_UP_MV = 4.03          # comparator upper threshold at hysteresis code 4, from the same run
+IS_UA = 1.945           # string current: is_str of the bias block as simulated at tt (2.7 % under 2 uA)
 
 # res_high_po, w = 1 um, tt, 27 C: R(l) = R_END + R_PER_UM * l, from an ngspice operating point of
 # the kit's model at l = 10 and 100 um (3.628 k and 32.86 k).
@@ -73,9 +75,11 @@ def main():
         tap = nodes[k + 1]
         out.write(f"XN{k} {tap} sel{k} vth vss sky130_fd_pr__nfet_01v8_lvt L=0.5 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58\n")
         out.write(f"XP{k} {tap} seln{k} vth vdd sky130_fd_pr__pfet_01v8_lvt L=0.5 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58\n")
-    out.write("* Cv = 1.0 pF (22.4 um square, 2 fF/um2) from vth to zero: holds vth against the comparator's\n")
-    out.write("* kickback (D9), and returned to zero so that vth follows supply steps as filt does.\n")
-    out.write("XCv vth zero sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4\n")
+    out.write("* Cv = 1.0 pF (22.4 um square, 2 fF/um2) from vth to vdd: holds vth against the comparator's\n")
+    out.write("* kickback (D9), and returned to vdd as Cf is, so that vth and filt take the same jump on a\n")
+    out.write("* supply step or ramp. Returned to zero, vth lagged filt by 30 mV after a 100 mV step in 10 ns\n")
+    out.write("* (zero itself settles through RL' in ~20 ns) and SD rose with no signal (docs/failures.md).\n")
+    out.write("XCv vth vdd sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4\n")
     out.write("* Estimated wire loads (until drawn): 1 fF on each tap, 5 fF on vth.\n")
     for k in range(15):
         out.write(f"Cw{k} tap{k} vss 1f\n")

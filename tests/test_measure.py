@@ -130,3 +130,10 @@ def test_first_crossing_interpolates_and_tells_rise_from_fall():
     assert m.first_crossing(times, values, 0.9, 0.0, rising=False) == pytest.approx(3.5)
     with pytest.raises(m.MeasureError):
         m.first_crossing(times, values, 0.9, 2.0, rising=True)
+
+
+def test_a_window_may_start_just_before_a_uic_run_but_not_end_after_it():
+    times = [3.7e-12, 1e-9, 2e-9]
+    assert m.count_rises(times, [0.0, 1.8, 1.8], 0.9, 0.0, 2e-9) == 1
+    with pytest.raises(m.MeasureError):
+        m.count_rises(times, [0.0, 1.8, 1.8], 0.9, 0.0, 3e-9)

@@ -97,6 +97,34 @@ def threshold_deck(env, root, vth_volts, hyst=4, rate_mv_per_ns=0.005, span_mv=(
     return "\n".join(lines) + "\n"
 
 
+# Devices whose saturation margin (Vds - Vdsat) bounds each input pair's range: the tail at the
+# lowest input level, the diode-side input device at the highest (architecture, Levels; D1, D6).
+HEADROOM = {
+    "filter_low": "@m.xfilt.xt1.msky130_fd_pr__nfet_01v8",
+    "filter_high": "@m.xfilt.xm1.msky130_fd_pr__nfet_01v8_lvt",
+    "cmp_low": "@m.xcmp.xt0.msky130_fd_pr__nfet_01v8",
+    "cmp_high": "@m.xcmp.xma0.msky130_fd_pr__nfet_01v8_lvt",
+}
+
+
+def headroom_deck(env, root, low_v, high_v):
+    """Operating points with both pairs' inputs at the code-15 point (threshold code 15, the filter
+    driven to that level) and at zero + 50 mV (threshold code 0): Vds - Vdsat of each bounding device."""
+    vdd = float(env["SIGNOFF_VDD"])
+    deck = threshold_deck(env, root, 1.0).split(".control")[0]
+    deck = deck.replace(deck[deck.index("Vramp"):deck.index("Rramp")], "Vramp ramp 0 DC 1.0\n")
+    lines = [deck, ".control", "set noaskquit"]
+    for tag, code, level in (("low", 15, low_v), ("high", 0, high_v)):
+        lines += [f"alter vthr{b} dc={vdd if code >> b & 1 else 0}" for b in range(4)]
+        lines += [f"alter vramp dc={level:.6f}", "op"]
+        for name, device in HEADROOM.items():
+            if name.endswith(tag):
+                lines += [f"let hr_{name} = ({device}[vds] - {device}[vdsat]) * 1e3", f"print hr_{name}"]
+        lines.append("destroy all")
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
 def main():
     env = spice.environment()
     root = Path.cwd()
@@ -133,6 +161,9 @@ def main():
         "zero_v": zero, "code0_point_v": zero - (taps[0] + h_up) * 1e-3,
         "code15_point_v": zero - (taps[15] + h_up) * 1e-3,
     }
+    hr = spice.run(headroom_deck(env, root, figures["code15_point_v"], zero + 0.05), folder, "levels_headroom")
+    for name in HEADROOM:
+        figures[f"headroom_{name}_mv"] = spice.need(hr, f"hr_{name}")[0]
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     return 0

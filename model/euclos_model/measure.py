@@ -148,7 +148,9 @@ def _window(times, values, start, stop):
     times = _checked(times, "time")
     if len(values) != len(times) or not values:
         raise MeasureError("times and values differ in length, or are empty")
-    if not stop > start or start < times[0] or stop > times[-1] * (1 + 1e-9):
+    # A run written from uic has no sample at t = 0 (its first is one step later): a window may
+    # start up to 1 ns before the first sample, but must end within the run.
+    if not stop > start or start < times[0] - 1e-9 or stop > times[-1] * (1 + 1e-9):
         raise MeasureError(f"the window {start:g} to {stop:g} s is empty or outside the run")
     return times, values
 
