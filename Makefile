@@ -8,7 +8,7 @@ export TERM := xterm
 PY := build/venv/bin/python
 CONFIG := signoff/euclos.toml
 
-.PHONY: all venv netlists test chain signoff string logic-sim clean
+.PHONY: all venv netlists schematics test chain signoff string logic-sim clean
 all: netlists
 
 build/venv/done: model/pyproject.toml
@@ -26,7 +26,19 @@ build/design/thr_decoder.spice: build/rtl/thr_decoder.v design/gates_to_spice.py
 	mkdir -p build/design
 	python3 design/gates_to_spice.py build/rtl/thr_decoder.v $@
 
-netlists: build/design/thr_decoder.spice
+# xschem leaf cells: typed from the hand-written SPICE (design/spice_to_xschem.py, committed beside
+# it), then netlisted by xschem; that netlist is what the benches simulate.
+XCELLS := squarer gmc_filter bias comparator thr_string
+XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+build/xschem/%.spice: design/%.spice design/spice_to_xschem.py
+	mkdir -p build/xschem "$$HOME/.xschem"
+	python3 design/spice_to_xschem.py design/$*.spice design
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' \
+	    -o $(CURDIR)/build/xschem -N $*.spice design/$*.sch > build/xschem/$*.log 2>&1
+	grep -q '^.subckt $*' $@
+schematics: $(XCELLS:%=build/xschem/%.spice)
+
+netlists: build/design/thr_decoder.spice schematics
 
 # The threshold string is typed out from the measured squarer transfer (see design/thr_taps.py).
 string:

@@ -33,10 +33,12 @@ Xload sd 0 0 vdd vdd sdb sky130_fd_sc_hd__inv_2
 * refines the step in the bursts, and takes long steps between them. Against a fixed 20 ps
 * step at tt, SD rose and fell within 0.1 ns of the same times (docs/failures.md).
 .tran 0.37n 5.0u
-.meas tran marg avg v(xdut.filt,xdut.vth) from=1u to=3u
-.meas tran margin_mv param='marg*1e3'
 .control
 run
+let dm = v(xdut.filt) - v(xdut.vth)
+meas tran marg avg dm from=1u to=3u
+let margin_mv = marg * 1e3
+print margin_mv
 wrdata sd_wave.txt v(sd)
 .endc
 .end

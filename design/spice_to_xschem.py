@@ -24,6 +24,7 @@ SYMBOLS = {
     "pfet_01v8": FET_P, "pfet_01v8_lvt": FET_P, "pfet_01v8_hvt": FET_P,
     "res_high_po": [("r0", 0, 30), ("r1", 0, -30), ("b", -20, 0)],  # xschem lists M (bottom) first
     "cap_mim_m3_1": [("c0", 0, -30), ("c1", 0, 30)],
+    "res_generic_m1": [("r0", 0, 30), ("r1", 0, -30)],  # a metal strap, an R card of the kit's model
 }
 CAPA = [("p", 0, -30), ("m", 0, 30)]
 DX, DY, PER_ROW = 320, 360, 6
@@ -84,6 +85,8 @@ def parse(text):
                 raise ConvertError(f"no symbol here for {model} ({words[0]})")
             if len(nets) != len(SYMBOLS[short]):
                 raise ConvertError(f"{words[0]}: {len(nets)} nets for a {short}, which has {len(SYMBOLS[short])}")
+        elif first == "R" and len(nets) == 3 and nets[2] == "sky130_fd_pr__res_generic_m1":
+            model = nets.pop()
         elif first == "C":
             if len(nets) != 3:
                 raise ConvertError(f"{words[0]}: a capacitor needs two nets and a value")
@@ -119,6 +122,8 @@ def schematic(name, ports, header, devices, trailer):
             values = dict(p.split("=", 1) for p in params)
             values = {key.lower(): value for key, value in values.items()}
             props = [f"name={card[1:]}", f"model={short}", "spiceprefix=X"]
+            if card[0].upper() == "R":
+                props = [f"name={card}", f"model={short}"]
             if short.startswith(("nfet", "pfet")):
                 w = float(values["w"])
                 values.setdefault("nrd", f"{0.14 / w:.6g}")
@@ -128,6 +133,8 @@ def schematic(name, ports, header, devices, trailer):
                 values.setdefault("mult", "1")
                 keys = ["l", "w", "nf", "ad", "as", "pd", "ps", "nrd", "nrs", "sa", "sb", "sd", "mult"]
                 props += [f"{key.upper() if key in 'lw' else key}={values[key]}" for key in keys]
+            elif short == "res_generic_m1":
+                props += [f"W={values['w']}", f"L={values['l']}", "mult=1"]
             elif short.startswith("res"):
                 props += [f"W={values['w']}", f"L={values['l']}", f"mult={values.get('mult', '1')}"]
             else:
