@@ -3,8 +3,8 @@
 * operating point is solved with the cell held in its zero-current state (.ic on its nodes,
 * without uic), then the cell is released at t = 0 and only its start-up circuit can lift it.
 * ncgm is the gate of the comparator preamp's tail units, so it tracks the tail current.
-* Prints cgm_err_mv (ncgm after 5 us against its normal operating point) and cgm_start_ns (time
-* to come within 5 mV of it); a cell left at zero current fails the second measure.
+* Prints cgm_err_2us_mv and cgm_err_mv: how far ncgm is from its normal operating point 2 us and
+* 5 us after the release. A cell left at zero current reads ~0.5 V from it on both.
 .include ../design/euclos.spice
 .param vdd=1.8
 Vdd vdd 0 {vdd}
@@ -26,16 +26,13 @@ Xload sd 0 0 vdd vdd sdb sky130_fd_sc_hd__inv_2
 .control
 op
 let ncgm_op = v(xdut.ncgm)
-let near = ncgm_op - 5e-3
-set nearv = "$&near"
 set opv = "$&ncgm_op"
 tran 2n 5u
-meas tran ncgm_start find v(xdut.ncgm) at=4n
+meas tran ncgm_2us find v(xdut.ncgm) at=2u
 meas tran ncgm_end find v(xdut.ncgm) at=5u
-meas tran t_near when v(xdut.ncgm)=$nearv rise=1
+let cgm_err_2us_mv = abs(ncgm_2us - $opv) * 1e3
 let cgm_err_mv = abs(ncgm_end - $opv) * 1e3
-let cgm_start_ns = t_near * 1e9
+print cgm_err_2us_mv
 print cgm_err_mv
-print cgm_start_ns
 .endc
 .end

@@ -1,5 +1,76 @@
 # Design failures met
 
 Each entry: what failed, where it was seen (bench and corner, or a standalone block run), its
-cause and its fix. Newest last.
+cause and its fix. Block runs were made in scratch folders outside the repository with the kit's
+models at the named corner; bench runs through `signoff sim` or `signoff run`.
 
+## Squarer and filter (first cut, block runs)
+
+1. **Settled drop read up to 60 % high, still drifting at 1 us.** Cause: with Rb = 48 kohm the
+   trapezoidal charge error on the AC-coupled gates (it grows with the step squared) acted as a
+   false DC gate current of ~20 nA, moving the gates by ~1 mV. Fix: Rb ~ 5 kohm (high-pass still
+   at 9.5 MHz), and time steps that the truncation-error control sets (see item 15).
+2. **Coupling of 0.93 not reached.** nfet_01v8 gate capacitance is ~3.5 fF/um2 in moderate
+   inversion, so 100 um2 (D4) against Cc = 3 pF (the input-capacitance budget) gives 0.87. Not
+   fixed: the conversion is held by the operating point instead (D5 figures in the README).
+3. **False operating point in the filter.** The pw2dn diode standing for the isolated p-well's
+   junction took its area in um2 where the model scales by 1e12: ~15 uA of reverse current into
+   the tail. Fix: the junction is a 0.14 pF wire-load estimate until the filter is drawn.
+4. **`.meas ac ... vdb()` ran no analysis** in ngspice 45 without an explicit `.save`. Fix:
+   `.save v(filt) v(is_dum)` in the filter_loop bench.
+5. **Follower offset of -2.9 to +3 mV over corners** with an L = 2 lvt pair (finite five-transistor
+   gain). Fix: pair L = 4, mirror L = 3: -1.0 to +1.95 mV.
+6. **Slow mirror pole**: a W = 40, L = 4 pfet_01v8_lvt mirror sat near the unity-gain frequency
+   (72 ns step time at ss_hot). Fix: W = 24, L = 3 (63 ns, phase margin 71-75 deg).
+
+## Bias and comparator (first cut, block runs)
+
+7. **Is sinks 6 % apart between 0.5 and 1.2 V** (plain L = 2 units): ~4 mV of zero-level error
+   through RL. Fix: both sinks cascoded on one gate; now within 0.1 %, 2.7 % under 2 uA (the
+   string generator takes the simulated 1.945 uA).
+8. **id_sq fell 5 % at ss_cold**: the pfet_01v8 mirror left its nfet units at VDS = 0.3 V. Fix:
+   pfet_01v8_lvt mirror.
+9. **DAC unit 1.48x off and +-12 % over corners** as one W = 2, L = 16 device. Fix: eight W = 2,
+   L = 2 units in series, within 1 % at every corner.
+10. **Comparator delay 77 ns**: the preamp output rested 0.33 V from its trip and also carried a
+    load-copy gate. Fix: ~300 kohm res_high_po between the load nodes and a small replica-biased
+    stage 2: 19-23 ns.
+11. **Offset sigma 2.3 mV** with W = 4, L = 1 loads (pfet_01v8_lvt mismatch is large). Fix: W = 16,
+    L = 2 loads: 1.35 mV in the block run, 1.58 mV in the cmp_offset bench (30 samples, tt).
+12. **Hysteresis step 10 % high at 0.65 V input** (ss_cold): the L = 2 tail units' current moved
+    10-12 %/V. Fix: L = 4 tail units and a cascoded tail diode.
+13. **Constant-gm cell stuck at zero current at ss_cold and ff_cold**: the first start-up switch,
+    gated from nb, shut itself off before M1 conducted. Fix: a detector node (1 uA up, four tail
+    units down) drives the switch; released from zero current the cell reaches its operating point
+    at every corner (cgm_start bench).
+14. **ncgm floated to 0.95 V without iref**: the tail diode's cascode was gated from the iref path.
+    Fix: that cascode has its own gate, fed from the cell. (pfet_01v8 also has no model above
+    L = 20: the long pull-up is two L = 20 devices in series.)
+
+## Whole chain (benches)
+
+15. **A whole-chain run took 10.5 minutes** (sd_burst at tt, 1.7 us): a fixed 20 ps step, and the
+    decoder's 356 transistors evaluated at every step (77 % of the time, measured by running the
+    same deck with the decoder's outputs held by sources). Fixes: the decoder is mapped to two-input
+    cells (216 transistors), and the chain benches give tstep = 0.37 ns with no tmax, so that the
+    truncation-error control sets the step: 31 s, with SD's edges within 0.1 ns of the 20 ps run.
+    A tstep of 1 ns was tried first and missed the burst entirely (its samples fell on the sine's
+    zeros: SD never rose). The settled drop with the chosen step is 2.8 % under a 5 ps run, against
+    8 % over with the fixed 20 ps step.
+16. **A `.meas ... param=` figure failed in every deck with a control section**: ngspice evaluates
+    the dot measures a second time, where param measures fail. Fix: SD timing figures come from
+    the SD waveform, in benches/edges.py; decks with a control section measure in it.
+17. **All 16 tap drops read alike** in the first levels run: `reset` drops what `alter` changed.
+    Fix: the reset comes before the code loop.
+18. **SD rose with no signal on a 100 mV supply step in 10 ns** (supply_step, tt), as the second
+    review of the plan predicted: Cv returned to `zero` (the review's suggested fix, already in the
+    first cut) still left vth 30 mV behind filt, because `zero` itself settles through RL' in about
+    20 ns while filt jumps with vdd through Cf. Fix: Cv returned to vdd, as Cf is; the step then
+    moves filt - vth from 12.6 mV to 3.9 mV at worst, and SD stays low. The same change cured a
+    false SD 130 ns after the powerup ramp (powerup, tt), where vth lagged filt the same way.
+19. **SD stuck high after the signal is lost, at hysteresis code 7, threshold code 0, in 2 of 30
+    mismatch samples** (quiet_mc, tt), as the second review predicted: the code-0 tap sits 12.9 mV
+    below zero, the code-7 lower threshold 8.2 mV above it, and the zero level's mismatch sigma at
+    the filter is 4.9 mV. Not fixed: it needs ~27 mV at the code-0 assert point, or half the
+    mismatch, and the squarer's conversion at the 3 pF coupling budget gives 17 mV (attempt 1 of 3;
+    listed in signoff/pending).
