@@ -13,7 +13,7 @@ all: netlists
 
 build/venv/done: model/pyproject.toml
 	python3 -m venv build/venv
-	build/venv/bin/pip install -q numpy scipy pytest matplotlib
+	build/venv/bin/pip install -q pytest
 	build/venv/bin/pip install -q -e model
 	touch $@
 venv: build/venv/done

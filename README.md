@@ -114,8 +114,8 @@ source against the input), from the same run.
 
 ## Commands
 
-Both commands set themselves up on a fresh machine (a Python venv with numpy, scipy, pytest and
-matplotlib in `build/venv`, the decoder synthesised by Yosys, the xschem cells netlisted). They
+Both commands set themselves up on a fresh machine: a Python venv in `build/venv` with pytest
+and the project's package, the decoder synthesised by Yosys, and the xschem cells netlisted. They
 need the machine's ngspice, Yosys, Icarus Verilog, xschem and the SKY130 kit under `$PDK_ROOT`,
 and the `signoff` command.
 
