@@ -71,18 +71,12 @@ def test_xschem_netlist_matches_the_spice(cell):
                 assert number(params_b[key]) == pytest.approx(number(value), rel=1e-9), (name, key)
 
 
-def test_a_device_without_a_symbol_fails(tmp_path):
+@pytest.mark.parametrize("card, says", [("Q1 a b a npn", "no symbol"),
+                                         ("XM1 a b a a sky130_fd_pr__nfet_01v8 L={ll} W=1", "braces")])
+def test_a_card_it_cannot_draw_fails_and_writes_nothing(tmp_path, card, says):
     source = tmp_path / "odd.spice"
-    source.write_text(".subckt odd a b\nQ1 a b a npn\n.ends\n")
+    source.write_text(f".subckt odd a b\n{card}\n.ends\n")
     done = subprocess.run([sys.executable, str(ROOT / "design/spice_to_xschem.py"), str(source), str(tmp_path)],
                           capture_output=True, text=True)
-    assert done.returncode == 1 and "no symbol" in done.stderr
+    assert done.returncode == 1 and says in done.stderr
     assert not (tmp_path / "odd.sch").exists()
-
-
-def test_a_parameter_in_braces_fails(tmp_path):
-    source = tmp_path / "odd.spice"
-    source.write_text(".subckt odd a b\nXM1 a b a a sky130_fd_pr__nfet_01v8 L={ll} W=1\n.ends\n")
-    done = subprocess.run([sys.executable, str(ROOT / "design/spice_to_xschem.py"), str(source), str(tmp_path)],
-                          capture_output=True, text=True)
-    assert done.returncode == 1 and "braces" in done.stderr

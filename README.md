@@ -38,57 +38,56 @@ Every figure is from the schematic: xschem's netlist of each leaf cell, with jun
 estimated wire loads, plus the decoder's gate netlist on the kit's cells. Nothing is drawn or
 extracted yet, and there is no model yet. Runs:
 
-- **run 1**: `signoff run signoff/euclos.toml` on commit 40cd752, the whole configuration at all
-  four corners (tt; ss_hot 1.62 V 125 C; ss_cold 1.62 V -40 C; ff_cold 1.98 V -40 C; resistors
-  and capacitors high at ss, low at ff).
+- **CI run**: `bash .ci/run` on a clean clone of commit 7f4a854, with `../shared` beside it,
+  CI=true and an empty HOME. It ran the whole configuration at all four corners: tt; ss_hot at
+  1.62 V and 125 C; ss_cold at 1.62 V and -40 C; ff_cold at 1.98 V and -40 C. Resistors and
+  capacitors were high at ss and low at ff. It also ran the two planted faults.
+  - The start-up fault (the start-up switch's source left open) was caught.
+  - The hysteresis fault could not be judged, because its row fails at ff_cold without it.
 - **levels run**: `signoff sim signoff/euclos.toml levels --corner C` for each corner C, on
-  commit fa2c6f3 (the circuits of run 1). It gives the threshold figures and headroom below,
-  and the code-8 assert level that sd_burst uses.
-- **run 2**: `signoff run signoff/euclos.toml --only faults` on commit fa2c6f3. It reran the rows
-  on the clean copy, then each planted fault. The start-up fault (the start-up switch's source
-  left open) was caught. The hysteresis fault could not be judged, because its row fails without
-  it at ff_cold.
+  commit fa2c6f3, which has the same circuits. It gives the per-corner levels and headroom
+  below, and the code-8 assert level that sd_burst uses. Its assert levels equal the CI run's.
 
 ### Main function and the specification's rows
 
 | figure | limit | tt | worst over corners (where) | source, run | status |
 |---|---|---|---|---|---|
-| SD set after burst start (sd_burst) | ≤ 150 ns | 89.5 ns | 171.8 ns (ss_hot) | schematic, run 1 | met at tt; pending at ss_hot |
-| SD cleared after burst end | ≤ 250 ns | 94.0 ns | 143.5 ns (ss_cold) | schematic, run 1 | met |
-| SD edges in the burst bench | exactly 2 | 2 | 2 at every corner | schematic, run 1 | met |
+| SD set after burst start (sd_burst) | ≤ 150 ns | 89.6 ns | 172.5 ns (ss_hot) | schematic, CI run | met at tt; pending at ss_hot |
+| SD cleared after burst end | ≤ 250 ns | 93.7 ns | 143.1 ns (ss_cold) | schematic, CI run | met |
+| SD edges in the burst bench | exactly 2 | 2 | 2 at every corner | schematic, CI run | met |
 | assert level, code 0 | ≤ 40 mV (tt) | 39.21 mV | | schematic, levels run | met |
 | assert level, code 8 | (reference) | 84.44 mV | | schematic, levels run | |
 | assert level, code 15 | ≥ 160 mV (tt) | 165.03 mV | | schematic, levels run | met |
 | span, code 15 over code 0 | ≥ 12 dB (tt) | 12.48 dB | | schematic, levels run | met |
 | monotonic over the 16 codes | yes (tt) | yes | | schematic, levels run | met |
 | largest step departure from the mean (stretch) | ≤ 0.2 dB (tt) | 0.0025 dB | | schematic, levels run | met |
-| filter drop at the lowest assert level | ≥ 15 mV | 16.89 mV | 13.8 mV (ff_cold) | schematic, run 1 | pending at ff_cold |
-| square-law error at code 15 | ≤ 1.0 dB | 0.32 dB | 0.33 dB (ss_hot) | schematic, run 1 | met |
-| assert-level drift, code 0 / 8 / 15, up | ≤ 1.3335 | | 1.371 / 1.325 / 1.319 (ss_hot) | schematic, run 1 | code 0 pending |
-| assert-level drift, code 0 / 8 / 15, down | ≤ 1.3335 | | 1.295 / 1.253 / 1.239 (ff_cold) | schematic, run 1 | met |
-| hysteresis step, smallest | ≥ 1.4 mV | 1.63 mV | 1.21 mV (ff_cold) | schematic, run 1 | pending at ff_cold |
-| hysteresis step, largest | ≤ 2.6 mV | 2.20 mV | 3.09 mV (ss_cold) | schematic, run 1 | pending at ss_cold |
-| comparator offset sigma (30 samples, tt) | ≤ 2 mV | 1.58 mV | | schematic, run 1 | met |
-| SD high with no input, code 0, each of 30 samples | 0 ns | 0 | | schematic, run 1 | met |
-| margin above the tap, mean less 3 sigma (stretch) | ≥ 0 mV | -0.76 mV | | schematic, run 1 | missed (stretch) |
-| supply current, hysteresis code 7, with iref | ≤ 160 uA | 84.8 uA | | schematic, run 1 | met |
-| filter loop phase margin | ≥ 60 deg | 72.9 deg | 71.0 deg (ff_cold) | schematic, run 1 | met |
-| false SD over power-up | 0 | 0 | 0 at every corner | schematic, run 1 | met |
-| SD set after burst start, after power-up | ≤ 150 ns | 89.4 ns | 171.8 ns (ss_hot) | schematic, run 1 | pending at ss_hot |
+| filter drop at the lowest assert level | ≥ 15 mV | 16.89 mV | 13.8 mV (ff_cold) | schematic, CI run | pending at ff_cold |
+| square-law error at code 15 | ≤ 1.0 dB | 0.32 dB | 0.33 dB (ss_hot) | schematic, CI run | met |
+| assert-level drift, code 0 / 8 / 15, up | ≤ 1.3335 | | 1.371 / 1.325 / 1.319 (ss_hot) | schematic, CI run | code 0 pending |
+| assert-level drift, code 0 / 8 / 15, down | ≤ 1.3335 | | 1.295 / 1.253 / 1.239 (ff_cold) | schematic, CI run | met |
+| hysteresis step, smallest | ≥ 1.4 mV | 1.63 mV | 1.21 mV (ff_cold) | schematic, CI run | pending at ff_cold |
+| hysteresis step, largest | ≤ 2.6 mV | 2.20 mV | 3.09 mV (ss_cold) | schematic, CI run | pending at ss_cold |
+| comparator offset sigma (30 samples, tt) | ≤ 2 mV | 1.58 mV | | schematic, CI run | met |
+| SD high with no input, code 0, each of 30 samples | 0 ns | 0 | | schematic, CI run | met |
+| margin above the tap, mean less 3 sigma (stretch) | ≥ 0 mV | -0.76 mV | | schematic, CI run | missed (stretch) |
+| supply current, hysteresis code 7, with iref | ≤ 160 uA | 84.8 uA | | schematic, CI run | met |
+| filter loop phase margin | ≥ 60 deg | 72.9 deg | 71.0 deg (ff_cold) | schematic, CI run | met |
+| false SD over power-up | 0 | 0 | 0 at every corner | schematic, CI run | met |
+| SD set after burst start, after power-up | ≤ 150 ns | 89.6 ns | 172.4 ns (ss_hot) | schematic, CI run | pending at ss_hot |
 | model agreement; chatter (model) | ≤ 0.5 dB; 0 | | | no model yet | pending |
-| decoder: logic bench failures | 0 | 0 | | Icarus, run 1 | met |
+| decoder: logic bench failures | 0 | 0 | | Icarus, CI run | met |
 | decoder: routed, slack slow/fast | 0; ≥ 0 | | | no flow yet | pending |
 
 ### The project's own rows (second review of the plan)
 
 | figure | limit | tt | worst over corners | source, run | status |
 |---|---|---|---|---|---|
-| SD still set after the code-0 burst ends, hysteresis code 4, 30 samples | 0 ns | 0 in all 30 | | schematic, run 1 | met |
-| the same at hysteresis code 7 | 0 ns | 450 ns in 2 of 30 | | schematic, run 1 | open (pending) |
-| false SD on 100 mV supply steps in 10 ns, no input | 0 | 0 | 0 at every corner | schematic, run 1 | met |
-| SD lost on the same steps during a burst | 0 ns | 0 | 0 at every corner | schematic, run 1 | met |
-| constant-gm cell released from zero current: tail gate 5 us after | ≤ 2 mV | 0.0001 mV | 0.0001 mV | schematic, run 1 | met |
-| the same 2 us after | ≤ 5 mV | | 0.067 mV (ss_cold) | schematic, run 2 | met |
+| SD still set after the code-0 burst ends, hysteresis code 4, 30 samples | 0 ns | 0 in all 30 | | schematic, CI run | met |
+| the same at hysteresis code 7 | 0 ns | 450 ns in 2 of 30 | | schematic, CI run | open (pending) |
+| false SD on 100 mV supply steps in 10 ns, no input | 0 | 0 | 0 at every corner | schematic, CI run | met |
+| SD lost on the same steps during a burst | 0 ns | 0 | 0 at every corner | schematic, CI run | met |
+| constant-gm cell released from zero current: tail gate 5 us after | ≤ 2 mV | 0.0001 mV | 0.0001 mV | schematic, CI run | met |
+| the same 2 us after | ≤ 5 mV | | 0.067 mV (ss_cold) | schematic, CI run | met |
 
 ### Levels and headroom (levels run; figures not locked)
 
@@ -126,7 +125,9 @@ and the `signoff` command.
   the xschem cells, then the decoder's self-checking logic bench in Icarus (RTL and gates).
 
 `bash .ci/run` is what CI runs. It installs what is missing, runs `make test`, prints
-`signoff/pending`, and runs `signoff run` on each configuration in `signoff/`. CI_TIME
+`signoff/pending`, and runs `signoff run` on each configuration in `signoff/`. On this 8-core machine the CI run took 781 s (13 minutes), using
+78 CPU-minutes; from that CPU time, a 2-core machine would take about 40 minutes (an estimate, not
+run).
 
 ## Sign-off
 
