@@ -30,7 +30,7 @@
 *   is_str, is_dum : matched sunk Is, 1.95 uA each at tt (within 0.1% of each other from 0.5 to
 *            1.4 V; 2.7% below 2 uA because the cascoded units sit at VDS ~ 0.38 V)
 *
-* Operating point, tt (1.8 V, 27 C), from /work/runs/helper_b/bias_op.sp and optab.sp:
+* Operating point, tt (1.8 V, 27 C), from block operating-point runs (outside the repository):
 *   v(nb) 0.640, v(ncgm) 0.541, cgm cell: I_c 0.88 uA, v(ng) 0.409 (M1 gm/Id 24.8, IC ~ 0.25),
 *   v(ns) = I_c*R = 88 mV, v(pg) 1.156; cascode gates vc 1.09 V, vcg 1.04 V (tail diode drain nt
 *   0.35 V); start-up node su 12 mV (MSU off).

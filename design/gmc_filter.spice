@@ -16,8 +16,8 @@
 *   fb        inverting input; the top ties it to out (unity gain). It is a port so that the
 *             filter_loop bench can break the loop there (L to out, C to an AC source).
 *
-* Operating point, tt (1.8 V, 27 C), in = sq = 1.309 V (runs in /work/runs/helper_a: op_all.sp,
-* f_dc_final.sp, f_slew.sp, and benches/filter_loop.sp through wrap.sh):
+* Operating point, tt (1.8 V, 27 C), in = sq = 1.309 V (block runs with
+* the kit's tt models outside the repository, and benches/filter_loop.sp):
 *   tail 4.1 uA at 0.84 V; input devices 2.04 uA each, Vgs = 0.47 V, gm = 39.9 uS (gm/Id 19.5);
 *   mirror Vsg = 0.54 V (dg = 1.26 V). Cf/gm = 42.6 ns (tt), ~58 ns at ss_hot (cap high);
 *   step response 63 % in 48 ns (63 ns at ss_hot). Slew 1.8 V/us falling, 2.1 V/us rising.

@@ -17,8 +17,8 @@
 *   zero      RL' node of the replica M4a+M4b; the threshold string and its Is = 2 uA hang from it
 *             (RL and RL' each carry I0 + Is)
 *
-* Operating point, tt (1.8 V, 27 C), Id = Is = 2 uA, gmc_filter on sq (runs in
-* /work/runs/helper_a: op_all.sp, ac_k.sp, sq_table.sp through wrap.sh):
+* Operating point, tt (1.8 V, 27 C), Id = Is = 2 uA, gmc_filter on sq (block runs
+* with the kit's tt models outside the repository: operating point, AC coupling, burst table):
 *   vb = 0.484 V; I0 = 13.0 uA in M1+M2 (6.52 uA each), the same in M4a+M4b;
 *   M1: gm = 157 uS, gm/Id = 24.1 /V (the kit's weak-inversion ceiling is ~27 /V): IC ~ 0.13;
 *   sq = zero = 1.309 V; RL*I0 = 0.43 V; M1 Vds - Vdsat = 1.27 V idle, 0.92 V at the lowest sq
