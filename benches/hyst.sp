@@ -2,7 +2,8 @@
 * benches/make_hyst.py; rerun it rather than editing). Up/down ramps at 0.01 mV/ns at
 * hysteresis codes 0-7, at the tap levels of threshold codes 0, 8 and 15. Prints the loop
 * width at each pair of codes (loop_THR_HYST_mv); benches/hyst_steps.py then prints
-* step_min_mv / step_max_mv, the smallest and largest widening of the loop per code step.
+* step_min_mv / step_max_mv, the smallest and largest widening of the loop per code step,
+* and mean_step_min_mv / mean_step_max_mv, the widening from code 0 to 7 over seven steps.
 .include ../design/euclos.spice
 .param vdd=1.8
 Vdd vdd 0 {vdd}

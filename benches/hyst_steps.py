@@ -1,12 +1,13 @@
 #!/usr/bin/env python3
 """Post script of the hyst bench: the loop widths it printed (loop_THR_HYST_mv in run.log, in
-$SIGNOFF_DIR) give step_min_mv and step_max_mv. A missing, failed or garbled width fails."""
+$SIGNOFF_DIR) give step_min_mv and step_max_mv (each code step), and mean_step_min_mv and
+mean_step_max_mv (code 0 to code 7 over seven steps). A missing, failed or garbled width fails."""
 import os
 import re
 import sys
 from pathlib import Path
 
-from euclos_model.measure import MeasureError, hysteresis_steps
+from euclos_model.measure import MeasureError, hysteresis_mean_steps, hysteresis_steps
 
 LINE = re.compile(r"^\s*loop_(\d+)_(\d+)_mv\s*=\s*(\S+)\s*$")
 
@@ -23,6 +24,9 @@ def main():
     low, high = hysteresis_steps(loops)
     print(f"step_min_mv = {low:.4g}")
     print(f"step_max_mv = {high:.4g}")
+    mean_low, mean_high = hysteresis_mean_steps(loops)
+    print(f"mean_step_min_mv = {mean_low:.4g}")
+    print(f"mean_step_max_mv = {mean_high:.4g}")
 
 
 if __name__ == "__main__":

@@ -123,6 +123,30 @@ def test_hysteresis_steps_fail_on_a_missing_code():
         m.hysteresis_steps(loops)
 
 
+def test_hysteresis_mean_steps_known_answer_and_both_orders():
+    # code 0 at 0.7 mV, then 2.0 mV a step (threshold 0) and 2.4 mV a step (threshold 8)
+    loops = {(0, h): 0.7 + 2.0 * h for h in range(8)}
+    loops.update({(8, h): 0.7 + 2.4 * h for h in range(8)})
+    assert m.hysteresis_mean_steps(loops) == (pytest.approx(2.0), pytest.approx(2.4))
+    swapped = {(0, h): 0.7 + 2.4 * h for h in range(8)}
+    swapped.update({(8, h): 0.7 + 2.0 * h for h in range(8)})
+    assert m.hysteresis_mean_steps(swapped) == (pytest.approx(2.0), pytest.approx(2.4))
+    # a loop that narrows as the code rises (feedback of the wrong sign) gives a negative mean
+    narrowing = {(0, h): 0.4 - 0.1 * h for h in range(8)}
+    assert m.hysteresis_mean_steps(narrowing) == (pytest.approx(-0.1), pytest.approx(-0.1))
+
+
+def test_hysteresis_mean_steps_fail_on_a_missing_or_garbled_width():
+    with pytest.raises(m.MeasureError):
+        m.hysteresis_mean_steps({(0, h): 2.0 * h for h in range(7)})
+    with pytest.raises(m.MeasureError):
+        m.hysteresis_mean_steps({})
+    garbled = {(0, h): 2.0 * h for h in range(8)}
+    garbled[0, 7] = float("nan")
+    with pytest.raises(m.MeasureError):
+        m.hysteresis_mean_steps(garbled)
+
+
 def test_first_crossing_interpolates_and_tells_rise_from_fall():
     times = [0.0, 1.0, 2.0, 3.0, 4.0]
     values = [0.0, 0.0, 1.8, 1.8, 0.0]

@@ -199,6 +199,25 @@ def hysteresis_steps(loops_mv, codes=8):
     return min(steps), max(steps)
 
 
+def hysteresis_mean_steps(loops_mv, codes=8):
+    """Smallest and largest mean widening of the loop per hysteresis code step, from code 0 to the
+    top code, over the threshold codes: (loop[top] - loop[0]) / (codes - 1) for each.
+
+    It is the DAC's scale seen at the comparator's input, apart from the first step's departure.
+    Every threshold code present must have codes 0 and codes-1, else the measurement fails.
+    """
+    if not loops_mv:
+        raise MeasureError("no loop widths")
+    means = []
+    for thr in sorted({thr for thr, _ in loops_mv}):
+        missing = [h for h in (0, codes - 1) if (thr, h) not in loops_mv]
+        if missing:
+            raise MeasureError(f"threshold code {thr} lacks hysteresis codes {missing}")
+        low, top = _checked([loops_mv[thr, 0], loops_mv[thr, codes - 1]], "loop width")
+        means.append((top - low) / (codes - 1))
+    return min(means), max(means)
+
+
 def first_crossing(times, values, threshold, after, rising):
     """Time of the first crossing of threshold (rising or falling) at or after `after`, linearly
     interpolated between samples. None crossing there is an error."""
