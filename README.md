@@ -38,12 +38,17 @@ Every figure is from the schematic: xschem's netlist of each leaf cell, with jun
 estimated wire loads, plus the decoder's gate netlist on the kit's cells. Nothing is drawn or
 extracted yet, and there is no model yet. Runs:
 
-- **CI run**: `bash .ci/run` on a clean clone of commit 7f4a854, with `../shared` beside it,
+- **CI run**: `bash .ci/run` on a clean clone of commit b0f7247, with `../shared` beside it,
   CI=true and an empty HOME. It ran the whole configuration at all four corners: tt; ss_hot at
   1.62 V and 125 C; ss_cold at 1.62 V and -40 C; ff_cold at 1.98 V and -40 C. Resistors and
-  capacitors were high at ss and low at ff. It also ran the two planted faults.
-  - The start-up fault (the start-up switch's source left open) was caught.
-  - The hysteresis fault could not be judged, because its row fails at ff_cold without it.
+  capacitors were high at ss and low at ff. It ended SIGNOFF OPEN.
+- **spec run**: `signoff run signoff/euclos.toml --only faults,spec` on commit 568f5f4, which
+  adds the hysteresis mean-step rows to the same circuits. It ran every row at the four corners,
+  and both planted faults, and gave the same figures as the CI run in every row that both have.
+  - The start-up fault (the start-up switch's source left open) was caught by
+    cgm_startup_settled: 585 mV at ss_cold against 2 mV at most.
+  - The hysteresis fault (the feedback pair's drains swapped) was caught by hyst_mean_step_min:
+    the loop narrows as the code rises, -0.10 mV a step at ss_hot against 1.4 mV at least.
 - **levels run**: `signoff sim signoff/euclos.toml levels --corner C` for each corner C, on
   commit fa2c6f3, which has the same circuits. It gives the per-corner levels and headroom
   below, and the code-8 assert level that sd_burst uses. Its assert levels equal the CI run's.
@@ -65,8 +70,8 @@ extracted yet, and there is no model yet. Runs:
 | square-law error at code 15 | ≤ 1.0 dB | 0.32 dB | 0.33 dB (ss_hot) | schematic, CI run | met |
 | assert-level drift, code 0 / 8 / 15, up | ≤ 1.3335 | | 1.371 / 1.325 / 1.319 (ss_hot) | schematic, CI run | code 0 pending |
 | assert-level drift, code 0 / 8 / 15, down | ≤ 1.3335 | | 1.295 / 1.253 / 1.239 (ff_cold) | schematic, CI run | met |
-| hysteresis step, smallest | ≥ 1.4 mV | 1.63 mV | 1.21 mV (ff_cold) | schematic, CI run | pending at ff_cold |
-| hysteresis step, largest | ≤ 2.6 mV | 2.20 mV | 3.09 mV (ss_cold) | schematic, CI run | pending at ss_cold |
+| hysteresis step, smallest | ≥ 1.4 mV | 1.66 mV | 1.21 mV (ff_cold) | schematic, spec run | pending at ff_cold |
+| hysteresis step, largest | ≤ 2.6 mV | 2.08 mV | 3.09 mV (ss_cold) | schematic, spec run | pending at ss_cold |
 | comparator offset sigma (30 samples, tt) | ≤ 2 mV | 1.58 mV | | schematic, CI run | met |
 | SD high with no input, code 0, each of 30 samples | 0 ns | 0 | | schematic, CI run | met |
 | margin above the tap, mean less 3 sigma (stretch) | ≥ 0 mV | -0.76 mV | | schematic, CI run | missed (stretch) |
@@ -86,6 +91,8 @@ extracted yet, and there is no model yet. Runs:
 | the same at hysteresis code 7 | 0 ns | 450 ns in 2 of 30 | | schematic, CI run | open (pending) |
 | false SD on 100 mV supply steps in 10 ns, no input | 0 | 0 | 0 at every corner | schematic, CI run | met |
 | SD lost on the same steps during a burst | 0 ns | 0 | 0 at every corner | schematic, CI run | met |
+| hysteresis mean step, code 0 to 7, smallest over threshold codes 0, 8, 15 | ≥ 1.4 mV | 1.94 mV | 1.55 mV (ff_cold) | schematic, spec run | met |
+| the same, largest | ≤ 2.6 mV | 1.99 mV | 2.55 mV (ss_cold) | schematic, spec run | met |
 | constant-gm cell released from zero current: tail gate 5 us after | ≤ 2 mV | 0.0001 mV | 0.0001 mV | schematic, CI run | met |
 | the same 2 us after | ≤ 5 mV | | 0.067 mV (ss_cold) | schematic, CI run | met |
 
@@ -125,9 +132,10 @@ and the `signoff` command.
   the xschem cells, then the decoder's self-checking logic bench in Icarus (RTL and gates).
 
 `bash .ci/run` is what CI runs. It installs what is missing, runs `make test`, prints
-`signoff/pending`, and runs `signoff run` on each configuration in `signoff/`. On this 8-core machine the CI run took 781 s (13 minutes), using
-78 CPU-minutes; from that CPU time, a 2-core machine would take about 40 minutes (an estimate, not
-run).
+`signoff/pending`, and runs `signoff run` on each configuration in `signoff/`. On this 8-core
+machine the CI run (commit b0f7247) took 573 s, under 10 minutes. An earlier CI run, on commit
+7f4a854 with the same circuits, took 781 s and 78 CPU-minutes; from that CPU time a 2-core machine
+would take about 40 minutes (an estimate, not run).
 
 ## Sign-off
 
