@@ -12,7 +12,8 @@
 *     density as the preamp input pair, body tied to source), K = 8, res_high_po R. In weak
 *     inversion I_c*R = n*UT*ln(K) and gm(M1) = I_c/(n*UT) = ln(K)/R, so a pair device m = 5
 *     times M1 at the same density has gm1 = m*ln(K)/R over temperature and process; the
-*     hysteresis step 2*Iu/gm1 then goes as R (1.47-2.49 mV/code over the four corners).
+*     hysteresis step 2*Iu/gm1 then goes as R (mean step 1.55-2.55 mV/code over the four
+*     corners, hyst bench, the README's spec run).
 *     I_c (~0.9 uA at tt) is copied by a pfet_01v8_lvt into a cascoded nfet_01v8 diode, the
 *     tail unit: ncgm. The comparator's tail is 10 of these units.
 *   - Start-up (D8), part of the cell: a detector node su (1 uA pull-up from the iref mirror,

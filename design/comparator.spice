@@ -28,10 +28,12 @@
 *   nb       : unit nfet mirror gate (bias block), feeds the DAC unit stacks
 *   ncgm     : tail-unit gate from the constant-gm cell (bias block), ~0.9 uA per unit at tt
 *   out      : CMOS output, drives one sky130_fd_sc_hd__inv_2 gate
-* Operating point, tt (inputs 1.2 V): tail 9.1 uA, pair 4.6 uA/side at gm/Id 24.8, load Vsg
-*   0.61 V (gm/Id 10.9), stage 2 ~3 uA per branch; supply 17.4 uA (out low, code 7) / 13.9 uA
-*   (out high). Step 1.90-2.04 mV/code at tt; delay 19-20 ns (tt), 23 ns (ss_hot) for a
-*   0.3 mV/ns ramp. Offset sigma 1.35 mV (tt_mm, 30 seeds, code 0, centre of 0.1 mV/ns ramps).
+* Operating point, tt (inputs 1.2 V), from block runs outside the repository: tail 9.1 uA, pair
+*   4.6 uA/side at gm/Id 24.8, load Vsg 0.61 V (gm/Id 10.9), stage 2 ~3 uA per branch; supply
+*   17.4 uA (out low, code 7) / 13.9 uA (out high); delay 19-20 ns (tt), 23 ns (ss_hot) for a
+*   0.3 mV/ns ramp. In the chain (hyst and cmp_offset benches, the README's spec run): step
+*   1.66-2.08 mV/code at tt, mean step 1.55-2.55 mV/code over the corners; offset sigma 1.58 mV
+*   (30 samples, code 4).
 * Wire loads: estimated, 1 fF on each internal net, 5 fF on `out` (the inter-block net it
 * drives), plain C elements until drawn.
 

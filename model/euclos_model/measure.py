@@ -181,21 +181,28 @@ def _time_where(times, values, start, stop, test):
     return total
 
 
+def _loop_widths(loops_mv, codes):
+    """The loop widths of each threshold code, in hysteresis code order: {thr: [w0, ..., w(codes-1)]}.
+    Every threshold code present must have all hysteresis codes 0..codes-1, else it fails."""
+    if not loops_mv:
+        raise MeasureError("no loop widths")
+    rows = {}
+    for thr in sorted({thr for thr, _ in loops_mv}):
+        missing = [h for h in range(codes) if (thr, h) not in loops_mv]
+        if missing:
+            raise MeasureError(f"threshold code {thr} lacks hysteresis codes {missing}")
+        rows[thr] = _checked([loops_mv[thr, h] for h in range(codes)], "loop width")
+    return rows
+
+
 def hysteresis_steps(loops_mv, codes=8):
     """Smallest and largest widening of the loop per hysteresis code step.
 
     loops_mv maps (threshold code, hysteresis code) to the loop width in mV; every threshold code
     present must have all hysteresis codes 0..codes-1, else the measurement fails.
     """
-    if not loops_mv:
-        raise MeasureError("no loop widths")
-    steps = []
-    for thr in sorted({thr for thr, _ in loops_mv}):
-        missing = [h for h in range(codes) if (thr, h) not in loops_mv]
-        if missing:
-            raise MeasureError(f"threshold code {thr} lacks hysteresis codes {missing}")
-        widths = _checked([loops_mv[thr, h] for h in range(codes)], "loop width")
-        steps += [b - a for a, b in zip(widths, widths[1:])]
+    steps = [b - a for widths in _loop_widths(loops_mv, codes).values()
+             for a, b in zip(widths, widths[1:])]
     return min(steps), max(steps)
 
 
@@ -204,17 +211,10 @@ def hysteresis_mean_steps(loops_mv, codes=8):
     top code, over the threshold codes: (loop[top] - loop[0]) / (codes - 1) for each.
 
     It is the DAC's scale seen at the comparator's input, apart from the first step's departure.
-    Every threshold code present must have codes 0 and codes-1, else the measurement fails.
+    The same loop widths as hysteresis_steps, with the same checks.
     """
-    if not loops_mv:
-        raise MeasureError("no loop widths")
-    means = []
-    for thr in sorted({thr for thr, _ in loops_mv}):
-        missing = [h for h in (0, codes - 1) if (thr, h) not in loops_mv]
-        if missing:
-            raise MeasureError(f"threshold code {thr} lacks hysteresis codes {missing}")
-        low, top = _checked([loops_mv[thr, 0], loops_mv[thr, codes - 1]], "loop width")
-        means.append((top - low) / (codes - 1))
+    means = [(widths[-1] - widths[0]) / (codes - 1)
+             for widths in _loop_widths(loops_mv, codes).values()]
     return min(means), max(means)
 
 
