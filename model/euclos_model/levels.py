@@ -97,13 +97,22 @@ def threshold_deck(env, root, vth_volts, hyst=4, rate_mv_per_ns=0.005, span_mv=(
     return "\n".join(lines) + "\n"
 
 
-# Devices whose saturation margin (Vds - Vdsat) bounds each input pair's range: the tail at the
+# Saturation margin (Vds - Vdsat) of the device that bounds each input pair's range: the tail at the
 # lowest input level, the diode-side input device at the highest (architecture, Levels; D1, D6).
+# The filter stays a schematic, so its devices are probed by name. The comparator is simulated
+# extracted, where devices are renumbered (design review, L10): its Vds come from node voltages
+# (tail t, diode-side drain d1), and each Vdsat from the bias block's device at the same density
+# (XMT is the tail unit's copy, W=16 L=4 on ncgm; XM1 is the constant-gm device at the input pair's
+# current density, W=16 L=1).
+FILTER_TAIL = "@m.xfilt.xt1.msky130_fd_pr__nfet_01v8"
+FILTER_INPUT = "@m.xfilt.xm1.msky130_fd_pr__nfet_01v8_lvt"
+CMP_TAIL_REPLICA = "@m.xbias.xmt.msky130_fd_pr__nfet_01v8"
+CMP_INPUT_REPLICA = "@m.xbias.xm1.msky130_fd_pr__nfet_01v8_lvt"
 HEADROOM = {
-    "filter_low": "@m.xfilt.xt1.msky130_fd_pr__nfet_01v8",
-    "filter_high": "@m.xfilt.xm1.msky130_fd_pr__nfet_01v8_lvt",
-    "cmp_low": "@m.xcmp.xt0.msky130_fd_pr__nfet_01v8",
-    "cmp_high": "@m.xcmp.xma0.msky130_fd_pr__nfet_01v8_lvt",
+    "filter_low": f"{FILTER_TAIL}[vds] - {FILTER_TAIL}[vdsat]",
+    "filter_high": f"{FILTER_INPUT}[vds] - {FILTER_INPUT}[vdsat]",
+    "cmp_low": f"v(xcmp.t) - {CMP_TAIL_REPLICA}[vdsat]",
+    "cmp_high": f"v(xcmp.d1) - v(xcmp.t) - {CMP_INPUT_REPLICA}[vdsat]",
 }
 
 
@@ -117,9 +126,9 @@ def headroom_deck(env, root, low_v, high_v):
     for tag, code, level in (("low", 15, low_v), ("high", 0, high_v)):
         lines += [f"alter vthr{b} dc={vdd if code >> b & 1 else 0}" for b in range(4)]
         lines += [f"alter vramp dc={level:.6f}", "op"]
-        for name, device in HEADROOM.items():
+        for name, margin in HEADROOM.items():
             if name.endswith(tag):
-                lines += [f"let hr_{name} = ({device}[vds] - {device}[vdsat]) * 1e3", f"print hr_{name}"]
+                lines += [f"let hr_{name} = ({margin}) * 1e3", f"print hr_{name}"]
         lines.append("destroy all")
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
