@@ -2,13 +2,15 @@
 #   make chain     the main job: the whole chain at typical, printing SD timing (sd_burst bench)
 #   make test      venv, decoder RTL and netlists from source, pytest, the decoder's logic bench
 #   make signoff   signoff run on the configuration (minutes; only SIGNOFF PASS is signed off)
+#   make crossings, make mismatch-record, make zero-sigma: the recorded runs outside CI; each writes
+#                  its committed table in records/ (see records/*.py)
 SHELL := bash
 export TMPDIR := /tmp
 export TERM := xterm
 PY := build/venv/bin/python
 CONFIG := signoff/euclos.toml
 
-.PHONY: all venv netlists schematics test chain signoff string logic-sim clean
+.PHONY: all venv netlists schematics test chain signoff string logic-sim clean crossings mismatch-record zero-sigma
 all: netlists
 
 build/venv/done: model/pyproject.toml
@@ -56,6 +58,27 @@ chain: venv netlists
 
 signoff: venv netlists
 	signoff run $(CONFIG)
+
+# Recorded runs (outside CI). RECORD_J: cores for signoff; the label names the commit it ran on.
+RECORD_J ?= 4
+RUN_LABEL = $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- design benches model signoff || echo ' with uncommitted changes'), $$(date -u +%F)
+CROSSINGS := tt,ff_hot_lv,ss_cold_hv,ff_cold_rhigh,ss_hot_rlow
+crossings: venv netlists
+	signoff sim records/crossings.toml filter_loop cgm_start levels sd_burst hyst --corner $(CROSSINGS) \
+	    -j $(RECORD_J) --out build/records/crossings
+	python3 records/crossings.py "make crossings on $(RUN_LABEL)" \
+	    records/crossings.toml:build/records/crossings > build/records/crossings.md
+	cp build/records/crossings.md records/crossings.md
+
+mismatch-record: venv netlists
+	signoff sim records/mismatch.toml levels --corner tt --samples 30 -j $(RECORD_J) --out build/records/mismatch
+	python3 records/mismatch.py "make mismatch-record on $(RUN_LABEL)" build/records/mismatch > build/records/mismatch.md
+	cp build/records/mismatch.md records/mismatch.md
+
+zero-sigma: venv netlists
+	signoff sim records/zero_sigma.toml zero_sigma --corner tt -j 1 --out build/records/zero_sigma
+	python3 records/zero_sigma.py "make zero-sigma on $(RUN_LABEL)" build/records/zero_sigma > build/records/zero_sigma.md
+	cp build/records/zero_sigma.md records/zero_sigma.md
 
 clean:
 	rm -rf build
