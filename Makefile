@@ -1,6 +1,7 @@
 # EUCLOS: loss-of-signal detector IP on SKY130. Builds from source; `make test` is the test command.
 #   make chain     the main job: the whole chain at typical, printing SD timing (sd_burst bench)
 #   make test      venv, decoder RTL and netlists from source, pytest, the decoder's logic bench
+#   make layout    the drawn comparator: build/layout/comparator.gds (make layout-png: its PNG in docs/)
 #   make signoff   signoff run on the configuration (minutes; only SIGNOFF PASS is signed off)
 #   make crossings, make mismatch-record, make zero-sigma: the recorded runs outside CI; each writes
 #                  its committed table in records/ (see records/*.py)
@@ -10,7 +11,7 @@ export TERM := xterm
 PY := build/venv/bin/python
 CONFIG := signoff/euclos.toml
 
-.PHONY: all venv netlists schematics test chain signoff string logic-sim clean crossings mismatch-record zero-sigma
+.PHONY: all venv netlists schematics test chain signoff string logic-sim clean crossings mismatch-record zero-sigma layout layout-png
 all: netlists
 
 build/venv/done: model/pyproject.toml
@@ -40,11 +41,25 @@ build/xschem/%.spice: design/%.spice design/spice_to_xschem.py
 	grep -q '^.subckt $*' $@
 schematics: $(XCELLS:%=build/xschem/%.spice)
 
-netlists: build/design/thr_decoder.spice schematics
+netlists: build/design/thr_decoder.spice schematics layout
 
 # The threshold string is typed out from the measured squarer transfer (see design/thr_taps.py).
 string:
 	python3 design/thr_taps.py > design/thr_string.spice
+
+# The comparator drawn in Magic Tcl (layout/comparator.tcl): the GDS under build/ (never
+# committed). `make layout-png` renders the small PNG committed in docs/ (layout/png.py, with
+# KLayout's Python module in $PYTHON_EXE).
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+PYTHON_EXE ?= python3
+build/layout/comparator.gds: layout/comparator.tcl
+	mkdir -p build/layout
+	rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/comparator.tcl < /dev/null > build/layout/magic.log 2>&1
+	test -s $@
+layout: build/layout/comparator.gds
+layout-png: layout
+	$(PYTHON_EXE) layout/png.py build/layout/comparator.gds docs/comparator_layout.png
 
 logic-sim: build/rtl/thr_decoder.v
 	bash rtl/logic_sim.sh

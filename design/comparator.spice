@@ -34,8 +34,8 @@
 *   0.3 mV/ns ramp. In the chain (hyst and cmp_offset benches, the README's spec run): step
 *   1.66-2.08 mV/code at tt, mean step 1.55-2.55 mV/code over the corners; offset sigma 1.58 mV
 *   (30 samples, code 4).
-* Wire loads: estimated, 1 fF on each internal net, 5 fF on `out` (the inter-block net it
-* drives), plain C elements until drawn.
+* Wire loads: none here. The block is drawn (layout/comparator.tcl); its extracted netlist, with
+* the wiring capacitance, stands in for this one wherever the layout key is set.
 
 .subckt comparator vdd vss inp inn hyst0 hyst1 hyst2 nb ncgm out
 
@@ -170,15 +170,4 @@ XU234 u23_4 nb u23_5 vss sky130_fd_pr__nfet_01v8 L=2 W=2 nf=1 ad=0.58 as=0.58 pd
 XU235 u23_5 nb u23_6 vss sky130_fd_pr__nfet_01v8 L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XU236 u23_6 nb u23_7 vss sky130_fd_pr__nfet_01v8 L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XU237 u23_7 nb vss vss sky130_fd_pr__nfet_01v8 L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-
-* ---- estimated wire loads
-Cw_t t vss 1f
-Cw_d1 d1 vss 1f
-Cw_d2 d2 vss 1f
-Cw_n2 n2 vss 1f
-Cw_pu pu vss 1f
-Cw_s2 s2 vss 1f
-Cw_outb outb vss 1f
-Cw_th th vss 1f
-Cw_out out vss 5f
 .ends comparator
