@@ -2,11 +2,21 @@
 *
 * What it does
 *   - Takes the 10 uA bench reference current into an nfet diode of 10 unit devices; its gate is
-*     `nb`, the unit-mirror gate voltage used by the filter OTA tail (4 units) and by the
+*     `nb`, the unit-mirror gate voltage used by the filter OTA tail (8 units) and by the
 *     comparator's hysteresis DAC (series stacks of 8 units, 1/8 uA each).
-*   - Copies it into the squarer: `id_sq` SOURCES Id = 2 uA (pfet_01v8_lvt mirror) into the
-*     diode replica node vb (0.45-0.6 V); `is_str` and `is_dum` SINK Is = 2 uA each (two matched
-*     cascoded copies: one from the bottom of the threshold string, one from sq).
+*   - Sets the chain's level law (L5, L6, L8). The squarer's conversion goes as
+*     RL*I0/(n*UT)^2 and the taps as Is*Rtap, so fixed copies of iref made the assert level
+*     grow as T (1.371 times its typical value at ss_hot, code 0) and the code-0 drop fall with
+*     the resistors (13.8 mV at ff_cold). Here:
+*       . `id_sq` SOURCES Id = 2 x I_c of the constant-gm cell (below) into the squarer's diode
+*         replica vb: I0 goes as n*UT*ln(K)/R, so the conversion goes as (RL/R)/(n*UT): the
+*         resistors cancel and one power of T is left;
+*       . `is_str` and `is_dum` SINK Is = Vgs/RV from a self-biased Vgs/R cell (two matched
+*         cascoded copies: one from the bottom of the threshold string, one from sq): the taps
+*         go as Vgs*(Rtap/RV), so the resistors cancel and the taps fall with temperature as
+*         Vgs does (0.558 V at tt, 0.483 V at ss_hot), against the conversion's 1/T.
+*       The assert level then goes as sqrt(Vgs*n*UT): 1.22 times its typical value at ss_hot and
+*       1/1.22 at ss_cold (code 0, levels bench), and the code-0 drop holds at every corner.
 *   - Makes `ncgm`, the gate voltage of the comparator preamp's tail, from a constant-gm cell:
 *     a weak-inversion beta multiplier of nfet_01v8_lvt (the SAME device, length and current
 *     density as the preamp input pair, body tied to source), K = 8, res_high_po R. In weak
@@ -27,18 +37,19 @@
 *   ncgm   : comparator tail-unit gate. TAIL UNIT = sky130_fd_pr__nfet_01v8 L=4 W=16 (changed
 *            from a 1 uA W=2 L=2 default: W/L = 4 for Vdsat ~ 0.06 V, L=4 for a tail current
 *            that moves little with the input common mode); 0.54 V at tt, ~0.9 uA per unit
-*   id_sq  : sourced 2 uA (1.98 uA at tt into 0.55 V)
-*   is_str, is_dum : matched sunk Is, 1.95 uA each at tt (within 0.1% of each other from 0.5 to
-*            1.4 V; 2.7% below 2 uA because the cascoded units sit at VDS ~ 0.38 V)
+*   id_sq  : sourced 2 x I_c, 1.76 uA at tt into vb = 0.49 V
+*   is_str, is_dum : matched sunk Is = Vgs/RV, 1.89 uA each at tt (the units sit at VDS ~ 0.4 V
+*            under their cascodes, 9 % below the 2.07 uA of the cell's own diode at 1.08 V)
 *
 * Operating point, tt (1.8 V, 27 C), from block operating-point runs (outside the repository):
 *   v(nb) 0.640, v(ncgm) 0.541, cgm cell: I_c 0.88 uA, v(ng) 0.409 (M1 gm/Id 24.8, IC ~ 0.25),
 *   v(ns) = I_c*R = 88 mV, v(pg) 1.156; cascode gates vc 1.09 V, vcg 1.04 V (tail diode drain nt
-*   0.35 V); start-up node su 12 mV (MSU off).
-* Supply current from vdd, tt (idd.sp, transient): 19.8 uA including iref (iref 10, cgm cell
-*   2 x 0.88, ncgm diode 0.88, its cascode gate 0.88, id_sq 2 + 2, cascode gate vc 1, start-up
-*   detector 1), plus the 4 uA of Is that the squarer's resistors carry into is_str/is_dum:
-*   23.8 uA of the 25 uA budget.
+*   0.35 V); start-up node su 12 mV (MSU off). Vgs/R cell: v(nvr) 0.558 (RV = 281 kohm, 1.99 uA),
+*   v(vx) 1.080, v(vp) 1.270, its start-up node sv 12 mV (MSV off). Whole-chain operating point,
+*   tt, no input (a deck outside the repository on the levels bench's netlists).
+* Supply current from vdd, tt: iref 10, pid diode 2, cgm cell 2 x 0.88, ncgm diode 0.88, its
+*   cascode gate 0.88, id_sq 1.76, cascode gate vc 1, start-up detectors 1 + 1, Vgs/R cell
+*   2.07 + 1.99, plus the 3.8 uA of Is that the squarer's resistors carry into is_str/is_dum.
 *
 * Wire loads: estimated, 1 fF on each internal net and 5 fF on each inter-block net this block
 * drives (plain C elements, until drawn).
@@ -61,13 +72,17 @@ XMR9 iref nb vss vss sky130_fd_pr__nfet_01v8 L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.5
 RSTRAP iref nb sky130_fd_pr__res_generic_m1 w=0.5 l=1
 
 * ---- Is sinks: 2 units each, matched (interleave in layout), each under a cascode ----
+* Units are copies of the Vgs/R cell's diode units (W = 8, L = 2, ~0.95 uA each). W = 8 rather
+* than 2: four times the area halves their Vt spread, which reached the zero level through RL
+* (a quarter of its variance with W = 2, records/zero_sigma.md); VDS ~ 0.4 V still holds them
+* saturated (Vdsat ~ 0.1 V).
 * The cascode holds the units' drains at ~0.38 V whatever the pin voltage (is_str 0.5-1.2 V,
 * is_dum 0.9-1.4 V): without it the L=2 units differ by ~6% over that VDS difference (met in
 * bias_op: 1.97 against 2.10 uA), i.e. ~4 mV of zero-level error through RL.
-XMS0 cs nb vss vss sky130_fd_pr__nfet_01v8 L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMS1 cs nb vss vss sky130_fd_pr__nfet_01v8 L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMD0 cd nb vss vss sky130_fd_pr__nfet_01v8 L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMD1 cd nb vss vss sky130_fd_pr__nfet_01v8 L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMS0 cs nvr vss vss sky130_fd_pr__nfet_01v8 L=2 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMS1 cs nvr vss vss sky130_fd_pr__nfet_01v8 L=2 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMD0 cd nvr vss vss sky130_fd_pr__nfet_01v8 L=2 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMD1 cd nvr vss vss sky130_fd_pr__nfet_01v8 L=2 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 * cascodes: W/L = 4 (Vgs ~ 0.1 V below the unit's at 2 uA), L=1 for their own output resistance
 XCS is_str vc cs vss sky130_fd_pr__nfet_01v8 L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XCD is_dum vc cd vss sky130_fd_pr__nfet_01v8 L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -76,16 +91,18 @@ XCD is_dum vc cd vss sky130_fd_pr__nfet_01v8 L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.5
 * the diode's, the same for both pins) and the pins work down to ~0.5 V.
 XMC vc vc vss vss sky130_fd_pr__nfet_01v8 L=14 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
-* ---- Id source: 2 units sink from a pfet diode, pfet copy sources into vb ----
+* ---- pid: 2 units of nb sink from a pfet diode (1 uA copies for vc and the start-up detectors);
+* ---- Id source: two copies of the constant-gm cell's pfet (same W, L as XP2) into vb ----
 XMI0 pid nb vss vss sky130_fd_pr__nfet_01v8 L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMI1 pid nb vss vss sky130_fd_pr__nfet_01v8 L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * pfet_01v8_lvt L=4 (Vsg ~ 0.7 V): with pfet_01v8 (Vsg 1.32 V at ss_cold) the sinking units sat
 * at VDS = 0.3 V and Id fell 5%; L=4 keeps the VSD difference (diode ~0.7 V, out ~1.0-1.3 V)
 * to ~1-2% of current.
+* XPO0/XPO1 sit on pg, not pid: Id = 2 x I_c (n*UT*ln(K)/R) makes I0 follow T/R (see the top).
 XPI0 pid pid vdd vdd sky130_fd_pr__pfet_01v8_lvt L=4 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XPI1 pid pid vdd vdd sky130_fd_pr__pfet_01v8_lvt L=4 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XPO0 id_sq pid vdd vdd sky130_fd_pr__pfet_01v8_lvt L=4 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XPO1 id_sq pid vdd vdd sky130_fd_pr__pfet_01v8_lvt L=4 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XPO0 id_sq pg vdd vdd sky130_fd_pr__pfet_01v8_lvt L=4 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XPO1 id_sq pg vdd vdd sky130_fd_pr__pfet_01v8_lvt L=4 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * 1 uA for the cascode gate diode
 XPC vc pid vdd vdd sky130_fd_pr__pfet_01v8_lvt L=4 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
@@ -137,6 +154,37 @@ XSD1 su ncgm vss vss sky130_fd_pr__nfet_01v8 L=4 W=16 nf=1 ad=4.64 as=4.64 pd=32
 XSD2 su ncgm vss vss sky130_fd_pr__nfet_01v8 L=4 W=16 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 XSD3 su ncgm vss vss sky130_fd_pr__nfet_01v8 L=4 W=16 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 XMSU pg su ng vss sky130_fd_pr__nfet_01v8 L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* ---- Vgs/R cell: Is = Vgs(MV1)/RV (self-biased) ----
+* MV1 (two W = 8, L = 2 units, the sinks' unit) takes the pfet copy PV1 of the current in RV;
+* the lvt follower MV2 puts MV1's Vgs across RV (its source is nvr, MV1's gate), so the loop
+* settles where I*RV = Vgs(MV1 at I): 1.99 uA at tt. The taps go as Vgs*Rtap/RV (resistor
+* corners cancel), falling with temperature as Vgs. The loop (MV1 gain at vx, MV2 follower)
+* is compensated by CV on vx (1.46 pF). MV2 is lvt (Vgs ~ 0.5 V) so vx ~ 1.1 V leaves PV1
+* saturated at 1.62 V.
+XMV1a vx nvr vss vss sky130_fd_pr__nfet_01v8 L=2 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMV1b vx nvr vss vss sky130_fd_pr__nfet_01v8 L=2 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMV2 vp vx nvr nvr sky130_fd_pr__nfet_01v8_lvt L=2 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XRV1 nvr vr1 vss sky130_fd_pr__res_high_po w=1 l=215
+XRV2 vr1 vr2 vss sky130_fd_pr__res_high_po w=1 l=215
+XRV3 vr2 vr3 vss sky130_fd_pr__res_high_po w=1 l=215
+XRV4 vr3 vss vss sky130_fd_pr__res_high_po w=1 l=215
+XPV1 vx vp vdd vdd sky130_fd_pr__pfet_01v8_lvt L=1 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XPV2 vp vp vdd vdd sky130_fd_pr__pfet_01v8_lvt L=1 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XCV vx vss sky130_fd_pr__cap_mim_m3_1 w=27 l=27
+* start-up, as the constant-gm cell's: sv is pulled up by 1 uA from pid and pulled down by four
+* MV1 units (~4 uA once the cell runs); with the cell off, sv rises and MSV lifts vx from vp,
+* turning MV2 on; running, sv sits at ~12 mV and MSV is off (vr_start bench).
+XSUV sv pid vdd vdd sky130_fd_pr__pfet_01v8_lvt L=4 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XSV0 sv nvr vss vss sky130_fd_pr__nfet_01v8 L=2 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XSV1 sv nvr vss vss sky130_fd_pr__nfet_01v8 L=2 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XSV2 sv nvr vss vss sky130_fd_pr__nfet_01v8 L=2 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XSV3 sv nvr vss vss sky130_fd_pr__nfet_01v8 L=2 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMSV vp sv vx vss sky130_fd_pr__nfet_01v8 L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Cw_vx vx vss 1f
+Cw_vp vp vss 1f
+Cw_nvr nvr vss 1f
+Cw_sv sv vss 1f
 
 * ---- estimated wire loads ----
 Cw_ng ng vss 1f

@@ -6,15 +6,17 @@
 * differential raises the summed current by dI ~ I0*(gm/Id)^2*(k*A/2)^2/4 (k = Cc coupling) and
 * pulls sq below zero by dV = RL*dI. M4a/M4b are copies of M1/M2 with their gates at vb (no
 * signal); with RL' they set the reference level `zero` that the threshold string hangs from.
-* M3, a diode fed with Id by the bias block, sets vb, and so I0 = 2 x (200/73) x Id x 1.19 (the
-* 1.19 is the DIBL of M1/M2 at Vds = 1.3 V against M3 at 0.48 V) = 13.0 uA at Id = 2 uA.
+* M3, a diode fed with Id by the bias block, sets vb, and so I0 = 2 x (200/52) x Id x 1.17 (the
+* 1.17 is the DIBL of M1/M2 at Vds = 1.2 V against M3 at 0.49 V) = 15.8 uA at Id = 1.76 uA.
+* Id is two copies of the bias block's constant-gm current (n*UT*ln(K)/R), so I0 goes as T/R and
+* the conversion as (RL/R)/(n*UT): see the bias block for the level law this sets.
 *
 * Ports:
 *   vdd, vss  supply
 *   inp, inn  input phases (50-ohm driven, AC-coupled here)
-*   vb        M3 diode node; the bias block SOURCES Id = 2 uA into it
-*   sq        summed drain node of M1+M2 on RL; the bias block SINKS a dummy Is = 2 uA from it
-*   zero      RL' node of the replica M4a+M4b; the threshold string and its Is = 2 uA hang from it
+*   vb        M3 diode node; the bias block SOURCES Id (1.76 uA at tt) into it
+*   sq        summed drain node of M1+M2 on RL; the bias block SINKS a dummy Is (1.89 uA) from it
+*   zero      RL' node of the replica M4a+M4b; the threshold string and its Is hang from it
 *             (RL and RL' each carry I0 + Is)
 *
 * Operating point, tt (1.8 V, 27 C), Id = Is = 2 uA, gmc_filter on sq (block runs
@@ -46,9 +48,10 @@ XM1 sq g1 vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=200 nf=2 ad=29 as=58 pd=200.58
 * (halves the sq junction area: sq pole 14 MHz instead of 12 MHz)
 XM2 sq g2 vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=200 nf=2 ad=29 as=58 pd=200.58 ps=401.16
 * matched copy of XM1 (other phase)
-XM3 vb vb vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=73 nf=1 ad=21.17 as=21.17 pd=146.58 ps=146.58
-* diode replica: W = 200/3.25 made 19 % wider to take out the DIBL of M1/M2 (Vds 1.3 V against
-* 0.48 V here), so that Id = 2 uA gives I0 = 13.0 uA
+XM3 vb vb vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=52 nf=1 ad=15.08 as=15.08 pd=104.58 ps=104.58
+* diode replica: W = 52 with Id = 1.76 uA gives I0 = 15.8 uA at tt (RL*I0 = 0.52 V; the code-0
+* drop at the filter is 18.5 mV at tt, above the ~16.6 mV that resistor and temperature corners
+* need for filter_at_lowest); 7.90 uA in M1 at gm/Id = 23.9 /V (tt, whole-chain operating point)
 XM4a zero vb vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=200 nf=2 ad=29 as=58 pd=200.58 ps=401.16
 * copy of XM1 at common mode: sets `zero`; same size and Vds as M1 so zero tracks sq at no signal
 XM4b zero vb vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=200 nf=2 ad=29 as=58 pd=200.58 ps=401.16
