@@ -15,14 +15,14 @@ import sys
 
 # Settled drop of filt below zero (mV) against amplitude (mV peak differential), tt.
 TRANSFER_RUN = ("levels bench at tt (signoff sim signoff/euclos.toml levels --corner tt), on the blocks of "
-                "commit 'levels bench runs: transfer, taps and upper threshold at tt'")
-TRANSFER = [(13.86, 2.361), (19.81, 4.507), (26.74, 7.972), (35.65, 13.962), (47.53, 24.655), (63.38, 43.828),
-            (84.17, 77.815), (111.90, 139.486), (148.54, 252.214), (198.05, 467.610), (264.71, 842.397)]
+                "commit 'Chain bias laws: squarer Id from the constant-gm cell, Is from a Vgs/R cell, eight-unit filter tail'")
+TRANSFER = [(13.86, 2.503), (19.80, 4.925), (26.74, 8.836), (35.65, 15.595), (47.53, 27.652), (63.38, 49.242),
+            (84.17, 87.426), (111.90, 156.519), (148.53, 281.776), (198.04, 518.134), (267.50, 854.076)]
 
 A_LOWEST_MV = 39.3      # code 0 assert level: under the 40 mV limit with 0.15 dB to spare
 A_HIGHEST_MV = 165.0    # code 15 assert level: over the 160 mV limit with 0.27 dB to spare
-H_UP_MV = 4.03          # comparator upper threshold at hysteresis code 4, from the same run
-IS_UA = 1.945           # string current: is_str of the bias block as simulated at tt (2.7 % under 2 uA)
+H_UP_MV = 4.015         # comparator upper threshold at hysteresis code 4, from the same run
+IS_UA = 1.892           # string current: is_str of the bias block (Vgs/R) as simulated at tt
 
 # res_high_po, w = 1 um, tt, 27 C: R(l) = R_END + R_PER_UM * l, from an ngspice operating point of
 # the kit's model at l = 10 and 100 um (3.628 k and 32.86 k).
