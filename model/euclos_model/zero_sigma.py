@@ -34,17 +34,17 @@ DEVICES = [
     ("sq_m2", "xdut.xsq.xm2", "sky130_fd_pr__nfet_01v8", "nmos", 200, 0.5, 2),
     ("sq_m4a", "xdut.xsq.xm4a", "sky130_fd_pr__nfet_01v8", "nmos", 200, 0.5, 2),
     ("sq_m4b", "xdut.xsq.xm4b", "sky130_fd_pr__nfet_01v8", "nmos", 200, 0.5, 2),
-    ("is_str0", "xdut.xbias.xms0", "sky130_fd_pr__nfet_01v8", "nmos", 2, 2, 1),
-    ("is_str1", "xdut.xbias.xms1", "sky130_fd_pr__nfet_01v8", "nmos", 2, 2, 1),
-    ("is_dum0", "xdut.xbias.xmd0", "sky130_fd_pr__nfet_01v8", "nmos", 2, 2, 1),
-    ("is_dum1", "xdut.xbias.xmd1", "sky130_fd_pr__nfet_01v8", "nmos", 2, 2, 1),
+    ("is_str0", "xdut.xbias.xms0", "sky130_fd_pr__nfet_01v8", "nmos", 8, 2, 1),
+    ("is_str1", "xdut.xbias.xms1", "sky130_fd_pr__nfet_01v8", "nmos", 8, 2, 1),
+    ("is_dum0", "xdut.xbias.xmd0", "sky130_fd_pr__nfet_01v8", "nmos", 8, 2, 1),
+    ("is_dum1", "xdut.xbias.xmd1", "sky130_fd_pr__nfet_01v8", "nmos", 8, 2, 1),
     ("filt_m1", "xdut.xfilt.xm1", "sky130_fd_pr__nfet_01v8_lvt", "nmos", 15, 4, 1),
     ("filt_m2", "xdut.xfilt.xm2", "sky130_fd_pr__nfet_01v8_lvt", "nmos", 15, 4, 1),
     ("filt_m3", "xdut.xfilt.xm3", "sky130_fd_pr__pfet_01v8_lvt", "pmos", 24, 3, 1),
     ("filt_m4", "xdut.xfilt.xm4", "sky130_fd_pr__pfet_01v8_lvt", "pmos", 24, 3, 1),
     ("sq_rl", "xdut.xsq.xrl", "sky130_fd_pr__res_high_po", "res", 2, 200, 1),
     ("sq_rlp", "xdut.xsq.xrlp", "sky130_fd_pr__res_high_po", "res", 2, 200, 1),
-    ("str_r0", "xdut.xstr.xr0", "sky130_fd_pr__res_high_po", "res", 1, 19.249, 1),
+    ("str_r0", "xdut.xstr.xr0", "sky130_fd_pr__res_high_po", "res", 1, 23.111, 1),
 ]
 
 

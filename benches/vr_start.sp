@@ -1,0 +1,39 @@
+* vr_start: the Vgs/R cell's start-up with vdd and iref already steady. The cell sets the taps'
+* current Is = Vgs/RV; it is self-biased, so it also rests at zero current. The whole EUCLOS
+* chain at threshold code 0, hysteresis code 4, no input. The operating point is solved with the
+* cell held in its zero-current state (.ic on its nodes, without uic), then the cell is released
+* at t = 0 and only its start-up circuit (detector node sv, switch MSV) can lift it.
+* nvr is the gate of the Is sink units, so it tracks Is (and the taps).
+* Prints vr_err_2us_mv and vr_err_mv: how far nvr is from its normal operating point 2 us and
+* 5 us after the release. A cell left at zero current reads ~0.5 V from it on both.
+.include ../design/euclos.spice
+.param vdd=1.8
+Vdd vdd 0 {vdd}
+Iref vdd iref 10u
+Vthr0 thr0 0 0
+Vthr1 thr1 0 0
+Vthr2 thr2 0 0
+Vthr3 thr3 0 0
+Vhyst0 hyst0 0 0
+Vhyst1 hyst1 0 0
+Vhyst2 hyst2 0 {vdd}
+Vin0 sp 0 0.9
+Rsp sp inp 50
+Rsn sp inn 50
+Xdut vdd 0 inp inn iref thr0 thr1 thr2 thr3 hyst0 hyst1 hyst2 sd euclos
+Xload sd 0 0 vdd vdd sdb sky130_fd_sc_hd__inv_2
+* zero-current state of the Vgs/R cell: no gate drive on its nfets, pfet gates at vdd
+.ic v(xdut.xbias.nvr)=0 v(xdut.xbias.vx)=0 v(xdut.xbias.vp)={vdd} v(xdut.xbias.sv)=0
+.control
+op
+let nvr_op = v(xdut.xbias.nvr)
+set opv = "$&nvr_op"
+tran 2n 5u
+meas tran nvr_2us find v(xdut.xbias.nvr) at=2u
+meas tran nvr_end find v(xdut.xbias.nvr) at=5u
+let vr_err_2us_mv = abs(nvr_2us - $opv) * 1e3
+let vr_err_mv = abs(nvr_end - $opv) * 1e3
+print vr_err_2us_mv
+print vr_err_mv
+.endc
+.end
