@@ -49,7 +49,9 @@
 *   tt, no input (a deck outside the repository on the levels bench's netlists).
 * Supply current from vdd, tt: iref 10, pid diode 2, cgm cell 2 x 0.88, ncgm diode 0.88, its
 *   cascode gate 0.88, id_sq 1.76, cascode gate vc 1, start-up detectors 1 + 1, Vgs/R cell
-*   2.07 + 1.99, plus the 3.8 uA of Is that the squarer's resistors carry into is_str/is_dum.
+*   2.07 + 1.99: 24.3 uA, plus the 3.8 uA of Is that the squarer's resistors carry into
+*   is_str/is_dum: 28.1 uA, over the plan's 25 uA by the Vgs/R cell's 4 uA (the chain draws
+*   97.7 uA of the 160 uA limit, idd bench at tt).
 *
 * Wire loads: estimated, 1 fF on each internal net and 5 fF on each inter-block net this block
 * drives (plain C elements, until drawn).

@@ -74,3 +74,47 @@ models at the named corner; bench runs through `signoff sim` or `signoff run`.
     the filter is 4.9 mV. Not fixed: it needs ~27 mV at the code-0 assert point, or half the
     mismatch, and the squarer's conversion at the 3 pF coupling budget gives 17 mV (attempt 1 of 3;
     listed in signoff/pending).
+
+## Chain bias laws (corner step)
+
+Runs: `signoff sim signoff/euclos.toml BENCH --corner C -j 1` on commit 1519686 (the design of
+commits 0bd11db and 2c73c03), one bench at one corner a run; mismatch with `--samples 30` and the
+configuration's own fixed seeds.
+
+20. **Assert level 1.371 times its typical value at ss_hot, code 0** (levels, first cut). Cause: the
+    weak-inversion conversion goes as RL*I0/(n*UT)^2, against taps that were fixed copies of iref
+    (Is*R); the resistors cancelled but T did not. Fix: the squarer's Id is two copies of the
+    constant-gm current (n*UT*ln(K)/R), so I0 goes as T/R and the conversion as (RL/R)/(n*UT);
+    Is comes from a self-biased Vgs/R cell, so the taps go as Vgs*(Rtap/RV). The level goes as
+    sqrt(Vgs*n*UT): code-0 drift 1.201 up (ss_hot) and 1.205 down (ss_cold); code 8 1.132 / 1.161;
+    code 15 1.143 / 1.153 (levels at the four corners).
+21. **Code-0 drop 13.8 mV at ff_cold** (filter_at_lowest, first cut): tap and upper threshold both
+    went as R. Fix: the same laws take R out of the taps, and I0 rose from 13.0 to 15.8 uA (M3
+    W = 52 on Id = 1.76 uA) so the code-0 drop is 18.9 mV at tt; 18.6-19.0 mV at the four corners.
+22. **SD set 172.5 ns after the burst at ss_hot** (sd_burst and powerup, first cut): the burst was
+    only 1.13 times the level there, and tau was 58 ns. Fix: the tracking above (the burst is 1.32
+    times the ss_hot level now) and a filter tail of 8 units (tau ~38 ns at ss_hot, unity-gain
+    4.17 MHz, phase margin 71 deg): 94.8 ns at ss_hot, 67.9 ns at tt. Its cost: the filter tail's
+    headroom at the code-15 point at ss_hot fell from 114 to 40 mV (still saturated), and the
+    phase margin at ff_cold from 71.0 to 66.3 deg.
+23. **A self-biased Vgs/R cell can rest at zero current.** Shown started: vr_start releases it from
+    its zero-current state with vdd and iref steady; nvr is within 0.0004 mV of its operating point
+    2 us after the release at the four corners (rows vr_startup_settled, vr_startup_time), and
+    powerup gives false_sd = 0 and t_assert 53-95 ns at the four corners.
+24. **SD stuck high after the code-0 burst at hysteresis code 7, mismatch** (release_mismatch_c7,
+    quiet_mc, tt, 30 samples). Attempt 1 (first cut): 2 of 30. The margin at rest is the code-0 tap
+    less the filter's rest offset; release at code 7 needs it above the code-7 lower threshold
+    (8.2 mV). The zero level's sigma (records/zero_sigma.md) is 85 % the squarer pairs M1/M2
+    against the replicas M4a/M4b, whose error is input-referred as ~4*n*UT*dVt, so the ratio of
+    the drop to the sigma is set by their area, gm/Id and the input coupling, not by RL*I0 (L7).
+    Costs of the options: M1/M2 larger: four times the area takes their gate from 0.35 to 1.4 pF
+    against Cc = 3 pF (the input-capacitance budget): coupling 0.87 -> 0.68, conversion x0.61,
+    sigma x0.5: the ratio gains only x1.2. More gm/Id: 23.9 /V against the kit's ~27 /V ceiling,
+    +13 % at most. More RL*I0: every 10 % lowers the code-15 point at ss_hot by ~90 mV (zero by
+    ~60 mV, the retuned code-15 tap by ~35 mV), where the filter tail has 40 mV left. Replicas M4 larger: free of the input budget but they need the
+    same current density, so four times the area costs 3*I0 = 47 uA more (attempt 3).
+    Attempt 2 (committed, commit 1519686): Is sink units W = 8 (sigma of the sinks halved, their
+    share 25 % -> 8 %) and I0 15.8 uA (code-0 tap 12.9 -> 14.9 mV); zero sigma 4.61 mV, margin
+    with no mismatch 14.75 mV: 7 of 30 samples stuck at code 7 (450 ns each), code 4 clears in
+    all 30; quiet_mc margin sigma 4.99 mV. The samples are a new draw (the design's devices
+    changed), so 2 and 7 of 30 are both estimates of the same ~10 % per sample (1.35 sigma).

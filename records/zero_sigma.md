@@ -7,24 +7,24 @@ v(filt) - v(vth) (to a 1 mV threshold shift, or a 1 % resistance shift), times t
 spread over 40 fixed-seed mismatch samples of the device alone at its chain current. The
 comparator's own offset is apart (cmp_offset).
 
-Run: make zero-sigma on f41ebfe, 2026-12-25.
+Run: make zero-sigma on 879e521, 2026-12-25.
 
-Margin with no mismatch: 12.63 mV. Root sum of squares: 4.55 mV.
+Margin with no mismatch: 14.75 mV. Root sum of squares: 4.61 mV.
 
 | device | sensitivity | own sigma | share (mV) | share of the variance |
 |---|---|---|---|---|
-| sq_m2 | 4.827 V/V | 0.411 mV | 1.98 | 19 % |
-| sq_m1 | 4.827 V/V | 0.407 mV | 1.97 | 19 % |
-| sq_m4a | -4.870 V/V | 0.362 mV | 1.76 | 15 % |
-| sq_m4b | -4.870 V/V | 0.348 mV | 1.70 | 14 % |
-| is_str1 | -0.610 V/V | 2.181 mV | 1.33 | 9 % |
-| is_str0 | -0.610 V/V | 1.913 mV | 1.17 | 7 % |
-| is_dum1 | 0.496 V/V | 2.120 mV | 1.05 | 5 % |
-| is_dum0 | 0.496 V/V | 1.894 mV | 0.94 | 4 % |
-| filt_m3 | -0.598 V/V | 1.073 mV | 0.64 | 2 % |
-| filt_m2 | 0.987 V/V | 0.643 mV | 0.63 | 2 % |
-| filt_m1 | -0.987 V/V | 0.595 mV | 0.59 | 2 % |
-| filt_m4 | 0.605 V/V | 0.803 mV | 0.49 | 1 % |
-| sq_rlp | 0.468 V per unit | 0.097 % | 0.45 | 1 % |
-| sq_rl | -0.464 V per unit | 0.088 % | 0.41 | 1 % |
-| str_r0 | 0.012 V per unit | 0.582 % | 0.07 | 0 % |
+| sq_m2 | 5.497 V/V | 0.411 mV | 2.26 | 24 % |
+| sq_m1 | 5.497 V/V | 0.407 mV | 2.24 | 24 % |
+| sq_m4a | -5.542 V/V | 0.362 mV | 2.00 | 19 % |
+| sq_m4b | -5.542 V/V | 0.348 mV | 1.93 | 18 % |
+| is_str1 | -0.768 V/V | 0.986 mV | 0.76 | 3 % |
+| is_str0 | -0.768 V/V | 0.865 mV | 0.66 | 2 % |
+| filt_m2 | 0.989 V/V | 0.643 mV | 0.64 | 2 % |
+| filt_m3 | -0.572 V/V | 1.047 mV | 0.60 | 2 % |
+| filt_m1 | -0.988 V/V | 0.596 mV | 0.59 | 2 % |
+| is_dum1 | 0.603 V/V | 0.958 mV | 0.58 | 2 % |
+| is_dum0 | 0.603 V/V | 0.856 mV | 0.52 | 1 % |
+| sq_rlp | 0.525 V per unit | 0.097 % | 0.51 | 1 % |
+| sq_rl | -0.520 V per unit | 0.088 % | 0.46 | 1 % |
+| filt_m4 | 0.579 V/V | 0.783 mV | 0.45 | 1 % |
+| str_r0 | 0.014 V per unit | 0.522 % | 0.07 | 0 % |
