@@ -10,8 +10,9 @@
 *     side); a ~300 kohm res_high_po between d1 and d2 limits the gain (~25) and d2's excursion.
 *   Stage 2: common-source pfet_01v8_lvt on d2 whose nfet sink mirrors an identical replica pfet
 *     on d1, so the stage trips exactly at d2 = d1, the preamp's balance (~3 uA per branch).
-*   Stage 3: inverter to `out`; a second inverter makes outb for the hysteresis pair.
-*   Hysteresis: nfet pair, gates on out and outb (CMOS levels), drains on d1 (gate out) and d2
+*   Stage 3: inverter to `out`; a second inverter makes outb, a third hh (out's polarity), for
+*     the hysteresis pair.
+*   Hysteresis: nfet pair, gates on hh and outb (CMOS levels), drains on d1 (gate hh) and d2
 *     (gate outb). With out high, Ih is drawn from the diode side, the mirror copies it into d2
 *     and the inn side must out-draw it: the lower trip is at -Ih/gm1. With out low, Ih loads d2:
 *     the upper trip is at +Ih/gm1. Loop = 2*Ih/gm1 (positive feedback in the preamp load).
@@ -28,28 +29,31 @@
 *   nb       : unit nfet mirror gate (bias block), feeds the DAC unit stacks
 *   ncgm     : tail-unit gate from the constant-gm cell (bias block), ~0.9 uA per unit at tt
 *   out      : CMOS output, drives one sky130_fd_sc_hd__inv_2 gate
-* Operating point, tt (inputs 1.2 V), from block runs outside the repository: tail 9.1 uA, pair
-*   4.6 uA/side at gm/Id 24.8, load Vsg 0.61 V (gm/Id 10.9), stage 2 ~3 uA per branch; supply
-*   17.4 uA (out low, code 7) / 13.9 uA (out high); delay 19-20 ns (tt), 23 ns (ss_hot) for a
-*   0.3 mV/ns ramp. In the chain (hyst and cmp_offset benches, the README's spec run): step
-*   1.66-2.08 mV/code at tt, mean step 1.55-2.55 mV/code over the corners; offset sigma 1.58 mV
-*   (30 samples, code 4).
+* Operating point, tt (inputs 1.12 V, the cmp_hyst fixture, block run outside the repository):
+*   tail 9.1 uA, pair 4.55 uA/side at gm/Id 25.8, load Vsg 0.61 V (gm/Id 10.7), stage 2 ~3.3 uA
+*   per branch. Static loop, comparator alone and extracted (cmp_hyst bench, signoff sim
+*   signoff/comparator.toml cmp_hyst --corner C): see docs/failures.md and the report's table;
+*   code steps 1.5-2.6 mV over the four corners, set mostly by R (res corner), since Iu is a
+*   fixed copy of iref and gm1 ~ 1/R.
 * Wire loads: none here. The block is drawn (layout/comparator.tcl); its extracted netlist, with
 * the wiring capacitance, stands in for this one wherever the layout key is set.
 
 .subckt comparator vdd vss inp inn hyst0 hyst1 hyst2 nb ncgm out
 
-* ---- stage 1: input pair, 4 x W=20 L=1 per side (W*L = 80 um^2: sigma(Vt) = 5.46/sqrt(80)
-* = 0.61 mV per side), at 5x the current of the bias cell's M1 (W=16 L=1): the same density, so
-* the same gm/Id. Split into 4 per side for a common-centroid ABBA x 2 layout.
-XMA0 d1 inp t t sky130_fd_pr__nfet_01v8_lvt L=1 W=20 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
-XMA1 d1 inp t t sky130_fd_pr__nfet_01v8_lvt L=1 W=20 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
-XMA2 d1 inp t t sky130_fd_pr__nfet_01v8_lvt L=1 W=20 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
-XMA3 d1 inp t t sky130_fd_pr__nfet_01v8_lvt L=1 W=20 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
-XMB0 d2 inn t t sky130_fd_pr__nfet_01v8_lvt L=1 W=20 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
-XMB1 d2 inn t t sky130_fd_pr__nfet_01v8_lvt L=1 W=20 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
-XMB2 d2 inn t t sky130_fd_pr__nfet_01v8_lvt L=1 W=20 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
-XMB3 d2 inn t t sky130_fd_pr__nfet_01v8_lvt L=1 W=20 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+* ---- stage 1: input pair, 4 x W=40 L=1 per side (W*L = 160 um^2: sigma(Vt) = 5.46/sqrt(160)
+* = 0.43 mV per side, 0.61 mV for the pair), at 5x the current of the bias cell's M1 (W=16 L=1)
+* on 2x its width: gm/Id 25.8 against M1's 24.8 (moderate inversion, IC ~ 0.12), so gm1 still
+* follows 5*gm(M1) over corners, ~4% higher: the hysteresis step is ~4% lower, which centres it
+* between ff_cold (res low) and ss_hot (res high). Was W=20 (0.86 mV for the pair).
+* Split into 4 per side for a common-centroid ABBA x 2 layout.
+XMA0 d1 inp t t sky130_fd_pr__nfet_01v8_lvt L=1 W=40 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
+XMA1 d1 inp t t sky130_fd_pr__nfet_01v8_lvt L=1 W=40 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
+XMA2 d1 inp t t sky130_fd_pr__nfet_01v8_lvt L=1 W=40 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
+XMA3 d1 inp t t sky130_fd_pr__nfet_01v8_lvt L=1 W=40 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
+XMB0 d2 inn t t sky130_fd_pr__nfet_01v8_lvt L=1 W=40 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
+XMB1 d2 inn t t sky130_fd_pr__nfet_01v8_lvt L=1 W=40 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
+XMB2 d2 inn t t sky130_fd_pr__nfet_01v8_lvt L=1 W=40 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
+XMB3 d2 inn t t sky130_fd_pr__nfet_01v8_lvt L=1 W=40 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
 * tail: 10 tail units, copies of the bias cell's ncgm diode (W=16 L=4, Vdsat ~ 0.06 V). L=4:
 * the units' current moves ~6%/V with VDS (12%/V at L=2), and the tail's VDS spans ~0.1-0.8 V
 * over the input range; with L=2 the step rose 10% at a 0.65 V input at ss_cold.
@@ -63,11 +67,15 @@ XT6 t ncgm vss vss sky130_fd_pr__nfet_01v8 L=4 W=16 nf=1 ad=4.64 as=4.64 pd=32.5
 XT7 t ncgm vss vss sky130_fd_pr__nfet_01v8 L=4 W=16 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 XT8 t ncgm vss vss sky130_fd_pr__nfet_01v8 L=4 W=16 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 XT9 t ncgm vss vss sky130_fd_pr__nfet_01v8 L=4 W=16 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
-* load: pfet_01v8_lvt mirror, W=16 L=2 (32 um^2). Low |Vt| and W/L = 8 keep Vsg ~0.62 V at tt
-* (0.65 V at ff_cold, 0.81 V at ss_cold) so the pair keeps VDS > ~0.1 V up to zero + 50 mV;
-* area for offset: sigma(Vt) = 10.9/sqrt(32) = 1.9 mV, times gm_p/gm1 ~ 0.44 at the input.
-XL1 d1 d1 vdd vdd sky130_fd_pr__pfet_01v8_lvt L=2 W=16 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XL2 d2 d1 vdd vdd sky130_fd_pr__pfet_01v8_lvt L=2 W=16 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+* load: pfet_01v8_lvt mirror, W=24 L=3 (72 um^2). Low |Vt| and W/L = 8 keep Vsg ~0.61 V at tt
+* so the pair keeps its VDS up to zero + 50 mV (as with W=16 L=2); area for offset:
+* sigma(Vt) = 10.9/sqrt(72) = 1.28 mV per device, x sqrt(2) x gm_p/gm1 (0.42) = 0.76 mV at the
+* input (it was 1.2 mV with W=16 L=2: in strong inversion the referred load term goes as 1/L).
+* Offset estimate (Pelgrom, Vt terms): sqrt(0.61^2 + 0.76^2) = 0.97 mV, against 1.48 mV before;
+* the 2.0 mV limit leaves room for the kit's current-factor terms and seed-set spread (one seed
+* set read 2.07 mV on the old sizes, 1.4x their estimate). The larger gates put ~0.8 pF on d1.
+XL1 d1 d1 vdd vdd sky130_fd_pr__pfet_01v8_lvt L=3 W=24 nf=1 ad=6.96 as=6.96 pd=48.58 ps=48.58
+XL2 d2 d1 vdd vdd sky130_fd_pr__pfet_01v8_lvt L=3 W=24 nf=1 ad=6.96 as=6.96 pd=48.58 ps=48.58
 * gain limiter: res_high_po between the load nodes, 4 x ~75 kohm = ~300 kohm. At the trip d2 = d1
 * (stage 2 is matched to the load's Vsg) so it carries no current there and leaves the trip
 * points and loop width alone; it cuts the preamp gain to gm1*(R||rout) ~ 25 and, above all, the
@@ -94,14 +102,23 @@ XK s2 n2 vss vss sky130_fd_pr__nfet_01v8 L=1 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps
 XPUa s2 ncgm pu vdd sky130_fd_pr__pfet_01v8 L=20 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XPUb pu ncgm vdd vdd sky130_fd_pr__pfet_01v8 L=20 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* ---- stage 3: inverter to out; outb for the hysteresis pair
+* ---- stage 3: inverter to out; outb and hh (a third inverter) for the hysteresis pair
+* hh gates XH1 (it was out): the pair's common source th follows the gate of whichever switch is
+* on. Gated by out, th began to fall with out as soon as out left vdd, and the charge of th's
+* capacitance (the DAC stacks) took the place of part of Ih for that moment: the loop regenerated
+* early on the falling trip, before stage 2 reached its threshold. That cut every loop by a
+* fixed ~0.2 mV (0.05, 1.84, 3.84, 5.84 mV at codes 0-3: first step 1.79, then 2.0; cmp_hyst,
+* tt, static). hh stays at vdd until outb has switched: first step 1.95-2.0 mV at tt.
 XI1n out s2 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XI1p out s2 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XI2n outb out vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XI2p outb out vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XI3n hh outb vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XI3p hh outb vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
 * ---- hysteresis pair: switches steering Ih (small: W=1 L=0.5, ~0.3 fF of gate-drain coupling)
-XH1 d1 out th vss sky130_fd_pr__nfet_01v8 L=0.5 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* (XH1 on hh, XH2 on outb: both switch only once out has crossed, see stage 3)
+XH1 d1 hh th vss sky130_fd_pr__nfet_01v8 L=0.5 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XH2 d2 outb th vss sky130_fd_pr__nfet_01v8 L=0.5 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * DAC bit switches (hyst pins high = on)
 XS0 th hyst0 u0 vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58

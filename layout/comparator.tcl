@@ -7,29 +7,31 @@
 # Floorplan (x right, y up; um):
 #   top     pull-up pair XPUa/b (one L=20 strip), vdd rail with n-taps
 #           pfets: load mirror D A B B A D (A = XL1 diode, B = XL2; dummies shorted on d1),
-#           then I2p, I1p, XP2a/XP2r                              (one n-well)
-#           routing channel (metal2: d1 d2 s2 out outb) over the stage-2 and inverter nfets,
+#           then I3p, I2p, I1p, XP2a/XP2r                         (one n-well)
+#           routing channel (metal2: d1 d2 s2 out outb hh) over the stage-2 and inverter nfets,
 #           hysteresis pair XH1/XH2 and DAC switches XS0..2 (local vss rail with p-taps)
 #           gain-limit resistor: RC_SEG horizontal res_high_po segments in series, d1 .. d2
 #   middle  input pair in a deep n-well (isolated p-well, body and p-taps on t):
 #           two rows A B B A / B A A B of two-finger units, a shorted dummy finger at each end,
+#           p-taps (on t) above, below and between the rows,
 #           A-side nets (inp, d1) leave left and B-side (inn, d2) right, equal straps;
 #           beside it the DAC: 7 stacks of 8 series units in rows 2 1 2 0 2 1 2 (bit numbers),
 #           common centroid, a shorted dummy row above and below
-#   bottom  tail: TAIL_N units as one row of fingers; vss rail with p-taps; a vss spine (metal1
+#   bottom  tail: TAIL_N units as one row of fingers, a p-tap strip along its top; vss rail with
+#           p-taps; a vss spine (metal1
 #           on p-taps) up the right side
 # Metal: metal1 in the devices and short ties, metal2 horizontal, metal3 vertical.
 
 # ------------------------------------------------------------------------------------------
 # Sizes and counts, from design/comparator.spice (W per device; each finger carries W/nf).
-set IN_W   20   ;# XMA*/XMB* (nfet_01v8_lvt): W, L, devices per side; each device is drawn
+set IN_W   40   ;# XMA*/XMB* (nfet_01v8_lvt): W, L, devices per side; each device is drawn
 set IN_L   1    ;#   as a two-finger unit (source, drain, source), IN_N/2 rows A B B A / B A A B
 set IN_N   4
 set TAIL_W 16   ;# XT* (nfet_01v8): W, L, count; one finger each
 set TAIL_L 4
 set TAIL_N 10
-set LOAD_W 16   ;# XL1, XL2 (pfet_01v8_lvt): each drawn as two one-finger units A B B A
-set LOAD_L 2
+set LOAD_W 24   ;# XL1, XL2 (pfet_01v8_lvt): each drawn as two one-finger units A B B A
+set LOAD_L 3
 set RC_W   0.35 ;# XRC1..XRC4 (res_high_po): width, length and count in the schematic
 set RC_L   74
 set RC_N   4
@@ -40,10 +42,10 @@ set N2_W   2    ;# XN2d, XK (nfet_01v8)
 set N2_L   1
 set PU_W   0.42 ;# XPUa, XPUb (pfet_01v8, in series)
 set PU_L   20
-set I1N_W  1    ;# XI1n, XI1p, XI2n, XI2p (nfet_01v8 / pfet_01v8), all at INV_L
+set I1N_W  1    ;# XI1n, XI1p, XI2n, XI2p, XI3n, XI3p (nfet_01v8 / pfet_01v8), all at INV_L
 set I1P_W  2
 set I2N_W  0.42
-set I2P_W  0.84
+set I2P_W  0.84  ;# XI3 is a copy of XI2
 set INV_L  0.15
 set H_W    1    ;# XH1, XH2 (nfet_01v8)
 set H_L    0.5
@@ -176,7 +178,10 @@ set nstk  [llength $DAC_ORDER]
 
 # ---- x plan
 set X_NCGM 0.8                               ;# ncgm column (metal3)
-set xc     [expr {$X_NCGM + 1.6 + 0.6 + 0.8 + $rowhw + 1.6}]   ;# the pair's axis
+set ld_hw  [expr {10 * ($LOAD_L + 0.29) / 2. + 0.145}]   ;# half width of the load's diffusion
+# the pair's axis: right of the ncgm column and the A-side columns, and far enough right that the
+# load mirror (on the same axis) stays inside the cell
+set xc     [expr {max($X_NCGM + 1.6 + 0.6 + 0.8 + $rowhw + 1.6, $ld_hw + 0.9)}]
 set X_INP  [expr {$xc - $rowhw - 2.0}]       ;# A-side columns: inp outer, d1 inner
 set X_D1   [expr {$xc - $rowhw - 1.2}]
 set X_D2   [expr {$xc + $rowhw + 1.2}]
@@ -199,10 +204,12 @@ set WIDTH  [expr {$X_SP2 + 0.2}]
 # ---- y plan (bottom up)
 set Y_VSS1 0.2; set Y_VSS2 1.4                 ;# vss rail
 set Y_TAIL [expr {1.9 + $TAIL_W / 2.}]
-set y_ringb [expr {1.9 + $TAIL_W + 1.3}]       ;# deep n-well ring, outer bottom
+set y_ringb [expr {1.9 + $TAIL_W + 2.3}]       ;# deep n-well ring, outer bottom (above a p-tap strip)
 set nrow   [expr {$IN_N / 2}]
 set Y_ROW(0) [expr {$y_ringb + 3.5 + $in_w / 2.}]     ;# pair rows, bottom one first
-for {set r 1} {$r < $nrow} {incr r} { set Y_ROW($r) [expr {$Y_ROW([expr {$r-1}]) + $in_w + 2.0}] }
+# rows 3.2 um apart: room for a p-tap strip (on t) between them, so that no part of a finger is
+# more than 15 um from a tap in the deep n-well (LU.2.1)
+for {set r 1} {$r < $nrow} {incr r} { set Y_ROW($r) [expr {$Y_ROW([expr {$r-1}]) + $in_w + 3.2}] }
 set y_ringt [expr {$Y_ROW([expr {$nrow-1}]) + $in_w / 2. + 3.5}]
 set Y_RC0  [expr {$y_ringt + 1.1}]             ;# first resistor segment
 set RC_P   1.0
@@ -210,13 +217,14 @@ set Y_RCT  [expr {$Y_RC0 + ($RC_SEG - 1) * $RC_P}]
 set Y_LVSS [expr {$Y_RCT + 1.2}]               ;# cluster's local vss rail (centre)
 set Y_N0   [expr {$Y_LVSS + 0.9}]              ;# cluster nfets: bottom of diffusion
 set y_ntop [expr {$Y_N0 + max($N2_W, $I1N_W, $H_W, $S_W)}]
-set Y_P    [expr {$y_ntop + 4.6}]              ;# channel reference: d1 at Y_P-1.0 ...
+set Y_P    [expr {$y_ntop + 5.2}]              ;# channel reference: d1 at Y_P-1.0 ...
 set TR(d1)   [expr {$Y_P - 1.0}]
 set TR(d2)   [expr {$Y_P - 1.6}]
 set TR(s2)   [expr {$Y_P - 2.2}]
 set TR(out)  [expr {$Y_P - 2.8}]
 set TR(outb) [expr {$Y_P - 3.4}]
-set Y_PTOP [expr {$Y_P + $P2_W}]               ;# tops of the pfets (sources up to vdd)
+set TR(hh)   [expr {$Y_P - 4.0}]
+set Y_PTOP [expr {$Y_P + max($P2_W, $ld_w)}]   ;# tops of the pfets (sources up to vdd)
 set Y_LOAD [expr {$Y_PTOP - $ld_w / 2.}]
 set Y_VDD1 [expr {$Y_PTOP + 0.5}]; set Y_VDD2 [expr {$Y_VDD1 + 1.2}]
 set Y_PU   [expr {$Y_VDD2 + 0.5 + $PU_W / 2.}]
@@ -239,6 +247,10 @@ for {set k 0} {$k <= $TAIL_N} {incr k} {
     if {$k % 2 == 0} { ext XT $k $Y_VSS2 } else { V1 [sx XT $k] $Y_TAIL }
 }
 R m1 [sx XT $TAIL_N] [dbot XT] $X_SP1 [dtop XT]   ;# last vss stripe onto the spine
+# p-tap strip along the tail's top, joined to the spine: no part of the tail's diffusion is more
+# than 15 um from a substrate tap (LU.2)
+TAP p [expr {$X_TAIL-$tail_hw}] [expr {[dtop XT]+0.95}] [expr {$X_SP1-0.3}] [expr {[dtop XT]+1.45}]
+R m1 [expr {$X_SP1-0.4}] [expr {[dtop XT]+0.95}] $X_SP1 [expr {[dtop XT]+1.45}]
 set x [expr {$X_TAIL - $tail_hw - 0.42}]           ;# p-tap up the tail's left side
 TAP p [expr {$x-0.5}] [expr {$Y_VSS2-0.3}] $x [dtop XT]
 HW m2 $Y_TAIL [expr {[sx XT 1]-0.16}] [expr {[sx XT [expr {$TAIL_N-1}]]+0.16}]
@@ -266,6 +278,11 @@ TAP p [expr {$xc-$rowhw}] [expr {$y_pt1-0.25}] [expr {$xc+$rowhw}] [expr {$y_pt1
 TAP p [expr {$xc-$rowhw}] [expr {$y_pt2-0.25}] [expr {$xc+$rowhw}] [expr {$y_pt2+0.25}]
 V12 $xc $y_pt1
 V12 $xc $y_pt2
+for {set r 1} {$r < $nrow} {incr r} {
+    set y [expr {($Y_ROW([expr {$r-1}]) + $Y_ROW($r)) / 2.}]
+    TAP p [expr {$xc-$rowhw}] [expr {$y-0.25}] [expr {$xc+$rowhw}] [expr {$y+0.25}]
+    V12 $xc $y
+}
 set unitA {1 2 7 8}; set unitB {3 4 5 6}     ;# fingers of A and B in an A B B A row
 for {set r 0} {$r < $nrow} {incr r} {
     set n XP$r
@@ -402,7 +419,9 @@ V12 $X_N2 [expr {[dtop XP2] - 1.0}]
 # inverters: pfet above nfet, gates joined by a metal1 line, drains by a metal3 riser
 set x_i1 [expr {$X_S2 - 5.0}]
 set x_i2 [expr {$x_i1 - 3.0}]
-foreach {inv wp wn x g o} [list I1 $I1P_W $I1N_W $x_i1 s2 out I2 $I2P_W $I2N_W $x_i2 out outb] {
+set x_i3 [expr {$x_i2 - 3.0}]
+foreach {inv wp wn x g o} [list I1 $I1P_W $I1N_W $x_i1 s2 out I2 $I2P_W $I2N_W $x_i2 out outb \
+                                 I3 $I2P_W $I2N_W $x_i3 outb hh] {
     dev ${inv}p pfet_01v8 $wp $INV_L 1 $x [expr {$Y_PTOP - $wp/2.}] 0 1
     dev ${inv}n nfet_01v8 $wn $INV_L 1 $x [expr {$Y_N0 + $wn/2.}] 1 0
     ext ${inv}p 1 $Y_VDD1
@@ -447,12 +466,12 @@ VW m3 $X_S2 [expr {$Y_N0 + $N2_W/2. - 0.2}] [expr {$Y_PU + 0.2}]
 VW m3 $X_N2 [expr {$Y_N0 + $N2_W/2. - 0.2}] [expr {[dtop XP2] - 0.8}]
 V2 $X_S2 $TR(s2)
 
-# ---- hysteresis pair: XH1 (gate out) drains into XH1_DRAIN, XH2 (gate outb) into XH2_DRAIN.
+# ---- hysteresis pair: XH1 (gate hh) drains into XH1_DRAIN, XH2 (gate outb) into XH2_DRAIN.
 # Stripes: 0 = XH1's drain, 1 = the pair's tail th, 2 = XH2's drain; each drain rises in
 # metal3 to its channel track.
 set XH1_DRAIN d1
 set XH2_DRAIN d2
-set x_h [expr {$x_i2 - 3.5}]
+set x_h [expr {$x_i3 - 3.5}]
 dev XH nfet_01v8 $H_W $H_L 2 $x_h [expr {$Y_N0 + $H_W/2.}] 1 0
 set yh [expr {$Y_N0 + $H_W/2.}]
 foreach {k drain} [list 0 $XH1_DRAIN 2 $XH2_DRAIN] {
@@ -460,7 +479,7 @@ foreach {k drain} [list 0 $XH1_DRAIN 2 $XH2_DRAIN] {
     VW m3 [sx XH $k] [expr {$yh + 0.07}] [expr {$TR($drain) + 0.2}]
     V2 [sx XH $k] $TR($drain)
 }
-gpad XH T 0 $TR(out);  V1 [gx XH 0] $TR(out)
+gpad XH T 0 $TR(hh);   V1 [gx XH 0] $TR(hh)
 gpad XH T 1 $TR(outb); V1 [gx XH 1] $TR(outb)
 V1 [sx XH 1] [expr {$yh - 0.27}]
 
@@ -484,7 +503,8 @@ HW m2 $TR(d2) [expr {$X_D2-0.2}] [expr {[gx XP2 0]+0.16}]
 V2 $X_D1 $TR(d1)
 V2 $X_D2 $TR(d2)
 HW m2 $TR(s2) [expr {$x_i1-0.16}] [expr {$X_S2+0.2}]
-HW m2 $TR(out) [expr {[gx XH 0]-0.16}] [expr {$XO(out)+0.2}]
+HW m2 $TR(out) [expr {$x_i2-0.16}] [expr {$XO(out)+0.2}]
+HW m2 $TR(hh) [expr {[gx XH 0]-0.16}] [expr {$XO(hh)+0.2}]
 HW m2 $TR(outb) [expr {[gx XH 1]-0.16}] [expr {$XO(outb)+0.2}]
 # d1 and d2 columns from the pair up to the channel
 VW m3 $X_D1 [expr {$Y_ROW(0) + 2.3}] [expr {$Y_LOAD - $ld_w/2. - 0.12}]
