@@ -81,8 +81,11 @@ CROSSINGS := tt,ff_hot_lv,ss_cold_hv,ff_cold_rhigh,ss_hot_rlow
 crossings: venv netlists
 	signoff sim records/crossings.toml filter_loop cgm_start levels sd_burst hyst --corner $(CROSSINGS) \
 	    -j $(RECORD_J) --out build/records/crossings
+	signoff sim records/crossings_comparator.toml cmp_hyst --corner $(CROSSINGS) \
+	    -j $(RECORD_J) --out build/records/crossings_comparator
 	python3 records/crossings.py "make crossings on $(RUN_LABEL)" \
-	    records/crossings.toml:build/records/crossings > build/records/crossings.md
+	    records/crossings.toml:build/records/crossings \
+	    records/crossings_comparator.toml:build/records/crossings_comparator > build/records/crossings.md
 	cp build/records/crossings.md records/crossings.md
 
 mismatch-record: venv netlists

@@ -22,10 +22,10 @@ MARGIN_MV = 3.0        # ramp half span: the expected half loop (1 mV a code) pl
 # the upper threshold), the code-15 point (the lowest) and their middle, from the levels run
 # (README, "Levels and headroom"). The deck tells the corner from vdd and the temperature.
 POINTS = {  # corner: (code-0 point, code-15 point), volts
-    "tt": (1.274, 0.974),
-    "ss_hot": (1.019, 0.656),
-    "ss_cold": (1.080, 0.757),
-    "ff_cold": (1.508, 1.261),
+    "tt": (1.2029, 0.8699),
+    "ss_hot": (0.9277, 0.6246),
+    "ss_cold": (1.1458, 0.8354),
+    "ff_cold": (1.4255, 1.0740),
 }
 
 HEAD = """\
