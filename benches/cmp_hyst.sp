@@ -8,9 +8,15 @@
 * output (a few kohm, Cf 1.7 pF to vdd).
 * Method: e = v(inp) - v(inn) (the source's, ahead of the resistors) ramps at 0.1 mV/us from
 * below the loop to above it and back; the output's state is carried, and at this rate the trips
-* are those of the static loop (halving the rate moves the widths by ~0.01-0.02 mV). Prints
+* are those of the static loop (halving the rate moved the widths at codes 1-7 by 0.014 mV at most,
+* and the code-0 loop from 0.055 mV to zero, at tt). Prints
 * up_CM_K and dn_CM_K (V), the upper and lower trips in e at common mode CM (0: the code-0 point, 1: the middle, 2: the code-15 point) and code K;
 * benches/cmp_hyst_steps.py then prints the loop widths and step_dev_mv.
+* Each ramp halts at out's first rise (stop when), then runs on to out's first fall and ends
+* there: the rest of the ramp holds no trip. A comparator with no positive feedback left chatters
+* at its trip for as long as the ramp stays near it (with the hysteresis pair's drains swapped,
+* a run without the halt had done 6 of the 24 ramps in 13 minutes at tt); halted at its first
+* fall, its loop reads about zero, and that run takes 2 minutes.
 .include ../build/xschem/bias.spice
 .param vdd=1.8
 Vdd vdd 0 {vdd}
@@ -48,7 +54,13 @@ alter vh0 dc=0
 alter vh1 dc=0
 alter vh2 dc=0
 alter @ve[pwl] = [ 0 -0.003 3e-6 -0.003 63e-6 0.003 123e-6 -0.003 ]
+stop when v(out) > v(hv)
 tran 50n 123u 0 50n
+if time[length(time) - 1] lt 122.999e-6
+  delete all
+  stop when v(out) < v(hv)
+  resume
+end
 let e = v(cm) - v(ninn)
 meas tran tu_0_0 when v(out)=v(hv) rise=1
 meas tran td_0_0 when v(out)=v(hv) fall=1
@@ -57,12 +69,19 @@ meas tran dn_0_0 find e at=td_0_0
 print up_0_0
 print dn_0_0
 destroy all
+delete all
 alter vsel dc=0
 alter vh0 dc=1
 alter vh1 dc=0
 alter vh2 dc=0
 alter @ve[pwl] = [ 0 -0.004 3e-6 -0.004 83e-6 0.004 163e-6 -0.004 ]
+stop when v(out) > v(hv)
 tran 50n 163u 0 50n
+if time[length(time) - 1] lt 162.999e-6
+  delete all
+  stop when v(out) < v(hv)
+  resume
+end
 let e = v(cm) - v(ninn)
 meas tran tu_0_1 when v(out)=v(hv) rise=1
 meas tran td_0_1 when v(out)=v(hv) fall=1
@@ -71,12 +90,19 @@ meas tran dn_0_1 find e at=td_0_1
 print up_0_1
 print dn_0_1
 destroy all
+delete all
 alter vsel dc=0
 alter vh0 dc=0
 alter vh1 dc=1
 alter vh2 dc=0
 alter @ve[pwl] = [ 0 -0.005 3e-6 -0.005 103e-6 0.005 203e-6 -0.005 ]
+stop when v(out) > v(hv)
 tran 50n 203u 0 50n
+if time[length(time) - 1] lt 202.999e-6
+  delete all
+  stop when v(out) < v(hv)
+  resume
+end
 let e = v(cm) - v(ninn)
 meas tran tu_0_2 when v(out)=v(hv) rise=1
 meas tran td_0_2 when v(out)=v(hv) fall=1
@@ -85,12 +111,19 @@ meas tran dn_0_2 find e at=td_0_2
 print up_0_2
 print dn_0_2
 destroy all
+delete all
 alter vsel dc=0
 alter vh0 dc=1
 alter vh1 dc=1
 alter vh2 dc=0
 alter @ve[pwl] = [ 0 -0.006 3e-6 -0.006 123e-6 0.006 243e-6 -0.006 ]
+stop when v(out) > v(hv)
 tran 50n 243u 0 50n
+if time[length(time) - 1] lt 242.999e-6
+  delete all
+  stop when v(out) < v(hv)
+  resume
+end
 let e = v(cm) - v(ninn)
 meas tran tu_0_3 when v(out)=v(hv) rise=1
 meas tran td_0_3 when v(out)=v(hv) fall=1
@@ -99,12 +132,19 @@ meas tran dn_0_3 find e at=td_0_3
 print up_0_3
 print dn_0_3
 destroy all
+delete all
 alter vsel dc=0
 alter vh0 dc=0
 alter vh1 dc=0
 alter vh2 dc=1
 alter @ve[pwl] = [ 0 -0.007 3e-6 -0.007 143e-6 0.007 283e-6 -0.007 ]
+stop when v(out) > v(hv)
 tran 50n 283u 0 50n
+if time[length(time) - 1] lt 282.999e-6
+  delete all
+  stop when v(out) < v(hv)
+  resume
+end
 let e = v(cm) - v(ninn)
 meas tran tu_0_4 when v(out)=v(hv) rise=1
 meas tran td_0_4 when v(out)=v(hv) fall=1
@@ -113,12 +153,19 @@ meas tran dn_0_4 find e at=td_0_4
 print up_0_4
 print dn_0_4
 destroy all
+delete all
 alter vsel dc=0
 alter vh0 dc=1
 alter vh1 dc=0
 alter vh2 dc=1
 alter @ve[pwl] = [ 0 -0.008 3e-6 -0.008 163e-6 0.008 323e-6 -0.008 ]
+stop when v(out) > v(hv)
 tran 50n 323u 0 50n
+if time[length(time) - 1] lt 322.999e-6
+  delete all
+  stop when v(out) < v(hv)
+  resume
+end
 let e = v(cm) - v(ninn)
 meas tran tu_0_5 when v(out)=v(hv) rise=1
 meas tran td_0_5 when v(out)=v(hv) fall=1
@@ -127,12 +174,19 @@ meas tran dn_0_5 find e at=td_0_5
 print up_0_5
 print dn_0_5
 destroy all
+delete all
 alter vsel dc=0
 alter vh0 dc=0
 alter vh1 dc=1
 alter vh2 dc=1
 alter @ve[pwl] = [ 0 -0.009 3e-6 -0.009 183e-6 0.009 363e-6 -0.009 ]
+stop when v(out) > v(hv)
 tran 50n 363u 0 50n
+if time[length(time) - 1] lt 362.999e-6
+  delete all
+  stop when v(out) < v(hv)
+  resume
+end
 let e = v(cm) - v(ninn)
 meas tran tu_0_6 when v(out)=v(hv) rise=1
 meas tran td_0_6 when v(out)=v(hv) fall=1
@@ -141,12 +195,19 @@ meas tran dn_0_6 find e at=td_0_6
 print up_0_6
 print dn_0_6
 destroy all
+delete all
 alter vsel dc=0
 alter vh0 dc=1
 alter vh1 dc=1
 alter vh2 dc=1
 alter @ve[pwl] = [ 0 -0.01 3e-6 -0.01 203e-6 0.01 403e-6 -0.01 ]
+stop when v(out) > v(hv)
 tran 50n 403u 0 50n
+if time[length(time) - 1] lt 402.999e-6
+  delete all
+  stop when v(out) < v(hv)
+  resume
+end
 let e = v(cm) - v(ninn)
 meas tran tu_0_7 when v(out)=v(hv) rise=1
 meas tran td_0_7 when v(out)=v(hv) fall=1
@@ -155,12 +216,19 @@ meas tran dn_0_7 find e at=td_0_7
 print up_0_7
 print dn_0_7
 destroy all
+delete all
 alter vsel dc=1
 alter vh0 dc=0
 alter vh1 dc=0
 alter vh2 dc=0
 alter @ve[pwl] = [ 0 -0.003 3e-6 -0.003 63e-6 0.003 123e-6 -0.003 ]
+stop when v(out) > v(hv)
 tran 50n 123u 0 50n
+if time[length(time) - 1] lt 122.999e-6
+  delete all
+  stop when v(out) < v(hv)
+  resume
+end
 let e = v(cm) - v(ninn)
 meas tran tu_1_0 when v(out)=v(hv) rise=1
 meas tran td_1_0 when v(out)=v(hv) fall=1
@@ -169,12 +237,19 @@ meas tran dn_1_0 find e at=td_1_0
 print up_1_0
 print dn_1_0
 destroy all
+delete all
 alter vsel dc=1
 alter vh0 dc=1
 alter vh1 dc=0
 alter vh2 dc=0
 alter @ve[pwl] = [ 0 -0.004 3e-6 -0.004 83e-6 0.004 163e-6 -0.004 ]
+stop when v(out) > v(hv)
 tran 50n 163u 0 50n
+if time[length(time) - 1] lt 162.999e-6
+  delete all
+  stop when v(out) < v(hv)
+  resume
+end
 let e = v(cm) - v(ninn)
 meas tran tu_1_1 when v(out)=v(hv) rise=1
 meas tran td_1_1 when v(out)=v(hv) fall=1
@@ -183,12 +258,19 @@ meas tran dn_1_1 find e at=td_1_1
 print up_1_1
 print dn_1_1
 destroy all
+delete all
 alter vsel dc=1
 alter vh0 dc=0
 alter vh1 dc=1
 alter vh2 dc=0
 alter @ve[pwl] = [ 0 -0.005 3e-6 -0.005 103e-6 0.005 203e-6 -0.005 ]
+stop when v(out) > v(hv)
 tran 50n 203u 0 50n
+if time[length(time) - 1] lt 202.999e-6
+  delete all
+  stop when v(out) < v(hv)
+  resume
+end
 let e = v(cm) - v(ninn)
 meas tran tu_1_2 when v(out)=v(hv) rise=1
 meas tran td_1_2 when v(out)=v(hv) fall=1
@@ -197,12 +279,19 @@ meas tran dn_1_2 find e at=td_1_2
 print up_1_2
 print dn_1_2
 destroy all
+delete all
 alter vsel dc=1
 alter vh0 dc=1
 alter vh1 dc=1
 alter vh2 dc=0
 alter @ve[pwl] = [ 0 -0.006 3e-6 -0.006 123e-6 0.006 243e-6 -0.006 ]
+stop when v(out) > v(hv)
 tran 50n 243u 0 50n
+if time[length(time) - 1] lt 242.999e-6
+  delete all
+  stop when v(out) < v(hv)
+  resume
+end
 let e = v(cm) - v(ninn)
 meas tran tu_1_3 when v(out)=v(hv) rise=1
 meas tran td_1_3 when v(out)=v(hv) fall=1
@@ -211,12 +300,19 @@ meas tran dn_1_3 find e at=td_1_3
 print up_1_3
 print dn_1_3
 destroy all
+delete all
 alter vsel dc=1
 alter vh0 dc=0
 alter vh1 dc=0
 alter vh2 dc=1
 alter @ve[pwl] = [ 0 -0.007 3e-6 -0.007 143e-6 0.007 283e-6 -0.007 ]
+stop when v(out) > v(hv)
 tran 50n 283u 0 50n
+if time[length(time) - 1] lt 282.999e-6
+  delete all
+  stop when v(out) < v(hv)
+  resume
+end
 let e = v(cm) - v(ninn)
 meas tran tu_1_4 when v(out)=v(hv) rise=1
 meas tran td_1_4 when v(out)=v(hv) fall=1
@@ -225,12 +321,19 @@ meas tran dn_1_4 find e at=td_1_4
 print up_1_4
 print dn_1_4
 destroy all
+delete all
 alter vsel dc=1
 alter vh0 dc=1
 alter vh1 dc=0
 alter vh2 dc=1
 alter @ve[pwl] = [ 0 -0.008 3e-6 -0.008 163e-6 0.008 323e-6 -0.008 ]
+stop when v(out) > v(hv)
 tran 50n 323u 0 50n
+if time[length(time) - 1] lt 322.999e-6
+  delete all
+  stop when v(out) < v(hv)
+  resume
+end
 let e = v(cm) - v(ninn)
 meas tran tu_1_5 when v(out)=v(hv) rise=1
 meas tran td_1_5 when v(out)=v(hv) fall=1
@@ -239,12 +342,19 @@ meas tran dn_1_5 find e at=td_1_5
 print up_1_5
 print dn_1_5
 destroy all
+delete all
 alter vsel dc=1
 alter vh0 dc=0
 alter vh1 dc=1
 alter vh2 dc=1
 alter @ve[pwl] = [ 0 -0.009 3e-6 -0.009 183e-6 0.009 363e-6 -0.009 ]
+stop when v(out) > v(hv)
 tran 50n 363u 0 50n
+if time[length(time) - 1] lt 362.999e-6
+  delete all
+  stop when v(out) < v(hv)
+  resume
+end
 let e = v(cm) - v(ninn)
 meas tran tu_1_6 when v(out)=v(hv) rise=1
 meas tran td_1_6 when v(out)=v(hv) fall=1
@@ -253,12 +363,19 @@ meas tran dn_1_6 find e at=td_1_6
 print up_1_6
 print dn_1_6
 destroy all
+delete all
 alter vsel dc=1
 alter vh0 dc=1
 alter vh1 dc=1
 alter vh2 dc=1
 alter @ve[pwl] = [ 0 -0.01 3e-6 -0.01 203e-6 0.01 403e-6 -0.01 ]
+stop when v(out) > v(hv)
 tran 50n 403u 0 50n
+if time[length(time) - 1] lt 402.999e-6
+  delete all
+  stop when v(out) < v(hv)
+  resume
+end
 let e = v(cm) - v(ninn)
 meas tran tu_1_7 when v(out)=v(hv) rise=1
 meas tran td_1_7 when v(out)=v(hv) fall=1
@@ -267,12 +384,19 @@ meas tran dn_1_7 find e at=td_1_7
 print up_1_7
 print dn_1_7
 destroy all
+delete all
 alter vsel dc=2
 alter vh0 dc=0
 alter vh1 dc=0
 alter vh2 dc=0
 alter @ve[pwl] = [ 0 -0.003 3e-6 -0.003 63e-6 0.003 123e-6 -0.003 ]
+stop when v(out) > v(hv)
 tran 50n 123u 0 50n
+if time[length(time) - 1] lt 122.999e-6
+  delete all
+  stop when v(out) < v(hv)
+  resume
+end
 let e = v(cm) - v(ninn)
 meas tran tu_2_0 when v(out)=v(hv) rise=1
 meas tran td_2_0 when v(out)=v(hv) fall=1
@@ -281,12 +405,19 @@ meas tran dn_2_0 find e at=td_2_0
 print up_2_0
 print dn_2_0
 destroy all
+delete all
 alter vsel dc=2
 alter vh0 dc=1
 alter vh1 dc=0
 alter vh2 dc=0
 alter @ve[pwl] = [ 0 -0.004 3e-6 -0.004 83e-6 0.004 163e-6 -0.004 ]
+stop when v(out) > v(hv)
 tran 50n 163u 0 50n
+if time[length(time) - 1] lt 162.999e-6
+  delete all
+  stop when v(out) < v(hv)
+  resume
+end
 let e = v(cm) - v(ninn)
 meas tran tu_2_1 when v(out)=v(hv) rise=1
 meas tran td_2_1 when v(out)=v(hv) fall=1
@@ -295,12 +426,19 @@ meas tran dn_2_1 find e at=td_2_1
 print up_2_1
 print dn_2_1
 destroy all
+delete all
 alter vsel dc=2
 alter vh0 dc=0
 alter vh1 dc=1
 alter vh2 dc=0
 alter @ve[pwl] = [ 0 -0.005 3e-6 -0.005 103e-6 0.005 203e-6 -0.005 ]
+stop when v(out) > v(hv)
 tran 50n 203u 0 50n
+if time[length(time) - 1] lt 202.999e-6
+  delete all
+  stop when v(out) < v(hv)
+  resume
+end
 let e = v(cm) - v(ninn)
 meas tran tu_2_2 when v(out)=v(hv) rise=1
 meas tran td_2_2 when v(out)=v(hv) fall=1
@@ -309,12 +447,19 @@ meas tran dn_2_2 find e at=td_2_2
 print up_2_2
 print dn_2_2
 destroy all
+delete all
 alter vsel dc=2
 alter vh0 dc=1
 alter vh1 dc=1
 alter vh2 dc=0
 alter @ve[pwl] = [ 0 -0.006 3e-6 -0.006 123e-6 0.006 243e-6 -0.006 ]
+stop when v(out) > v(hv)
 tran 50n 243u 0 50n
+if time[length(time) - 1] lt 242.999e-6
+  delete all
+  stop when v(out) < v(hv)
+  resume
+end
 let e = v(cm) - v(ninn)
 meas tran tu_2_3 when v(out)=v(hv) rise=1
 meas tran td_2_3 when v(out)=v(hv) fall=1
@@ -323,12 +468,19 @@ meas tran dn_2_3 find e at=td_2_3
 print up_2_3
 print dn_2_3
 destroy all
+delete all
 alter vsel dc=2
 alter vh0 dc=0
 alter vh1 dc=0
 alter vh2 dc=1
 alter @ve[pwl] = [ 0 -0.007 3e-6 -0.007 143e-6 0.007 283e-6 -0.007 ]
+stop when v(out) > v(hv)
 tran 50n 283u 0 50n
+if time[length(time) - 1] lt 282.999e-6
+  delete all
+  stop when v(out) < v(hv)
+  resume
+end
 let e = v(cm) - v(ninn)
 meas tran tu_2_4 when v(out)=v(hv) rise=1
 meas tran td_2_4 when v(out)=v(hv) fall=1
@@ -337,12 +489,19 @@ meas tran dn_2_4 find e at=td_2_4
 print up_2_4
 print dn_2_4
 destroy all
+delete all
 alter vsel dc=2
 alter vh0 dc=1
 alter vh1 dc=0
 alter vh2 dc=1
 alter @ve[pwl] = [ 0 -0.008 3e-6 -0.008 163e-6 0.008 323e-6 -0.008 ]
+stop when v(out) > v(hv)
 tran 50n 323u 0 50n
+if time[length(time) - 1] lt 322.999e-6
+  delete all
+  stop when v(out) < v(hv)
+  resume
+end
 let e = v(cm) - v(ninn)
 meas tran tu_2_5 when v(out)=v(hv) rise=1
 meas tran td_2_5 when v(out)=v(hv) fall=1
@@ -351,12 +510,19 @@ meas tran dn_2_5 find e at=td_2_5
 print up_2_5
 print dn_2_5
 destroy all
+delete all
 alter vsel dc=2
 alter vh0 dc=0
 alter vh1 dc=1
 alter vh2 dc=1
 alter @ve[pwl] = [ 0 -0.009 3e-6 -0.009 183e-6 0.009 363e-6 -0.009 ]
+stop when v(out) > v(hv)
 tran 50n 363u 0 50n
+if time[length(time) - 1] lt 362.999e-6
+  delete all
+  stop when v(out) < v(hv)
+  resume
+end
 let e = v(cm) - v(ninn)
 meas tran tu_2_6 when v(out)=v(hv) rise=1
 meas tran td_2_6 when v(out)=v(hv) fall=1
@@ -365,12 +531,19 @@ meas tran dn_2_6 find e at=td_2_6
 print up_2_6
 print dn_2_6
 destroy all
+delete all
 alter vsel dc=2
 alter vh0 dc=1
 alter vh1 dc=1
 alter vh2 dc=1
 alter @ve[pwl] = [ 0 -0.01 3e-6 -0.01 203e-6 0.01 403e-6 -0.01 ]
+stop when v(out) > v(hv)
 tran 50n 403u 0 50n
+if time[length(time) - 1] lt 402.999e-6
+  delete all
+  stop when v(out) < v(hv)
+  resume
+end
 let e = v(cm) - v(ninn)
 meas tran tu_2_7 when v(out)=v(hv) rise=1
 meas tran td_2_7 when v(out)=v(hv) fall=1
@@ -379,5 +552,6 @@ meas tran dn_2_7 find e at=td_2_7
 print up_2_7
 print dn_2_7
 destroy all
+delete all
 .endc
 .end

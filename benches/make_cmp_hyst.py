@@ -7,13 +7,14 @@ The deck holds the comparator (extracted wherever its layout is set) biased by t
 own netlist as a fixture, and ramps e = v(inp) - v(inn) slowly up then down, at hysteresis codes
 0 to 7 and three input common modes. The ramp is slow against the comparator's regeneration (it
 trips within a few hundred ns of its fold even at code 0), so the trips are those of the static
-loop: halving the rate moves the loop widths by ~0.01-0.02 mV. (A DC sweep was tried first: it
+loop: halving the rate (tt, commit 64f47f4) moved the loop widths at codes 1-7 by 0.014 mV at most
+and took the code-0 loop from 0.055 mV to zero. (A DC sweep was tried first: it
 fell back on gmin stepping at nearly every point and lost the output's state.) benches/cmp_hyst_steps.py reads the trips and prints the loop widths
 and step_dev_mv.
 """
 from pathlib import Path
 
-RATE_MV_PER_US = 0.1   # ramp rate of e; halving it moves the loop widths by ~0.01-0.02 mV
+RATE_MV_PER_US = 0.1   # ramp rate of e; halved, the loops at codes 1-7 moved by 0.014 mV at most
 TMAX_NS = 50           # largest time step: 5 uV of e at this rate
 SETTLE_US = 3          # held at the start of the ramp
 MARGIN_MV = 3.0        # ramp half span: the expected half loop (1 mV a code) plus this
@@ -39,9 +40,15 @@ HEAD = """\
 * output (a few kohm, Cf 1.7 pF to vdd).
 * Method: e = v(inp) - v(inn) (the source's, ahead of the resistors) ramps at {rate} mV/us from
 * below the loop to above it and back; the output's state is carried, and at this rate the trips
-* are those of the static loop (halving the rate moves the widths by ~0.01-0.02 mV). Prints
+* are those of the static loop (halving the rate moved the widths at codes 1-7 by 0.014 mV at most,
+* and the code-0 loop from 0.055 mV to zero, at tt). Prints
 * up_CM_K and dn_CM_K (V), the upper and lower trips in e at common mode CM (0: the code-0 point, 1: the middle, 2: the code-15 point) and code K;
 * benches/cmp_hyst_steps.py then prints the loop widths and step_dev_mv.
+* Each ramp halts at out's first rise (stop when), then runs on to out's first fall and ends
+* there: the rest of the ramp holds no trip. A comparator with no positive feedback left chatters
+* at its trip for as long as the ramp stays near it (with the hysteresis pair's drains swapped,
+* a run without the halt had done 6 of the 24 ramps in 13 minutes at tt); halted at its first
+* fall, its loop reads about zero, and that run takes 2 minutes.
 .include ../build/xschem/bias.spice
 .param vdd=1.8
 Vdd vdd 0 {{vdd}}
@@ -98,14 +105,20 @@ def main():
             t_half = 2 * span * 1e3 / RATE_MV_PER_US          # us
             t1, t2 = SETTLE_US, SETTLE_US + t_half
             lines += [f"alter @ve[pwl] = [ 0 {-span:g} {t1:g}e-6 {-span:g} {t2:g}e-6 {span:g} {t2 + t_half:g}e-6 {-span:g} ]",
+                      "stop when v(out) > v(hv)",
                       f"tran {TMAX_NS}n {t2 + t_half:g}u 0 {TMAX_NS}n",
+                      f"if time[length(time) - 1] lt {t2 + t_half - 0.001:g}e-6",
+                      "  delete all",
+                      "  stop when v(out) < v(hv)",
+                      "  resume",
+                      "end",
                       "let e = v(cm) - v(ninn)",
                       f"meas tran tu_{tag} when v(out)=v(hv) rise=1",
                       f"meas tran td_{tag} when v(out)=v(hv) fall=1",
                       f"meas tran up_{tag} find e at=tu_{tag}",
                       f"meas tran dn_{tag} find e at=td_{tag}",
                       f"print up_{tag}", f"print dn_{tag}",
-                      "destroy all"]
+                      "destroy all", "delete all"]
     lines += [".endc", ".end", ""]
     Path("benches/cmp_hyst.sp").write_text("\n".join(lines))
 

@@ -70,7 +70,7 @@ def main():
         out.write(f"XR{k} {nodes[k]} {nodes[k + 1]} vss sky130_fd_pr__res_high_po w={W_UM:g} l={length:.3f}"
                   f"  $ tap {k}: {taps[k]:.2f} mV below zero\n")
     out.write("* Transmission gates tap -> vth: lvt devices so that taps from 0.5 V to 1.6 V pass at 1.62 V;\n")
-    out.write("* L = 0.5 um keeps the 15 off gates' leakage into vth small at 125 C. Only DC passes: size is no issue.\n")
+    out.write("* L = 0.5 um keeps the 15 off gates' leakage into vth small at 125 C. Only DC passes: size is no concern.\n")
     for k in range(16):
         tap = nodes[k + 1]
         out.write(f"XN{k} {tap} sel{k} vth vss sky130_fd_pr__nfet_01v8_lvt L=0.5 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58\n")
