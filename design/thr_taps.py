@@ -22,13 +22,17 @@ TRANSFER = [(13.86, 2.503), (19.80, 4.925), (26.74, 8.836), (35.65, 15.595), (47
 A_LOWEST_MV = 39.3      # code 0 assert level: under the 40 mV limit with 0.15 dB to spare
 A_HIGHEST_MV = 165.0    # code 15 assert level: over the 160 mV limit with 0.27 dB to spare
 H_UP_MV = 4.015         # comparator upper threshold at hysteresis code 4, from the same run
-IS_UA = 1.892           # string current: is_str of the bias block (Vgs/R) as simulated at tt
+IS_UA = 4 * 1.892       # string current: is_str of the bias block, 4 x Is (Vgs/R, 1.892 uA at tt):
+                        # `zero` is four replica copies on RL/4, each RL' copy carrying I0 + Is
 
-# res_high_po, w = 1 um, tt, 27 C: R(l) = R_END + R_PER_UM * l, from an ngspice operating point of
-# the kit's model at l = 10 and 100 um (3.628 k and 32.86 k).
-W_UM = 1.0
-R_END = 380.0
-R_PER_UM = 324.8
+# res_high_po, w = 4 um, tt, 27 C: R(l) = R_END + R_PER_UM * l. At w = 1 an ngspice operating point
+# of the kit's model at l = 10 and 100 um gave 3.628 k and 32.86 k (380 + 324.8 * l); w = 4 reads
+# 0.2522 (l = 10) and 0.2501 (l = 100) of w = 1 in one deck (the kit's model, tt, 27 C), so the end
+# and the slope are scaled by 102.96/378.4 and 79.245/317.2. Segments of a quarter of the w = 1
+# value at four times the current give the same taps; w = 4 keeps the shortest segment ~5 um long.
+W_UM = 4.0
+R_END = 380.0 * 102.96 / 378.4
+R_PER_UM = 324.8 * 79.245 / 317.2
 
 
 def drop_mv(amplitude_mv):
