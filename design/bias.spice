@@ -84,7 +84,7 @@ RSTRAP iref nb sky130_fd_pr__res_generic_m1 w=0.5 l=1
 * bias_op: 1.97 against 2.10 uA), i.e. ~4 mV of zero-level error through RL.
 * is_str: 8 units (4 x Is = 7.57 uA): the string hangs from `zero`, whose replica is four copies
 * of the squarer pair on RL/4, so the string carries four times the dummy's Is for each RL' copy
-* to carry I0 + Is as RL does; the string's segments are a quarter of their value (w = 4). Eight
+* to carry I0 + Is as RL does; each string segment is four parallel strands (R/4). Eight
 * units also halve the sink's own relative spread. is_dum stays 2 units: the ratio is 4:1 of
 * one unit, so the dummy tracks over corners.
 XMS0 cs nvr vss vss sky130_fd_pr__nfet_01v8 L=2 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58

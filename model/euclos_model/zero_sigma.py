@@ -59,7 +59,7 @@ DEVICES = [
     ("sq_rlp1", "xdut.xsq.xrlp1", "sky130_fd_pr__res_high_po", "res", 2, 200, 1),
     ("sq_rlp2", "xdut.xsq.xrlp2", "sky130_fd_pr__res_high_po", "res", 2, 200, 1),
     ("sq_rlp3", "xdut.xsq.xrlp3", "sky130_fd_pr__res_high_po", "res", 2, 200, 1),
-    ("str_r0", "xdut.xstr.xr0", "sky130_fd_pr__res_high_po", "res", 4, 23.023, 1),
+    ("str_r0", "xdut.xstr.xr0_0", "sky130_fd_pr__res_high_po", "res", 1, 23.111, 1),
 ]
 
 
