@@ -118,3 +118,56 @@ configuration's own fixed seeds.
     with no mismatch 14.75 mV: 7 of 30 samples stuck at code 7 (450 ns each), code 4 clears in
     all 30; quiet_mc margin sigma 4.99 mV. The samples are a new draw (the design's devices
     changed), so 2 and 7 of 30 are both estimates of the same ~10 % per sample (1.35 sigma).
+    Attempt 3 (tried, reverted in commit a9ff78b): the replica as four copies of the M1/M2 pair
+    (XM4a..XM4h) on four copies of RL (RL/4), all at M1's density and Vds, with the string
+    carrying 4 x Is (eight sink units under a W = 16 cascode; is_dum unchanged, a 4:1 ratio of one
+    unit) so that each RL' copy carries I0 + Is as RL does: the replica's share of the variance
+    falls four-fold, free of the input budget, for 3 x I0 + 3 x Is more supply. zero, sq and vb
+    stay where they were (operating points of the whole chain at the four corners, no mismatch,
+    on 64f47f4 and c4ce12a: equal within 0.02 mV). Figures, design of commit c4ce12a (segments
+    w = 4, Cv 1 pF) unless said:
+    - quiet_mc, tt, 30 samples (the configuration's seeds): stuck_c7 1 of 30 (sample 2, rest
+      margin 7.68 mV, SD high 7.6 ns past the 250 ns), stuck_c4 0 of 30, sd_high 0, set_c4 and
+      set_c7 30 of 30; margin mean 14.86 mV, sigma 3.31 mV (4.99 mV in attempt 2), mean - 3
+      sigma 4.92 mV. A new draw again (the netlist changed).
+    - make zero-sigma (commit d40c448 records it, on c4ce12a): 3.90 mV (4.61), margin with no
+      mismatch 14.77 mV; M1/M2 66 % of the variance, the eight replica devices 13 %, the filter
+      13 %, the sinks 4 %, resistors 3 %.
+    - idd, tt: 150.8 uA (98.2 uA on 64f47f4; limit 160).
+    - sd_burst, ss_hot: t_assert 112.2 ns, t_deassert 87.5 ns, edges 2 (116.1 / 92.2 ns on
+      64f47f4; the 94.8 ns of item 22 is of 1519686's comparator); tt: 79.5 / 80.7 ns (82.1 /
+      86.6 ns on 64f47f4).
+    - levels, ss_hot: filter_at_lowest 18.65 mV, square_law_range 0.093 dB, step_spacing
+      0.088 dB, span 12.04 dB, code-0 level 47.27 mV (1.205 times tt's 39.21 mV), filter tail
+      at the code-15 point 37.1 mV: the w = 4 segments sat 0.8 % further from zero than w = 1 at
+      ss_hot (-0.8 % at ff_cold). Commit 854c90b made each segment four parallel w = 1 strands
+      instead (taps within 0.2 mV of the single string's at the four corners, operating points).
+    - powerup, tt: false_sd 1 (SD high 1.253-1.419 us): with R/4 on 1 pF, vth followed zero four
+      times faster than before while sq and filt recovered. 854c90b's Cv of 4 pF cured tt
+      (false_sd 0, t_assert 80.1 ns) and ss_hot (0, 112.0 ns), not ss_cold (false_sd 1, SD high
+      0.897-0.986 us) nor ff_cold (1, 0.769-0.797 us, and t_assert 118.5 ns: the Vgs/R cell,
+      with six more sink units on nvr, rang; strbot swung 0.1-1.3 V). supply_step, tt: false_sd
+      0, sd_set 1, lost_sd_ns 0; sd_burst ss_hot 112.0 / 86.6 ns, tt 80.2 / 80.9 ns.
+    - Tried on top, uncommitted, powerup at ss_cold and ff_cold: tap gates W = 4 (the whole
+      string four single strands): still 1 and 1; with the Vgs/R cell's CV at 2.89 pF: ff_cold
+      t_assert 63.3 ns (the ringing gone), false_sd still 1 (ss_cold 2); with Id and M3 doubled
+      (vb twice as stiff): still 1 and 1. 64f47f4 gives 0 at ss_cold (t_assert 71.9 ns), ff_cold
+      (64.7 ns) and tt (82.1 ns).
+    Why powerup broke (waveforms of the powerup deck at ss_cold, 64f47f4 against 854c90b): the
+    input common mode ramps with vdd and pours ~2.5 uA a side through Cc and Rb into vb, whose
+    diode carries 1.76 uA; vb overshoots by 0.06-0.1 V, I0 rises up to twenty-fold, and zero and
+    sq fall to near 0 V for ~0.5 us, leaving filt (on Cf, the OTA weak) and vth (on Cv) 0.1-0.5 V
+    apart. On 64f47f4 this comes at 0.8 us (vdd 1.30 V), before the comparator can drive SD (SD
+    reached 0.45 V at vdd 1.46 V: a narrow escape, a latent hazard of the design as it stands);
+    the replicas' 2.1 pF more gate on vb delay it to 0.85-0.95 us (vdd 1.38-1.54 V), where SD
+    rises. startup_quiet is a locked row, so the design change was reverted.
+    Why the row stays out of reach: the best figure is 1 of 30 at sigma 3.31 mV, on a design that
+    breaks startup_quiet. Even there the release needs the rest margin above the code-7 lower
+    threshold (8.2 mV): (14.86 - 8.2)/3.31 = 2.0 sigma, ~2 % a sample, ~0.7 of 30 expected; a
+    3-sigma hold needs sigma <= 2.2 mV or a code-0 margin >= 18.1 mV. Two thirds of what is left
+    is M1/M2, bounded by the 3 pF coupling budget (item 24's costs: their area gains at most
+    x1.26 on their own share at the k^2*sqrt(area) optimum, gate ~ Cc/3, and costs conversion
+    that only more RL*I0 restores, against the 40 mV tail headroom at ss_hot); eight replica
+    copies would cost ~110 uA more, over the 160 uA limit. What a next attempt needs first is
+    vb held against the input's common-mode ramp at power-up (a fix of its own, worth having for
+    the hazard above), then the four-copy replica with CV = 2.89 pF in the Vgs/R cell.
