@@ -78,10 +78,13 @@ signoff: venv netlists
 RECORD_J ?= 4
 RUN_LABEL = $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- design benches model signoff || echo ' with uncommitted changes'), $$(date -u +%F)
 CROSSINGS := tt,ff_hot_lv,ss_cold_hv,ff_cold_rhigh,ss_hot_rlow
+# signoff sim exits non-zero when a row is missed at a crossing, which the table records (and the
+# rows stated at tt alone are judged there too); a bench that failed to measure leaves its values
+# out of values.csv, and crossings.py then fails.
 crossings: venv netlists
-	signoff sim records/crossings.toml filter_loop cgm_start levels sd_burst hyst --corner $(CROSSINGS) \
+	-signoff sim records/crossings.toml filter_loop cgm_start levels sd_burst hyst --corner $(CROSSINGS) \
 	    -j $(RECORD_J) --out build/records/crossings
-	signoff sim records/crossings_comparator.toml cmp_hyst --corner $(CROSSINGS) \
+	-signoff sim records/crossings_comparator.toml cmp_hyst --corner $(CROSSINGS) \
 	    -j $(RECORD_J) --out build/records/crossings_comparator
 	python3 records/crossings.py "make crossings on $(RUN_LABEL)" \
 	    records/crossings.toml:build/records/crossings \

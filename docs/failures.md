@@ -171,3 +171,43 @@ configuration's own fixed seeds.
     copies would cost ~110 uA more, over the 160 uA limit. What a next attempt needs first is
     vb held against the input's common-mode ramp at power-up (a fix of its own, worth having for
     the hazard above), then the four-copy replica with CV = 2.89 pF in the Vgs/R cell.
+
+## Comparator: hysteresis, offset and layout (corner and layout step)
+
+Runs: `signoff sim signoff/comparator.toml cmp_hyst --corner C -j 1` (the comparator alone,
+extracted, static loop) and `signoff run signoff/euclos.toml -j 6` (the chain, comparator
+extracted), both on commit 64f47f4, unless an item names another.
+
+25. **The first hysteresis step was short in the static loop too** (L14). With the hyst bench's
+    10 mV/us ramp replaced by a static loop (cmp_hyst: 0.1 mV/us, the output's state carried), the
+    comparator with XH1 gated by `out` gave loops of 0.05, 1.84, 3.84 and 5.84 mV at codes 0-3
+    (tt, an uncommitted state of this step): a first step of 1.79 mV, then 2.0. Cause: the pair's
+    common source `th` follows the gate of whichever switch is on. Gated by `out`, `th` began to
+    fall as soon as `out` left vdd, and the charge of th's capacitance (the DAC stacks) stood in
+    for part of Ih for that moment, so the loop regenerated early on the falling trip. It cut every
+    loop but code 0's (no Ih) by the same ~0.2 mV, so only the first step showed it. Fix: a third
+    inverter `hh` (out's polarity, after `outb`) gates XH1, so both switches move only once `out`
+    has crossed. Static loop now: first step 1.89-1.94 mV at tt (1.94-1.99 mV at half the ramp
+    rate, where the code-0 loop reads zero), the other steps 1.96-2.03 mV;
+    step_dev_mv 0.112 (tt), 0.539 (ss_hot), 0.352 (ss_cold), 0.495 mV (ff_cold) against 0.6.
+    What is left is the corners' spread, not the first step: the DAC unit is a fixed copy of
+    iref while gm1 follows the constant-gm cell's 1/R, so the step goes as R (2.41-2.54 mV at
+    ss_hot, res high; 1.50-1.62 mV at ff_cold, res low). In the chain the hyst rows are met at
+    the four corners: step 1.449 mV smallest (ff_cold), 2.556 mV largest (ss_hot).
+26. **The offset row's margin rested on one seed set** (L13). The first cut's Pelgrom estimate was
+    1.48 mV (pair 4 x W = 20 per side, 0.86 mV; loads W = 16 L = 2 referred to the input, 1.2 mV)
+    against the 2 mV limit, and another seed set read 2.07 mV. Fix: pair 4 x W = 40, L = 1 per
+    side (0.61 mV), loads W = 24, L = 3 (0.76 mV referred): an estimate of 0.97 mV, with room for
+    the kit's current-factor terms. cmp_offset: 1.164 mV (30 samples, tt, extracted; it was 1.58 mV
+    on the first cut's schematic and 1.50 mV extracted). Cost: ~0.8 pF more on d1 and a slower
+    preamp: sd_burst t_assert at ss_hot 116.1 ns (it was 94.8 ns with the first cut's comparator
+    extracted; the limit is 150 ns), and the drawn block grew from 3425 to 5133 um2.
+27. **release_mismatch_c4 missed in 1 of 30 samples** (quiet_mc, tt, the spec run on commit
+    64f47f4: SD high 72 ns past the 250 ns in sample 17; 8 of 30 at hysteresis code 7). It was met
+    in all 30 before the comparator's pair and loads grew (item 26). The zero level's mismatch is
+    the same as attempt 2's (records/zero_sigma.md: 4.61 mV); the comparator's own devices changed,
+    so the fixed seeds gave every device a new draw. Cause as in item 24: release at code 4 needs
+    the rest margin above the code-4 lower threshold (about half the code-4 loop, ~4 mV); the
+    spec run's margin is 13.80 mV mean with a sigma of 4.99 mV over the 30 samples, so
+    (13.80 - 4)/4.99 = 2.0 sigma, ~2.5 % a sample, ~0.75 of 30 expected: one of 30 is an expected
+    count. Not fixed; its fix is item 24's (listed in signoff/pending).
