@@ -13,6 +13,10 @@ that SD, once set by a burst, never clears. The no-input bench alone never sets 
 could not see this. Shown by ``quiet_mc`` (burst, then removal, at hysteresis codes 4 and 7, 30
 samples at tt): 2 of 30 samples stayed set at code 7; all cleared at code 4. Open: it needs about
 27 mV at the code-0 assert point or half the zero-level mismatch; listed in ``signoff/pending``.
+Three attempts on the zero level's sigma followed (docs/failures.md, items 24 and 27): the best,
+a four-copy squarer replica, left 1 of 30 stuck but broke the quiet power-up at ss_cold and
+ff_cold and was reverted. With the comparator drawn, 8 of 30 stay set at code 7 and 1 of 30 at
+code 4; the code-7 row is marked out of reach.
 
 R2. Supply step raises SD with no signal
 ----------------------------------------

@@ -1,29 +1,40 @@
 # Review table
 
-Each finding of the design review of the architecture plan (D1-D10), and each case of the second
-review of the plan (R1-R3; the cases that held are written up in doc/design_review.rst), and the findings of the review of the first landing that the corner step handles (L1, L5-L8), with the
-test or run that shows it handled, or "later" with the part of the work that will. Figures name
-the run that made them; "CI run" is `.ci/run` on a clean clone of commit b0f7247, and "spec run"
-is `signoff run signoff/euclos.toml --only faults,spec` on commit 568f5f4, both described in the
-README.
+Each finding of the design review of the architecture plan (D1-D10), each case of the second
+review of the plan (R1-R3; the cases that held are written up in doc/design_review.rst), and each
+finding of the review of the first landing and of the plan of the corner, layout and model steps
+(L1-L14), with the test or run that shows it handled, or "later" with the part of the work that
+will. Figures name the run that made them: "spec run" and "comparator run" are the README's
+(`signoff run` on each configuration; the chain with the comparator extracted), "crossings" is
+records/crossings.md (`make crossings`), and a commit named alone is a `signoff sim` run of the
+named bench on that commit.
 
 | id | finding (short) | handled by | shown by |
 |---|---|---|---|
-| D1 | `zero` above the OTA and comparator input range with pfet_01v8 loads | pfet_01v8_lvt loads in the filter OTA and the preamp, and for stage 2; nfet_01v8_lvt pairs with body tied to source | levels prints each pair's headroom (Vds - Vdsat of the diode-side input device at zero + 50 mV) at every corner; sd_burst edges = 2 at every corner (CI run, README table) |
-| D2 | SD rises at every power-up | Cf from filt to vdd; the starved stage 2 is held at "no signal" by a long pull-up (comparator XPU); Cv also returned to vdd (R2) | powerup from every node at 0 V: false_sd = 0, t_assert_ns at every corner (CI run) |
-| D3 | No bench runs the chain with mismatch | quiet_mc: the whole chain, code 0, 30 fixed-seed samples | quiet_mismatch (SD low in each of 30 samples) and the quiet_margin stretch row (CI run); the recorded spread of the code-0 and code-8 assert levels is later (with the model's records) |
-| D4 | A filter-level sigma under 1 mV is out of reach | squarer devices W*L = 100 um2, L = 0.5 um; RL/RL' w = 2 um | quiet_mc margin sigma 4.9 mV at tt (30 samples, run of `signoff sim ... quiet_mc --samples 30`, README) against the plan's ~4 mV |
-| D5 | 18 mV at the lowest level not reachable with RL*I0 = 0.33 V | RL*I0 = 0.43 V, I0 = 13 uA, IC ~ 0.13; coupling 0.87 (0.93 not reached, docs/failures.md item 2) | levels at tt: filter_lo_mv, assert_c0_mv, law_error_db (README table) |
-| D6 | Holding the assert level over temperature pushes the code-15 point out of range | partial tracking: the squarer's Id from the constant-gm cell (I0 ~ T/R) and Is from a Vgs/R cell (taps ~ Vgs), so the level goes as sqrt(Vgs*n*UT); input pairs that work from ~0.55 V | levels at the four corners (commit 1519686): drift goals 1.20/1.21 (code 0), 1.13/1.16 (code 8), 1.14/1.15 (code 15) up/down; code-15 point 0.62 V at ss_hot with the filter tail 40 mV from triode, 108 mV for the filter input device at ss_cold |
-| D7 | A tracking branch set by iref*R makes assert level and hysteresis follow R | the taps' current is Vgs/RV and I0 goes as 1/R, so the resistors cancel in the level (Rtap/RV, RL/R); the DAC unit stays a fixed copy of iref | levels at the four corners (commit 1519686); hyst and levels at each crossing, recorded, are later (crossings) |
-| D8 | The hysteresis step breaks 2 +- 0.6 mV with a fixed-iref tail | preamp pair in weak/moderate inversion on a constant-gm tail (K = 8, res_high_po), DAC unit a fixed copy of iref (8 nb units in series) | hyst step_min_mv / step_max_mv at every corner (CI run), and the mean step from code 0 to 7, rows hyst_mean_step_min/max, met at every corner (spec run); planted fault hyst_pair_drains_swapped caught by hyst_mean_step_min (spec run); start-up: cgm_start (R3) and powerup |
-| D9 | Kickback on the high-impedance vth can make SD chatter on a slow crossing | Cv = 1 pF cap_mim_m3_1 on vth (returned to vdd, R2); TGs of lvt devices, L = 0.5 | hyst and cmp_offset drive vth through the real decoder, string and taps; the recorded whole-chain slow-ramp run at ss_hot and ff_cold is later (corner closure) |
+| D1 | `zero` above the OTA and comparator input range with pfet_01v8 loads | pfet_01v8_lvt loads in the filter OTA and the preamp, and for stage 2; nfet_01v8_lvt pairs with body tied to source | levels prints each pair's headroom (Vds - Vdsat of the diode-side input device at zero + 50 mV) at every corner; sd_burst edges = 2 at every corner (spec run, README) |
+| D2 | SD rises at every power-up | Cf from filt to vdd; the starved stage 2 is held at "no signal" by a long pull-up (comparator XPU); Cv also returned to vdd (R2) | powerup from every node at 0 V: false_sd = 0 and t_assert 64.7-116.1 ns at the four corners (spec run); a narrow escape at power-up through vb is written up in docs/failures.md item 24 |
+| D3 | No bench runs the chain with mismatch | quiet_mc: the whole chain, code 0, 30 fixed-seed samples; the levels bench under mismatch as a record | quiet_mismatch (SD low in each of 30 samples) and the quiet_margin stretch row (spec run); the spread of the code-0 and code-8 assert levels over the 30 seeds, records/mismatch.md (`make mismatch-record`) |
+| D4 | A filter-level sigma under 1 mV is out of reach | squarer devices W*L = 100 um2, L = 0.5 um; RL/RL' w = 2 um; the zero level's sigma by device in records/zero_sigma.md | zero-level sigma 4.61 mV at the filter (records/zero_sigma.md); quiet_mc margin sigma 4.99 mV at tt (30 samples, spec run) against the plan's ~4 mV |
+| D5 | 18 mV at the lowest level not reachable with RL*I0 = 0.33 V | first cut RL*I0 = 0.43 V, I0 = 13 uA; now I0 15.8 uA from the constant-gm cell; coupling 0.87 (0.93 not reached, docs/failures.md item 2) | filter_at_lowest 18.84 mV, assert level 39.19 mV at code 0, square-law error 0.27 dB at tt (spec run) |
+| D6 | Holding the assert level over temperature pushes the code-15 point out of range | partial tracking: the squarer's Id from the constant-gm cell (I0 ~ T/R) and Is from a Vgs/R cell (taps ~ Vgs), so the level goes as sqrt(Vgs*n*UT); input pairs that work from ~0.55 V | spec run: drift goals 1.202 / 1.208 (code 0), 1.133 / 1.162 (code 8), 1.144 / 1.153 (code 15) up / down; code-15 point 0.625 V at ss_hot with the filter tail 40 mV from triode (37 mV at ss_hot_rlow, crossings), 108 mV for the filter input device at ss_cold (README, Levels) |
+| D7 | A tracking branch set by iref*R makes assert level and hysteresis follow R | the taps' current is Vgs/RV and I0 goes as 1/R, so the resistors cancel in the level (Rtap/RV, RL/R); the DAC unit stays a fixed copy of iref, so the hysteresis step goes as R | crossings: every binding row met at ff_hot_lv, ss_cold_hv, ff_cold_rhigh and ss_hot_rlow, drift 0.823-1.259, hyst steps 1.79-2.19 mV, cmp_step_dev at most 0.23 mV |
+| D8 | The hysteresis step breaks 2 +- 0.6 mV with a fixed-iref tail | preamp pair in weak/moderate inversion on a constant-gm tail (K = 8, res_high_po), DAC unit a fixed copy of iref (8 nb units in series) | hyst step_min / step_max 1.449-2.556 mV and the mean-step rows at every corner (spec run); cmp_step_dev 0.112-0.539 mV, static loop, comparator alone and extracted (comparator run); the planted hysteresis fault is caught by cmp_step_dev (L11); start-up: cgm_start (R3) and powerup |
+| D9 | Kickback on the high-impedance vth can make SD chatter on a slow crossing | Cv = 1 pF cap_mim_m3_1 on vth (returned to vdd, R2); TGs of lvt devices, L = 0.5 | hyst and cmp_offset drive vth through the real decoder, string and taps; the recorded whole-chain slow-ramp run at ss_hot and ff_cold is later (the model step's records) |
 | D10 | The flow's slack rows would time nothing on an unclocked decoder | later (the flow step: virtual-clock SDC, derate, a script that fails on INF or a missing slack) | later |
-| R1 | SD can stay high for ever after the signal is lost (code 0, hysteresis code 7, mismatch) | quiet_mc sets SD with a burst and removes it, at hysteresis codes 4 and 7, in each of 30 samples (rows release_mismatch_c4/c7, release_set_c4/c7) | held: 7 of 30 samples stuck at code 7 (tt, attempt 2, commit 1519686); code 4 clears in all 30. Attempt 3 (four-copy replica) gave 1 of 30 but broke startup_quiet at ss_cold and ff_cold and was reverted. Still open, listed in signoff/pending (docs/failures.md items 19 and 24) |
-| R2 | A supply dip raises SD with no signal | Cv returned to vdd (returning it to `zero`, as suggested, was not enough) | held, fixed: supply_step (steps both ways, with and without signal) rows supply_step_quiet/set/hold at every corner; powerup rerun (CI run) |
-| R3 | The supply ramp can start the constant-gm cell by itself and hide a dead start-up | cgm_start: the cell released from its zero-current state with vdd and iref steady, rows cgm_startup_settled and cgm_startup_time at every corner; planted fault startup_switch_open | held: with the start-up switch's source left open, powerup still passed at tt (t_assert 89 ns) while cgm_start read 528 mV off at tt; the fault is caught by signoff (spec run) |
-| L1 | `zero` moves with every burst edge (through vb) | kept common-mode with `sq`: both hang from vb through copies of the same device; the faster filter follows `sq` sooner | sd_burst edges = 2 and supply_step rows met at the four corners (commit 1519686) |
-| L5 | The assert time at hot sits near its limit | tracking (L6) and a filter tail of 8 units: tau ~38 ns at ss_hot | sd_burst t_assert 94.8 ns at ss_hot, 67.9 ns at tt; powerup t_assert 94.8 ns at ss_hot; filter_loop phase margin 66.3-71.1 deg (commit 1519686) |
-| L6 | The assert level drifts with temperature as T | I0 from the constant-gm cell, Is from a Vgs/R cell (D6) | levels at the four corners: code-0 drift 1.201 up (ss_hot), 1.205 down (ss_cold) (commit 1519686) |
-| L7 | The zero level's sigma is the size of the code-0 margins | devices named in records/zero_sigma.md (make zero-sigma); Is sink units W = 8; options costed in docs/failures.md item 24 | quiet_mc, 30 samples, tt: 7 of 30 stuck at hysteresis code 7 (attempt 2, commit 1519686). Attempt 3, replica as four copies (commit c4ce12a): 1 of 30, margin sigma 3.31 mV, zero sigma 3.90 mV; reverted (startup_quiet at ss_cold and ff_cold, docs/failures.md item 24); open, listed in signoff/pending |
-| L8 | The code-0 drop at ff_cold falls with the resistors | taps Vgs*(Rtap/RV) (R cancels); I0 15.8 uA for an 18.9 mV code-0 drop at tt | levels: filter_lo_mv 18.6-19.0 mV at the four corners (commit 1519686) |
+| R1 | SD can stay high for ever after the signal is lost (code 0, hysteresis code 7, mismatch) | quiet_mc sets SD with a burst and removes it, at hysteresis codes 4 and 7, in each of 30 samples (rows release_mismatch_c4/c7, release_set_c4/c7); three attempts on the zero level's sigma (docs/failures.md items 19, 24, 27) | held: 8 of 30 samples stuck at code 7 and 1 of 30 at code 4 (spec run); release_mismatch_c7 out of reach after three attempts (best 1 of 30, reverted), both listed in signoff/pending |
+| R2 | A supply dip raises SD with no signal | Cv returned to vdd (returning it to `zero`, as suggested, was not enough) | held, fixed: supply_step (steps both ways, with and without signal) rows supply_step_quiet/set/hold met at every corner; powerup (spec run) |
+| R3 | The supply ramp can start the constant-gm cell by itself and hide a dead start-up | cgm_start: the cell released from its zero-current state with vdd and iref steady, rows cgm_startup_settled and cgm_startup_time at every corner; planted fault startup_switch_open | held: with the start-up switch's source left open, powerup still passed at tt (t_assert 89 ns) while cgm_start read 528 mV off at tt (first cut, commit 568f5f4); the fault, its patch following the bias block, is caught by signoff (spec run) |
+| L1 | `zero` moves with every burst edge (through vb) | kept common-mode with `sq`: both hang from vb through copies of the same device; the faster filter follows `sq` sooner | sd_burst edges = 2 and supply_step rows met at the four corners (spec run) and edges = 2 at the four crossings (crossings); the datasheet's plot of `zero`, `vth` and `filt` is later (the datasheet) |
+| L2 | The hysteresis code moves the assert level | stated: the loop is centred on the tap, so the drop at assert is the tap plus the upper threshold | README, Levels: the upper threshold at hysteresis code 4 is 3.92 mV of the 18.84 mV drop at code 0 (tt, spec run); the datasheet's assert levels at hysteresis codes 0, 4 and 7 are later (the datasheet) |
+| L3 | Project files named the tracker's tickets rather than the project's parts | signoff/pending, docs/review.md and every other file in the project's own terms (the step or part) | a case-insensitive `git grep` of the tracked files of the spec run's commit for the tracker's word for a ticket: no match |
+| L4 | The hyst bench measures a dynamic loop | cmp_hyst: the comparator alone, static loop (0.1 mV/us, the output's state carried), codes 0-7 at three common modes across the tap range | halving the ramp rate moved the loops at codes 1-7 by 0.014 mV at most and took the code-0 loop from 0.055 mV to zero (cmp_hyst, tt, commit 64f47f4, docs/failures.md item 25); the first step was then redesigned (L14) |
+| L5 | The assert time at hot sits near its limit | tracking (L6) and a filter tail of 8 units: tau ~38 ns at ss_hot | sd_burst t_assert 116.1 ns at ss_hot, 82.1 ns at tt; powerup t_assert 116.1 ns at ss_hot (spec run); 105.5 ns at ss_hot_rlow (crossings); the larger comparator pair (L13) cost ~21 ns at ss_hot (docs/failures.md item 26); filter_loop phase margin 66.3-71.1 deg (spec run) |
+| L6 | The assert level drifts with temperature as T | I0 from the constant-gm cell, Is from a Vgs/R cell (D6) | spec run: code-0 drift 1.202 up (ss_hot), 1.208 down (ss_cold); crossings: 1.259 at ff_hot_lv |
+| L7 | The zero level's sigma is the size of the code-0 margins | devices named in records/zero_sigma.md (make zero-sigma); Is sink units W = 8; options costed and three attempts in docs/failures.md item 24 | quiet_mc, 30 samples, tt: 7 of 30 stuck at hysteresis code 7 (attempt 2, commit 1519686), 8 of 30 (spec run, new draw); attempt 3, replica as four copies (commit c4ce12a): 1 of 30, margin sigma 3.31 mV, zero sigma 3.90 mV, reverted (startup_quiet at ss_cold and ff_cold); out of reach, listed in signoff/pending |
+| L8 | The code-0 drop at ff_cold falls with the resistors | taps Vgs*(Rtap/RV) (R cancels); I0 15.8 uA for an 18.8 mV code-0 drop at tt | filter_at_lowest 18.54-18.84 mV at the four corners (spec run), 17.29-19.80 mV at the crossings |
+| L9 | A kind-analog configuration fails every row whose bench holds a listed cell with no layout | signoff/comparator.toml lists the comparator alone as its cell (layout and schematic); the cmp_hyst deck includes the bias block's netlist as a fixture, fed from the 10 uA reference | comparator run: drc, lvs, pex and cmp_step_dev at the four corners pass, SIGNOFF PASS |
+| L10 | Extraction renumbers devices | the levels bench takes headroom from node voltages of the comparator and the bias block's replicas, not device names | levels at the four corners with the comparator extracted (spec run): headroom figures printed at every corner (README, Levels) |
+| L11 | A schematic-only fault patch no longer reaches an extracted block | tests/faults/hyst_pair_drains_swapped.patch makes the same slip in layout/comparator.tcl and design/comparator.spice (LVS still matches) and is aimed at cmp_step_dev in comparator.toml; the schematic-only entry left signoff/euclos.toml | comparator run: caught by cmp_step_dev, 2.0-2.19 mV at the four corners; the layout fault pair_d2_strap_open (the B-side drain strap's via left out) caught by lvs |
+| L12 | model_agreement can pass by construction | later (the model step: transistor side the whole chain with the comparator extracted, bisected to 0.05 dB; model side from block runs only) | later |
+| L13 | The offset row's margin rests on its seeds | pair 4 x W = 40, L = 1 per side and loads W = 24, L = 3: a Pelgrom estimate of 0.97 mV (Vt terms) against the first cut's 1.48 mV and the 2 mV limit (design/comparator.spice) | cmp_offset 1.164 mV, 30 samples, tt, comparator extracted (spec run); 1.50 mV on the first cut extracted (docs/failures.md item 26) |
+| L14 | The first hysteresis step is short in a static loop too | XH1 gated by a third inverter hh, after outb: both switches move once out has crossed (design/comparator.spice, stage 3) | cmp_hyst static loop, tt: first step 1.89-1.94 mV, others 1.96-2.03 mV (1.94-1.99 at half the rate); cmp_step_dev 0.112-0.539 mV at the four corners (comparator run; docs/failures.md item 25) |
