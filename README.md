@@ -9,9 +9,11 @@ a second differential pair, driven from the output, feeds positive feedback into
 load, and its tail is a 3-bit binary current DAC. The preamp runs on a constant-gm tail, so each
 step of the loop stays near 2 mV as process and temperature move.
 
-This is the first cut of the whole chain: every block is on transistors and works at the typical
-corner. Corners, mismatch and the drawn comparator are the next steps. What is not met yet is in
-`signoff/pending`, with its reason.
+The whole chain is on transistors and meets the specification's transistor rows at the four
+corners, with the comparator drawn in Magic and its extracted netlist in every chain bench; the
+squarer, filter, string, bias block and decoder are simulated from their schematics. What is not
+met yet, or not built yet (the behavioural model, the decoder's OpenROAD flow, the datasheet), is
+in `signoff/pending` with its reason.
 
 ## Block diagram
 
@@ -24,7 +26,8 @@ corner. Corners, mismatch and the drawn comparator are the next steps. What is n
    └─ string R0..R15 ─ 16 taps ─ TG ─ vth ─┘   └─────────────────────────┘
                                    └─ Cv to vdd
  thr[3:0] ─► thr_decoder (4→16, sky130_fd_sc_hd) ─► tap gates
- iref (10 uA) ─► bias: unit mirror, Id, Is (string and dummy), constant-gm cell with start-up
+ iref (10 uA) ─► bias: unit mirror, constant-gm cell (squarer Id, preamp tail), Vgs/R cell
+                 (string and dummy currents), each with its start-up
 ```
 
 A signal raises the squarer's summed drain current, so `sq` falls below the replica level
@@ -32,118 +35,175 @@ A signal raises the squarer's summed drain current, so `sq` falls below the repl
 the measured squarer transfer. SD rises once `filt` falls below the tap by the comparator's upper
 threshold.
 
+The bias laws hold the assert level over temperature and the resistor corners: the squarer's
+current is two copies of the constant-gm cell's (it goes as n·UT/R), and the taps' current is a
+Vgs over a resistor (Vgs/RV), so the resistors cancel in the level and it goes as
+sqrt(Vgs·n·UT) (docs/failures.md, "Chain bias laws").
+
 ## Results
 
-Every figure is from the schematic: xschem's netlist of each leaf cell, with junction areas and
-estimated wire loads, plus the decoder's gate netlist on the kit's cells. Nothing is drawn or
-extracted yet, and there is no model yet. Runs:
+The source column says what each figure was simulated on:
+- **chain, comparator extracted**: the whole chain, with the comparator's netlist extracted by
+  Magic from its layout (device junctions and wiring capacitance), and xschem's netlists of the
+  other leaf cells (junction areas and estimated wire loads), plus the decoder's gate netlist on
+  the kit's cells;
+- **comparator extracted**: the comparator alone, extracted, biased by the bias block's own
+  netlist as a fixture (signoff/comparator.toml);
+- **Icarus**: the decoder's logic bench.
 
-- **CI run**: `bash .ci/run` on a clean clone of commit b0f7247, with `../shared` beside it,
-  CI=true and an empty HOME. It ran the whole configuration at all four corners: tt; ss_hot at
-  1.62 V and 125 C; ss_cold at 1.62 V and -40 C; ff_cold at 1.98 V and -40 C. Resistors and
-  capacitors were high at ss and low at ff. It ended SIGNOFF OPEN.
-- **spec run**: `signoff run signoff/euclos.toml --only faults,spec` on commit 568f5f4, which
-  adds the hysteresis mean-step rows to the same circuits. It ran every row at the four corners,
-  and both planted faults, and gave the same figures as the CI run in every row that both have.
-  - The start-up fault (the start-up switch's source left open) was caught by
-    cgm_startup_settled: 585 mV at ss_cold against 2 mV at most.
-  - The hysteresis fault (the feedback pair's drains swapped) was caught by hyst_mean_step_min:
-    the loop narrows as the code rises, -0.10 mV a step at ss_hot against 1.4 mV at least.
-- **levels run**: `signoff sim signoff/euclos.toml levels --corner C` for each corner C, on
-  commit fa2c6f3, which has the same circuits. It gives the per-corner levels and headroom
-  below, and the code-8 assert level that sd_burst uses. Its assert levels equal the CI run's.
+Runs:
+- **spec run**: `signoff run signoff/euclos.toml -j 7` on commit 30824d1, every row at the
+  four corners and with the configuration's 30 fixed mismatch seeds, and the planted start-up
+  fault. Corners: tt; ss_hot at 1.62 V and 125 C; ss_cold at 1.62 V and -40 C; ff_cold at 1.98 V
+  and -40 C; resistors and capacitors high at ss and low at ff. It ended SIGNOFF OPEN: all that
+  failed is in `signoff/pending`. The start-up fault (the start-up switch's source left open) was
+  caught by cgm_startup_settled: 585 mV at ss_cold against 2 mV at most.
+- **comparator run**: `signoff run signoff/comparator.toml -j 2` on commit 2d87806 (the same
+  comparator, bias block and cmp_hyst bench as 30824d1): DRC, LVS, extraction, the static
+  hysteresis loop at the four corners, and the two planted comparator faults. It ended SIGNOFF
+  PASS.
+  - The hysteresis fault (the feedback pair's drains swapped, in the layout script and the
+    schematic alike) was caught by cmp_step_dev: 2.00-2.19 mV at the four corners against 0.6.
+  - The layout fault (the via from each pair row's B-side drain strap to the d2 column left out)
+    was caught by LVS: the inn-side drains float in the layout.
+- **CI run**: `bash .ci/run` on a clean clone, described under "Commands".
 
 ### Main function and the specification's rows
 
 | figure | limit | tt | worst over corners (where) | source, run | status |
 |---|---|---|---|---|---|
-| SD set after burst start (sd_burst) | ≤ 150 ns | 89.6 ns | 172.5 ns (ss_hot) | schematic, CI run | met at tt; pending at ss_hot |
-| SD cleared after burst end | ≤ 250 ns | 93.7 ns | 143.1 ns (ss_cold) | schematic, CI run | met |
-| SD edges in the burst bench | exactly 2 | 2 | 2 at every corner | schematic, CI run | met |
-| assert level, code 0 | ≤ 40 mV (tt) | 39.21 mV | | schematic, levels run | met |
-| assert level, code 8 | (reference) | 84.44 mV | | schematic, levels run | |
-| assert level, code 15 | ≥ 160 mV (tt) | 165.03 mV | | schematic, levels run | met |
-| span, code 15 over code 0 | ≥ 12 dB (tt) | 12.48 dB | | schematic, levels run | met |
-| monotonic over the 16 codes | yes (tt) | yes | | schematic, levels run | met |
-| largest step departure from the mean (stretch) | ≤ 0.2 dB (tt) | 0.0025 dB | | schematic, levels run | met |
-| filter drop at the lowest assert level | ≥ 15 mV | 16.89 mV | 13.8 mV (ff_cold) | schematic, CI run | pending at ff_cold |
-| square-law error at code 15 | ≤ 1.0 dB | 0.32 dB | 0.33 dB (ss_hot) | schematic, CI run | met |
-| assert-level drift, code 0 / 8 / 15, up | ≤ 1.3335 | | 1.371 / 1.325 / 1.319 (ss_hot) | schematic, CI run | code 0 pending |
-| assert-level drift, code 0 / 8 / 15, down | ≤ 1.3335 | | 1.295 / 1.253 / 1.239 (ff_cold) | schematic, CI run | met |
-| hysteresis step, smallest | ≥ 1.4 mV | 1.66 mV | 1.21 mV (ff_cold) | schematic, spec run | pending at ff_cold |
-| hysteresis step, largest | ≤ 2.6 mV | 2.08 mV | 3.09 mV (ss_cold) | schematic, spec run | pending at ss_cold |
-| comparator offset sigma (30 samples, tt) | ≤ 2 mV | 1.58 mV | | schematic, CI run | met |
-| SD high with no input, code 0, each of 30 samples | 0 ns | 0 | | schematic, CI run | met |
-| margin above the tap, mean less 3 sigma (stretch) | ≥ 0 mV | -0.76 mV | | schematic, CI run | missed (stretch) |
-| supply current, hysteresis code 7, with iref | ≤ 160 uA | 84.8 uA | | schematic, CI run | met |
-| filter loop phase margin | ≥ 60 deg | 72.9 deg | 71.0 deg (ff_cold) | schematic, CI run | met |
-| false SD over power-up | 0 | 0 | 0 at every corner | schematic, CI run | met |
-| SD set after burst start, after power-up | ≤ 150 ns | 89.6 ns | 172.4 ns (ss_hot) | schematic, CI run | pending at ss_hot |
+| SD set after burst start (sd_burst) | ≤ 150 ns | 82.1 ns | 116.1 ns (ss_hot) | chain, comparator extracted; spec run | met |
+| SD cleared after burst end | ≤ 250 ns | 86.6 ns | 110.6 ns (ss_cold) | chain, comparator extracted; spec run | met |
+| SD edges in the burst bench | exactly 2 | 2 | 2 at every corner | chain, comparator extracted; spec run | met |
+| assert level, code 0 | ≤ 40 mV (tt) | 39.19 mV | | chain, comparator extracted; spec run | met |
+| assert level, code 8 | (reference) | 84.42 mV | | chain, comparator extracted; spec run | |
+| assert level, code 15 | ≥ 160 mV (tt) | 165.00 mV | | chain, comparator extracted; spec run | met |
+| span, code 15 over code 0 | ≥ 12 dB (tt) | 12.49 dB | | chain, comparator extracted; spec run | met |
+| monotonic over the 16 codes | yes (tt) | yes | | chain, comparator extracted; spec run | met |
+| largest step departure from the mean (stretch) | ≤ 0.2 dB (tt) | 0.0026 dB | | chain, comparator extracted; spec run | met |
+| filter drop at the lowest assert level | ≥ 15 mV | 18.84 mV | 18.54 mV (ss_hot) | chain, comparator extracted; spec run | met |
+| square-law error at code 15 | ≤ 1.0 dB | 0.27 dB | 0.27 dB (ss_cold) | chain, comparator extracted; spec run | met |
+| assert-level drift, code 0 / 8 / 15, up | ≤ 1.3335 | | 1.202 / 1.133 / 1.144 (ss_hot) | chain, comparator extracted; spec run | met |
+| assert-level drift, code 0 / 8 / 15, down | ≤ 1.3335 | | 1.208 / 1.162 / 1.153 (ss_cold) | chain, comparator extracted; spec run | met |
+| hysteresis step in the chain, smallest | ≥ 1.4 mV | 1.91 mV | 1.45 mV (ff_cold) | chain, comparator extracted; spec run | met |
+| hysteresis step in the chain, largest | ≤ 2.6 mV | 2.03 mV | 2.56 mV (ss_hot) | chain, comparator extracted; spec run | met |
+| hysteresis step, largest departure from 2 mV, static loop, codes 0-7 | ≤ 0.6 mV | 0.11 mV | 0.54 mV (ss_hot) | comparator extracted; comparator run | met |
+| comparator offset sigma (30 samples, tt, code 4) | ≤ 2 mV | 1.16 mV | | chain, comparator extracted; spec run | met |
+| SD high with no input, code 0, each of 30 samples | 0 ns | 0 | | chain, comparator extracted; spec run | met |
+| margin above the tap, mean less 3 sigma (stretch) | ≥ 0 mV | -1.16 mV | | chain, comparator extracted; spec run | missed (stretch) |
+| supply current, hysteresis code 7, with iref | ≤ 160 uA | 98.2 uA | | chain, comparator extracted; spec run | met |
+| filter loop phase margin | ≥ 60 deg | 68.9 deg | 66.3 deg (ff_cold) | bias, squarer and filter (schematics); spec run | met |
+| false SD over power-up | 0 | 0 | 0 at every corner | chain, comparator extracted; spec run | met |
+| SD set after burst start, after power-up | ≤ 150 ns | 82.1 ns | 116.1 ns (ss_hot) | chain, comparator extracted; spec run | met |
+| comparator DRC / LVS / extraction | clean / match / done | | | comparator layout; comparator run | met |
 | model agreement; chatter (model) | ≤ 0.5 dB; 0 | | | no model yet | pending |
-| decoder: logic bench failures | 0 | 0 | | Icarus, CI run | met |
+| decoder: logic bench failures | 0 | 0 | | Icarus, spec run | met |
 | decoder: routed, slack slow/fast | 0; ≥ 0 | | | no flow yet | pending |
 
-### The project's own rows (second review of the plan)
+The drawn comparator is 5133 um2 (the comparator run's area figure), 52.9 x 97.1 um; the other
+blocks are not drawn.
+
+![comparator layout](docs/comparator_layout.png)
+
+### The project's own rows
 
 | figure | limit | tt | worst over corners | source, run | status |
 |---|---|---|---|---|---|
-| SD still set after the code-0 burst ends, hysteresis code 4, 30 samples | 0 ns | 0 in all 30 | | schematic, CI run | met |
-| the same at hysteresis code 7 | 0 ns | 450 ns in 2 of 30 | | schematic, CI run | open (pending) |
-| false SD on 100 mV supply steps in 10 ns, no input | 0 | 0 | 0 at every corner | schematic, CI run | met |
-| SD lost on the same steps during a burst | 0 ns | 0 | 0 at every corner | schematic, CI run | met |
-| hysteresis mean step, code 0 to 7, smallest over threshold codes 0, 8, 15 | ≥ 1.4 mV | 1.94 mV | 1.55 mV (ff_cold) | schematic, spec run | met |
-| the same, largest | ≤ 2.6 mV | 1.99 mV | 2.55 mV (ss_cold) | schematic, spec run | met |
-| constant-gm cell released from zero current: tail gate 5 us after | ≤ 2 mV | 0.0001 mV | 0.0001 mV | schematic, CI run | met |
-| the same 2 us after | ≤ 5 mV | | 0.067 mV (ss_cold) | schematic, CI run | met |
+| SD still set after the code-0 burst ends, hysteresis code 4, 30 samples | 0 ns | 72 ns in 1 of 30 | | chain, comparator extracted; spec run | missed (pending) |
+| the same at hysteresis code 7 | 0 ns | 450 ns in 8 of 30 | | chain, comparator extracted; spec run | missed (pending) |
+| false SD on 100 mV supply steps in 10 ns, no input | 0 | 0 | 0 at every corner | chain, comparator extracted; spec run | met |
+| SD lost on the same steps during a burst | 0 ns | 0 | 0 at every corner | chain, comparator extracted; spec run | met |
+| hysteresis mean step, code 0 to 7, smallest over threshold codes 0, 8, 15 | ≥ 1.4 mV | 1.95 mV | 1.54 mV (ff_cold) | chain, comparator extracted; spec run | met |
+| the same, largest | ≤ 2.6 mV | 2.00 mV | 2.53 mV (ss_hot) | chain, comparator extracted; spec run | met |
+| constant-gm cell released from zero current: tail gate 5 us after | ≤ 2 mV | 0.0001 mV | 0.0001 mV | chain, comparator extracted; spec run | met |
+| the same 2 us after | ≤ 5 mV | 0.13 mV | 0.26 mV (ss_hot) | chain, comparator extracted; spec run | met |
+| Vgs/R cell released from zero current: sink gate 5 us after | ≤ 2 mV | 0 mV | 0.0003 mV (ss_hot) | chain, comparator extracted; spec run | met |
+| the same 2 us after | ≤ 5 mV | 0.0001 mV | 0.0004 mV (ss_hot) | chain, comparator extracted; spec run | met |
 
-### Levels and headroom (levels run; figures not locked)
+### Levels and headroom (spec run's levels bench; figures not locked)
 
 The input pairs must work from `zero` + 50 mV down to the code-15 point (D1, D6). Headroom is
 Vds - Vdsat of the device that bounds each pair: the tail at the code-15 point, the diode-side
-input device at `zero` + 50 mV.
+input device at `zero` + 50 mV. The preamp's figures are node voltages of the extracted
+comparator against the bias block's replicas.
 
 | corner | zero (V) | code-0 point (V) | code-15 point (V) | filter tail at code 15 (mV) | filter input device at zero + 50 mV (mV) | preamp tail at code 15 (mV) | preamp input device at zero + 50 mV (mV) | assert code 0 / 8 / 15 (mV) | upper threshold, hysteresis code 4 (mV) | filter drop at code 0 (mV) |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt | 1.291 | 1.274 | 0.974 | 418 | 311 | 512 | 269 | 39.21 / 84.44 / 165.03 | 3.96 | 16.89 |
-| ss_hot | 1.040 | 1.019 | 0.656 | 114 | 411 | 231 | 348 | 53.75 / 111.90 / 217.60 | 4.97 | 20.65 |
-| ss_cold | 1.099 | 1.080 | 0.757 | 156 | 204 | 247 | 194 | 31.96 / 70.54 / 139.61 | 4.98 | 18.89 |
-| ff_cold | 1.522 | 1.508 | 1.261 | 697 | 260 | 773 | 227 | 30.29 / 67.39 / 133.23 | 3.15 | 13.81 |
+| tt | 1.222 | 1.203 | 0.870 | 277 | 342 | 436 | 313 | 39.19 / 84.42 / 165.00 | 3.92 | 18.84 |
+| ss_hot | 0.946 | 0.928 | 0.625 | 40 | 462 | 235 | 400 | 47.11 / 95.61 / 188.71 | 4.97 | 18.54 |
+| ss_cold | 1.165 | 1.146 | 0.835 | 201 | 108 | 346 | 118 | 32.44 / 72.66 / 143.17 | 4.81 | 18.72 |
+| ff_cold | 1.444 | 1.426 | 1.074 | 479 | 304 | 612 | 288 | 34.16 / 76.28 / 150.39 | 3.06 | 18.82 |
 
-Squarer transfer at tt, the same levels run: the settled drop of `filt` below `zero` is 4.52 mV at
-19.8 mV peak differential at the pins, 13.99 at 35.7, 24.70 at 47.5, 77.96 at 84.2, 252.7 at 148.5
-and 468.1 at 198.1 mV. The code-0 tap is 12.9 mV below `zero` and the code-15 tap 312.7 mV below it.
+The hysteresis loop is centred on the tap, so the hysteresis code moves the assert level at low
+threshold codes: the drop at assert is the tap plus the upper threshold (3.92 mV of 18.84 mV at
+code 0 and hysteresis code 4, tt). The datasheet will give the assert levels at hysteresis codes
+0, 4 and 7.
 
-The sd_burst, idd and powerup benches drive 1.5 times the code-8 assert level of the levels run
-at tt (84.44 mV at the pins, 1.5 x = 126.7 mV); quiet_mc and supply_step drive 1.5 times the
-code-0 level (39.21 mV). The source's EMF is the pin amplitude times 1.0099 (the 50 ohm
-source against the input), from the same run.
+Squarer transfer at tt, the same run: the settled drop of `filt` below `zero` is 4.93 mV at
+19.8 mV peak differential at the pins, 15.60 at 35.7, 27.66 at 47.5, 87.43 at 84.2, 281.9 at
+148.5 and 517.4 at 198.1 mV. The code-0 tap is 14.92 mV below `zero` and the code-15 tap 348.0 mV
+below it.
+
+The sd_burst, idd and powerup benches drive 1.5 times the code-8 assert level of a levels run at
+tt on commit 1519686 (84.48 mV at the pins); quiet_mc and supply_step drive 1.5 times its code-0
+level (39.30 mV). The source's EMF is the pin amplitude times 1.0099 (the 50 ohm source against
+the input). The spec run's levels differ from those by 0.1 % and 0.3 %.
+
+### Recorded runs (outside CI)
+
+- `records/crossings.md` (`make crossings` on commit 2d87806): the chain's shortest benches,
+  levels, sd_burst and hyst, and the comparator's static loop, at four crossings of process,
+  supply, temperature and passives beyond the four signed-off corners (ff at 125 C and 1.62 V with
+  low passives, ss at -40 C and 1.98 V with high passives, ff with high passives, ss with low
+  passives). Every row that binds at every corner is met there: SD set after 105.5 ns at worst
+  (ss_hot_rlow), drift 0.823-1.259, hysteresis steps 1.79-2.19 mV, cmp_step_dev 0.23 mV at most.
+  The comparator's static loop there takes the input common modes of the signed-off corner on
+  the same supply and temperature side.
+- `records/mismatch.md` (`make mismatch-record` on commit bfc7387): the code-0 and code-8 assert
+  levels over the 30 fixed mismatch seeds (D3): sigma 6.19 mV (1.50 dB) at code 0 and 4.46 mV
+  (0.46 dB) at code 8, about the nominal 39.19 and 84.42 mV.
+- `records/zero_sigma.md` (`make zero-sigma`): the zero level's sigma at the filter, by device:
+  two thirds of it is the squarer's input pair and its replica.
+
+### Known margins
+
+- Release at threshold code 0 under mismatch: the zero level's sigma (4.6 mV at the filter) is a
+  third of the code-0 margin, so SD stays set after the burst in 8 of 30 samples at hysteresis
+  code 7 and 1 of 30 at code 4 (the project's rows release_mismatch_c7 and c4; three attempts in
+  docs/failures.md items 24 and 27).
+- Power-up: the inputs' common mode ramping with vdd overshoots the squarer's gate bias vb, and
+  `zero` and `sq` collapse for ~0.5 us near vdd = 1.3 V, before the comparator can drive SD; SD
+  stays low at the four corners (powerup), but with little to spare (docs/failures.md item 24).
 
 ## Commands
 
-Both commands set themselves up on a fresh machine: a Python venv in `build/venv` with pytest
-and the project's package, the decoder synthesised by Yosys, and the xschem cells netlisted. They
-need the machine's ngspice, Yosys, Icarus Verilog, xschem and the SKY130 kit under `$PDK_ROOT`,
-and the `signoff` command.
+The commands set themselves up on a fresh machine: a Python venv in `build/venv` with pytest and
+the project's package, the decoder synthesised by Yosys, the xschem cells netlisted, and the
+comparator drawn by Magic. They need the machine's ngspice, Yosys, Icarus Verilog, xschem, Magic
+and the SKY130 kit under `$PDK_ROOT`, and the `signoff` command.
 
 - `make chain`: the main job. It runs the whole chain at the typical corner, with a burst at
   threshold code 8 and hysteresis code 4, and prints SD's assert and deassert times. It takes
   about 30 s.
 - `make test`: the tests. It runs pytest on the measurement code, the decoder's typing script and
   the xschem cells, then the decoder's self-checking logic bench in Icarus (RTL and gates).
+- `make layout`: the drawn comparator, `build/layout/comparator.gds` (never committed);
+  `make layout-png` redraws `docs/comparator_layout.png` from it.
+- `make signoff`: `signoff run` on the chain's configuration.
+- `make crossings`, `make mismatch-record`, `make zero-sigma`: the recorded runs; each rewrites its
+  committed table in `records/` and names the commit it ran on.
 
 `bash .ci/run` is what CI runs. It installs what is missing, runs `make test`, prints
-`signoff/pending`, and runs `signoff run` on each configuration in `signoff/`. On this 8-core
-machine the CI run (commit b0f7247) took 573 s, under 10 minutes. An earlier CI run, on commit
-7f4a854 with the same circuits, took 781 s and 78 CPU-minutes; from that CPU time a 2-core machine
-would take about 40 minutes (an estimate, not run).
+`signoff/pending`, and runs `signoff run` on each configuration in `signoff/`.
 
 ## Sign-off
 
 The project needs `signoff`, the machine's sign-off command (`signoff help`). It runs the
-benches at the four corners and with fixed-seed mismatch, and holds each figure to the locked
-limits in `signoff/euclos.limits.toml`. Its last line is the verdict, and **only SIGNOFF PASS is
-signed off**. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`. This
-first cut is not signed off: the corner rows above are open.
+benches at the four corners and with fixed-seed mismatch, runs DRC, LVS and extraction on the
+drawn comparator, and holds each figure to the locked limits in `signoff/euclos.limits.toml` and
+`signoff/comparator.limits.toml`. Its last line is the verdict, and **only SIGNOFF PASS is
+signed off**. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`. The
+chain is not signed off yet: the rows in `signoff/pending` are open.
 
 ## Files
 
@@ -154,15 +214,21 @@ first cut is not signed off: the corner rows above are open.
   - `gates_to_spice.py` types the decoder's gate netlist into SPICE, and `comparator_dac.py`
     types the DAC's unit lines.
   - `euclos.spice` is the hand-written top level.
+- `layout/`: `comparator.tcl`, the comparator drawn with the kit's device generators in Magic, and
+  `png.py`, which renders its PNG with KLayout.
 - `rtl/`: the decoder in SystemVerilog, its Yosys script and its Icarus bench.
 - `benches/`: the ngspice decks and their post scripts. `make_hyst.py` types out the hyst and
-  cmp_offset decks.
+  cmp_offset decks, `make_cmp_hyst.py` the comparator's static-loop deck.
 - `model/euclos_model/`: the measurement code, which is product Python: the levels bench, and
-  assert levels, steps and edges from waveforms. The behavioural model comes later.
+  assert levels, steps and edges from waveforms, and the zero-level sigma bench. The behavioural
+  model comes later.
+- `records/`: the recorded runs' configurations, their table writers and the committed tables.
 - `tests/`: pytest, `cases/` and `faults/`. The faults are planted patches, each saying that it is
   a deliberate test bug.
-- `signoff/`: the configuration, the locked limits' copy, and `pending`.
+- `signoff/`: the two configurations (`euclos.toml` for the chain, `comparator.toml` for the drawn
+  comparator), the locked limits' copies, and `pending`.
 - `docs/`:
   - `failures.md`: each design failure met, with its cause and fix.
   - `review.md`: the review table.
+  - `comparator_layout.png`: the comparator's layout (made by `make layout-png`).
 - `doc/design_review.rst`: the cases of the second review that held.
