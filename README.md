@@ -194,7 +194,10 @@ and the SKY130 kit under `$PDK_ROOT`, and the `signoff` command.
   committed table in `records/` and names the commit it ran on.
 
 `bash .ci/run` is what CI runs. It installs what is missing, runs `make test`, prints
-`signoff/pending`, and runs `signoff run` on each configuration in `signoff/`.
+`signoff/pending`, and runs `signoff run` on each configuration in `signoff/`. The CI run on a
+clean clone of commit b9156f4 (CI=true, an empty HOME, `../shared` beside it) took 643 s and
+66 CPU-minutes on this 8-core machine, with other jobs sharing it; it ended SIGNOFF PASS for the
+comparator and SIGNOFF OPEN for the chain, exit 0.
 
 ## Sign-off
 
