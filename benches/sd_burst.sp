@@ -39,5 +39,8 @@ Xload sd 0 0 vdd vdd sdb sky130_fd_sc_hd__inv_2
 .control
 run
 wrdata sd_wave.txt v(sd)
+* for the datasheet's burst plot (docs/datasheet.py): the replica level, the selected tap and the
+* filter output beside SD
+wrdata chain_wave.txt v(xdut.zero) v(xdut.vth) v(xdut.filt) v(sd)
 .endc
 .end

@@ -7,7 +7,10 @@ Run by signoff as a command bench (one corner a run). It simulates, on transisto
 2. the tap drops: zero - vth at each threshold code (operating points of the whole chain);
 3. the comparator's upper threshold at hysteresis code 4: the filter is driven by a slow ramp in
    place of the squarer, vth comes from the real tap of code 8, and the threshold is vth - filt
-   where SD rises.
+   where SD rises;
+4. the same threshold at hysteresis codes 0 and 7: the loop is centred on the tap, so the
+   hysteresis code moves the assert level, most at low threshold codes (the datasheet's assert
+   levels at hysteresis codes 0, 4 and 7).
 It prints the figures of the `levels` rows and the chain's levels and headroom.
 """
 import math
@@ -21,6 +24,7 @@ FREQ = 500e6
 T_END_NS = 700          # the filter settles within 5 tau + its slewing at the largest drop
 WINDOW_NS = (500, 700)  # 100 carrier periods
 
+OTHER_HYST_CODES = (0, 7)   # besides code 4, the rows' code: the datasheet's assert levels
 BIAS_PINS = "vdd 0 iref nb ncgm vb strbot sq"
 CMP_EXTRA = ""
 
@@ -170,6 +174,13 @@ def main():
         "zero_v": zero, "code0_point_v": zero - (taps[0] + h_up) * 1e-3,
         "code15_point_v": zero - (taps[15] + h_up) * 1e-3,
     }
+    for hyst in OTHER_HYST_CODES:
+        h_other = spice.need(spice.run(threshold_deck(env, root, vth[8], hyst=hyst), folder,
+                                       f"levels_threshold_h{hyst}"), "h_up")[0] * 1e3
+        other = measure.assert_levels(points, taps, h_other)
+        figures[f"h_up_h{hyst}_mv"] = h_other
+        for code in (0, 8, 15):
+            figures[f"assert_c{code}_h{hyst}_mv"] = other[code]
     hr = spice.run(headroom_deck(env, root, figures["code15_point_v"], zero + 0.05), folder, "levels_headroom")
     for name in HEADROOM:
         figures[f"headroom_{name}_mv"] = spice.need(hr, f"hr_{name}")[0]
