@@ -11,7 +11,7 @@ export TERM := xterm
 PY := build/venv/bin/python
 CONFIG := signoff/euclos.toml
 
-.PHONY: all venv netlists schematics test chain signoff string logic-sim clean crossings mismatch-record zero-sigma layout layout-png
+.PHONY: all venv netlists schematics test chain signoff string logic-sim clean crossings mismatch-record zero-sigma layout layout-png signoff-all datasheet
 all: netlists
 
 build/venv/done: model/pyproject.toml
@@ -100,6 +100,19 @@ zero-sigma: venv netlists
 	signoff sim records/zero_sigma.toml zero_sigma --corner tt -j 1 --out build/records/zero_sigma
 	python3 records/zero_sigma.py "make zero-sigma on $(RUN_LABEL)" build/records/zero_sigma > build/records/zero_sigma.md
 	cp build/records/zero_sigma.md records/zero_sigma.md
+
+# The datasheet (outside CI): from the last `signoff run` of each configuration (make signoff-all
+# runs both), docs/datasheet.py writes docs/datasheet.md and its plots; matplotlib is installed
+# into the venv for it alone.
+DATASHEET_LABEL = $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- design benches model signoff layout || echo ' with uncommitted changes'), $$(date -u +%F)
+build/venv/matplotlib: build/venv/done
+	build/venv/bin/pip install -q matplotlib
+	touch $@
+signoff-all: venv netlists
+	signoff run signoff/euclos.toml -j $(RECORD_J)
+	signoff run signoff/comparator.toml -j $(RECORD_J)
+datasheet: build/venv/matplotlib
+	build/venv/bin/python docs/datasheet.py "signoff runs on $(DATASHEET_LABEL)" build/signoff/euclos build/signoff/comparator
 
 clean:
 	rm -rf build
