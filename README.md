@@ -192,6 +192,8 @@ and the SKY130 kit under `$PDK_ROOT`, and the `signoff` command.
 - `make signoff`: `signoff run` on the chain's configuration.
 - `make crossings`, `make mismatch-record`, `make zero-sigma`: the recorded runs; each rewrites its
   committed table in `records/` and names the commit it ran on.
+- `make signoff-all` then `make datasheet`: both configurations' sign-off runs, then
+  `docs/datasheet.md` and its plots from them (`docs/datasheet.py`).
 
 `bash .ci/run` is what CI runs. It installs what is missing, runs `make test`, prints
 `signoff/pending`, and runs `signoff run` on each configuration in `signoff/`. The CI run on a
@@ -234,4 +236,5 @@ chain is not signed off yet: the rows in `signoff/pending` are open.
   - `failures.md`: each design failure met, with its cause and fix.
   - `review.md`: the review table.
   - `comparator_layout.png`: the comparator's layout (made by `make layout-png`).
+  - `datasheet.md` and its plots, typed out by `datasheet.py` from the sign-off runs.
 - `doc/design_review.rst`: the cases of the second review that held.
