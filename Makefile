@@ -1,6 +1,7 @@
 # EUCLOS: loss-of-signal detector IP on SKY130. Builds from source; `make test` is the test command.
 #   make chain     the main job: the whole chain at typical, printing SD timing (sd_burst bench)
 #   make test      venv, decoder RTL and netlists from source, pytest, the decoder's logic bench
+#   make flow      the decoder through the stock OpenROAD flow (flow/logic_flow.sh; build/flow)
 #   make layout    the drawn comparator: build/layout/comparator.gds (make layout-png: its PNG in docs/)
 #   make signoff   signoff run on the configuration (minutes; only SIGNOFF PASS is signed off)
 #   make crossings, make mismatch-record, make zero-sigma: the recorded runs outside CI; each writes
@@ -11,7 +12,7 @@ export TERM := xterm
 PY := build/venv/bin/python
 CONFIG := signoff/euclos.toml
 
-.PHONY: all venv netlists schematics test chain signoff string logic-sim clean crossings mismatch-record zero-sigma layout layout-png
+.PHONY: all venv netlists schematics test chain signoff string logic-sim flow clean crossings mismatch-record zero-sigma layout layout-png
 all: netlists
 
 build/venv/done: model/pyproject.toml
@@ -63,6 +64,11 @@ layout-png: layout
 
 logic-sim: build/rtl/thr_decoder.v
 	bash rtl/logic_sim.sh
+
+# The decoder's gate netlist through OpenROAD-flow-scripts ($$FLOW_HOME, sky130hd) and KLayout's
+# DRC: prints violations and the slow and fast corners' worst slack (the logic_flow bench).
+flow: build/rtl/thr_decoder.v
+	bash flow/logic_flow.sh
 
 test: venv netlists
 	$(PY) -m pytest -q tests
