@@ -98,7 +98,7 @@ Runs:
 | comparator DRC / LVS / extraction | clean / match / done | | | comparator layout; comparator run | met |
 | model agreement; chatter (model) | ≤ 0.5 dB; 0 | | | no model yet | pending |
 | decoder: logic bench failures | 0 | 0 | | Icarus, spec run | met |
-| decoder: routed, slack slow/fast | 0; ≥ 0 | | | no flow yet | pending |
+| decoder: routing and DRC violations; worst slack slow / fast, 5 % derate | 0; ≥ 0 ns | 0; 1.007 / 0.686 ns | | decoder through the stock OpenROAD flow; logic_flow on commit 2d3f454 | met |
 
 The drawn comparator is 5133 um2 (the comparator run's area figure), 52.9 x 97.1 um; the other
 blocks are not drawn.
@@ -192,6 +192,8 @@ and the SKY130 kit under `$PDK_ROOT`, and the `signoff` command.
 - `make signoff`: `signoff run` on the chain's configuration.
 - `make crossings`, `make mismatch-record`, `make zero-sigma`: the recorded runs; each rewrites its
   committed table in `records/` and names the commit it ran on.
+- `make flow`: the decoder's gate netlist through the kit's stock OpenROAD flow (sky130hd), its
+  run folder under `build/flow` (`flow/logic_flow.sh`; about 45 s).
 - `make signoff-all` then `make datasheet`: both configurations' sign-off runs, then
   `docs/datasheet.md` and its plots from them (`docs/datasheet.py`).
 
@@ -222,6 +224,7 @@ chain is not signed off yet: the rows in `signoff/pending` are open.
 - `layout/`: `comparator.tcl`, the comparator drawn with the kit's device generators in Magic, and
   `png.py`, which renders its PNG with KLayout.
 - `rtl/`: the decoder in SystemVerilog, its Yosys script and its Icarus bench.
+- `flow/`: the decoder's OpenROAD flow: its script, config.mk, SDC, slack hook and report reader.
 - `benches/`: the ngspice decks and their post scripts. `make_hyst.py` types out the hyst and
   cmp_offset decks, `make_cmp_hyst.py` the comparator's static-loop deck.
 - `model/euclos_model/`: the measurement code, which is product Python: the levels bench, and
