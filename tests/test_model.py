@@ -80,7 +80,7 @@ def test_sd_trace_filters_with_tau_and_switches_with_hysteresis():
     level = m.assert_level_mv(3)
     down = m.deassert_level_mv(3)
     ramp = np.r_[np.linspace(0, 1.2 * level, 2000), np.linspace(1.2 * level, 0.5 * down, 2000)]
-    sd = m.sd_trace(ramp, 50.0, 3)
+    sd, _ = m.sd_trace(ramp, 50.0, 3)
     assert int(np.sum(sd[1:] != sd[:-1])) == 2
     rise = np.argmax(sd)
     assert ramp[rise] > level                    # after the assert level (the filter lags)
@@ -90,17 +90,21 @@ def test_sd_trace_filters_with_tau_and_switches_with_hysteresis():
     # one-tau point of the filter, through a threshold placed there
     taps = list(TAPS)
     taps[0] = trace_drop - m.upper_mv - 1e-6
-    sd = model(taps_mv=tuple(taps)).sd_trace(amps, 1.0, 0)
+    sd, last = model(taps_mv=tuple(taps)).sd_trace(amps, 1.0, 0)
     assert int(np.argmax(sd)) == 40              # crosses at t = 40 ns, sample 40
+    assert last == pytest.approx(float(m.drop_mv(80.0)) * (1 - math.exp(-1)), rel=1e-9)
+    # a trace continued from that state goes on where it stopped
+    sd, _ = model(taps_mv=tuple(taps)).sd_trace(np.full(3, 80.0), 1.0, 0, sd0=True, drop0_mv=last)
+    assert sd.all()
 
 
 def test_sd_trace_ripple_adds_to_the_drop_with_its_sign():
     # tap 0 at zero: with no signal e = 0 sits inside the loop (-3 to +5 mV), so SD holds its state
     m = model(taps_mv=(0.0,) + TAPS[1:])
     amps = np.zeros(4)
-    assert list(m.sd_trace(amps, 1.0, 0, ripple_mv=[0, 6.0, 0, -4.0])) == [False, True, True, False]
-    assert not m.sd_trace(amps, 1.0, 0, ripple_mv=[0, -6.0, 0, 4.0]).any()
-    assert list(m.sd_trace(amps, 1.0, 0, ripple_mv=[0, 0, -2.0, -4.0], sd0=True)) == [True, True, True, False]
+    assert list(m.sd_trace(amps, 1.0, 0, ripple_mv=[0, 6.0, 0, -4.0])[0]) == [False, True, True, False]
+    assert not m.sd_trace(amps, 1.0, 0, ripple_mv=[0, -6.0, 0, 4.0])[0].any()
+    assert list(m.sd_trace(amps, 1.0, 0, ripple_mv=[0, 0, -2.0, -4.0], sd0=True)[0]) == [True, True, True, False]
     with pytest.raises(MeasureError):
         m.sd_trace(amps, 1.0, 0, ripple_mv=[0, 0])
     with pytest.raises(MeasureError):
@@ -292,3 +296,36 @@ def test_bench_refuses_to_run_outside_signoff(monkeypatch):
         monkeypatch.delenv(name, raising=False)
     with pytest.raises(spice.SimulationError):
         agree.main()
+
+
+# --- the chatter bench's ramps
+def test_ramps_without_noise_cross_once_each_at_the_model_levels():
+    from euclos_model import chatter
+    m = model()
+    extra, rises, falls = chatter.ramp_crossings(m, 8, 0.0, np.random.default_rng(1), ramps=6)
+    assert extra == 0 and len(rises) == 3 and len(falls) == 3
+    # the slow ramp lags by the filter: within 0.01 dB of the settled levels, on the far side
+    for a in rises:
+        assert 0 <= 20 * math.log10(a / m.assert_level_mv(8)) < 0.01
+    for a in falls:
+        assert 0 <= 20 * math.log10(m.deassert_level_mv(8) / a) < 0.01
+
+
+def test_ramps_with_noise_beyond_the_loop_chatter_and_within_it_do_not():
+    from euclos_model import chatter
+    narrow = model(loop_mv=0.5)
+    extra, _, _ = chatter.ramp_crossings(narrow, 8, 1.0, np.random.default_rng(1), ramps=4)
+    assert extra > 0
+    wide = model(loop_mv=8.0)
+    extra, _, _ = chatter.ramp_crossings(wide, 8, 0.3, np.random.default_rng(1), ramps=4)
+    assert extra == 0
+
+
+def test_ripple_has_the_asked_rms_and_repeats_with_its_seed():
+    from euclos_model import chatter
+    a = chatter.ripple(np.random.default_rng(7), 200000, 0.5, 5.0, 20.0, 0.0)
+    b = chatter.ripple(np.random.default_rng(7), 200000, 0.5, 5.0, 20.0, 0.0)
+    assert np.std(a) == pytest.approx(0.5, rel=0.03)
+    assert np.array_equal(a, b)
+    # correlation over one tau (4 samples): exp(-1)
+    assert np.corrcoef(a[:-4], a[4:])[0, 1] == pytest.approx(math.exp(-1), abs=0.02)

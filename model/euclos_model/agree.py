@@ -227,8 +227,9 @@ def transfer_points(values):
     return points, rest
 
 
-def build_model(env, folder):
-    """The model's parameters from the corner's block runs, and the levels they were taken at."""
+def build_model(env, folder, hyst=HYST):
+    """The model's parameters from the corner's block runs (the comparator's loop at hysteresis
+    code `hyst`), and the transfer points that it was fitted to."""
     taps_v = spice.run(taps_deck(env), folder, "model_taps")
     taps = [spice.need(taps_v, f"tap{k}")[0] * 1e3 for k in range(16)]
     names = ["lvl_vb", "lvl_strbot", "lvl_sq", "lvl_zero"]
@@ -242,7 +243,7 @@ def build_model(env, folder):
     spice.run(tau_deck(env, levels, wave), folder, "model_tau")
     tau = fit_time_constant(*read_wave(Path(folder) / wave), 200.5e-9)
 
-    cmp_v = spice.run(comparator_deck(env, levels, vth8), folder, "model_comparator")
+    cmp_v = spice.run(comparator_deck(env, levels, vth8, hyst), folder, f"model_comparator_h{hyst}")
     up, down, sd_start = spice.need(cmp_v, "up", "dn", "sd_start")
     if sd_start > float(env["SIGNOFF_VDD"]) / 2:
         raise spice.SimulationError("the comparator's output starts high below its loop")

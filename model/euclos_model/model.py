@@ -24,6 +24,7 @@ from dataclasses import dataclass
 
 import numpy as np
 from scipy.optimize import brentq, curve_fit
+from scipy.signal import lfilter
 from scipy.special import i0
 
 from .measure import MeasureError
@@ -31,6 +32,11 @@ from .measure import MeasureError
 
 def _finite(values, what):
     """A 1-D float array of finite numbers, or MeasureError."""
+    if isinstance(values, np.ndarray) and values.dtype.kind == "f":
+        array = values.astype(float)
+        if array.ndim != 1 or array.size == 0 or not np.all(np.isfinite(array)):
+            raise MeasureError(f"{what}: expected a non-empty list of finite numbers")
+        return array
     values = list(np.atleast_1d(values)) if np.ndim(values) <= 1 else values
     if any(isinstance(v, (bool, np.bool_)) or not isinstance(v, (int, float, np.integer, np.floating))
            for v in np.ravel(np.asarray(values, dtype=object))):
@@ -108,36 +114,31 @@ class Model:
         """The settled amplitude below which SD clears at threshold code `code`."""
         return self._amplitude_for(self.taps_mv[code] + self.lower_mv)
 
-    def sd_trace(self, amps_mv, dt_ns, code, ripple_mv=None, sd0=False):
+    def sd_trace(self, amps_mv, dt_ns, code, ripple_mv=None, sd0=False, drop0_mv=None):
         """SD over time for an amplitude waveform sampled every dt_ns: the filter's first-order
-        step (exact for a held input), then the comparator's two thresholds. ripple_mv, if
-        given, is added to the drop at each sample (the filter's output noise). Returns SD as
-        a boolean array."""
+        step (exact for an input held over each step), then the comparator's two thresholds.
+        ripple_mv, if given, adds to the drop at each sample (the filter's output noise). The
+        filter starts at drop0_mv (default: settled at the first amplitude) and SD at sd0.
+        Returns (SD as a boolean array, the filter's last drop without ripple)."""
         amps = _finite(amps_mv, "amplitudes")
         if not dt_ns > 0:
             raise MeasureError("the time step must be positive")
         target = self.drop_mv(amps)
         keep = math.exp(-dt_ns / self.tau_ns)
-        drop = np.empty_like(target)
-        level = self.drop_mv(amps[0])
-        for i, t in enumerate(target):
-            level = t + (level - t) * keep
-            drop[i] = level
+        start = float(target[0]) if drop0_mv is None else float(_finite([drop0_mv], "drop")[0])
+        drop = lfilter([1.0 - keep], [1.0, -keep], target, zi=[keep * start])[0]
+        last = float(drop[-1])
         if ripple_mv is not None:
             ripple = _finite(ripple_mv, "ripple")
             if ripple.size != drop.size:
                 raise MeasureError("the ripple and the amplitudes differ in length")
             drop = drop + ripple
         e = drop - self.taps_mv[code]
-        sd = np.empty(e.size, dtype=bool)
-        state = bool(sd0)
-        for i, value in enumerate(e):
-            if not state and value > self.upper_mv:
-                state = True
-            elif state and value < self.lower_mv:
-                state = False
-            sd[i] = state
-        return sd
+        # The comparator: set above the upper threshold, cleared below the lower, held between.
+        mark = np.where(e > self.upper_mv, 1, np.where(e < self.lower_mv, 0, -1))
+        index = np.maximum.accumulate(np.where(mark >= 0, np.arange(mark.size), -1))
+        sd = np.where(index >= 0, mark[np.maximum(index, 0)] == 1, bool(sd0))
+        return sd, last
 
 
 # --- fits from the block benches' outputs
