@@ -3,7 +3,7 @@
 #   make test      venv, decoder RTL and netlists from source, pytest, the decoder's logic bench
 #   make layout    the drawn comparator: build/layout/comparator.gds (make layout-png: its PNG in docs/)
 #   make signoff   signoff run on the configuration (minutes; only SIGNOFF PASS is signed off)
-#   make crossings, make mismatch-record, make zero-sigma: the recorded runs outside CI; each writes
+#   make crossings, make mismatch-record, make zero-sigma, make model-hist: the recorded runs outside CI; each writes
 #                  its committed table in records/ (see records/*.py)
 SHELL := bash
 export TMPDIR := /tmp
@@ -11,7 +11,7 @@ export TERM := xterm
 PY := build/venv/bin/python
 CONFIG := signoff/euclos.toml
 
-.PHONY: all venv netlists schematics test chain signoff string logic-sim clean crossings mismatch-record zero-sigma layout layout-png
+.PHONY: all venv netlists schematics test chain signoff string logic-sim clean crossings mismatch-record zero-sigma model-hist layout layout-png
 all: netlists
 
 build/venv/done: model/pyproject.toml
@@ -100,6 +100,19 @@ zero-sigma: venv netlists
 	signoff sim records/zero_sigma.toml zero_sigma --corner tt -j 1 --out build/records/zero_sigma
 	python3 records/zero_sigma.py "make zero-sigma on $(RUN_LABEL)" build/records/zero_sigma > build/records/zero_sigma.md
 	cp build/records/zero_sigma.md records/zero_sigma.md
+
+# The behavioural model's assert and deassert histograms from slow ramps at each corner (the
+# model_chatter bench at the four corners); records/model_hist.py writes the table and the PNG
+# (matplotlib, installed into the venv for this record only).
+MODEL_CORNERS := tt,ss_hot,ss_cold,ff_cold
+model-hist: venv netlists
+	rm -rf build/records/model_hist
+	-signoff sim $(CONFIG) model_chatter --corner $(MODEL_CORNERS) -j $(RECORD_J) --out build/records/model_hist
+	$(PY) -m pip install -q matplotlib
+	$(PY) records/model_hist.py "make model-hist on $(RUN_LABEL)" build/records/model_hist \
+	    build/records/model_hist.png > build/records/model_hist.md
+	cp build/records/model_hist.md records/model_hist.md
+	cp build/records/model_hist.png records/model_hist.png
 
 clean:
 	rm -rf build

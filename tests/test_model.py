@@ -329,3 +329,14 @@ def test_ripple_has_the_asked_rms_and_repeats_with_its_seed():
     assert np.array_equal(a, b)
     # correlation over one tau (4 samples): exp(-1)
     assert np.corrcoef(a[:-4], a[4:])[0, 1] == pytest.approx(math.exp(-1), abs=0.02)
+
+
+def test_working_range_keeps_the_points_up_to_the_first_past_the_top_drop():
+    from euclos_model.model import working_range
+    points = [(237.0, 739.0), (20.0, 8.8), (89.0, 125.0), (173.0, 495.0), (124.0, 244.0)]
+    assert working_range(points, 350.0) == [(20.0, 8.8), (89.0, 125.0), (124.0, 244.0), (173.0, 495.0)]
+    assert working_range(points, 244.0) == [(20.0, 8.8), (89.0, 125.0), (124.0, 244.0)]
+    with pytest.raises(MeasureError):
+        working_range(points, 800.0)                 # code 15 out of the measured range
+    with pytest.raises(MeasureError):
+        working_range([(20.0, float("nan")), (89.0, 125.0)], 100.0)

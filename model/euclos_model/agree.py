@@ -6,7 +6,8 @@ Run by signoff as a command bench (one corner a run). Model side, from block run
    codes, and the levels that the other block benches fix their fixtures at.
 2. transfer: the squarer into its loads (the filter on `sq`, the string on `zero`), 500 MHz
    through 50 ohm a phase as in benches/sd_burst.sp, the settled drop of `filt` below `zero`
-   at a few amplitudes: fitted to dV(A) = d0 + Vc (I0(A/Ax) - 1) (euclos_model.model).
+   at a few amplitudes: fitted to dV(A) = d0 + Vc (I0(A/Ax) - 1) (euclos_model.model) over the
+   working range, up to the first point whose drop reaches tap 15 plus the upper threshold.
 3. tau: the filter alone, on the bias block as a fixture, a 10 mV step at its input at the
    squarer's rest level: a first-order fit.
 4. comparator: alone (extracted where its layout is set), the bias block as a fixture as in
@@ -30,10 +31,10 @@ import sys
 from pathlib import Path
 
 from . import measure, spice
-from .model import Model, comparator_thresholds, err_db, fit_time_constant, fit_transfer
+from .model import Model, comparator_thresholds, err_db, fit_time_constant, fit_transfer, working_range
 
 FREQ = 500e6
-TRANSFER_EMF_MV = [0, 20, 30, 45, 65, 90, 125, 175, 235]
+TRANSFER_EMF_MV = [0, 20, 30, 45, 65, 90, 125, 150, 175, 205, 235]
 T_END_NS = 700
 WINDOW_NS = (500, 700)
 TAU_STEP_MV = 10.0
@@ -236,18 +237,20 @@ def build_model(env, folder, hyst=HYST):
     levels = dict(zip(names, spice.need(taps_v, *names)))
     vth8 = spice.need(taps_v, f"vth{CODE}")[0]
 
+    cmp_v = spice.run(comparator_deck(env, levels, vth8, hyst), folder, f"model_comparator_h{hyst}")
+    up, down, sd_start = spice.need(cmp_v, "up", "dn", "sd_start")
+    if sd_start > float(env["SIGNOFF_VDD"]) / 2:
+        raise spice.SimulationError("the comparator's output starts high below its loop")
+    offset, loop = comparator_thresholds(up * 1e3, down * 1e3)
+
     points, rest = transfer_points(spice.run(transfer_deck(env), folder, "model_transfer"))
+    points = working_range(points, taps[15] + offset + loop / 2)
     scale, char = fit_transfer(points, rest)
 
     wave = "tau_wave.txt"
     spice.run(tau_deck(env, levels, wave), folder, "model_tau")
     tau = fit_time_constant(*read_wave(Path(folder) / wave), 200.5e-9)
 
-    cmp_v = spice.run(comparator_deck(env, levels, vth8, hyst), folder, f"model_comparator_h{hyst}")
-    up, down, sd_start = spice.need(cmp_v, "up", "dn", "sd_start")
-    if sd_start > float(env["SIGNOFF_VDD"]) / 2:
-        raise spice.SimulationError("the comparator's output starts high below its loop")
-    offset, loop = comparator_thresholds(up * 1e3, down * 1e3)
     model = Model(rest_mv=rest, scale_mv=scale, char_mv=char, tau_ns=tau, taps_mv=tuple(taps),
                   offset_mv=offset, loop_mv=loop)
     return model, points

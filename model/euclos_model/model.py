@@ -171,6 +171,20 @@ def fit_transfer(points, rest_mv):
     return float(vc), float(ax)
 
 
+def working_range(points, top_drop_mv):
+    """The points up to and including the first whose drop reaches top_drop_mv (the highest tap
+    plus the upper threshold): the range over which the chain works, and the model with it.
+    Above it the filter leaves its input range at the low-supply corners and the transfer bends
+    over, which a square-law fit must not follow. No point reaching top_drop_mv is an error."""
+    (top,) = _finite([top_drop_mv], "highest threshold drop")
+    ordered = sorted(points)
+    _finite([d for _, d in ordered], "drop")
+    for i, (_, drop) in enumerate(ordered):
+        if drop >= top:
+            return ordered[:i + 1]
+    raise MeasureError(f"no transfer point reaches the highest threshold drop, {top:g} mV")
+
+
 def fit_time_constant(times_s, values_v, t_step_s):
     """tau in ns of a first-order step response: v = v_end + (v_start - v_end) * exp(-(t - t0)/tau),
     fitted on the samples from t_step_s on. The step must show (at least 1 mV) and settle
