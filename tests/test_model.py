@@ -302,7 +302,7 @@ def test_bench_refuses_to_run_outside_signoff(monkeypatch):
 def test_ramps_without_noise_cross_once_each_at_the_model_levels():
     from euclos_model import chatter
     m = model()
-    extra, rises, falls = chatter.ramp_crossings(m, 8, 0.0, np.random.default_rng(1), ramps=6)
+    extra, rises, falls = chatter.ramp_crossings(m, 8, None, np.random.default_rng(1), ramps=6)
     assert extra == 0 and len(rises) == 3 and len(falls) == 3
     # the slow ramp lags by the filter: within 0.01 dB of the settled levels, on the far side
     for a in rises:
@@ -311,24 +311,44 @@ def test_ramps_without_noise_cross_once_each_at_the_model_levels():
         assert 0 <= 20 * math.log10(m.deassert_level_mv(8) / a) < 0.01
 
 
+def flat(rms_mv, lo=1e5, hi=1e7):
+    """A flat spectrum of the given rms between lo and hi."""
+    density = rms_mv * 1e-3 / math.sqrt(hi - lo)
+    return [lo, hi], [density, density]
+
+
 def test_ramps_with_noise_beyond_the_loop_chatter_and_within_it_do_not():
     from euclos_model import chatter
     narrow = model(loop_mv=0.5)
-    extra, _, _ = chatter.ramp_crossings(narrow, 8, 1.0, np.random.default_rng(1), ramps=4)
+    extra, _, _ = chatter.ramp_crossings(narrow, 8, flat(1.0), np.random.default_rng(1), ramps=4)
     assert extra > 0
     wide = model(loop_mv=8.0)
-    extra, _, _ = chatter.ramp_crossings(wide, 8, 0.3, np.random.default_rng(1), ramps=4)
+    extra, _, _ = chatter.ramp_crossings(wide, 8, flat(0.3), np.random.default_rng(1), ramps=4)
     assert extra == 0
 
 
-def test_ripple_has_the_asked_rms_and_repeats_with_its_seed():
+def test_ripple_has_the_spectrum_rms_and_repeats_with_its_seed():
     from euclos_model import chatter
-    a = chatter.ripple(np.random.default_rng(7), 200000, 0.5, 5.0, 20.0, 0.0)
-    b = chatter.ripple(np.random.default_rng(7), 200000, 0.5, 5.0, 20.0, 0.0)
-    assert np.std(a) == pytest.approx(0.5, rel=0.03)
+    f, d = flat(0.5)
+    a = chatter.ripple_from_psd(np.random.default_rng(7), 400000, 5.0, f, d)
+    b = chatter.ripple_from_psd(np.random.default_rng(7), 400000, 5.0, f, d)
+    assert np.std(a) == pytest.approx(0.5, rel=0.02)
     assert np.array_equal(a, b)
-    # correlation over one tau (4 samples): exp(-1)
-    assert np.corrcoef(a[:-4], a[4:])[0, 1] == pytest.approx(math.exp(-1), abs=0.02)
+    # twice the density, twice the rms (not sqrt 2, not 4)
+    c = chatter.ripple_from_psd(np.random.default_rng(7), 400000, 5.0, f, [2 * x for x in d])
+    assert np.std(c) == pytest.approx(1.0, rel=0.02)
+    # a band the record does not reach holds nothing
+    z = chatter.ripple_from_psd(np.random.default_rng(7), 1000, 5.0, [1e9, 1e10], d)
+    assert not z.any()
+    assert chatter.band_rms_mv(f, d, 1e5, 1e7) == pytest.approx(0.5, rel=1e-9)
+
+
+@pytest.mark.parametrize("f, d", [([1e5], [1e-7]), ([1e7, 1e5], [1e-7, 1e-7]), ([0.0, 1e5], [1e-7, 1e-7]),
+                                  ([1e5, 1e7], [1e-7, float("nan")]), ([1e5, 1e7], [1e-7])])
+def test_ripple_fails_on_a_garbled_spectrum(f, d):
+    from euclos_model import chatter
+    with pytest.raises(MeasureError):
+        chatter.ripple_from_psd(np.random.default_rng(7), 1000, 5.0, f, d)
 
 
 def test_working_range_keeps_the_points_up_to_the_first_past_the_top_drop():

@@ -4,10 +4,10 @@ with a ripple at the filter output equal to the filter's estimated output noise.
 Run by signoff as a command bench (one corner a run). The model's parameters come from that
 corner's block runs, as in model_agree (euclos_model.agree), with the comparator's static loop
 taken at hysteresis code 2. The noise is an ESTIMATE: ngspice's .noise on the squarer (inputs
-quiet through 50 ohm), its loads and the filter, integrated at `filt` from NOISE_BAND; devices
-are silent in a transient, so the ripple is a seeded random sequence of that rms with the
-filter's time constant as its correlation time, and no figure built on it is more than an
-estimate.
+quiet through 50 ohm), its loads and the filter, at `filt`, from NOISE_BAND. Devices are silent
+in a transient, so each ramp's ripple is a seeded random record drawn from that spectrum (the
+part that one ramp resolves, from 1/ramp to the Nyquist rate of the model's step); no figure
+built on it is more than an estimate.
 
 At each of threshold codes 0, 8 and 15: RAMPS_PER_CODE slow ramps of the amplitude, each from
 1 dB below the model's deassert level to 1 dB above its assert level (or back) at RAMP_DB_PER_US,
@@ -35,6 +35,7 @@ MARGIN_DB = 1.0
 SAMPLES_PER_TAU = 4
 NOISE_BAND = ("10k", "10G")      # below 10 kHz the noise is a static offset over one ramp
 SEED = 20260101                  # fixed: the ripple repeats run to run
+SPECTRUM = "noise_spectrum.txt"
 
 
 def noise_deck(env):
@@ -48,34 +49,66 @@ def noise_deck(env):
              "Cw_sq sq 0 5f", "Cw_zero zero 0 5f", "Cw_filt filt 0 5f",
              ".control", "set noaskquit",
              f"noise v(filt) vinp dec 20 {NOISE_BAND[0]} {NOISE_BAND[1]}",
+             "setplot noise1", f"wrdata {SPECTRUM} onoise_spectrum",
              "setplot noise2", "let noise_filt = onoise_total", "print noise_filt",
              ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
-def ripple(rng, n, rms_mv, dt_ns, tau_ns, state):
-    """n samples of first-order (tau_ns) Gaussian noise of rms rms_mv, continuing from state."""
-    keep = math.exp(-dt_ns / tau_ns)
-    drive = rng.standard_normal(n) * rms_mv * math.sqrt(1 - keep ** 2)
-    out = lfilter([1.0], [1.0, -keep], drive, zi=[keep * state])[0]
-    return out
+def ripple_from_psd(rng, n, dt_ns, freqs_hz, density_v):
+    """n samples (every dt_ns, in mV) of Gaussian noise with the one-sided spectral density
+    density_v (V/sqrt(Hz)) at freqs_hz, interpolated log-log onto the record's frequency grid:
+    random phases and amplitudes, each bin of variance S(f) df. The record resolves nothing
+    below 1/(n dt), nor above the Nyquist frequency, nor outside the given frequencies."""
+    f = measure._checked(list(freqs_hz), "frequency")
+    d = measure._checked(list(density_v), "noise density")
+    if len(f) != len(d) or len(f) < 2 or min(f) <= 0 or min(d) <= 0 or any(b <= a for a, b in zip(f, f[1:])):
+        raise measure.MeasureError("the noise spectrum needs rising positive frequencies and positive densities")
+    dt = dt_ns * 1e-9
+    grid = np.fft.rfftfreq(n, dt)
+    df = 1.0 / (n * dt)
+    inside = (grid >= f[0]) & (grid <= f[-1])
+    psd = np.zeros(grid.size)
+    psd[inside] = np.exp(np.interp(np.log(grid[inside]), np.log(f), 2 * np.log(d)))
+    scale = n * np.sqrt(psd * df) / 2.0
+    spectrum = scale * (rng.standard_normal(grid.size) + 1j * rng.standard_normal(grid.size))
+    spectrum[0] = 0.0
+    if n % 2 == 0:
+        spectrum[-1] = spectrum[-1].real * np.sqrt(2.0)   # the Nyquist bin is real
+    return np.fft.irfft(spectrum, n) * 1e3
 
 
-def ramp_crossings(model, code, noise_mv, rng, ramps=RAMPS_PER_CODE):
-    """The model's SD over `ramps` alternating slow ramps (up first) at threshold code `code`.
-    Returns (extra transitions, amplitudes where SD rose, amplitudes where SD fell)."""
+def band_rms_mv(freqs_hz, density_v, lo_hz, hi_hz):
+    """rms in mV of the density between lo_hz and hi_hz (trapezoids on the given points)."""
+    f, d = np.asarray(freqs_hz, dtype=float), np.asarray(density_v, dtype=float)
+    keep = (f >= lo_hz) & (f <= hi_hz)
+    if keep.sum() < 2:
+        raise measure.MeasureError("the noise spectrum holds too few points in the band")
+    return float(np.sqrt(np.trapezoid(d[keep] ** 2, f[keep])) * 1e3)
+
+
+def ramp(model, code):
+    """One up ramp at threshold code `code`: amplitudes (mV) from MARGIN_DB below the model's
+    deassert level to MARGIN_DB above its assert level at RAMP_DB_PER_US, and the time step (ns)."""
     top = model.assert_level_mv(code) * 10 ** (MARGIN_DB / 20)
     bottom = model.deassert_level_mv(code) / 10 ** (MARGIN_DB / 20)
     span_db = 20 * math.log10(top / bottom)
     dt = model.tau_ns / SAMPLES_PER_TAU
     n = int(math.ceil(span_db / RAMP_DB_PER_US * 1e3 / dt)) + 1
-    up = bottom * 10 ** (np.linspace(0, span_db, n) / 20)
-    drop, sd, noise_state = float(model.drop_mv(bottom)), False, 0.0
+    return bottom * 10 ** (np.linspace(0, span_db, n) / 20), dt
+
+
+def ramp_crossings(model, code, spectrum, rng, ramps=RAMPS_PER_CODE):
+    """The model's SD over `ramps` alternating slow ramps (up first) at threshold code `code`,
+    each with its own ripple drawn from spectrum = (frequencies, densities), or none if None.
+    Returns (extra transitions, amplitudes where SD rose, amplitudes where SD fell)."""
+    up, dt = ramp(model, code)
+    n = up.size
+    drop, sd = float(model.drop_mv(up[0])), False
     extra, rises, falls = 0, [], []
     for i in range(ramps):
         amps = up if i % 2 == 0 else up[::-1]
-        noise = ripple(rng, n, noise_mv, dt, model.tau_ns, noise_state)
-        noise_state = float(noise[-1])
+        noise = None if spectrum is None else ripple_from_psd(rng, n, dt, *spectrum)
         trace, drop = model.sd_trace(amps, dt, code, ripple_mv=noise, sd0=sd, drop0_mv=drop)
         edges = np.flatnonzero(trace[1:] != trace[:-1]) + 1
         if sd != trace[0]:
@@ -95,18 +128,21 @@ def main():
     base, _ = agree.build_model(env, folder, hyst=HYST)
     offset, loop = base.offset_mv, base.loop_mv
     noise_mv = spice.need(spice.run(noise_deck(env), folder, "model_noise"), "noise_filt")[0] * 1e3
+    spectrum = agree.read_wave(folder / SPECTRUM)
     model = Model(rest_mv=base.rest_mv, scale_mv=base.scale_mv, char_mv=base.char_mv, tau_ns=base.tau_ns,
                   taps_mv=base.taps_mv, offset_mv=offset, loop_mv=loop, noise_mv=noise_mv)
     rng = np.random.default_rng(SEED)
     figures, extras, rows = {}, [], []
     for code in CODES:
-        extra, rises, falls = ramp_crossings(model, code, noise_mv, rng)
+        extra, rises, falls = ramp_crossings(model, code, spectrum, rng)
         extras.append(extra)
         rows += [(code, "assert", a) for a in rises] + [(code, "deassert", a) for a in falls]
         for name, values in (("assert", rises), ("deassert", falls)):
             figures[f"{name}_c{code}_mean_mv"] = float(np.mean(values))
             figures[f"{name}_c{code}_sigma_est_mv"] = float(np.std(values))
         figures[f"extra_c{code}"] = extra
+        up, dt = ramp(model, code)
+        figures[f"ripple_c{code}_est_mv"] = band_rms_mv(*spectrum, 1e9 / (up.size * dt), 1e9 / (2 * dt))
     with open(folder / "ramp_levels.csv", "w", newline="") as out:
         writer = csv.writer(out)
         writer.writerow(["code", "edge", "amplitude_mv"])
