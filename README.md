@@ -12,7 +12,7 @@ step of the loop stays near 2 mV as process and temperature move.
 The whole chain is on transistors and meets the specification's transistor rows at the four
 corners, with the comparator drawn in Magic and its extracted netlist in every chain bench; the
 squarer, filter, string, bias block and decoder are simulated from their schematics. What is not
-met yet, or not built yet (the behavioural model, the decoder's OpenROAD flow, the datasheet), is
+met yet, or not built yet (the decoder's OpenROAD flow, the model's planted circuit fault, the datasheet), is
 in `signoff/pending` with its reason.
 
 ## Block diagram
@@ -66,6 +66,11 @@ Runs:
     schematic alike) was caught by cmp_step_dev: 2.00-2.19 mV at the four corners against 0.6.
   - The layout fault (the via from each pair row's B-side drain strap to the d2 column left out)
     was caught by LVS: the inn-side drains float in the layout.
+- **model runs**: `signoff sim signoff/euclos.toml model_agree --corner C -j 1`, one a corner:
+  tt on commit d44c28e, ss_hot, ss_cold and ff_cold on commit fe17b90 (the same model, benches and
+  design; fe17b90 changed only the chatter bench). Each fits the behavioural model to that
+  corner's block runs and bisects the whole chain's code-8 burst amplitude to 0.05 dB (the last
+  bracket 0.031 dB wide).
 - **CI run**: `bash .ci/run` on a clean clone, described under "Commands".
 
 ### Main function and the specification's rows
@@ -96,7 +101,8 @@ Runs:
 | false SD over power-up | 0 | 0 | 0 at every corner | chain, comparator extracted; spec run | met |
 | SD set after burst start, after power-up | ≤ 150 ns | 82.1 ns | 116.1 ns (ss_hot) | chain, comparator extracted; spec run | met |
 | comparator DRC / LVS / extraction | clean / match / done | | | comparator layout; comparator run | met |
-| model agreement; chatter (model) | ≤ 0.5 dB; 0 | | | no model yet | pending |
+| model agreement: the model's code-8 assert level (hysteresis code 4) against the chain's, \|20 log10(model / chain)\| | ≤ 0.5 dB | 0.016 dB | 0.016 dB (tt); 0.013 dB at ss_cold | model from block runs against the chain, comparator extracted; model runs | met |
+| model: extra SD transitions in 1,000 slow ramp crossings, hysteresis code 2, ripple from the filter's .noise (estimate) (stretch) | 0 | 0 | 8 at ff_cold, threshold code 0 (0 at codes 8 and 15, and at the other corners) | model; model-hist run | missed (stretch) |
 | decoder: logic bench failures | 0 | 0 | | Icarus, spec run | met |
 | decoder: routed, slack slow/fast | 0; ≥ 0 | | | no flow yet | pending |
 
@@ -149,7 +155,31 @@ tt on commit 1519686 (84.48 mV at the pins); quiet_mc and supply_step drive 1.5 
 level (39.30 mV). The source's EMF is the pin amplitude times 1.0099 (the 50 ohm source against
 the input). The spec run's levels differ from those by 0.1 % and 0.3 %.
 
+### Behavioural model (model runs; figures from the model unless marked chain)
+
+The model (`model/euclos_model/model.py`) takes its parameters from that corner's block runs: the
+taps (string and bias block at DC, from the squarer's replica), the squarer into its filter load
+(settled drop at ten amplitudes, fitted to d0 + Vc (I0(A/Ax) - 1) up to the code-15 point), the
+filter's step response (tau), and the comparator's static loop at hysteresis code 4 (extracted,
+the bias block as a fixture). Its assert level is the amplitude whose drop reaches the tap plus
+the upper threshold; the chain's is the bisected whole-chain burst (comparator extracted, SD
+into an inv_2).
+
+| corner | model assert code 0 / 8 / 15 (mV) | chain, code 8 (mV) | err (dB, model over chain) | tau (ns) | conversion gain (1/V) | upper threshold / offset, hysteresis code 4 (mV) |
+|---|---|---|---|---|---|---|
+| tt | 38.96 / 84.32 / 164.90 | 84.17 | +0.016 | 25.40 | 12.11 | 3.70 / -0.23 |
+| ss_hot | 46.56 / 95.47 / 188.37 | 95.39 | +0.007 | 33.61 | 9.00 | 4.69 / -0.28 |
+| ss_cold | 32.23 / 72.59 / 142.89 | 72.49 | +0.013 | 24.54 | 14.92 | 4.53 / -0.03 |
+| ff_cold | 34.05 / 76.31 / 150.39 | 76.37 | -0.007 | 18.61 | 15.39 | 2.93 / -0.21 |
+
 ### Recorded runs (outside CI)
+
+- `records/model_hist.md` and `records/model_hist.png` (`make model-hist` on commit 2e33929): the
+  behavioural model's assert and deassert levels from slow ramps (0.1 dB/us, 1,000 crossings at
+  each of threshold codes 0, 8 and 15, hysteresis code 2) at the four corners, with a ripple drawn
+  from the filter's output noise spectrum from .noise (0.49-0.60 mV rms, an estimate). SD made no
+  extra transition except at ff_cold, threshold code 0: 8 in 1,000 crossings, where the code-2
+  loop is 3.12 mV against 0.56 mV rms of ripple (the stretch row no_chatter_hyst2 missed there).
 
 - `records/crossings.md` (`make crossings` on commit 2d87806): the chain's shortest benches,
   levels, sd_burst and hyst, and the comparator's static loop, at four crossings of process,
@@ -190,8 +220,8 @@ and the SKY130 kit under `$PDK_ROOT`, and the `signoff` command.
 - `make layout`: the drawn comparator, `build/layout/comparator.gds` (never committed);
   `make layout-png` redraws `docs/comparator_layout.png` from it.
 - `make signoff`: `signoff run` on the chain's configuration.
-- `make crossings`, `make mismatch-record`, `make zero-sigma`: the recorded runs; each rewrites its
-  committed table in `records/` and names the commit it ran on.
+- `make crossings`, `make mismatch-record`, `make zero-sigma`, `make model-hist`: the recorded
+  runs; each rewrites its committed table in `records/` and names the commit it ran on.
 
 `bash .ci/run` is what CI runs. It installs what is missing, runs `make test`, prints
 `signoff/pending`, and runs `signoff run` on each configuration in `signoff/`.
@@ -219,9 +249,10 @@ chain is not signed off yet: the rows in `signoff/pending` are open.
 - `rtl/`: the decoder in SystemVerilog, its Yosys script and its Icarus bench.
 - `benches/`: the ngspice decks and their post scripts. `make_hyst.py` types out the hyst and
   cmp_offset decks, `make_cmp_hyst.py` the comparator's static-loop deck.
-- `model/euclos_model/`: the measurement code, which is product Python: the levels bench, and
-  assert levels, steps and edges from waveforms, and the zero-level sigma bench. The behavioural
-  model comes later.
+- `model/euclos_model/`: product Python: the measurement code (the levels bench, and assert
+  levels, steps and edges from waveforms, and the zero-level sigma bench), the behavioural model
+  (`model.py`), its agreement bench (`agree.py`, model_agree) and its slow-ramp bench
+  (`chatter.py`, model_chatter).
 - `records/`: the recorded runs' configurations, their table writers and the committed tables.
 - `tests/`: pytest, `cases/` and `faults/`. The faults are planted patches, each saying that it is
   a deliberate test bug.
