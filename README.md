@@ -12,7 +12,7 @@ step of the loop stays near 2 mV as process and temperature move.
 The whole chain is on transistors and meets the specification's transistor rows at the four
 corners, with the comparator drawn in Magic and its extracted netlist in every chain bench; the
 squarer, filter, string, bias block and decoder are simulated from their schematics. What is not
-met yet, or not built yet (the decoder's OpenROAD flow, the model's planted circuit fault, the datasheet), is
+met yet, or not built yet (the decoder's OpenROAD flow, the datasheet), is
 in `signoff/pending` with its reason.
 
 ## Block diagram
@@ -71,6 +71,12 @@ Runs:
   design; fe17b90 changed only the chatter bench). Each fits the behavioural model to that
   corner's block runs and bisects the whole chain's code-8 burst amplitude to 0.05 dB (the last
   bracket 0.031 dB wide).
+- **model fault run**: the planted filter fault (tests/faults/filter_cf_quarter.patch, Cf at a
+  quarter) applied to a copy of commit 3f3d1b2's tree: `signoff sim signoff/euclos.toml
+  filter_loop --corner tt,ss_hot,ss_cold,ff_cold -j 2` gave a phase margin of 49.8-55.1 deg (at
+  least 60; caught at every corner), and model_agree at tt moved the model's tau from 25.40 to
+  8.11 ns while the assert levels held (err 0.016 dB): the model's tau is the circuit's. The
+  [[fault]] entry itself was not run by `signoff run` here.
 - **CI run**: `bash .ci/run` on a clean clone, described under "Commands".
 
 ### Main function and the specification's rows
