@@ -72,7 +72,7 @@ Runs:
   corner's block runs and bisects the whole chain's code-8 burst amplitude to 0.05 dB (the last
   bracket 0.031 dB wide).
 - **model fault run**: the planted filter fault (tests/faults/filter_cf_quarter.patch, Cf at a
-  quarter) applied to a copy of commit 3f3d1b2's tree: `signoff sim signoff/euclos.toml
+  quarter) applied to a copy of commit 1e9817a's tree: `signoff sim signoff/euclos.toml
   filter_loop --corner tt,ss_hot,ss_cold,ff_cold -j 2` gave a phase margin of 49.8-55.1 deg (at
   least 60; caught at every corner), and model_agree at tt moved the model's tau from 25.40 to
   8.11 ns while the assert levels held (err 0.016 dB): the model's tau is the circuit's. The
