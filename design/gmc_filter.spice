@@ -61,7 +61,8 @@ XT7 tail nb vss vss sky130_fd_pr__nfet_01v8 L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58
 XT8 tail nb vss vss sky130_fd_pr__nfet_01v8 L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * tail unit 8
 XCf out vdd sky130_fd_pr__cap_mim_m3_1 w=29 l=29
-* Cf = 1.70 pF: tau = Cf/gm ~ 41 ns (54 ns at ss_hot, <= 70), returned to vdd (D2)
+* Cf = 1.70 pF: tau = Cf/gm, 25.4 ns at tt and 33.6 ns at ss_hot with the 8-unit tail (the
+* model_agree runs' fitted small-signal tau; 41 and 54 ns with 4 units), returned to vdd (D2)
 *
 * Estimate until drawn: isolated p-well (the pair's body = tail) to deep n-well (at vdd),
 * ~270 um^2 and 70 um of edge at 0.38 fF/um^2 and 0.37 fF/um: 0.13 pF, rounded up (plain C).
