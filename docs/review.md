@@ -25,7 +25,7 @@ named bench on that commit.
 | R2 | A supply dip raises SD with no signal | Cv returned to vdd (returning it to `zero`, as suggested, was not enough) | held, fixed: supply_step (steps both ways, with and without signal) rows supply_step_quiet/set/hold met at every corner; powerup (spec run) |
 | R3 | The supply ramp can start the constant-gm cell by itself and hide a dead start-up | cgm_start: the cell released from its zero-current state with vdd and iref steady, rows cgm_startup_settled and cgm_startup_time at every corner; planted fault startup_switch_open | held: with the start-up switch's source left open, powerup still passed at tt (t_assert 89 ns) while cgm_start read 528 mV off at tt (first cut, commit 568f5f4); the fault, its patch following the bias block, is caught by signoff (spec run) |
 | L1 | `zero` moves with every burst edge (through vb) | kept common-mode with `sq`: both hang from vb through copies of the same device; the faster filter follows `sq` sooner | sd_burst edges = 2 and supply_step rows met at the four corners (spec run) and edges = 2 at the four crossings (crossings); the datasheet's plot of `zero`, `vth` and `filt` is later (the datasheet) |
-| L2 | The hysteresis code moves the assert level | stated: the loop is centred on the tap, so the drop at assert is the tap plus the upper threshold | README, Levels: the upper threshold at hysteresis code 4 is 3.92 mV of the 18.84 mV drop at code 0 (tt, spec run); the datasheet's assert levels at hysteresis codes 0, 4 and 7 are later (the datasheet) |
+| L2 | The hysteresis code moves the assert level | stated: the loop is centred on the tap, so the drop at assert is the tap plus the upper threshold; the levels bench measures the upper threshold at hysteresis codes 0 and 7 too | levels at the four corners: code-0 assert level 34.99 / 39.19 / 42.16 mV at hysteresis codes 0 / 4 / 7 at tt (`signoff sim ... levels --corner tt` on commit 2e32001); the datasheet's table of codes 0, 8 and 15 at hysteresis codes 0, 4 and 7 at every corner (docs/datasheet.md) |
 | L3 | Project files named the tracker's tickets rather than the project's parts | signoff/pending, docs/review.md and every other file in the project's own terms (the step or part) | a case-insensitive `git grep` of the tracked files of the spec run's commit for the tracker's word for a ticket: no match |
 | L4 | The hyst bench measures a dynamic loop | cmp_hyst: the comparator alone, static loop (0.1 mV/us, the output's state carried), codes 0-7 at three common modes across the tap range | halving the ramp rate moved the loops at codes 1-7 by 0.014 mV at most and took the code-0 loop from 0.055 mV to zero (cmp_hyst, tt, commit 64f47f4, docs/failures.md item 25); the first step was then redesigned (L14) |
 | L5 | The assert time at hot sits near its limit | tracking (L6) and a filter tail of 8 units: tau ~38 ns at ss_hot | sd_burst t_assert 116.1 ns at ss_hot, 82.1 ns at tt; powerup t_assert 116.1 ns at ss_hot (spec run); 105.5 ns at ss_hot_rlow (crossings); the larger comparator pair (L13) cost ~21 ns at ss_hot (docs/failures.md item 26); filter_loop phase margin 66.3-71.1 deg (spec run) |
@@ -35,6 +35,6 @@ named bench on that commit.
 | L9 | A kind-analog configuration fails every row whose bench holds a listed cell with no layout | signoff/comparator.toml lists the comparator alone as its cell (layout and schematic); the cmp_hyst deck includes the bias block's netlist as a fixture, fed from the 10 uA reference | comparator run: drc, lvs, pex and cmp_step_dev at the four corners pass, SIGNOFF PASS |
 | L10 | Extraction renumbers devices | the levels bench takes headroom from node voltages of the comparator and the bias block's replicas, not device names | levels at the four corners with the comparator extracted (spec run): headroom figures printed at every corner (README, Levels) |
 | L11 | A schematic-only fault patch no longer reaches an extracted block | tests/faults/hyst_pair_drains_swapped.patch makes the same slip in layout/comparator.tcl and design/comparator.spice (LVS still matches) and is aimed at cmp_step_dev in comparator.toml; the schematic-only entry left signoff/euclos.toml | comparator run: caught by cmp_step_dev, 2.0-2.19 mV at the four corners; the layout fault pair_d2_strap_open (the B-side drain strap's via left out) caught by lvs |
-| L12 | model_agreement can pass by construction | later (the model step: transistor side the whole chain with the comparator extracted, bisected to 0.05 dB; model side from block runs only) | later |
+| L12 | model_agreement can pass by construction | model_agree: the model from block runs only (taps at DC, the squarer into its filter load, the filter's step response, the comparator's static loop extracted with the bias block as a fixture), against the whole chain with the comparator extracted, its code-8 burst bisected to 0.05 dB with SD into an inv_2; planted fault filter_cf_quarter (Cf at a quarter) moves the model's tau | model_agree: err 0.016 dB at tt (commit d44c28e), 0.007 (ss_hot), 0.013 (ss_cold), 0.007 dB (ff_cold) (commit fe17b90); with the Cf fault the model's tau fell from 25.4 to 8.1 ns at tt and filter_phase_margin failed at every corner (a run on a patched copy of commit 1e9817a); tests/test_model.py (a perturbed parameter gives its err_db) |
 | L13 | The offset row's margin rests on its seeds | pair 4 x W = 40, L = 1 per side and loads W = 24, L = 3: a Pelgrom estimate of 0.97 mV (Vt terms) against the first cut's 1.48 mV and the 2 mV limit (design/comparator.spice) | cmp_offset 1.164 mV, 30 samples, tt, comparator extracted (spec run); 1.50 mV on the first cut extracted (docs/failures.md item 26) |
 | L14 | The first hysteresis step is short in a static loop too | XH1 gated by a third inverter hh, after outb: both switches move once out has crossed (design/comparator.spice, stage 3) | cmp_hyst static loop, tt: first step 1.89-1.94 mV, others 1.96-2.03 mV (1.94-1.99 at half the rate); cmp_step_dev 0.112-0.539 mV at the four corners (comparator run; docs/failures.md item 25) |
