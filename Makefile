@@ -3,7 +3,7 @@
 #   make test      venv, decoder RTL and netlists from source, pytest, the decoder's logic bench
 #   make layout    the drawn comparator: build/layout/comparator.gds (make layout-png: its PNG in docs/)
 #   make signoff   signoff run on the configuration (minutes; only SIGNOFF PASS is signed off)
-#   make crossings, make mismatch-record, make zero-sigma: the recorded runs outside CI; each writes
+#   make crossings, make mismatch-record, make zero-sigma, make slow-ramps: the recorded runs outside CI; each writes
 #                  its committed table in records/ (see records/*.py)
 SHELL := bash
 export TMPDIR := /tmp
@@ -11,7 +11,7 @@ export TERM := xterm
 PY := build/venv/bin/python
 CONFIG := signoff/euclos.toml
 
-.PHONY: all venv netlists schematics test chain signoff string logic-sim clean crossings mismatch-record zero-sigma layout layout-png
+.PHONY: all venv netlists schematics test chain signoff string logic-sim clean crossings mismatch-record zero-sigma slow-ramps layout layout-png
 all: netlists
 
 build/venv/done: model/pyproject.toml
@@ -100,6 +100,22 @@ zero-sigma: venv netlists
 	signoff sim records/zero_sigma.toml zero_sigma --corner tt -j 1 --out build/records/zero_sigma
 	python3 records/zero_sigma.py "make zero-sigma on $(RUN_LABEL)" build/records/zero_sigma > build/records/zero_sigma.md
 	cp build/records/zero_sigma.md records/zero_sigma.md
+
+# Slow amplitude ramps through the whole chain (design review D9): SD's edges at ss_hot and ff_cold,
+# threshold codes 8 and 0, hysteresis codes 0-2. a_mv is the code's assert level at that corner at
+# hysteresis code 4, from the spec run's levels bench (README); the deck ramps in fractions of it.
+# A run that misses (edges other than 2) or gives no figure stays in the table.
+# Each run is CORNER:THRESHOLD_CODE:A_MV; signoff sim exits non-zero on a miss, which the table records.
+RAMP_RUNS := ss_hot:8:95.61 ff_cold:8:76.28 ss_hot:0:47.11 ff_cold:0:34.16
+slow-ramps: venv netlists
+	rm -rf build/records/slow_ramps
+	for run in $(RAMP_RUNS); do IFS=: read -r corner thr level <<< "$$run"; \
+	    signoff sim records/slow_ramps.toml slow_ramp --corner $$corner --at thr=$$thr --at a_mv=$$level \
+	        --at hyst=0,1,2 -j $(RECORD_J) --out build/records/slow_ramps/$$corner-$$thr || true; \
+	done
+	python3 records/slow_ramps.py "make slow-ramps on $(RUN_LABEL)" ss_hot,ff_cold 8,0 0,1,2 \
+	    build/records/slow_ramps/* > build/records/slow_ramps.md
+	cp build/records/slow_ramps.md records/slow_ramps.md
 
 clean:
 	rm -rf build
