@@ -18,7 +18,7 @@
 * drop is ~19 mV and the filter moves ~1.0 mV/us up and ~1.4 mV/us down.
 * It writes SD and the pin amplitude (apin, mV peak differential: the envelope times the source's
 * EMF, times the pin-over-EMF rms ratio measured over the ramps); benches/ramp_levels.py prints the
-* edges and the amplitude at SD's rise and fall.
+* edges and the amplitude at SD's rise and fall. ramp_nodes.txt holds vth, filt and zero.
 .include ../design/euclos.spice
 .param vdd=1.8
 .param thr=8 hyst=0
@@ -69,5 +69,7 @@ let hyst_code = (v(hyst0)[0] + 2*v(hyst1)[0] + 4*v(hyst2)[0]) / v(vdd)[0]
 print thr_code hyst_code
 let apin = v(emf) * pin_per_emf
 wrdata ramp_wave.txt v(sd) apin
+* the comparator's inputs and the string's top, for reading a crossing (not used by the post)
+wrdata ramp_nodes.txt v(xdut.vth) v(xdut.filt) v(xdut.zero)
 .endc
 .end
