@@ -164,6 +164,12 @@ the input). The spec run's levels differ from those by 0.1 % and 0.3 %.
   (0.46 dB) at code 8, about the nominal 39.19 and 84.42 mV.
 - `records/zero_sigma.md` (`make zero-sigma`): the zero level's sigma at the filter, by device:
   two thirds of it is the squarer's input pair and its replica.
+- `records/slow_ramps.md` (`make slow-ramps` on commit ec0c04b): the whole chain, comparator
+  extracted, on slow amplitude ramps up through the assert level and down through the deassert
+  level (the filter's output at ~1-2 mV/us, 26 filter time constants or more a 2 mV hysteresis
+  step), at ss_hot and ff_cold, threshold codes 8 and 0, hysteresis codes 0-2 (D9). Codes 1 and
+  2 give one rise and one fall in all eight runs. Code 0 (a loop of ~0.15 mV) gives one extra
+  SD pulse of 2.6-4.8 ns at one crossing in three of its four runs.
 
 ### Known margins
 
@@ -190,7 +196,7 @@ and the SKY130 kit under `$PDK_ROOT`, and the `signoff` command.
 - `make layout`: the drawn comparator, `build/layout/comparator.gds` (never committed);
   `make layout-png` redraws `docs/comparator_layout.png` from it.
 - `make signoff`: `signoff run` on the chain's configuration.
-- `make crossings`, `make mismatch-record`, `make zero-sigma`: the recorded runs; each rewrites its
+- `make crossings`, `make mismatch-record`, `make zero-sigma`, `make slow-ramps`: the recorded runs; each rewrites its
   committed table in `records/` and names the commit it ran on.
 
 `bash .ci/run` is what CI runs. It installs what is missing, runs `make test`, prints
