@@ -211,3 +211,27 @@ extracted), both on commit 64f47f4, unless an item names another.
     spec run's margin is 13.80 mV mean with a sigma of 4.99 mV over the 30 samples, so
     (13.80 - 4)/4.99 = 2.0 sigma, ~2.5 % a sample, ~0.75 of 30 expected: one of 30 is an expected
     count. Not fixed; its fix is item 24's (listed in signoff/pending).
+
+## Model, records and flow (the model, flow and datasheet step)
+
+28. **cmp_hyst took about an hour a corner under the hysteresis fault.** With the pair's drains
+    swapped the comparator has no positive feedback and chatters at its trip for as long as the
+    ramp stays near it: the first faults run had done 6 of the 24 ramps in 13 minutes at tt.
+    Fix: each ramp halts at the output's first rise (`stop when`) and ends at its first fall, so
+    a chattering comparator reads a loop of about zero in two minutes (commit 2d87806; the fault
+    is caught at 2.00-2.19 mV against 0.6 in the comparator run).
+29. **The model's transfer fit was skewed at ss_cold** by the squarer's bend-over above the
+    chain's working range (739 mV of drop at 237 mV of input). Fix: the fit stops at the first
+    point past the code-15 tap plus the upper threshold, with two more points inside the range
+    (commit d44c28e); model_agree's error is then 0.007-0.016 dB at the four corners.
+30. **SD chatters once on a slow crossing at hysteresis code 0** (records/slow_ramps.md, make
+    slow-ramps on ec0c04b: one extra 2.6-4.8 ns pulse in 3 of 4 runs at ss_hot and ff_cold).
+    Cause: with a loop of ~0.15 mV the comparator does not regenerate, SD crosses mid-rail in
+    160-172 ns and a 0.1 mV disturbance on vth and filt flips it back. Codes 1 and 2 give one
+    rise and one fall in all 8 runs. Not fixed: code 0 is the code without hysteresis; listed in
+    signoff/pending (slow_ramps_hyst0).
+31. **The model's noisy ramps give 8 extra SD transitions in 1,000 at ff_cold, threshold code 0,
+    hysteresis code 2** (model_chatter, stretch row no_chatter_hyst2): the code-2 loop there is
+    3.12 mV against 0.56 mV rms of estimated filter noise (from .noise, mostly 1/f); 0 at the
+    other corners and codes. With plain tau-correlated noise of the same rms an earlier tt run
+    gave 2 at code 0, so the figure rests on the noise estimate's shape. Not fixed; listed.
