@@ -11,9 +11,10 @@ step of the loop stays near 2 mV as process and temperature move.
 
 The whole chain is on transistors and meets the specification's transistor rows at the four
 corners, with the comparator drawn in Magic and its extracted netlist in every chain bench; the
-squarer, filter, string, bias block and decoder are simulated from their schematics. What is not
-met yet, or not built yet (the decoder's OpenROAD flow, the datasheet), is
-in `signoff/pending` with its reason.
+squarer, filter, string, bias block and decoder are simulated from their schematics. A
+behavioural model, fitted to each corner's block runs, agrees with the transistors within
+0.02 dB; the decoder goes through the kit's stock OpenROAD flow. The datasheet is
+`docs/datasheet.md`. What is not met yet is in `signoff/pending` with its reason.
 
 ## Block diagram
 
@@ -208,6 +209,9 @@ into an inv_2).
   SD pulse of 2.6-4.8 ns at one crossing in three of its four runs.
 
 ### Known margins
+
+- Hysteresis code 0 has no hysteresis: on a slow crossing SD can give one extra short pulse
+  (records/slow_ramps.md); codes 1 and up give one rise and one fall.
 
 - Release at threshold code 0 under mismatch: the zero level's sigma (4.6 mV at the filter) is a
   third of the code-0 margin, so SD stays set after the burst in 8 of 30 samples at hysteresis
