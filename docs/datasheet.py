@@ -353,6 +353,25 @@ def main(argv):
           "| code | " + " | ".join(CORNERS) + " |", "|---|" + "---|" * len(CORNERS)]
     for k in range(8):
         L.append(f"| {k} | " + " | ".join(f"{loops[c][1][k]:.2f}" for c in CORNERS) + " |")
+    L += ["", "## The behavioural model (model from block runs; chain run)", "",
+          "model_agree fits the model to each corner's block runs (taps at DC, the squarer into its",
+          "filter load, the filter's step response, the comparator's static loop) and bisects the",
+          "whole chain's code-8 burst to 0.05 dB; model_chatter ramps the model 1,000 times at each of",
+          "threshold codes 0, 8 and 15 at hysteresis code 2 with a ripple from the filter's .noise",
+          "spectrum, so its noise and sigma figures are **estimates**.", "",
+          "| corner | err (dB, model over chain) | model assert code 0 / 8 / 15 (mV) | chain code 8 (mV) | tau (ns) | gain (1/V) | extra SD transitions (codes 0 / 8 / 15) | ripple, estimate (mV rms) |",
+          "|---|---|---|---|---|---|---|---|"]
+    for c in CORNERS:
+        agree = printed(chain_run / "spec" / "model_agree" / c / "command.log")
+        chat = printed(chain_run / "spec" / "model_chatter" / c / "command.log")
+        g = lambda f, n: need(f, n, f"the model at {c}")
+        L.append(f"| {c} | {g(agree, 'err_signed_db'):+.3f} | {g(agree, 'model_assert_c0_mv'):.2f} / "
+                 f"{g(agree, 'model_assert_c8_mv'):.2f} / {g(agree, 'model_assert_c15_mv'):.2f} | "
+                 f"{g(agree, 'chain_assert_c8_mv'):.2f} | {g(agree, 'model_tau_ns'):.2f} | "
+                 f"{g(agree, 'model_gain_per_v'):.2f} | {g(chat, 'extra_c0'):.0f} / {g(chat, 'extra_c8'):.0f} / "
+                 f"{g(chat, 'extra_c15'):.0f} | {g(chat, 'noise_est_mv'):.2f} |")
+    L += ["", "The model's assert and deassert histograms from those ramps: records/model_hist.md and",
+          "records/model_hist.png (`make model-hist`).", ""]
     L += ["", "## SD burst (chain, comparator extracted; chain run, sd_burst at tt)", "",
           "![SD burst](datasheet_burst.png)", "",
           "`zero` is the replica level, `vth` the selected tap, `filt` the filter output; SD rises once",
@@ -379,7 +398,10 @@ def main(argv):
           "- records/crossings.md: every binding row at four crossings of process, supply, temperature",
           "  and passives.",
           "- records/mismatch.md: the code-0 and code-8 assert levels over the 30 fixed mismatch seeds.",
-          "- records/zero_sigma.md: the zero level's sigma at the filter, by device.", ""]
+          "- records/zero_sigma.md: the zero level's sigma at the filter, by device.",
+          "- records/slow_ramps.md: the whole chain on slow amplitude ramps at ss_hot and ff_cold,",
+          "  hysteresis codes 0-2, SD's edges counted.",
+          "- records/model_hist.md: the model's assert and deassert histograms at the four corners.", ""]
     (docs / "datasheet.md").write_text("\n".join(L))
     return 0
 

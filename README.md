@@ -53,16 +53,22 @@ The source column says what each figure was simulated on:
 - **Icarus**: the decoder's logic bench.
 
 Runs:
-- **spec run**: `signoff run signoff/euclos.toml -j 7` on commit 30824d1, every row at the
-  four corners and with the configuration's 30 fixed mismatch seeds, and the planted start-up
-  fault. Corners: tt; ss_hot at 1.62 V and 125 C; ss_cold at 1.62 V and -40 C; ff_cold at 1.98 V
-  and -40 C; resistors and capacitors high at ss and low at ff. It ended SIGNOFF OPEN: all that
-  failed is in `signoff/pending`. The start-up fault (the start-up switch's source left open) was
-  caught by cgm_startup_settled: 585 mV at ss_cold against 2 mV at most.
-- **comparator run**: `signoff run signoff/comparator.toml -j 2` on commit 2d87806 (the same
-  comparator, bias block and cmp_hyst bench as 30824d1): DRC, LVS, extraction, the static
-  hysteresis loop at the four corners, and the two planted comparator faults. It ended SIGNOFF
-  PASS.
+- **spec run**: `signoff run signoff/euclos.toml`, as the CI run made it on a clean clone of
+  commit a01c23c: every row at the four corners and with the configuration's 30 fixed mismatch
+  seeds, and the four planted faults of the chain. Corners: tt; ss_hot at 1.62 V and 125 C;
+  ss_cold at 1.62 V and -40 C; ff_cold at 1.98 V and -40 C; resistors and capacitors high at ss
+  and low at ff. It ended SIGNOFF OPEN: all that failed is in `signoff/pending`. Its figures equal,
+  row for row, those of `signoff run -j 7` on commit 30824d1, which had no model or flow rows yet.
+  - The start-up fault (the start-up switch's source left open) was caught by
+    cgm_startup_settled: 585 mV at ss_cold against 2 mV at most.
+  - The filter fault (Cf drawn at a quarter) by filter_phase_margin: 49.8 deg at ff_cold against
+    60 at least (49.8-55.1 deg at the four corners).
+  - The replica fault (RL' drawn 1 % long) by assert_lowest: 44.54 mV at tt against 40.
+  - The logic fault (the threshold code's two low bits crossed in the decoder) by logic_bench:
+    288 failed checks.
+- **comparator run**: `signoff run signoff/comparator.toml` in the same CI run (its figures equal
+  those of the run on commit 2d87806): DRC, LVS, extraction, the static hysteresis loop at the four
+  corners, and the two planted comparator faults. It ended SIGNOFF PASS.
   - The hysteresis fault (the feedback pair's drains swapped, in the layout script and the
     schematic alike) was caught by cmp_step_dev: 2.00-2.19 mV at the four corners against 0.6.
   - The layout fault (the via from each pair row's B-side drain strap to the d2 column left out)
@@ -76,8 +82,8 @@ Runs:
   quarter) applied to a copy of commit 1e9817a's tree: `signoff sim signoff/euclos.toml
   filter_loop --corner tt,ss_hot,ss_cold,ff_cold -j 2` gave a phase margin of 49.8-55.1 deg (at
   least 60; caught at every corner), and model_agree at tt moved the model's tau from 25.40 to
-  8.11 ns while the assert levels held (err 0.016 dB): the model's tau is the circuit's. The
-  [[fault]] entry itself was not run by `signoff run` here.
+  8.11 ns while the assert levels held (err 0.016 dB): the model's tau is the circuit's. In the
+  spec run signoff caught the same fault by filter_phase_margin.
 - **CI run**: `bash .ci/run` on a clean clone, described under "Commands".
 
 ### Main function and the specification's rows
