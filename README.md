@@ -251,9 +251,10 @@ and the SKY130 kit under `$PDK_ROOT`, and the `signoff` command.
 
 `bash .ci/run` is what CI runs. It installs what is missing, runs `make test`, prints
 `signoff/pending`, and runs `signoff run` on each configuration in `signoff/`. The CI run on a
-clean clone of commit b9156f4 (CI=true, an empty HOME, `../shared` beside it) took 643 s and
-66 CPU-minutes on this 8-core machine, with other jobs sharing it; it ended SIGNOFF PASS for the
-comparator and SIGNOFF OPEN for the chain, exit 0.
+clean clone of commit a01c23c (CI=true, an empty HOME, `../shared` beside it) took 770 s (12.8
+minutes) and 74 CPU-minutes on this 8-core machine, against the 30 minutes aimed at; it ended
+SIGNOFF PASS for the comparator and SIGNOFF OPEN for the chain, exit 0. From its CPU time a
+2-core machine would take about 40 minutes (an estimate, not run).
 
 ## Sign-off
 
