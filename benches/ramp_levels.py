@@ -21,27 +21,7 @@ import os
 import sys
 from pathlib import Path
 
-from euclos_model.measure import MeasureError, count_edges
-
-
-def crossings(times, values, threshold):
-    """(time, rising) of each transition across threshold, interpolated."""
-    found = []
-    for i in range(1, len(values)):
-        below, above = values[i - 1] <= threshold, values[i] <= threshold
-        if below != above:
-            t0, t1, v0, v1 = times[i - 1], times[i], values[i - 1], values[i]
-            found.append((t0 + (threshold - v0) * (t1 - t0) / (v1 - v0), below))
-    return found
-
-
-def at(times, values, when):
-    """values at time when, interpolated linearly."""
-    for i in range(1, len(times)):
-        if times[i] >= when:
-            t0, t1 = times[i - 1], times[i]
-            return values[i - 1] + (values[i] - values[i - 1]) * (when - t0) / (t1 - t0)
-    raise MeasureError(f"time {when:g} s is past the run")
+from euclos_model.measure import MeasureError, count_edges, crossings, value_at
 
 
 def main(args):
@@ -74,13 +54,13 @@ def main(args):
     if not rises:
         return
     t_rise = rises[0]
-    assert_mv = at(times, apin, t_rise)
+    assert_mv = value_at(times, apin, t_rise)
     print(f"t_assert_us = {t_rise * 1e6:.5g}")
     print(f"assert_mv = {assert_mv:.5g}")
     falls = [t for t, rising in edges if not rising and t > t_rise]
     if not falls:
         return
-    deassert_mv = at(times, apin, falls[-1])
+    deassert_mv = value_at(times, apin, falls[-1])
     print(f"t_deassert_us = {falls[-1] * 1e6:.5g}")
     print(f"deassert_mv = {deassert_mv:.5g}")
     print(f"hyst_db = {20 * math.log10(assert_mv / deassert_mv):.4g}")

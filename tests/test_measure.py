@@ -161,3 +161,36 @@ def test_a_window_may_start_just_before_a_uic_run_but_not_end_after_it():
     assert m.count_rises(times, [0.0, 1.8, 1.8], 0.9, 0.0, 2e-9) == 1
     with pytest.raises(m.MeasureError):
         m.count_rises(times, [0.0, 1.8, 1.8], 0.9, 0.0, 3e-9)
+
+
+def test_crossings_lists_each_transition_interpolated_in_order():
+    times = [0.0, 1.0, 2.0, 3.0, 4.0, 5.0]
+    values = [0.0, 1.8, 1.8, 0.0, 1.8, 0.0]
+    found = m.crossings(times, values, 0.9)
+    assert [rising for _, rising in found] == [True, False, True, False]
+    assert [t for t, _ in found] == pytest.approx([0.5, 2.5, 3.5, 4.5])
+    assert len(found) == m.count_edges(times, values, 0.9)
+
+
+def test_crossings_counts_a_sample_at_the_threshold_as_below_like_count_edges():
+    times, values = [0.0, 1.0, 2.0, 3.0], [0.0, 0.9, 1.8, 0.9]
+    found = m.crossings(times, values, 0.9)
+    assert found == [(pytest.approx(1.0), True), (pytest.approx(3.0), False)]
+    assert len(found) == m.count_edges(times, values, 0.9)
+
+
+def test_crossings_refuses_garbled_or_unequal_input():
+    with pytest.raises(m.MeasureError):
+        m.crossings([0.0, 1.0], [0.0, float("nan")], 0.9)
+    with pytest.raises(m.MeasureError):
+        m.crossings([0.0, 1.0, 2.0], [0.0, 1.8], 0.9)
+
+
+def test_value_at_interpolates_and_refuses_a_time_outside_the_run():
+    times, values = [0.0, 2.0, 4.0], [10.0, 30.0, 10.0]
+    assert m.value_at(times, values, 1.0) == pytest.approx(20.0)
+    assert m.value_at(times, values, 3.0) == pytest.approx(20.0)
+    with pytest.raises(m.MeasureError):
+        m.value_at(times, values, 4.5)
+    with pytest.raises(m.MeasureError):
+        m.value_at(times, values, -0.1)

@@ -233,3 +233,35 @@ def first_crossing(times, values, threshold, after, rising):
             if t >= after:
                 return t
     raise MeasureError(f"no {'rising' if rising else 'falling'} crossing of {threshold:g} after {after:g} s")
+
+
+def crossings(times, values, threshold):
+    """(time, rising) of every transition of a sampled waveform across threshold, in order, each
+    time interpolated between the samples on either side (as first_crossing's). A sample at the
+    threshold counts as below it, as in count_edges, so the two agree on the count."""
+    values = _checked(values, "sample")
+    times = _checked(times, "time")
+    if len(values) != len(times) or not values:
+        raise MeasureError("times and values differ in length, or are empty")
+    found = []
+    for i in range(1, len(values)):
+        v0, v1 = values[i - 1], values[i]
+        if (v0 > threshold) != (v1 > threshold):
+            t = times[i - 1] + (threshold - v0) * (times[i] - times[i - 1]) / (v1 - v0)
+            found.append((t, v1 > threshold))
+    return found
+
+
+def value_at(times, values, when):
+    """The waveform's value at time `when`, interpolated linearly; outside the run is an error."""
+    values = _checked(values, "sample")
+    times = _checked(times, "time")
+    if len(values) != len(times) or len(values) < 2:
+        raise MeasureError("times and values differ in length, or are too short")
+    if not times[0] <= when <= times[-1]:
+        raise MeasureError(f"time {when:g} s is outside the run ({times[0]:g} to {times[-1]:g} s)")
+    for i in range(1, len(times)):
+        if times[i] >= when:
+            t0, t1 = times[i - 1], times[i]
+            return values[i - 1] + (values[i] - values[i - 1]) * (when - t0) / (t1 - t0)
+    raise MeasureError(f"time {when:g} s is past the run")
