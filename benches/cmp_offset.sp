@@ -22,14 +22,14 @@ Ethr3 thr3 0 t3 0 {vdd}
 Ehyst0 hyst0 0 h0 0 {vdd}
 Ehyst1 hyst1 0 h1 0 {vdd}
 Ehyst2 hyst2 0 h2 0 {vdd}
-Xbias vdd 0 iref nb ncgm vb strbot sq bias
+Xbias vdd 0 iref nb ncgm vb strbot sq hold bias
 * the squarer at rest gives zero (its inputs held at common mode through 50 ohm)
 Vin0 sp 0 0.9
 Rsp sp inp 50
 Rsn sp inn 50
 Xsq vdd 0 inp inn vb sq zero squarer
 Xdec vdd 0 thr0 thr1 thr2 thr3 sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11 sel12 sel13 sel14 sel15 seln0 seln1 seln2 seln3 seln4 seln5 seln6 seln7 seln8 seln9 seln10 seln11 seln12 seln13 seln14 seln15 thr_decoder
-Xstr vdd 0 zero strbot vth sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11 sel12 sel13 sel14 sel15 seln0 seln1 seln2 seln3 seln4 seln5 seln6 seln7 seln8 seln9 seln10 seln11 seln12 seln13 seln14 seln15 thr_string
+Xstr vdd 0 zero strbot vth sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11 sel12 sel13 sel14 sel15 seln0 seln1 seln2 seln3 seln4 seln5 seln6 seln7 seln8 seln9 seln10 seln11 seln12 seln13 seln14 seln15 hold thr_string
 * the stimulus in place of the squarer output: the tap level plus a triangle, through 10 kohm
 Vtri tri 0 PWL(0 20m 300n 20m 4300n -20m 8300n 20m)
 Bfin fdrv 0 V = v(vth) + v(tri)

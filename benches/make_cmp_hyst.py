@@ -53,7 +53,7 @@ HEAD = """\
 .param vdd=1.8
 Vdd vdd 0 {{vdd}}
 Iref vdd iref 10u
-Xbias vdd 0 iref nb ncgm id_sq is_str is_dum bias
+Xbias vdd 0 iref nb ncgm id_sq is_str is_dum hold bias
 Vsq id_sq 0 0.55
 Vstr is_str 0 0.9
 Vdum is_dum 0 0.9

@@ -37,14 +37,14 @@ Ethr3 thr3 0 t3 0 {{vdd}}
 Ehyst0 hyst0 0 h0 0 {{vdd}}
 Ehyst1 hyst1 0 h1 0 {{vdd}}
 Ehyst2 hyst2 0 h2 0 {{vdd}}
-Xbias vdd 0 iref nb ncgm vb strbot sq bias
+Xbias vdd 0 iref nb ncgm vb strbot sq hold bias
 * the squarer at rest gives zero (its inputs held at common mode through 50 ohm)
 Vin0 sp 0 0.9
 Rsp sp inp 50
 Rsn sp inn 50
 Xsq vdd 0 inp inn vb sq zero squarer
 Xdec vdd 0 thr0 thr1 thr2 thr3 {sel} {seln} thr_decoder
-Xstr vdd 0 zero strbot vth {sel} {seln} thr_string
+Xstr vdd 0 zero strbot vth {sel} {seln} hold thr_string
 * the stimulus in place of the squarer output: the tap level plus a triangle, through 10 kohm
 Vtri tri 0 PWL(0 {span}m {t0n}n {span}m {t1n}n -{span}m {t2n}n {span}m)
 Bfin fdrv 0 V = v(vth) + v(tri)

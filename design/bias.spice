@@ -38,8 +38,9 @@
 *            from a 1 uA W=2 L=2 default: W/L = 4 for Vdsat ~ 0.06 V, L=4 for a tail current
 *            that moves little with the input common mode); 0.54 V at tt, ~0.9 uA per unit
 *   id_sq  : sourced 2 x I_c, 1.76 uA at tt into vb = 0.49 V
-*   is_str, is_dum : matched sunk Is = Vgs/RV, 1.89 uA each at tt (the units sit at VDS ~ 0.4 V
+*   is_str, is_dum : sunk 4 x Is and Is (Is = Vgs/RV, 1.89 uA at tt; the units sit at VDS ~ 0.4 V
 *            under their cascodes, 9 % below the 2.07 uA of the cell's own diode at 1.08 V)
+*   hold   : power-on hold, high for ~2-3 us after the supply ramp, then at vss (thr_string)
 *
 * Operating point, tt (1.8 V, 27 C), from block operating-point runs (outside the repository):
 *   v(nb) 0.640, v(ncgm) 0.541, cgm cell: I_c 0.88 uA, v(ng) 0.409 (M1 gm/Id 24.8, IC ~ 0.25),
@@ -49,14 +50,14 @@
 *   tt, no input (a deck outside the repository on the levels bench's netlists).
 * Supply current from vdd, tt: iref 10, pid diode 2, cgm cell 2 x 0.88, ncgm diode 0.88, its
 *   cascode gate 0.88, id_sq 1.76, cascode gate vc 1, start-up detectors 1 + 1, Vgs/R cell
-*   2.07 + 1.99: 24.3 uA, plus the 3.8 uA of Is that the squarer's resistors carry into
-*   is_str/is_dum: 28.1 uA, over the plan's 25 uA by the Vgs/R cell's 4 uA (the chain draws
-*   97.7 uA of the 160 uA limit, idd bench at tt).
+*   2.07 + 1.99: 24.3 uA, plus the 5 x 1.89 = 9.5 uA of Is that the squarer's resistors carry
+*   into is_str/is_dum: 33.8 uA, over the plan's 25 uA by the Vgs/R cell's 4 uA and the string's
+*   4 x Is (the chain's total: idd bench at tt, docs/failures.md item 24).
 *
 * Wire loads: estimated, 1 fF on each internal net and 5 fF on each inter-block net this block
 * drives (plain C elements, until drawn).
 
-.subckt bias vdd vss iref nb ncgm id_sq is_str is_dum
+.subckt bias vdd vss iref nb ncgm id_sq is_str is_dum hold
 
 * ---- reference diode: 10 x unit on iref (10 uA, 1 uA per unit, Vgs ~ 0.6 V at tt) ----
 * Separate instances (no m=): each is one unit, the same as every mirror output unit.
@@ -73,7 +74,8 @@ XMR9 iref nb vss vss sky130_fd_pr__nfet_01v8 L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.5
 * the diode's drain-gate strap: metal 1, ~0.25 ohm (joins the iref and nb pins)
 RSTRAP iref nb sky130_fd_pr__res_generic_m1 w=0.5 l=1
 
-* ---- Is sinks: 2 units each, matched (interleave in layout), each under a cascode ----
+* ---- Is sinks: 8 units (is_str) and 2 units (is_dum), matched (interleave in layout), each
+* ---- group under a cascode ----
 * Units are copies of the Vgs/R cell's diode units (W = 8, L = 2, ~0.95 uA each). W = 8 rather
 * than 2: four times the area halves their Vt spread, which reached the zero level through RL
 * (a quarter of its variance with W = 2, records/zero_sigma.md); VDS ~ 0.4 V still holds them
@@ -81,12 +83,24 @@ RSTRAP iref nb sky130_fd_pr__res_generic_m1 w=0.5 l=1
 * The cascode holds the units' drains at ~0.38 V whatever the pin voltage (is_str 0.5-1.2 V,
 * is_dum 0.9-1.4 V): without it the L=2 units differ by ~6% over that VDS difference (met in
 * bias_op: 1.97 against 2.10 uA), i.e. ~4 mV of zero-level error through RL.
+* is_str: 8 units (4 x Is = 7.57 uA): the string hangs from `zero`, whose replica is four copies
+* of the squarer pair on RL/4, so the string carries four times the dummy's Is for each RL' copy
+* to carry I0 + Is as RL does; each string segment is four parallel strands (R/4). Eight
+* units also halve the sink's own relative spread. is_dum stays 2 units: the ratio is 4:1 of
+* one unit, so the dummy tracks over corners.
 XMS0 cs nvr vss vss sky130_fd_pr__nfet_01v8 L=2 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XMS1 cs nvr vss vss sky130_fd_pr__nfet_01v8 L=2 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMS2 cs nvr vss vss sky130_fd_pr__nfet_01v8 L=2 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMS3 cs nvr vss vss sky130_fd_pr__nfet_01v8 L=2 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMS4 cs nvr vss vss sky130_fd_pr__nfet_01v8 L=2 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMS5 cs nvr vss vss sky130_fd_pr__nfet_01v8 L=2 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMS6 cs nvr vss vss sky130_fd_pr__nfet_01v8 L=2 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMS7 cs nvr vss vss sky130_fd_pr__nfet_01v8 L=2 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XMD0 cd nvr vss vss sky130_fd_pr__nfet_01v8 L=2 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XMD1 cd nvr vss vss sky130_fd_pr__nfet_01v8 L=2 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 * cascodes: W/L = 4 (Vgs ~ 0.1 V below the unit's at 2 uA), L=1 for their own output resistance
-XCS is_str vc cs vss sky130_fd_pr__nfet_01v8 L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* XCS: W = 16 at 4 x Is, the same density as XCD (so the same Vgs, and the same unit VDS)
+XCS is_str vc cs vss sky130_fd_pr__nfet_01v8 L=1 W=16 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 XCD is_dum vc cd vss sky130_fd_pr__nfet_01v8 L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * cascode gate: 1 uA (a pfet copy below) into one long narrow diode, W/L = 1/28, whose Vgs
 * exceeds the cascodes' by ~0.4 V: the units' drains sit at ~0.4 V (unit current within ~3% of
@@ -162,7 +176,7 @@ XMSU pg su ng vss sky130_fd_pr__nfet_01v8 L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 p
 * the lvt follower MV2 puts MV1's Vgs across RV (its source is nvr, MV1's gate), so the loop
 * settles where I*RV = Vgs(MV1 at I): 1.99 uA at tt. The taps go as Vgs*Rtap/RV (resistor
 * corners cancel), falling with temperature as Vgs. The loop (MV1 gain at vx, MV2 follower)
-* is compensated by CV on vx (1.46 pF). MV2 is lvt (Vgs ~ 0.5 V) so vx ~ 1.1 V leaves PV1
+* is compensated by CV on vx (2.89 pF). MV2 is lvt (Vgs ~ 0.5 V) so vx ~ 1.1 V leaves PV1
 * saturated at 1.62 V.
 XMV1a vx nvr vss vss sky130_fd_pr__nfet_01v8 L=2 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XMV1b vx nvr vss vss sky130_fd_pr__nfet_01v8 L=2 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
@@ -173,7 +187,9 @@ XRV3 vr2 vr3 vss sky130_fd_pr__res_high_po w=1 l=215
 XRV4 vr3 vss vss sky130_fd_pr__res_high_po w=1 l=215
 XPV1 vx vp vdd vdd sky130_fd_pr__pfet_01v8_lvt L=1 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XPV2 vp vp vdd vdd sky130_fd_pr__pfet_01v8_lvt L=1 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XCV vx vss sky130_fd_pr__cap_mim_m3_1 w=27 l=27
+XCV vx vss sky130_fd_pr__cap_mim_m3_1 w=38 l=38
+* CV = 2.89 pF: with the string's eight sink units the gates on nvr grew by six units; at
+* 1.46 pF the loop rang after the powerup ramp at ff_cold (strbot swung 0.1-1.3 V)
 * start-up, as the constant-gm cell's: sv is pulled up by 1 uA from pid and pulled down by four
 * MV1 units (~4 uA once the cell runs); with the cell off, sv rises and MSV lifts vx from vp,
 * turning MV2 on; running, sv sits at ~12 mV and MSV is off (vr_start bench).
@@ -204,4 +220,20 @@ Cw_ncgm ncgm vss 5f
 Cw_idsq id_sq vss 5f
 Cw_isstr is_str vss 5f
 Cw_isdum is_dum vss 5f
+* ---- power-on hold: `hold` is high for ~2-3 us after the supply ramp (thr_string ties vth to vss
+* while it is) ----
+* Ch from hold to vdd lifts hold with vdd; one nb unit (1 uA of iref) discharges it at 0.5 V/us
+* once iref flows, so the string's pull-down (Vt ~0.6 V) lets go (vdd - 0.6 V) x Ch / 1 uA =
+* 2.0 us (1.62 V) to 2.8 us (1.98 V) after iref starts: past the ~1.3 us that zero, sq and filt
+* take to recover at ss_cold from the power-up disturbance of vb (docs/failures.md), well before
+* a signal needs SD. In steady state hold sits at vss (the unit in triode): no static current.
+* A supply that drops to 0 V leaves Ch charged to at most a diode drop (hold is clamped by the
+* unit's drain junction), so the next ramp still lifts hold to ~vdd - 0.6 V: a shorter hold.
+* The hold is timed from iref, not from the ramp: a ramp much slower than the bench's 1 us
+* outlasts it, but then the common-mode current through Cc is as much smaller.
+XCh hold vdd sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
+* Ch = 2.0 pF (31.6 um square, 2 fF/um2)
+XTH hold nb vss vss sky130_fd_pr__nfet_01v8 L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* the iref mirror's unit (1 uA)
+Cwhold hold vss 5f
 .ends bias

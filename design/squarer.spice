@@ -4,8 +4,9 @@
 * the replica bias vb through Rb. M1 and M2 share one drain load RL, so the fundamental cancels
 * at sq and the even-order (square-law) part of their current remains: a signal of A mV peak
 * differential raises the summed current by dI ~ I0*(gm/Id)^2*(k*A/2)^2/4 (k = Cc coupling) and
-* pulls sq below zero by dV = RL*dI. M4a/M4b are copies of M1/M2 with their gates at vb (no
-* signal); with RL' they set the reference level `zero` that the threshold string hangs from.
+* pulls sq below zero by dV = RL*dI. M4a..M4h are four copies of the M1/M2 pair with their gates
+* at vb (no signal); on RL' (four copies of RL) they set the reference level `zero` that the
+* threshold string hangs from.
 * M3, a diode fed with Id by the bias block, sets vb, and so I0 = 2 x (200/52) x Id x 1.17 (the
 * 1.17 is the DIBL of M1/M2 at Vds = 1.2 V against M3 at 0.49 V) = 15.8 uA at Id = 1.76 uA.
 * Id is two copies of the bias block's constant-gm current (n*UT*ln(K)/R), so I0 goes as T/R and
@@ -16,8 +17,8 @@
 *   inp, inn  input phases (50-ohm driven, AC-coupled here)
 *   vb        M3 diode node; the bias block SOURCES Id (1.76 uA at tt) into it
 *   sq        summed drain node of M1+M2 on RL; the bias block SINKS a dummy Is (1.89 uA) from it
-*   zero      RL' node of the replica M4a+M4b; the threshold string and its Is hang from it
-*             (RL and RL' each carry I0 + Is)
+*   zero      RL' node of the replica M4a..M4h; the threshold string and its 4 x Is hang from it
+*             (RL and each of the four RL' copies carry I0 + Is)
 *
 * Operating point, tt (1.8 V, 27 C), Id = Is = 2 uA, gmc_filter on sq (block runs
 * with the kit's tt models outside the repository: operating point, AC coupling, burst table):
@@ -52,14 +53,39 @@ XM3 vb vb vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=52 nf=1 ad=15.08 as=15.08 pd=1
 * diode replica: W = 52 with Id = 1.76 uA gives I0 = 15.8 uA at tt (RL*I0 = 0.52 V; the code-0
 * drop at the filter is 18.5 mV at tt, above the ~16.6 mV that resistor and temperature corners
 * need for filter_at_lowest); 7.90 uA in M1 at gm/Id = 23.9 /V (tt, whole-chain operating point)
+* Replica: four copies of the M1/M2 pair (XM4a..XM4h) on four copies of RL (XRLp0..XRLp3), all
+* at M1's current density, Vds and RL drop, so `zero` tracks sq at no signal as one copy did. The
+* replica's Vt error reaches `zero` as RL'*gm*dVt; four copies in parallel have 4x gm on RL'/4
+* (the same gain) and average four draws: their share of the zero level's variance is a quarter
+* (37 % of it with one copy, records/zero_sigma.md). Cost: 3 x I0 = 47 uA more supply, free of the
+* 3 pF input budget (the replica's gates sit on vb, not on the input). The string's Is is four
+* times the dummy's on sq (the bias block), so each RL' copy carries I0 + Is as RL does.
 XM4a zero vb vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=200 nf=2 ad=29 as=58 pd=200.58 ps=401.16
-* copy of XM1 at common mode: sets `zero`; same size and Vds as M1 so zero tracks sq at no signal
+* copy of XM1 at common mode (replica unit 1 of 4)
 XM4b zero vb vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=200 nf=2 ad=29 as=58 pd=200.58 ps=401.16
-* copy of XM2
+* copy of XM2 at common mode (replica unit 1 of 4)
+XM4c zero vb vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=200 nf=2 ad=29 as=58 pd=200.58 ps=401.16
+* copy of XM1 at common mode (replica unit 2 of 4)
+XM4d zero vb vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=200 nf=2 ad=29 as=58 pd=200.58 ps=401.16
+* copy of XM2 at common mode (replica unit 2 of 4)
+XM4e zero vb vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=200 nf=2 ad=29 as=58 pd=200.58 ps=401.16
+* copy of XM1 at common mode (replica unit 3 of 4)
+XM4f zero vb vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=200 nf=2 ad=29 as=58 pd=200.58 ps=401.16
+* copy of XM2 at common mode (replica unit 3 of 4)
+XM4g zero vb vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=200 nf=2 ad=29 as=58 pd=200.58 ps=401.16
+* copy of XM1 at common mode (replica unit 4 of 4)
+XM4h zero vb vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=200 nf=2 ad=29 as=58 pd=200.58 ps=401.16
+* copy of XM2 at common mode (replica unit 4 of 4)
 XRL vdd sq vss sky130_fd_pr__res_high_po w=2 l=200
 * RL = 32.7 kohm: RL*I0 = 0.43 V (D5); w = 2 um for the RL/RL' match (D4)
-XRLp vdd zero vss sky130_fd_pr__res_high_po w=2 l=200
-* RL', matched copy of RL
+XRLp0 vdd zero vss sky130_fd_pr__res_high_po w=2 l=200
+* RL', four matched copies of RL in parallel (RL/4 = 8.2 kohm) for the four replica units
+XRLp1 vdd zero vss sky130_fd_pr__res_high_po w=2 l=200
+* RL' copy 2 of 4
+XRLp2 vdd zero vss sky130_fd_pr__res_high_po w=2 l=200
+* RL' copy 3 of 4
+XRLp3 vdd zero vss sky130_fd_pr__res_high_po w=2 l=200
+* RL' copy 4 of 4
 *
 * estimated wire loads until drawn (plain C, 1 fF per short internal net)
 Cwg1 g1 vss 1f

@@ -7,7 +7,7 @@ G {}
 V {}
 S {}
 E {}
-B 4 -60 -10 60 750 {}
+B 4 -60 -10 60 770 {}
 T {thr_string} -55 -30 0 0 0.25 0.25 {}
 T {@name} -55 -50 0 0 0.2 0.2 {}
 B 5 -82.5 7.5 -77.5 12.5 {name=vdd dir=inout}
@@ -121,3 +121,6 @@ T {seln14} -55 704 0 0 0.15 0.15 {}
 B 5 -82.5 727.5 -77.5 732.5 {name=seln15 dir=inout}
 L 7 -80 730 -60 730 {}
 T {seln15} -55 724 0 0 0.15 0.15 {}
+B 5 -82.5 747.5 -77.5 752.5 {name=hold dir=inout}
+L 7 -80 750 -60 750 {}
+T {hold} -55 744 0 0 0.15 0.15 {}

@@ -77,9 +77,9 @@ def taps_deck(env):
     """String, bias block and the squarer's replica (inputs quiet) at DC: the 16 tap drops."""
     vdd = float(env["SIGNOFF_VDD"])
     lines = [header(env, "tap voltages"), "Vdd vdd 0 {vdd}", "Iref vdd iref 10u",
-             "Xbias vdd 0 iref nb ncgm vb strbot sq bias", *QUIET_INPUTS,
+             "Xbias vdd 0 iref nb ncgm vb strbot sq hold bias", *QUIET_INPUTS,
              "Xsq vdd 0 inp inn vb sq zero squarer",
-             f"Xstr vdd 0 zero strbot vth {SEL} thr_string", *code_pins(vdd, 0),
+             f"Xstr vdd 0 zero strbot vth {SEL} hold thr_string", *code_pins(vdd, 0),
              ".control", "set noaskquit"]
     for code in range(16):
         for k in {code, code - 1} - {-1}:
@@ -102,13 +102,13 @@ def transfer_deck(env):
     vdd = float(env["SIGNOFF_VDD"])
     lo, hi = WINDOW_NS
     lines = [header(env, "squarer transfer into the filter"), ".param amp=0", "Vdd vdd 0 {vdd}",
-             "Iref vdd iref 10u", "Xbias vdd 0 iref nb ncgm vb strbot sq bias",
+             "Iref vdd iref 10u", "Xbias vdd 0 iref nb ncgm vb strbot sq hold bias",
              f"Bp srcp 0 V = 0.9 + 0.5*amp*sin(2*pi*{FREQ:g}*time)",
              f"Bn srcn 0 V = 0.9 - 0.5*amp*sin(2*pi*{FREQ:g}*time)",
              "Rsp srcp inp 50", "Rsn srcn inn 50",
              "Xsq vdd 0 inp inn vb sq zero squarer",
              "Xfilt vdd 0 sq filt nb filt gmc_filter",
-             f"Xstr vdd 0 zero strbot vth {SEL} thr_string", *code_pins(vdd, CODE),
+             f"Xstr vdd 0 zero strbot vth {SEL} hold thr_string", *code_pins(vdd, CODE),
              "* estimated inter-block wire loads, as in design/euclos.spice",
              "Cw_sq sq 0 5f", "Cw_zero zero 0 5f", "Cw_filt filt 0 5f",
              ".control", "set noaskquit"]
@@ -124,7 +124,7 @@ def transfer_deck(env):
 
 def fixture(levels):
     """The bias block as a fixture: its squarer and string outputs end on sources at their levels."""
-    return ["Xbias vdd 0 iref nb ncgm fx_vb fx_strbot fx_sq bias",
+    return ["Xbias vdd 0 iref nb ncgm fx_vb fx_strbot fx_sq fx_hold bias",
             f"Vfx_vb fx_vb 0 {levels['lvl_vb']:.6f}",
             f"Vfx_strbot fx_strbot 0 {levels['lvl_strbot']:.6f}",
             f"Vfx_sq fx_sq 0 {levels['lvl_sq']:.6f}"]

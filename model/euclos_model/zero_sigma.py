@@ -27,15 +27,27 @@ DVT_V = 1e-3          # threshold step for the MOS sensitivities
 DR_REL = 0.01         # relative resistance step for the resistor sensitivities
 
 # (label, instance path in the chain deck, kit device, kind, W or w, L or l, fingers)
-# The squarer's pairs against their replicas, the two Is sinks (string and dummy) under their
-# cascodes, the filter's pair and mirror, RL against RL', and the string's first segment.
+# The squarer's pair against its four replica copies, the two Is sinks (string and dummy) under their
+# cascodes, the filter's pair and mirror, RL against the four RL' copies, and the string's first segment.
 DEVICES = [
     ("sq_m1", "xdut.xsq.xm1", "sky130_fd_pr__nfet_01v8", "nmos", 200, 0.5, 2),
     ("sq_m2", "xdut.xsq.xm2", "sky130_fd_pr__nfet_01v8", "nmos", 200, 0.5, 2),
     ("sq_m4a", "xdut.xsq.xm4a", "sky130_fd_pr__nfet_01v8", "nmos", 200, 0.5, 2),
     ("sq_m4b", "xdut.xsq.xm4b", "sky130_fd_pr__nfet_01v8", "nmos", 200, 0.5, 2),
+    ("sq_m4c", "xdut.xsq.xm4c", "sky130_fd_pr__nfet_01v8", "nmos", 200, 0.5, 2),
+    ("sq_m4d", "xdut.xsq.xm4d", "sky130_fd_pr__nfet_01v8", "nmos", 200, 0.5, 2),
+    ("sq_m4e", "xdut.xsq.xm4e", "sky130_fd_pr__nfet_01v8", "nmos", 200, 0.5, 2),
+    ("sq_m4f", "xdut.xsq.xm4f", "sky130_fd_pr__nfet_01v8", "nmos", 200, 0.5, 2),
+    ("sq_m4g", "xdut.xsq.xm4g", "sky130_fd_pr__nfet_01v8", "nmos", 200, 0.5, 2),
+    ("sq_m4h", "xdut.xsq.xm4h", "sky130_fd_pr__nfet_01v8", "nmos", 200, 0.5, 2),
     ("is_str0", "xdut.xbias.xms0", "sky130_fd_pr__nfet_01v8", "nmos", 8, 2, 1),
     ("is_str1", "xdut.xbias.xms1", "sky130_fd_pr__nfet_01v8", "nmos", 8, 2, 1),
+    ("is_str2", "xdut.xbias.xms2", "sky130_fd_pr__nfet_01v8", "nmos", 8, 2, 1),
+    ("is_str3", "xdut.xbias.xms3", "sky130_fd_pr__nfet_01v8", "nmos", 8, 2, 1),
+    ("is_str4", "xdut.xbias.xms4", "sky130_fd_pr__nfet_01v8", "nmos", 8, 2, 1),
+    ("is_str5", "xdut.xbias.xms5", "sky130_fd_pr__nfet_01v8", "nmos", 8, 2, 1),
+    ("is_str6", "xdut.xbias.xms6", "sky130_fd_pr__nfet_01v8", "nmos", 8, 2, 1),
+    ("is_str7", "xdut.xbias.xms7", "sky130_fd_pr__nfet_01v8", "nmos", 8, 2, 1),
     ("is_dum0", "xdut.xbias.xmd0", "sky130_fd_pr__nfet_01v8", "nmos", 8, 2, 1),
     ("is_dum1", "xdut.xbias.xmd1", "sky130_fd_pr__nfet_01v8", "nmos", 8, 2, 1),
     ("filt_m1", "xdut.xfilt.xm1", "sky130_fd_pr__nfet_01v8_lvt", "nmos", 15, 4, 1),
@@ -43,8 +55,11 @@ DEVICES = [
     ("filt_m3", "xdut.xfilt.xm3", "sky130_fd_pr__pfet_01v8_lvt", "pmos", 24, 3, 1),
     ("filt_m4", "xdut.xfilt.xm4", "sky130_fd_pr__pfet_01v8_lvt", "pmos", 24, 3, 1),
     ("sq_rl", "xdut.xsq.xrl", "sky130_fd_pr__res_high_po", "res", 2, 200, 1),
-    ("sq_rlp", "xdut.xsq.xrlp", "sky130_fd_pr__res_high_po", "res", 2, 200, 1),
-    ("str_r0", "xdut.xstr.xr0", "sky130_fd_pr__res_high_po", "res", 1, 23.111, 1),
+    ("sq_rlp0", "xdut.xsq.xrlp0", "sky130_fd_pr__res_high_po", "res", 2, 200, 1),
+    ("sq_rlp1", "xdut.xsq.xrlp1", "sky130_fd_pr__res_high_po", "res", 2, 200, 1),
+    ("sq_rlp2", "xdut.xsq.xrlp2", "sky130_fd_pr__res_high_po", "res", 2, 200, 1),
+    ("sq_rlp3", "xdut.xsq.xrlp3", "sky130_fd_pr__res_high_po", "res", 2, 200, 1),
+    ("str_r0", "xdut.xstr.xr0_0", "sky130_fd_pr__res_high_po", "res", 1, 23.111, 1),
 ]
 
 
