@@ -53,10 +53,10 @@ alter vsel dc=0
 alter vh0 dc=0
 alter vh1 dc=0
 alter vh2 dc=0
-alter @ve[pwl] = [ 0 -0.003 3e-6 -0.003 63e-6 0.003 123e-6 -0.003 ]
+alter @ve[pwl] = [ 0 -0.0035 3e-6 -0.0035 73e-6 0.0035 143e-6 -0.0035 ]
 stop when v(out) > v(hv)
-tran 50n 123u 0 50n
-if time[length(time) - 1] lt 122.999e-6
+tran 50n 143u 0 50n
+if time[length(time) - 1] lt 142.999e-6
   delete all
   stop when v(out) < v(hv)
   resume
@@ -74,10 +74,10 @@ alter vsel dc=0
 alter vh0 dc=1
 alter vh1 dc=0
 alter vh2 dc=0
-alter @ve[pwl] = [ 0 -0.004 3e-6 -0.004 83e-6 0.004 163e-6 -0.004 ]
+alter @ve[pwl] = [ 0 -0.0045 3e-6 -0.0045 93e-6 0.0045 183e-6 -0.0045 ]
 stop when v(out) > v(hv)
-tran 50n 163u 0 50n
-if time[length(time) - 1] lt 162.999e-6
+tran 50n 183u 0 50n
+if time[length(time) - 1] lt 182.999e-6
   delete all
   stop when v(out) < v(hv)
   resume
@@ -95,10 +95,10 @@ alter vsel dc=0
 alter vh0 dc=0
 alter vh1 dc=1
 alter vh2 dc=0
-alter @ve[pwl] = [ 0 -0.005 3e-6 -0.005 103e-6 0.005 203e-6 -0.005 ]
+alter @ve[pwl] = [ 0 -0.0055 3e-6 -0.0055 113e-6 0.0055 223e-6 -0.0055 ]
 stop when v(out) > v(hv)
-tran 50n 203u 0 50n
-if time[length(time) - 1] lt 202.999e-6
+tran 50n 223u 0 50n
+if time[length(time) - 1] lt 222.999e-6
   delete all
   stop when v(out) < v(hv)
   resume
@@ -116,10 +116,10 @@ alter vsel dc=0
 alter vh0 dc=1
 alter vh1 dc=1
 alter vh2 dc=0
-alter @ve[pwl] = [ 0 -0.006 3e-6 -0.006 123e-6 0.006 243e-6 -0.006 ]
+alter @ve[pwl] = [ 0 -0.0065 3e-6 -0.0065 133e-6 0.0065 263e-6 -0.0065 ]
 stop when v(out) > v(hv)
-tran 50n 243u 0 50n
-if time[length(time) - 1] lt 242.999e-6
+tran 50n 263u 0 50n
+if time[length(time) - 1] lt 262.999e-6
   delete all
   stop when v(out) < v(hv)
   resume
@@ -137,10 +137,10 @@ alter vsel dc=0
 alter vh0 dc=0
 alter vh1 dc=0
 alter vh2 dc=1
-alter @ve[pwl] = [ 0 -0.007 3e-6 -0.007 143e-6 0.007 283e-6 -0.007 ]
+alter @ve[pwl] = [ 0 -0.0075 3e-6 -0.0075 153e-6 0.0075 303e-6 -0.0075 ]
 stop when v(out) > v(hv)
-tran 50n 283u 0 50n
-if time[length(time) - 1] lt 282.999e-6
+tran 50n 303u 0 50n
+if time[length(time) - 1] lt 302.999e-6
   delete all
   stop when v(out) < v(hv)
   resume
@@ -158,10 +158,10 @@ alter vsel dc=0
 alter vh0 dc=1
 alter vh1 dc=0
 alter vh2 dc=1
-alter @ve[pwl] = [ 0 -0.008 3e-6 -0.008 163e-6 0.008 323e-6 -0.008 ]
+alter @ve[pwl] = [ 0 -0.0085 3e-6 -0.0085 173e-6 0.0085 343e-6 -0.0085 ]
 stop when v(out) > v(hv)
-tran 50n 323u 0 50n
-if time[length(time) - 1] lt 322.999e-6
+tran 50n 343u 0 50n
+if time[length(time) - 1] lt 342.999e-6
   delete all
   stop when v(out) < v(hv)
   resume
@@ -179,10 +179,10 @@ alter vsel dc=0
 alter vh0 dc=0
 alter vh1 dc=1
 alter vh2 dc=1
-alter @ve[pwl] = [ 0 -0.009 3e-6 -0.009 183e-6 0.009 363e-6 -0.009 ]
+alter @ve[pwl] = [ 0 -0.0095 3e-6 -0.0095 193e-6 0.0095 383e-6 -0.0095 ]
 stop when v(out) > v(hv)
-tran 50n 363u 0 50n
-if time[length(time) - 1] lt 362.999e-6
+tran 50n 383u 0 50n
+if time[length(time) - 1] lt 382.999e-6
   delete all
   stop when v(out) < v(hv)
   resume
@@ -200,10 +200,10 @@ alter vsel dc=0
 alter vh0 dc=1
 alter vh1 dc=1
 alter vh2 dc=1
-alter @ve[pwl] = [ 0 -0.01 3e-6 -0.01 203e-6 0.01 403e-6 -0.01 ]
+alter @ve[pwl] = [ 0 -0.0105 3e-6 -0.0105 213e-6 0.0105 423e-6 -0.0105 ]
 stop when v(out) > v(hv)
-tran 50n 403u 0 50n
-if time[length(time) - 1] lt 402.999e-6
+tran 50n 423u 0 50n
+if time[length(time) - 1] lt 422.999e-6
   delete all
   stop when v(out) < v(hv)
   resume
@@ -221,10 +221,10 @@ alter vsel dc=1
 alter vh0 dc=0
 alter vh1 dc=0
 alter vh2 dc=0
-alter @ve[pwl] = [ 0 -0.003 3e-6 -0.003 63e-6 0.003 123e-6 -0.003 ]
+alter @ve[pwl] = [ 0 -0.0035 3e-6 -0.0035 73e-6 0.0035 143e-6 -0.0035 ]
 stop when v(out) > v(hv)
-tran 50n 123u 0 50n
-if time[length(time) - 1] lt 122.999e-6
+tran 50n 143u 0 50n
+if time[length(time) - 1] lt 142.999e-6
   delete all
   stop when v(out) < v(hv)
   resume
@@ -242,10 +242,10 @@ alter vsel dc=1
 alter vh0 dc=1
 alter vh1 dc=0
 alter vh2 dc=0
-alter @ve[pwl] = [ 0 -0.004 3e-6 -0.004 83e-6 0.004 163e-6 -0.004 ]
+alter @ve[pwl] = [ 0 -0.0045 3e-6 -0.0045 93e-6 0.0045 183e-6 -0.0045 ]
 stop when v(out) > v(hv)
-tran 50n 163u 0 50n
-if time[length(time) - 1] lt 162.999e-6
+tran 50n 183u 0 50n
+if time[length(time) - 1] lt 182.999e-6
   delete all
   stop when v(out) < v(hv)
   resume
@@ -263,10 +263,10 @@ alter vsel dc=1
 alter vh0 dc=0
 alter vh1 dc=1
 alter vh2 dc=0
-alter @ve[pwl] = [ 0 -0.005 3e-6 -0.005 103e-6 0.005 203e-6 -0.005 ]
+alter @ve[pwl] = [ 0 -0.0055 3e-6 -0.0055 113e-6 0.0055 223e-6 -0.0055 ]
 stop when v(out) > v(hv)
-tran 50n 203u 0 50n
-if time[length(time) - 1] lt 202.999e-6
+tran 50n 223u 0 50n
+if time[length(time) - 1] lt 222.999e-6
   delete all
   stop when v(out) < v(hv)
   resume
@@ -284,10 +284,10 @@ alter vsel dc=1
 alter vh0 dc=1
 alter vh1 dc=1
 alter vh2 dc=0
-alter @ve[pwl] = [ 0 -0.006 3e-6 -0.006 123e-6 0.006 243e-6 -0.006 ]
+alter @ve[pwl] = [ 0 -0.0065 3e-6 -0.0065 133e-6 0.0065 263e-6 -0.0065 ]
 stop when v(out) > v(hv)
-tran 50n 243u 0 50n
-if time[length(time) - 1] lt 242.999e-6
+tran 50n 263u 0 50n
+if time[length(time) - 1] lt 262.999e-6
   delete all
   stop when v(out) < v(hv)
   resume
@@ -305,10 +305,10 @@ alter vsel dc=1
 alter vh0 dc=0
 alter vh1 dc=0
 alter vh2 dc=1
-alter @ve[pwl] = [ 0 -0.007 3e-6 -0.007 143e-6 0.007 283e-6 -0.007 ]
+alter @ve[pwl] = [ 0 -0.0075 3e-6 -0.0075 153e-6 0.0075 303e-6 -0.0075 ]
 stop when v(out) > v(hv)
-tran 50n 283u 0 50n
-if time[length(time) - 1] lt 282.999e-6
+tran 50n 303u 0 50n
+if time[length(time) - 1] lt 302.999e-6
   delete all
   stop when v(out) < v(hv)
   resume
@@ -326,10 +326,10 @@ alter vsel dc=1
 alter vh0 dc=1
 alter vh1 dc=0
 alter vh2 dc=1
-alter @ve[pwl] = [ 0 -0.008 3e-6 -0.008 163e-6 0.008 323e-6 -0.008 ]
+alter @ve[pwl] = [ 0 -0.0085 3e-6 -0.0085 173e-6 0.0085 343e-6 -0.0085 ]
 stop when v(out) > v(hv)
-tran 50n 323u 0 50n
-if time[length(time) - 1] lt 322.999e-6
+tran 50n 343u 0 50n
+if time[length(time) - 1] lt 342.999e-6
   delete all
   stop when v(out) < v(hv)
   resume
@@ -347,10 +347,10 @@ alter vsel dc=1
 alter vh0 dc=0
 alter vh1 dc=1
 alter vh2 dc=1
-alter @ve[pwl] = [ 0 -0.009 3e-6 -0.009 183e-6 0.009 363e-6 -0.009 ]
+alter @ve[pwl] = [ 0 -0.0095 3e-6 -0.0095 193e-6 0.0095 383e-6 -0.0095 ]
 stop when v(out) > v(hv)
-tran 50n 363u 0 50n
-if time[length(time) - 1] lt 362.999e-6
+tran 50n 383u 0 50n
+if time[length(time) - 1] lt 382.999e-6
   delete all
   stop when v(out) < v(hv)
   resume
@@ -368,10 +368,10 @@ alter vsel dc=1
 alter vh0 dc=1
 alter vh1 dc=1
 alter vh2 dc=1
-alter @ve[pwl] = [ 0 -0.01 3e-6 -0.01 203e-6 0.01 403e-6 -0.01 ]
+alter @ve[pwl] = [ 0 -0.0105 3e-6 -0.0105 213e-6 0.0105 423e-6 -0.0105 ]
 stop when v(out) > v(hv)
-tran 50n 403u 0 50n
-if time[length(time) - 1] lt 402.999e-6
+tran 50n 423u 0 50n
+if time[length(time) - 1] lt 422.999e-6
   delete all
   stop when v(out) < v(hv)
   resume
@@ -389,10 +389,10 @@ alter vsel dc=2
 alter vh0 dc=0
 alter vh1 dc=0
 alter vh2 dc=0
-alter @ve[pwl] = [ 0 -0.003 3e-6 -0.003 63e-6 0.003 123e-6 -0.003 ]
+alter @ve[pwl] = [ 0 -0.0035 3e-6 -0.0035 73e-6 0.0035 143e-6 -0.0035 ]
 stop when v(out) > v(hv)
-tran 50n 123u 0 50n
-if time[length(time) - 1] lt 122.999e-6
+tran 50n 143u 0 50n
+if time[length(time) - 1] lt 142.999e-6
   delete all
   stop when v(out) < v(hv)
   resume
@@ -410,10 +410,10 @@ alter vsel dc=2
 alter vh0 dc=1
 alter vh1 dc=0
 alter vh2 dc=0
-alter @ve[pwl] = [ 0 -0.004 3e-6 -0.004 83e-6 0.004 163e-6 -0.004 ]
+alter @ve[pwl] = [ 0 -0.0045 3e-6 -0.0045 93e-6 0.0045 183e-6 -0.0045 ]
 stop when v(out) > v(hv)
-tran 50n 163u 0 50n
-if time[length(time) - 1] lt 162.999e-6
+tran 50n 183u 0 50n
+if time[length(time) - 1] lt 182.999e-6
   delete all
   stop when v(out) < v(hv)
   resume
@@ -431,10 +431,10 @@ alter vsel dc=2
 alter vh0 dc=0
 alter vh1 dc=1
 alter vh2 dc=0
-alter @ve[pwl] = [ 0 -0.005 3e-6 -0.005 103e-6 0.005 203e-6 -0.005 ]
+alter @ve[pwl] = [ 0 -0.0055 3e-6 -0.0055 113e-6 0.0055 223e-6 -0.0055 ]
 stop when v(out) > v(hv)
-tran 50n 203u 0 50n
-if time[length(time) - 1] lt 202.999e-6
+tran 50n 223u 0 50n
+if time[length(time) - 1] lt 222.999e-6
   delete all
   stop when v(out) < v(hv)
   resume
@@ -452,10 +452,10 @@ alter vsel dc=2
 alter vh0 dc=1
 alter vh1 dc=1
 alter vh2 dc=0
-alter @ve[pwl] = [ 0 -0.006 3e-6 -0.006 123e-6 0.006 243e-6 -0.006 ]
+alter @ve[pwl] = [ 0 -0.0065 3e-6 -0.0065 133e-6 0.0065 263e-6 -0.0065 ]
 stop when v(out) > v(hv)
-tran 50n 243u 0 50n
-if time[length(time) - 1] lt 242.999e-6
+tran 50n 263u 0 50n
+if time[length(time) - 1] lt 262.999e-6
   delete all
   stop when v(out) < v(hv)
   resume
@@ -473,10 +473,10 @@ alter vsel dc=2
 alter vh0 dc=0
 alter vh1 dc=0
 alter vh2 dc=1
-alter @ve[pwl] = [ 0 -0.007 3e-6 -0.007 143e-6 0.007 283e-6 -0.007 ]
+alter @ve[pwl] = [ 0 -0.0075 3e-6 -0.0075 153e-6 0.0075 303e-6 -0.0075 ]
 stop when v(out) > v(hv)
-tran 50n 283u 0 50n
-if time[length(time) - 1] lt 282.999e-6
+tran 50n 303u 0 50n
+if time[length(time) - 1] lt 302.999e-6
   delete all
   stop when v(out) < v(hv)
   resume
@@ -494,10 +494,10 @@ alter vsel dc=2
 alter vh0 dc=1
 alter vh1 dc=0
 alter vh2 dc=1
-alter @ve[pwl] = [ 0 -0.008 3e-6 -0.008 163e-6 0.008 323e-6 -0.008 ]
+alter @ve[pwl] = [ 0 -0.0085 3e-6 -0.0085 173e-6 0.0085 343e-6 -0.0085 ]
 stop when v(out) > v(hv)
-tran 50n 323u 0 50n
-if time[length(time) - 1] lt 322.999e-6
+tran 50n 343u 0 50n
+if time[length(time) - 1] lt 342.999e-6
   delete all
   stop when v(out) < v(hv)
   resume
@@ -515,10 +515,10 @@ alter vsel dc=2
 alter vh0 dc=0
 alter vh1 dc=1
 alter vh2 dc=1
-alter @ve[pwl] = [ 0 -0.009 3e-6 -0.009 183e-6 0.009 363e-6 -0.009 ]
+alter @ve[pwl] = [ 0 -0.0095 3e-6 -0.0095 193e-6 0.0095 383e-6 -0.0095 ]
 stop when v(out) > v(hv)
-tran 50n 363u 0 50n
-if time[length(time) - 1] lt 362.999e-6
+tran 50n 383u 0 50n
+if time[length(time) - 1] lt 382.999e-6
   delete all
   stop when v(out) < v(hv)
   resume
@@ -536,10 +536,10 @@ alter vsel dc=2
 alter vh0 dc=1
 alter vh1 dc=1
 alter vh2 dc=1
-alter @ve[pwl] = [ 0 -0.01 3e-6 -0.01 203e-6 0.01 403e-6 -0.01 ]
+alter @ve[pwl] = [ 0 -0.0105 3e-6 -0.0105 213e-6 0.0105 423e-6 -0.0105 ]
 stop when v(out) > v(hv)
-tran 50n 403u 0 50n
-if time[length(time) - 1] lt 402.999e-6
+tran 50n 423u 0 50n
+if time[length(time) - 1] lt 422.999e-6
   delete all
   stop when v(out) < v(hv)
   resume

@@ -18,6 +18,7 @@ RATE_MV_PER_US = 0.1   # ramp rate of e; halved, the loops at codes 1-7 moved by
 TMAX_NS = 50           # largest time step: 5 uV of e at this rate
 SETTLE_US = 3          # held at the start of the ramp
 MARGIN_MV = 3.0        # ramp half span: the expected half loop (1 mV a code) plus this
+BASE_CODE = 0.5        # the comparator's fixed half unit: the loop is that of code + 1/2
 
 # Common modes of the comparator's inputs at each corner: the code-0 point (the highest tap less
 # the upper threshold), the code-15 point (the lowest) and their middle, from the levels run
@@ -99,7 +100,7 @@ def main():
     for cm in range(3):
         for code in range(8):
             tag = f"{cm}_{code}"
-            span = (code + MARGIN_MV) * 1e-3
+            span = (code + BASE_CODE + MARGIN_MV) * 1e-3
             lines += [f"alter vsel dc={cm}"]
             lines += [f"alter vh{b} dc={code >> b & 1}" for b in range(3)]
             t_half = 2 * span * 1e3 / RATE_MV_PER_US          # us

@@ -1,8 +1,10 @@
-* EUCLOS comparator with programmable internal hysteresis (hand-written SPICE; the 56 DAC unit
-* lines are a regular array, typed out by design/comparator_dac.py and pasted in).
+* EUCLOS comparator with programmable internal hysteresis (hand-written SPICE; the 64 DAC unit
+* lines, 56 of the bit stacks and 8 of the fixed half unit, are a regular array, typed out by
+* design/comparator_dac.py and pasted in).
 *
 * What it does: out = high when v(inp) > v(inn), with a hysteresis loop of 2*Ih/gm1 centred on
-* the balance point; Ih = code * Iu, code = hyst[2:0] (static pins; code 0 = no hysteresis).
+* the balance point; Ih = (code + 1/2) * Iu, code = hyst[2:0] (static pins; code 0 = the fixed
+* half unit alone, a loop of about half a step, so that the comparator still regenerates).
 *   Stage 1: differential preamp. nfet_01v8_lvt input pair, body tied to source (isolated
 *     p-well), in weak/moderate inversion (IC ~ 0.25) at the density of the bias block's
 *     constant-gm device M1, so gm1 = 5*gm(M1) ~ ln(K)*5/R; tail = 10 tail units on ncgm
@@ -20,6 +22,11 @@
 *     nb units (nfet_01v8 W=2 L=2) in series: a W=2 L=16 composite at 1/8 of a unit mirror's
 *     current (Iu ~ 0.115 uA at every corner; a single W=2 L=16 device was 1.48x off and moved
 *     +-12% over corners). Iu is a fixed copy of iref and gm1 ~ 1/R: step = 2*Iu/gm1 ~ R.
+*     A fixed half unit (8 in series, W=1 L=2) is always on into th through XSH (gate on vdd, a
+*     copy of the bit switches): with no Ih at code 0 the loop was ~0.15 mV, too little for the
+*     comparator to regenerate, and SD chattered on slow crossings at hysteresis code 0. The
+*     half unit gives code 0 a loop of about half a step (~1 mV at tt) and adds the same to
+*     every code, so the steps stay 2*Iu/gm1.
 *   Power-up (D2): with the preamp and stage 2 starved (ncgm = 0), XPU holds s2 high and out
 *     rests low ("no signal").
 *
@@ -124,6 +131,9 @@ XH2 d2 outb th vss sky130_fd_pr__nfet_01v8 L=0.5 W=1 nf=1 ad=0.29 as=0.29 pd=2.5
 XS0 th hyst0 u0 vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XS1 th hyst1 u1 vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XS2 th hyst2 u2 vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* the fixed half unit's switch, always on (gate on vdd): a copy of XS0..2, so that the half
+* unit's stack sees the same switch drop as the bit stacks (drawn with its gate on the vdd rail)
+XSH th vdd uh vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * bit 0, stack 0: 8 units in series on nb (one W=2 L=16 composite at 1/8 of a unit's current)
 XU000 u0 nb u00_1 vss sky130_fd_pr__nfet_01v8 L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XU001 u00_1 nb u00_2 vss sky130_fd_pr__nfet_01v8 L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -187,4 +197,15 @@ XU234 u23_4 nb u23_5 vss sky130_fd_pr__nfet_01v8 L=2 W=2 nf=1 ad=0.58 as=0.58 pd
 XU235 u23_5 nb u23_6 vss sky130_fd_pr__nfet_01v8 L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XU236 u23_6 nb u23_7 vss sky130_fd_pr__nfet_01v8 L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XU237 u23_7 nb vss vss sky130_fd_pr__nfet_01v8 L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* fixed half unit, always on: 8 in series on nb at half a unit's W (one W=1 L=16 composite),
+* Ih = Iu/2 at code 0, so code 0 regenerates (loop ~half a step); it adds equally to every
+* code, so the steps are unchanged. Same L and series count as a unit: it fits a DAC row.
+XUH0 uh nb uh_1 vss sky130_fd_pr__nfet_01v8 L=2 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XUH1 uh_1 nb uh_2 vss sky130_fd_pr__nfet_01v8 L=2 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XUH2 uh_2 nb uh_3 vss sky130_fd_pr__nfet_01v8 L=2 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XUH3 uh_3 nb uh_4 vss sky130_fd_pr__nfet_01v8 L=2 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XUH4 uh_4 nb uh_5 vss sky130_fd_pr__nfet_01v8 L=2 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XUH5 uh_5 nb uh_6 vss sky130_fd_pr__nfet_01v8 L=2 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XUH6 uh_6 nb uh_7 vss sky130_fd_pr__nfet_01v8 L=2 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XUH7 uh_7 nb vss vss sky130_fd_pr__nfet_01v8 L=2 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 .ends comparator

@@ -16,7 +16,9 @@
 #           p-taps (on t) above, below and between the rows,
 #           A-side nets (inp, d1) leave left and B-side (inn, d2) right, equal straps;
 #           beside it the DAC: 7 stacks of 8 series units in rows 2 1 2 0 2 1 2 (bit numbers),
-#           common centroid, a shorted dummy row above and below
+#           common centroid, a shorted dummy row above and below; under the lower dummy, outside
+#           the centroid, the fixed half unit's row H (8 series units at half W), its own u column
+#           and its always-on switch XSH (gate on vdd) beside XS0..2
 #   bottom  tail: TAIL_N units as one row of fingers, a p-tap strip along its top; vss rail with
 #           p-taps; a vss spine (metal1
 #           on p-taps) up the right side
@@ -54,8 +56,10 @@ set S_L    0.15
 set U_W    2    ;# DAC unit XU* (nfet_01v8), units in series per stack
 set U_L    2
 set U_SER  8
+set UH_W   1    ;# fixed half unit XUH* (nfet_01v8): half a unit's W, same L and series count
 set DAC_STACKS {1 2 4}            ;# stacks of bit 0, 1, 2
 set DAC_ORDER  {2 1 2 0 2 1 2}    ;# rows top to bottom (bit of each stack): common centroid
+set DAC_BELOW  {h}                ;# rows under the lower dummy, outside the centroid: the half unit
 
 set OUT build/layout/comparator.gds
 
@@ -187,11 +191,12 @@ set X_D1   [expr {$xc - $rowhw - 1.2}]
 set X_D2   [expr {$xc + $rowhw + 1.2}]
 set X_INN  [expr {$xc + $rowhw + 2.0}]
 set RING_O [expr {$rowhw + 2.2}]             ;# deep n-well ring, outer half width
-set X_NB   [expr {$xc + $RING_O + 1.6}]      ;# DAC bus columns (metal3): nb, u2, u1, u0
+set X_NB   [expr {$xc + $RING_O + 1.6}]      ;# DAC bus columns (metal3): nb, u2, u1, u0, uh
 set X_U(2) [expr {$X_NB + 0.8}]
 set X_U(1) [expr {$X_U(2) + 1.2}]
 set X_U(0) [expr {$X_U(1) + 1.2}]
-set X_DTAP [expr {$X_U(0) + 0.75}]           ;# p-tap column left of the DAC rows (li only)
+set X_U(h) [expr {$X_U(0) + 1.2}]            ;# the half unit's column (uh)
+set X_DTAP [expr {$X_U(h) + 0.75}]           ;# p-tap column left of the DAC rows (li only)
 set dac_x0 [expr {$X_DTAP + 0.25 + 0.4 + 0.145}]  ;# stripe 0 of the DAC rows
 set dac_xc [expr {$dac_x0 + $U_SER / 2. * ($U_L + 0.29)}]
 set dac_x8 [expr {$dac_x0 + $U_SER * ($U_L + 0.29)}]
@@ -324,17 +329,20 @@ LABEL inp m3 $X_INP [expr {$y_ringb+0.3}]
 LABEL inn m3 $X_INN [expr {$y_ringb+0.3}]
 
 # ==========================================================================================
-# DAC: one row per stack, rows in DAC_ORDER between a dummy row above and below. Stripe 0 is the
-# stack's top (u<bit>), stripe U_SER is vss; the inner stripes are the series nodes.
+# DAC: one row per stack, rows in DAC_ORDER between a dummy row above and below, centred on the
+# pair; then the rows of DAC_BELOW (the half unit, row h, at UH_W) under the lower dummy. Stripe 0
+# is the stack's top (u<bit>, uh), stripe U_SER is vss; the inner stripes are the series nodes.
 set ymid [expr {($Y_ROW(0) + $Y_ROW([expr {$nrow-1}])) / 2.}]
-set rows [concat D $DAC_ORDER D]
+set rows [concat D $DAC_ORDER D $DAC_BELOW]
 set nr [llength $rows]
-set lowest(0) 1e9; set lowest(1) 1e9; set lowest(2) 1e9; set highest(nb) -1e9; set lowest(nb) 1e9
+set ncc [expr {[llength $DAC_ORDER] + 2}]    ;# the centroid's rows, dummies included
+set lowest(0) 1e9; set lowest(1) 1e9; set lowest(2) 1e9; set lowest(h) 1e9
+set highest(nb) -1e9; set lowest(nb) 1e9
 for {set i 0} {$i < $nr} {incr i} {
-    set y [expr {$ymid + (($nr-1)/2. - $i) * 3.2}]
+    set y [expr {$ymid + (($ncc-1)/2. - $i) * 3.2}]
     set n XU$i
-    dev $n nfet_01v8 $U_W $U_L $U_SER $dac_xc $y 1 0
     set b [lindex $rows $i]
+    dev $n nfet_01v8 [expr {$b eq "h" ? $UH_W : $U_W}] $U_L $U_SER $dac_xc $y 1 0
     if {$b eq "D"} {
         HW m2 $y $X_DTAP [expr {$X_SP1+0.4}]
         V1 $X_DTAP $y
@@ -356,7 +364,7 @@ for {set i 0} {$i < $nr} {incr i} {
 VW m3 $X_NB [expr {$lowest(nb)-0.2}] [expr {$highest(nb)+1.0}]
 # the tap column: p-tap and local interconnect only (the rows' metal1 stubs cross it), tied to
 # vss through the dummy rows' metal2
-set yd1 [expr {$ymid - ($nr-1)/2. * 3.2}]; set yd2 [expr {$ymid + ($nr-1)/2. * 3.2}]
+set yd1 [expr {$ymid + (($ncc-1)/2. - ($nr-1)) * 3.2}]; set yd2 [expr {$ymid + ($ncc-1)/2. * 3.2}]
 R psd [expr {$X_DTAP-0.25}] [expr {$yd1-0.3}] [expr {$X_DTAP+0.25}] [expr {$yd2+0.3}]
 R psc [expr {$X_DTAP-0.085}] [expr {$yd1-0.18}] [expr {$X_DTAP+0.085}] [expr {$yd2+0.18}]
 R locali [expr {$X_DTAP-0.25}] [expr {$yd1-0.3}] [expr {$X_DTAP+0.25}] [expr {$yd2+0.3}]
@@ -494,7 +502,18 @@ foreach b {0 1 2} {
     gpad XS$b T 0 [expr {[dtop XS$b] + 1.0}]
     LABEL hyst$b m1 [gx XS$b 0] [expr {[dtop XS$b] + 1.0}]
 }
-HW m2 $yth [expr {[sx XS2 1]-0.16}] [expr {[sx XH 1]+0.16}]
+# the half unit's switch XSH, always on: a copy of XS0..2 above the uh column, stripe 1 on th;
+# its gate rises in metal3 to the vdd rail (over the load, where metal3 is free)
+set x [expr {$X_U(h) + ($S_L + 0.29)/2.}]
+dev XSH nfet_01v8 $S_W $S_L 1 $x [expr {$Y_N0 + $S_W/2.}] 1 0
+V12 $X_U(h) [expr {$Y_N0 + $S_W/2. + 0.27}]
+VW m3 $X_U(h) [expr {$lowest(h) - 0.2}] [expr {$Y_N0 + $S_W/2. + 0.47}]
+V1 [sx XSH 1] $yth
+gpad XSH T 0 [expr {[dtop XSH] + 1.0}]
+V12 [gx XSH 0] [expr {[dtop XSH] + 1.0}]
+VW m3 [gx XSH 0] [expr {[dtop XSH] + 0.8}] [expr {($Y_VDD1+$Y_VDD2)/2.+0.2}]
+V12 [gx XSH 0] [expr {($Y_VDD1+$Y_VDD2)/2.}]
+HW m2 $yth [expr {[sx XS2 1]-0.16}] [expr {max([sx XH 1], [sx XSH 1])+0.16}]
 
 # ==========================================================================================
 # Channel tracks (metal2)
