@@ -3,7 +3,7 @@
 * design/comparator_dac.py and pasted in).
 *
 * What it does: out = high when v(inp) > v(inn), with a hysteresis loop of 2*Ih/gm1 centred on
-* the balance point; Ih = (code + 1/2) * Iu, code = hyst[2:0] (static pins; code 0 = the fixed
+* the balance point; Ih ~ (code + 1/2) * Iu, code = hyst[2:0] (static pins; code 0 = the fixed
 * half unit alone, a loop of about half a step, so that the comparator still regenerates).
 *   Stage 1: differential preamp. nfet_01v8_lvt input pair, body tied to source (isolated
 *     p-well), in weak/moderate inversion (IC ~ 0.25) at the density of the bias block's
@@ -23,10 +23,12 @@
 *     current (Iu ~ 0.115 uA at every corner; a single W=2 L=16 device was 1.48x off and moved
 *     +-12% over corners). Iu is a fixed copy of iref and gm1 ~ 1/R: step = 2*Iu/gm1 ~ R.
 *     A fixed half unit (8 in series, W=1 L=2) is always on into th through XSH (gate on vdd, a
-*     copy of the bit switches): with no Ih at code 0 the loop was ~0.15 mV, too little for the
-*     comparator to regenerate, and SD chattered on slow crossings at hysteresis code 0. The
-*     half unit gives code 0 a loop of about half a step (~1 mV at tt) and adds the same to
-*     every code, so the steps stay 2*Iu/gm1.
+*     copy of the bit switches): with no Ih at code 0 the static loop was 0.055 mV (cmp_hyst,
+*     signoff sim signoff/comparator.toml, tt, on commit ae99f40), too little for the comparator
+*     to regenerate, and SD chattered on slow crossings at hysteresis code 0. The half unit
+*     gives code 0 a loop of about half a step (0.42-0.46 of one: W=1 is narrow), 0.89-0.92 mV
+*     at tt and 0.70-1.17 mV over the four corners, and adds the same to every code, so the
+*     steps stay 2*Iu/gm1 (cmp_hyst at tt, ss_hot, ss_cold, ff_cold, on commit c946447).
 *   Power-up (D2): with the preamp and stage 2 starved (ncgm = 0), XPU holds s2 high and out
 *     rests low ("no signal").
 *

@@ -216,8 +216,11 @@ into an inv_2).
 
 ### Known margins
 
-- Hysteresis code 0 has no hysteresis: on a slow crossing SD can give one extra short pulse
-  (records/slow_ramps.md); codes 1 and up give one rise and one fall.
+- Hysteresis code 0 has only the fixed half unit's loop, about half a step (0.89-0.92 mV at tt,
+  0.70-1.17 mV over the four corners; cmp_hyst on commit c946447), so the comparator regenerates
+  there. The whole-chain slow ramps (records/slow_ramps.md, on ec0c04b) predate the half unit:
+  with no loop at code 0, SD gave one extra short pulse on a slow crossing; codes 1 and up give
+  one rise and one fall.
 
 - Release at threshold code 0 under mismatch: the zero level's sigma (4.6 mV at the filter) is a
   third of the code-0 margin, so SD stays set after the burst in 8 of 30 samples at hysteresis

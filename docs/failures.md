@@ -212,6 +212,16 @@ extracted), both on commit 64f47f4, unless an item names another.
     (13.80 - 4)/4.99 = 2.0 sigma, ~2.5 % a sample, ~0.75 of 30 expected: one of 30 is an expected
     count. Not fixed; its fix is item 24's (listed in signoff/pending).
 
+Runs for item 32: `signoff sim signoff/comparator.toml cmp_hyst --corner C -j 3` (the
+comparator alone, extracted, static loop) on commit c946447; before it, tt on ae99f40.
+
+32. **Code 0 did not regenerate** (loop ~0.15 mV; the static loop 0.055 mV, cmp_hyst, tt,
+    ae99f40): SD chattered on slow crossings at hysteresis code 0 (records/slow_ramps.md, item
+    30). Fix: a fixed half unit on th (8 series nfet_01v8 W=1 L=2 on nb, through XSH, an always-on
+    copy of the bit switches); loop at code 0 0.89-0.92 mV (cmp_hyst, tt, c946447), 0.70-1.17 mV
+    over the four corners. The steps are unchanged (it adds to every code): step_dev_mv 0.046
+    (tt, 0.112 before), 0.543 (ss_hot), 0.363 (ss_cold), 0.441 mV (ff_cold).
+
 ## Model, records and flow (the model, flow and datasheet step)
 
 28. **cmp_hyst took about an hour a corner under the hysteresis fault.** With the pair's drains

@@ -19,7 +19,7 @@ named bench on that commit.
 | D6 | Holding the assert level over temperature pushes the code-15 point out of range | partial tracking: the squarer's Id from the constant-gm cell (I0 ~ T/R) and Is from a Vgs/R cell (taps ~ Vgs), so the level goes as sqrt(Vgs*n*UT); input pairs that work from ~0.55 V | spec run: drift goals 1.202 / 1.208 (code 0), 1.133 / 1.162 (code 8), 1.144 / 1.153 (code 15) up / down; code-15 point 0.625 V at ss_hot with the filter tail 40 mV from triode (37 mV at ss_hot_rlow, crossings), 108 mV for the filter input device at ss_cold (README, Levels) |
 | D7 | A tracking branch set by iref*R makes assert level and hysteresis follow R | the taps' current is Vgs/RV and I0 goes as 1/R, so the resistors cancel in the level (Rtap/RV, RL/R); the DAC unit stays a fixed copy of iref, so the hysteresis step goes as R | crossings: every binding row met at ff_hot_lv, ss_cold_hv, ff_cold_rhigh and ss_hot_rlow, drift 0.823-1.259, hyst steps 1.79-2.19 mV, cmp_step_dev at most 0.23 mV |
 | D8 | The hysteresis step breaks 2 +- 0.6 mV with a fixed-iref tail | preamp pair in weak/moderate inversion on a constant-gm tail (K = 8, res_high_po), DAC unit a fixed copy of iref (8 nb units in series) | hyst step_min / step_max 1.449-2.556 mV and the mean-step rows at every corner (spec run); cmp_step_dev 0.112-0.539 mV, static loop, comparator alone and extracted (comparator run); the planted hysteresis fault is caught by cmp_step_dev (L11); start-up: cgm_start (R3) and powerup |
-| D9 | Kickback on the high-impedance vth can make SD chatter on a slow crossing | Cv = 1 pF cap_mim_m3_1 on vth (returned to vdd, R2); TGs of lvt devices, L = 0.5 | hyst and cmp_offset drive vth through the real decoder, string and taps; records/slow_ramps.md (make slow-ramps on ec0c04b): the whole chain, comparator extracted, ramps at ~1-2 mV/us at the filter (at least 26 tau a 2 mV step) at ss_hot and ff_cold, threshold codes 8 and 0: one rise and one fall at hysteresis codes 1 and 2 in all 8 runs; at code 0 one extra 2.6-4.8 ns SD pulse in 3 of 4 runs, from SD dwelling near vdd/2 and a 0.1 mV disturbance, not kickback beyond the loop (listed in signoff/pending, slow_ramps_hyst0) |
+| D9 | Kickback on the high-impedance vth can make SD chatter on a slow crossing | Cv = 1 pF cap_mim_m3_1 on vth (returned to vdd, R2); TGs of lvt devices, L = 0.5; a fixed half unit of hysteresis current on th, so that hysteresis code 0 regenerates (design/comparator.spice, DAC) | hyst and cmp_offset drive vth through the real decoder, string and taps; records/slow_ramps.md (make slow-ramps on ec0c04b): the whole chain, comparator extracted, ramps at ~1-2 mV/us at the filter (at least 26 tau a 2 mV step) at ss_hot and ff_cold, threshold codes 8 and 0: one rise and one fall at hysteresis codes 1 and 2 in all 8 runs; at code 0 one extra 2.6-4.8 ns SD pulse in 3 of 4 runs, from SD dwelling near vdd/2 and a 0.1 mV disturbance, not kickback beyond the loop (listed in signoff/pending, slow_ramps_hyst0); these runs predate the half unit, which gives code 0 a static loop of 0.89-0.92 mV at tt and 0.70-1.17 mV over the four corners (cmp_hyst, c946447; docs/failures.md item 32) |
 | D10 | The flow's slack rows would time nothing on an unclocked decoder | flow/logic_flow.sh: the simulated gate netlist through the kit's stock OpenROAD flow (sky130hd) with slow and fast Liberty and KLayout DRC; flow/thr_decoder.sdc sets a 10 ns virtual clock, input and output delays, a buf_2 driver and 10 fF of tap gate and wire on each output, and a 5 % early and late derate; flow/flow_report.py fails on a missing report, an unread line, no constrained path or an infinite slack, a missing derate, or a routed netlist that is not the simulated one (tests/test_flow_report.py) | logic_flow on commit 2d3f454: 0 violations, worst slack 1.007 ns slow and 0.686 ns fast (both hold; setup 4.78 and 5.60 ns); with the port delays taken out of the SDC (not committed) the script failed on an infinite slack |
 | R1 | SD can stay high for ever after the signal is lost (code 0, hysteresis code 7, mismatch) | quiet_mc sets SD with a burst and removes it, at hysteresis codes 4 and 7, in each of 30 samples (rows release_mismatch_c4/c7, release_set_c4/c7); three attempts on the zero level's sigma (docs/failures.md items 19, 24, 27) | held: 8 of 30 samples stuck at code 7 and 1 of 30 at code 4 (spec run); release_mismatch_c7 out of reach after three attempts (best 1 of 30, reverted), both listed in signoff/pending |
 | R2 | A supply dip raises SD with no signal | Cv returned to vdd (returning it to `zero`, as suggested, was not enough) | held, fixed: supply_step (steps both ways, with and without signal) rows supply_step_quiet/set/hold met at every corner; powerup (spec run) |
