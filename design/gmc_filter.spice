@@ -3,13 +3,16 @@
 * What it does: a five-transistor OTA wired as a unity-gain follower (the top ties fb to out)
 * with Cf from out to vdd. It averages the squarer's sq into filt with tau = Cf/gm1. Cf returns
 * to vdd (D2): unpowered, out starts at vdd, above `zero`, i.e. "no signal".
-* Tail of 8 units (8 uA): tau ~38 ns at ss_hot (unity-gain 4.17 MHz, filter_loop), against ~58 ns
+* Tail of 10 units (10 uA; it was 8, and 4 before that): with 8, tau ~38 ns at ss_hot (unity-gain
+* 4.17 MHz, filter_loop), against ~58 ns
 * with 4 units, for the assert time at hot (L5); the mirror pole moves up with the current, so the
 * phase margin holds (71 deg at ss_hot). The figures below the ports are from the 4-unit tail.
 * Input pair: nfet_01v8_lvt, each with its body tied to its source (the common tail) in an
 * isolated p-well over deep n-well (D1, D6), so no body effect: the pair works from ~0.55 V up
-* to zero + 50 mV at every corner. Load: pfet_01v8_lvt mirror (D1). Tail: eight bias-block unit
-* devices on nb (8 x 1 uA).
+* to zero + 50 mV at every corner. Load: pfet_01v8_lvt mirror (D1). Tail: ten bias-block unit
+* devices on nb (10 x 1 uA). Ten, not eight: the release after a burst ends on the filter's own
+* approach to its rest level, and a mismatch sample whose rest margin sits 0.4 mV over the code-4
+* lower threshold cleared 250.3 ns after the burst on eight (quiet_mc, tt, sample 1).
 *
 * Ports:
 *   vdd, vss  supply
@@ -44,8 +47,12 @@ XM3 dg dg vdd vdd sky130_fd_pr__pfet_01v8_lvt L=3 W=24 nf=1 ad=6.96 as=6.96 pd=4
 * (gm 28 uS on 0.6 pF, ~ 7 MHz) stays 2x above the unity-gain frequency
 XM4 out dg vdd vdd sky130_fd_pr__pfet_01v8_lvt L=3 W=24 nf=1 ad=6.96 as=6.96 pd=48.58 ps=48.58
 * mirror output, matched copy of XM3
+XT9 tail nb vss vss sky130_fd_pr__nfet_01v8 L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* tail unit 9 of 10 (bias block unit, 1 uA each): tail 10 uA -> slew 10 uA / 1.7 pF = 5.9 V/us
+XT10 tail nb vss vss sky130_fd_pr__nfet_01v8 L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* tail unit 10
 XT1 tail nb vss vss sky130_fd_pr__nfet_01v8 L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* tail unit 1 of 8 (bias block unit, 1 uA each): tail 8 uA -> slew 8 uA / 1.7 pF = 4.7 V/us
+* tail unit 1
 XT2 tail nb vss vss sky130_fd_pr__nfet_01v8 L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * tail unit 2
 XT3 tail nb vss vss sky130_fd_pr__nfet_01v8 L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58

@@ -7,15 +7,15 @@
 * pulls sq below zero by dV = RL*dI. M4a..M4h are four copies of the M1/M2 pair with their gates
 * at vb (no signal); on RL' (four copies of RL) they set the reference level `zero` that the
 * threshold string hangs from.
-* M3, a diode fed with Id by the bias block, sets vb, and so I0 = 2 x (200/52) x Id x 1.17 (the
-* 1.17 is the DIBL of M1/M2 at Vds = 1.2 V against M3 at 0.49 V) = 15.8 uA at Id = 1.76 uA.
+* M3, a diode fed with Id by the bias block, sets vb, and so I0 = 2 x (200/104) x Id x 1.17 (the
+* 1.17 is the DIBL of M1/M2 at Vds = 1.2 V against M3 at 0.49 V) = 15.8 uA at Id = 3.52 uA.
 * Id is two copies of the bias block's constant-gm current (n*UT*ln(K)/R), so I0 goes as T/R and
 * the conversion as (RL/R)/(n*UT): see the bias block for the level law this sets.
 *
 * Ports:
 *   vdd, vss  supply
 *   inp, inn  input phases (50-ohm driven, AC-coupled here)
-*   vb        M3 diode node; the bias block SOURCES Id (1.76 uA at tt) into it
+*   vb        M3 diode node; the bias block SOURCES Id (3.52 uA at tt) into it
 *   sq        summed drain node of M1+M2 on RL; the bias block SINKS a dummy Is (1.89 uA) from it
 *   zero      RL' node of the replica M4a..M4h; the threshold string and its 4 x Is hang from it
 *             (RL and each of the four RL' copies carry I0 + Is)
@@ -49,8 +49,9 @@ XM1 sq g1 vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=200 nf=2 ad=29 as=58 pd=200.58
 * (halves the sq junction area: sq pole 14 MHz instead of 12 MHz)
 XM2 sq g2 vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=200 nf=2 ad=29 as=58 pd=200.58 ps=401.16
 * matched copy of XM1 (other phase)
-XM3 vb vb vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=52 nf=1 ad=15.08 as=15.08 pd=104.58 ps=104.58
-* diode replica: W = 52 with Id = 1.76 uA gives I0 = 15.8 uA at tt (RL*I0 = 0.52 V; the code-0
+XM3 vb vb vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=104 nf=2 ad=15.08 as=30.16 pd=104.58 ps=209.16
+* diode replica: W = 104 with Id = 3.52 uA (was W = 52 at 1.76 uA: the same density, so the same vb
+* and I0, at half the impedance on vb, L1) gives I0 = 15.8 uA at tt (RL*I0 = 0.52 V; the code-0
 * drop at the filter is 18.5 mV at tt, above the ~16.6 mV that resistor and temperature corners
 * need for filter_at_lowest); 7.90 uA in M1 at gm/Id = 23.9 /V (tt, whole-chain operating point)
 * Replica: four copies of the M1/M2 pair (XM4a..XM4h) on four copies of RL (XRLp0..XRLp3), all
