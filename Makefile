@@ -138,7 +138,7 @@ datasheet: build/venv/matplotlib
 # hysteresis code 4, from the spec run's levels bench (README); the deck ramps in fractions of it.
 # A run that misses (edges other than 2) or gives no figure stays in the table.
 # Each run is CORNER:THRESHOLD_CODE:A_MV; signoff sim exits non-zero on a miss, which the table records.
-RAMP_RUNS := ss_hot:8:95.61 ff_cold:8:76.28 ss_hot:0:47.11 ff_cold:0:34.16
+RAMP_RUNS := ss_hot:8:95.77 ff_cold:8:76.36 ss_hot:0:47.56 ff_cold:0:34.38
 slow-ramps: venv netlists
 	rm -rf build/records/slow_ramps
 	for run in $(RAMP_RUNS); do IFS=: read -r corner thr level <<< "$$run"; \

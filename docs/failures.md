@@ -245,3 +245,46 @@ comparator alone, extracted, static loop) on commit c946447; before it, tt on ae
     3.12 mV against 0.56 mV rms of estimated filter noise (from .noise, mostly 1/f); 0 at the
     other corners and codes. With plain tau-correlated noise of the same rms an earlier tt run
     gave 2 at code 0, so the figure rests on the noise estimate's shape. Not fixed; listed.
+
+## Power-up hold, replica and release (the release and power-up step)
+
+Runs: `signoff sim signoff/euclos.toml BENCH --corner C` (the chain, comparator extracted), on the
+commit that each item names; probe decks are the run's own deck with more nodes written out.
+
+33. **The latent power-up hazard of item 24 has two causes, not one.** The powerup deck at ss_cold
+    on ae99f40, with vb, the constant-gm cell's pg and its start-up node su written out, and once
+    more with the input common mode held at 0.9 V: (a) the common-mode ramp through Cc and Rb
+    lifts vb to 0.588 V at 0.8 us (0.546 V with the common mode held); (b) the constant-gm
+    start-up: su stays high from 0.6 to 1.3 us, until ncgm has charged the tail gates, and MSU ties
+    pg to ng, so vdd - pg is 1.02 V against 0.79 V settled and Id into vb is overdriven: vb sits
+    at 0.63 V from 1.0 to 1.3 us even with the common mode held (0.564 V settled). I0 rises about
+    ten-fold and zero and sq fall near 0 V from 0.9 to 1.4 us; SD reached 0.45 V at 0.9 us.
+34. **A first power-on hold, filt tied to vdd, did not hold SD low.** A timer (2 pF discharged by
+    one 1 uA bias unit) drove a switch from filt to vdd in the filter, with the four-copy replica
+    of item 24's attempt 3 back in: powerup still gave false_sd 1 at tt, ss_cold and ff_cold
+    (ss_cold: SD high 0.906-1.041 us). With filt at the rail the comparator's inn is out of its
+    input range (zero + 50 mV at most): with the tail partly on, both stage-2 pfets were near off
+    and s2 floated at 0.62-0.70 V. Fix: the hold ties vth to vss instead (XHD in the string, the
+    timer in the bias block, port `hold`), so the comparator sees inp far below inn whatever
+    filt does; vth comes back to its tap from below once the timer has run (~2-3 us). powerup on
+    c1ee675: false_sd 0 at the four corners, t_assert 80.1 (tt), 112.0 (ss_hot), 70.7 (ss_cold),
+    63.7 ns (ff_cold).
+35. **release_mismatch_c4 still missed with the four-copy replica and the hold** (quiet_mc, tt,
+    30 samples, c1ee675, Cv 4 pF, no half unit): 1 of 30 (sample 3: rest margin 5.08 mV, SD fell
+    365 ns after the burst); release_mismatch_c7 1 of 30; quiet_margin +3.28 mV (sigma 4.15 mV);
+    idd 150.8 uA (tt). Sample 3's slow tail was vth: zero - vth fell 2.1 mV in the burst and came
+    back over ~150 ns (Cv 4 pF through the tap gate, ~120 ns). The same sample with Cv 1 pF:
+    315 ns. Cv 4 pF had been chosen for the power-up recovery, which the hold now covers: Cv went
+    back to 1 pF.
+36. **With the half unit merged, release_mismatch_c4 missed by 1.3 ns** (quiet_mc, tt, 30
+    samples, a77f4a4 with Cv 1 pF and vb stiffer, Id 3.52 uA into a W = 104 diode: the tree that
+    was committed, with item 37's change, as 9669f68): 1 of 30 (sample 1: rest margin 5.69 mV, SD
+    fell 250.3 ns after the burst, where filt - vth was still 0.5 mV short of its rest value);
+    release_mismatch_c7 3 of 30; quiet_margin +1.61 mV. The half unit puts ~0.45 mV more on the
+    code-4 lower threshold, and the last ~100 ns of the release is the filter's own approach.
+37. **Fix: a filter tail of ten units** (8 before): tau ~15 % shorter, filter_loop phase margin
+    67.5 (tt), 69.9 (ss_hot), 69.1 (ss_cold), 64.7 deg (ff_cold) on 9669f68's tree. quiet_mc on
+    9669f68: release_mismatch_c4 met in 30 of 30, release_mismatch_c7 3 of 30, quiet_margin
+    +1.47 mV (sigma 4.23 mV), sd_high 0. A new draw of every device again (the netlist changed):
+    the figures are of these 30 samples, and the code-4 release margin stays ~2.7 sigma a
+    sample (item 27's budget with the half unit's 0.45 mV).
