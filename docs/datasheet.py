@@ -309,7 +309,10 @@ def main(argv):
          "linear signal at the first gain stage exceeds an assert level set by a 4-bit code (40 to",
          "160 mV peak differential, 16 steps evenly spaced in dB), and falls with a hysteresis set by a",
          "3-bit code (2 mV a step at the comparator's input). Squarer, gm-C filter, threshold string",
-         "with tap decoder, bias block, and a three-stage comparator with internal hysteresis.", "",
+         "with tap decoder, bias block, and a three-stage comparator with internal hysteresis.",
+         "Hysteresis code 0 keeps a fixed half step of loop, so the comparator regenerates at every",
+         "code. After power-up SD is held low for ~2-3 us from when iref flows (a timer in the bias",
+         "block ties the selected tap to vss), while the squarer's bias settles from the supply ramp.", "",
          "## Pins", "", "| pin | kind | use |", "|---|---|---|"]
     L += [f"| {pin} | {kind} | {use} |" for pin, kind, use in PINS]
     L += ["", "## Every row, with its limit, worst figure, source and run", "",

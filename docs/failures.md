@@ -238,13 +238,13 @@ comparator alone, extracted, static loop) on commit c946447; before it, tt on ae
     slow-ramps on ec0c04b: one extra 2.6-4.8 ns pulse in 3 of 4 runs at ss_hot and ff_cold).
     Cause: with a loop of ~0.15 mV the comparator does not regenerate, SD crosses mid-rail in
     160-172 ns and a 0.1 mV disturbance on vth and filt flips it back. Codes 1 and 2 give one
-    rise and one fall in all 8 runs. Not fixed: code 0 is the code without hysteresis; listed in
-    signoff/pending (slow_ramps_hyst0).
+    rise and one fall in all 8 runs. Fixed by item 32's half unit (item 38).
 31. **The model's noisy ramps give 8 extra SD transitions in 1,000 at ff_cold, threshold code 0,
     hysteresis code 2** (model_chatter, stretch row no_chatter_hyst2): the code-2 loop there is
     3.12 mV against 0.56 mV rms of estimated filter noise (from .noise, mostly 1/f); 0 at the
     other corners and codes. With plain tau-correlated noise of the same rms an earlier tt run
-    gave 2 at code 0, so the figure rests on the noise estimate's shape. Not fixed; listed.
+    gave 2 at code 0, so the figure rests on the noise estimate's shape. Fixed by item 32's half
+    unit, which widens every loop by ~half a step (item 38).
 
 ## Power-up hold, replica and release (the release and power-up step)
 
@@ -286,5 +286,12 @@ commit that each item names; probe decks are the run's own deck with more nodes 
     67.5 (tt), 69.9 (ss_hot), 69.1 (ss_cold), 64.7 deg (ff_cold) on 9669f68's tree. quiet_mc on
     9669f68: release_mismatch_c4 met in 30 of 30, release_mismatch_c7 3 of 30, quiet_margin
     +1.47 mV (sigma 4.23 mV), sd_high 0. A new draw of every device again (the netlist changed):
-    the figures are of these 30 samples, and the code-4 release margin stays ~2.7 sigma a
-    sample (item 27's budget with the half unit's 0.45 mV).
+    the figures are of these 30 samples. By item 27's budget the code-4 release still holds at
+    only ~2.3 sigma a sample ((14.16 - 4.4) / 4.23, the code-4 lower threshold ~4.4 mV with the
+    half unit): ~1 % a sample, ~0.3 of 30 expected, so another draw may hold one sample.
+38. **Code 0's slow-crossing pulse and the model's code-2 chatter, with the half unit** (item
+    32): `make slow-ramps` on 6100dc1 (records/slow_ramps.md): one rise and one fall in all 12
+    runs, hysteresis codes 0, 1 and 2 at ss_hot and ff_cold, threshold codes 8 and 0, the
+    code-0 loop 0.05-0.44 dB there. `make model-hist` on 6100dc1 (records/model_hist.md): no
+    extra SD transition in 1,000 crossings at any corner or threshold code; the code-2 loop at
+    ff_cold is 3.86 mV against 0.52 mV rms of estimated filter noise (3.12 against 0.56 before).

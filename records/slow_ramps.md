@@ -7,26 +7,26 @@ amplitude is held at a fraction of a_mv (the code's assert level at that corner 
 code 4, from the spec run's levels bench), then ramps up in 8.8 us and down in 9.6 us: 0.94,
 1.04, 0.93 of a_mv at threshold code 8, and 0.78, 1.02, 0.65 at code 0 (its loop is a larger
 part of a smaller drop). The filter's output then moves at ~2 mV/us at code 8 and ~1.0-1.4
-mV/us at code 0, ~0.08 mV or less in its own time constant (38 ns at ss_hot): at least 1 us,
-26 tau, to cross one 2 mV hysteresis step. A sound chain gives one rise and one fall: one
+mV/us at code 0, ~0.06 mV or less in its own time constant (29 ns at ss_hot, the model's fit
+in the spec run): at least 1 us, 34 tau, to cross one 2 mV hysteresis step. A sound chain gives one rise and one fall: one
 edge on each ramp. Amplitudes are at the pins (mV peak differential); assert is at SD's first
 rise, deassert at its last fall; times from the start of the run (the up ramp runs from 0.7
 to 9.5 us, the down ramp to 19.1 us); an edge count over 1 on a ramp gives the time from its
 first to its last edge there. The run time is wall time on one core.
 
-Run: make slow-ramps on ec0c04b, 2026-12-25.
+Run: make slow-ramps on 6100dc1, 2026-12-25.
 
 | corner | threshold code | hysteresis code | a_mv | SD edges | on the up ramp | on the down ramp | assert (mV) | at (us) | deassert (mV) | at (us) | hysteresis (dB) | run time (s) | one rise, one fall |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| ss_hot | 8 | 0 | 95.61 | 4 (2 rises, 2 falls) | 1 | 3 in 24.7 ns | 92.58 | 3.099 | 92.16 | 16.229 | 0.039 | 176 | missed |
-| ss_hot | 8 | 1 | 95.61 | 2 (1 rises, 1 falls) | 1 | 1 | 93.30 | 3.756 | 91.47 | 16.865 | 0.172 | 166 | met |
-| ss_hot | 8 | 2 | 95.61 | 2 (1 rises, 1 falls) | 1 | 1 | 94.02 | 4.417 | 90.73 | 17.535 | 0.309 | 177 | met |
-| ss_hot | 0 | 0 | 47.11 | 4 (2 rises, 2 falls) | 1 | 3 in 35.8 ns | 40.59 | 3.656 | 39.98 | 13.972 | 0.132 | 163 | missed |
-| ss_hot | 0 | 1 | 47.11 | 2 (1 rises, 1 falls) | 1 | 1 | 42.23 | 4.936 | 38.32 | 14.883 | 0.845 | 165 | met |
-| ss_hot | 0 | 2 | 47.11 | 2 (1 rises, 1 falls) | 1 | 1 | 43.83 | 6.177 | 36.50 | 15.884 | 1.590 | 169 | met |
-| ff_cold | 8 | 0 | 76.28 | 4 (2 rises, 2 falls) | 3 in 22.7 ns | 1 | 75.08 | 4.676 | 74.86 | 14.535 | 0.025 | 170 | missed |
-| ff_cold | 8 | 1 | 76.28 | 2 (1 rises, 1 falls) | 1 | 1 | 75.38 | 5.017 | 74.53 | 14.912 | 0.098 | 166 | met |
-| ff_cold | 8 | 2 | 76.28 | 2 (1 rises, 1 falls) | 1 | 1 | 75.70 | 5.392 | 74.20 | 15.292 | 0.174 | 173 | met |
-| ff_cold | 0 | 0 | 34.16 | 2 (1 rises, 1 falls) | 1 | 1 | 31.14 | 5.561 | 30.84 | 12.523 | 0.087 | 170 | met |
-| ff_cold | 0 | 1 | 34.16 | 2 (1 rises, 1 falls) | 1 | 1 | 31.83 | 6.294 | 30.01 | 13.151 | 0.511 | 168 | met |
-| ff_cold | 0 | 2 | 34.16 | 2 (1 rises, 1 falls) | 1 | 1 | 32.62 | 7.141 | 29.16 | 13.798 | 0.974 | 168 | met |
+| ss_hot | 8 | 0 | 95.77 | 2 (1 rises, 1 falls) | 1 | 1 | 92.83 | 3.186 | 91.84 | 16.668 | 0.094 | 184 | met |
+| ss_hot | 8 | 1 | 95.77 | 2 (1 rises, 1 falls) | 1 | 1 | 93.55 | 3.848 | 91.10 | 17.335 | 0.231 | 181 | met |
+| ss_hot | 8 | 2 | 95.77 | 2 (1 rises, 1 falls) | 1 | 1 | 94.27 | 4.507 | 90.36 | 18.008 | 0.368 | 191 | met |
+| ss_hot | 0 | 0 | 47.56 | 2 (1 rises, 1 falls) | 1 | 1 | 41.10 | 3.755 | 39.06 | 14.680 | 0.443 | 179 | met |
+| ss_hot | 0 | 1 | 47.56 | 2 (1 rises, 1 falls) | 1 | 1 | 42.76 | 5.027 | 37.27 | 15.653 | 1.192 | 179 | met |
+| ss_hot | 0 | 2 | 47.56 | 2 (1 rises, 1 falls) | 1 | 1 | 44.34 | 6.246 | 35.40 | 16.676 | 1.956 | 182 | met |
+| ff_cold | 8 | 0 | 76.36 | 2 (1 rises, 1 falls) | 1 | 1 | 75.11 | 4.617 | 74.64 | 14.872 | 0.054 | 181 | met |
+| ff_cold | 8 | 1 | 76.36 | 2 (1 rises, 1 falls) | 1 | 1 | 75.43 | 4.987 | 74.31 | 15.252 | 0.129 | 175 | met |
+| ff_cold | 8 | 2 | 76.36 | 2 (1 rises, 1 falls) | 1 | 1 | 75.75 | 5.363 | 73.98 | 15.633 | 0.206 | 178 | met |
+| ff_cold | 0 | 0 | 34.38 | 2 (1 rises, 1 falls) | 1 | 1 | 31.26 | 5.474 | 30.33 | 13.058 | 0.265 | 186 | met |
+| ff_cold | 0 | 1 | 34.38 | 2 (1 rises, 1 falls) | 1 | 1 | 32.05 | 6.317 | 29.48 | 13.694 | 0.726 | 181 | met |
+| ff_cold | 0 | 2 | 34.38 | 2 (1 rises, 1 falls) | 1 | 1 | 32.83 | 7.151 | 28.61 | 14.350 | 1.195 | 180 | met |
