@@ -23,12 +23,13 @@ behavioural model, fitted to each corner's block runs, agrees with the transisto
  inn ─┤Cc├─┼─ M2 ┴─ RL ─►│ gm-C filter  │─────►│ comparator: preamp,     │──► sd
           Rb  Rb         │ 5T OTA,      │      │ CS stage, inverter;     │
            └─ vb ◄─ M3   │ Cf to vdd    │ vth  │ hysteresis pair + DAC   │◄── hyst[2:0]
- zero ◄─ RL' ─ M4a/M4b   └──────────────┘  ┌──►│ (constant-gm tail)      │
+ zero ◄─ RL'/4 ─ M4a..M4h └────────────┘  ┌──►│ (constant-gm tail)      │
    └─ string R0..R15 ─ 16 taps ─ TG ─ vth ─┘   └─────────────────────────┘
-                                   └─ Cv to vdd
+                                   ├─ Cv to vdd
+                                   └─ XHD to vss while `hold` (power-on hold)
  thr[3:0] ─► thr_decoder (4→16, sky130_fd_sc_hd) ─► tap gates
  iref (10 uA) ─► bias: unit mirror, constant-gm cell (squarer Id, preamp tail), Vgs/R cell
-                 (string and dummy currents), each with its start-up
+                 (string and dummy currents), each with its start-up; the power-on timer `hold`
 ```
 
 A signal raises the squarer's summed drain current, so `sq` falls below the replica level
@@ -36,8 +37,13 @@ A signal raises the squarer's summed drain current, so `sq` falls below the repl
 the measured squarer transfer. SD rises once `filt` falls below the tap by the comparator's upper
 threshold.
 
+The replica that sets `zero` is four copies of the squarer's pair on four copies of RL, so its
+share of the zero level's mismatch is a quarter of one copy's. For ~2-3 us after power-up a timer
+in the bias block ties `vth` to vss, so SD stays low while the squarer's bias recovers from the
+supply ramp (docs/failures.md, items 33 and 34).
+
 The bias laws hold the assert level over temperature and the resistor corners: the squarer's
-current is two copies of the constant-gm cell's (it goes as n·UT/R), and the taps' current is a
+current is four copies of the constant-gm cell's (it goes as n·UT/R), and the taps' current is a
 Vgs over a resistor (Vgs/RV), so the resistors cancel in the level and it goes as
 sqrt(Vgs·n·UT) (docs/failures.md, "Chain bias laws").
 
@@ -53,73 +59,69 @@ The source column says what each figure was simulated on:
 - **Icarus**: the decoder's logic bench.
 
 Runs:
-- **spec run**: `signoff run signoff/euclos.toml`, as the CI run made it on a clean clone of
-  commit a01c23c: every row at the four corners and with the configuration's 30 fixed mismatch
-  seeds, and the four planted faults of the chain. Corners: tt; ss_hot at 1.62 V and 125 C;
-  ss_cold at 1.62 V and -40 C; ff_cold at 1.98 V and -40 C; resistors and capacitors high at ss
-  and low at ff. It ended SIGNOFF OPEN: all that failed is in `signoff/pending`. Its figures equal,
-  row for row, those of `signoff run -j 7` on commit 30824d1, which had no model or flow rows yet.
+- **spec run**: `signoff run signoff/euclos.toml -j 8` (`make signoff-all RECORD_J=8`) on commit
+  SPECRUN: every row at the four corners and with the configuration's 30 fixed mismatch seeds,
+  and the four planted faults of the chain. Corners: tt; ss_hot at 1.62 V and 125 C; ss_cold at
+  1.62 V and -40 C; ff_cold at 1.98 V and -40 C; resistors and capacitors high at ss and low at
+  ff. It ended SIGNOFF OPEN: all that failed is in `signoff/pending`. The model's rows
+  (model_agree, model_chatter at the four corners) and the decoder's (logic_sim, logic_flow) are
+  in it.
   - The start-up fault (the start-up switch's source left open) was caught by
-    cgm_startup_settled: 585 mV at ss_cold against 2 mV at most.
-  - The filter fault (Cf drawn at a quarter) by filter_phase_margin: 49.8 deg at ff_cold against
-    60 at least (49.8-55.1 deg at the four corners).
-  - The replica fault (RL' drawn 1 % long) by assert_lowest: 44.54 mV at tt against 40.
+    cgm_startup_settled: 585 mV at ss_cold against 2 mV at most (473-585 mV at the four corners).
+  - The filter fault (Cf drawn at a quarter) by filter_phase_margin: 50.1 deg at ff_cold against
+    60 at least (50.1-55.8 deg at the four corners).
+  - The replica fault (the four RL' copies drawn 1 % long) by assert_lowest: 44.82 mV at tt
+    against 40.
   - The logic fault (the threshold code's two low bits crossed in the decoder) by logic_bench:
     288 failed checks.
-- **comparator run**: `signoff run signoff/comparator.toml` in the same CI run (its figures equal
-  those of the run on commit 2d87806): DRC, LVS, extraction, the static hysteresis loop at the four
-  corners, and the two planted comparator faults. It ended SIGNOFF PASS.
+- **comparator run**: `signoff run signoff/comparator.toml -j 8` in the same `make signoff-all`:
+  DRC, LVS, extraction, the static hysteresis loop at the four corners, and the two planted
+  comparator faults. It ended SIGNOFF PASS.
   - The hysteresis fault (the feedback pair's drains swapped, in the layout script and the
-    schematic alike) was caught by cmp_step_dev: 2.00-2.19 mV at the four corners against 0.6.
+    schematic alike) was caught by cmp_step_dev: 2.00-2.21 mV at the four corners against 0.6.
   - The layout fault (the via from each pair row's B-side drain strap to the d2 column left out)
     was caught by LVS: the inn-side drains float in the layout.
-- **model runs**: `signoff sim signoff/euclos.toml model_agree --corner C -j 1`, one a corner:
-  tt on commit d44c28e, ss_hot, ss_cold and ff_cold on commit fe17b90 (the same model, benches and
-  design; fe17b90 changed only the chatter bench). Each fits the behavioural model to that
-  corner's block runs and bisects the whole chain's code-8 burst amplitude to 0.05 dB (the last
-  bracket 0.031 dB wide).
-- **model fault run**: the planted filter fault (tests/faults/filter_cf_quarter.patch, Cf at a
-  quarter) applied to a copy of commit 1e9817a's tree: `signoff sim signoff/euclos.toml
-  filter_loop --corner tt,ss_hot,ss_cold,ff_cold -j 2` gave a phase margin of 49.8-55.1 deg (at
-  least 60; caught at every corner), and model_agree at tt moved the model's tau from 25.40 to
-  8.11 ns while the assert levels held (err 0.016 dB): the model's tau is the circuit's. In the
-  spec run signoff caught the same fault by filter_phase_margin.
+- **model fault run** (a record, on an earlier design): the planted filter fault
+  (tests/faults/filter_cf_quarter.patch, Cf at a quarter) applied to a copy of commit 1e9817a's
+  tree: model_agree at tt moved the model's tau from 25.40 to 8.11 ns while the assert levels
+  held (err 0.016 dB): the model's tau is the circuit's. In the spec run signoff caught the same
+  fault by filter_phase_margin.
 - **CI run**: `bash .ci/run` on a clean clone, described under "Commands".
 
 ### Main function and the specification's rows
 
 | figure | limit | tt | worst over corners (where) | source, run | status |
 |---|---|---|---|---|---|
-| SD set after burst start (sd_burst) | ≤ 150 ns | 82.1 ns | 116.1 ns (ss_hot) | chain, comparator extracted; spec run | met |
-| SD cleared after burst end | ≤ 250 ns | 86.6 ns | 110.6 ns (ss_cold) | chain, comparator extracted; spec run | met |
+| SD set after burst start (sd_burst) | ≤ 150 ns | 72.5 ns | 103.1 ns (ss_hot) | chain, comparator extracted; spec run | met |
+| SD cleared after burst end | ≤ 250 ns | 74.1 ns | 92.7 ns (ss_cold) | chain, comparator extracted; spec run | met |
 | SD edges in the burst bench | exactly 2 | 2 | 2 at every corner | chain, comparator extracted; spec run | met |
-| assert level, code 0 | ≤ 40 mV (tt) | 39.19 mV | | chain, comparator extracted; spec run | met |
-| assert level, code 8 | (reference) | 84.42 mV | | chain, comparator extracted; spec run | |
-| assert level, code 15 | ≥ 160 mV (tt) | 165.00 mV | | chain, comparator extracted; spec run | met |
-| span, code 15 over code 0 | ≥ 12 dB (tt) | 12.49 dB | | chain, comparator extracted; spec run | met |
+| assert level, code 0 | ≤ 40 mV (tt) | 39.52 mV | | chain, comparator extracted; spec run | met |
+| assert level, code 8 | (reference) | 84.54 mV | | chain, comparator extracted; spec run | |
+| assert level, code 15 | ≥ 160 mV (tt) | 164.72 mV | | chain, comparator extracted; spec run | met |
+| span, code 15 over code 0 | ≥ 12 dB (tt) | 12.40 dB | | chain, comparator extracted; spec run | met |
 | monotonic over the 16 codes | yes (tt) | yes | | chain, comparator extracted; spec run | met |
-| largest step departure from the mean (stretch) | ≤ 0.2 dB (tt) | 0.0026 dB | | chain, comparator extracted; spec run | met |
-| filter drop at the lowest assert level | ≥ 15 mV | 18.84 mV | 18.54 mV (ss_hot) | chain, comparator extracted; spec run | met |
-| square-law error at code 15 | ≤ 1.0 dB | 0.27 dB | 0.27 dB (ss_cold) | chain, comparator extracted; spec run | met |
-| assert-level drift, code 0 / 8 / 15, up | ≤ 1.3335 | | 1.202 / 1.133 / 1.144 (ss_hot) | chain, comparator extracted; spec run | met |
-| assert-level drift, code 0 / 8 / 15, down | ≤ 1.3335 | | 1.208 / 1.162 / 1.153 (ss_cold) | chain, comparator extracted; spec run | met |
-| hysteresis step in the chain, smallest | ≥ 1.4 mV | 1.91 mV | 1.45 mV (ff_cold) | chain, comparator extracted; spec run | met |
-| hysteresis step in the chain, largest | ≤ 2.6 mV | 2.03 mV | 2.56 mV (ss_hot) | chain, comparator extracted; spec run | met |
-| hysteresis step, largest departure from 2 mV, static loop, codes 0-7 | ≤ 0.6 mV | 0.11 mV | 0.54 mV (ss_hot) | comparator extracted; comparator run | met |
-| comparator offset sigma (30 samples, tt, code 4) | ≤ 2 mV | 1.16 mV | | chain, comparator extracted; spec run | met |
+| largest step departure from the mean (stretch) | ≤ 0.2 dB (tt) | 0.0039 dB | | chain, comparator extracted; spec run | met |
+| filter drop at the lowest assert level | ≥ 15 mV | 19.29 mV | 19.12 mV (ss_hot) | chain, comparator extracted; spec run | met |
+| square-law error at code 15 | ≤ 1.0 dB | 0.29 dB | 0.31 dB (ss_cold) | chain, comparator extracted; spec run | met |
+| assert-level drift, code 0 / 8 / 15, up | ≤ 1.3335 | | 1.204 / 1.133 / 1.147 (ss_hot) | chain, comparator extracted; spec run | met |
+| assert-level drift, code 0 / 8 / 15, down | ≤ 1.3335 | | 1.204 / 1.161 / 1.153 (ss_cold) | chain, comparator extracted; spec run | met |
+| hysteresis step in the chain, smallest | ≥ 1.4 mV | 1.93 mV | 1.51 mV (ff_cold) | chain, comparator extracted; spec run | met |
+| hysteresis step in the chain, largest | ≤ 2.6 mV | 2.03 mV | 2.54 mV (ss_hot) | chain, comparator extracted; spec run | met |
+| hysteresis step, largest departure from 2 mV, static loop, codes 0-7 | ≤ 0.6 mV | 0.05 mV | 0.54 mV (ss_hot) | comparator extracted; comparator run | met |
+| comparator offset sigma (30 samples, tt, code 4) | ≤ 2 mV | 1.20 mV | | chain, comparator extracted; spec run | met |
 | SD high with no input, code 0, each of 30 samples | 0 ns | 0 | | chain, comparator extracted; spec run | met |
-| margin above the tap, mean less 3 sigma (stretch) | ≥ 0 mV | -1.16 mV | | chain, comparator extracted; spec run | missed (stretch) |
-| supply current, hysteresis code 7, with iref | ≤ 160 uA | 98.2 uA | | chain, comparator extracted; spec run | met |
-| filter loop phase margin | ≥ 60 deg | 68.9 deg | 66.3 deg (ff_cold) | bias, squarer and filter (schematics); spec run | met |
+| margin above the tap, mean less 3 sigma (stretch) | ≥ 0 mV | 1.47 mV | | chain, comparator extracted; spec run | met |
+| supply current, hysteresis code 7, with iref | ≤ 160 uA | 155.1 uA | | chain, comparator extracted; spec run | met |
+| filter loop phase margin | ≥ 60 deg | 67.5 deg | 64.7 deg (ff_cold) | bias, squarer and filter (schematics); spec run | met |
 | false SD over power-up | 0 | 0 | 0 at every corner | chain, comparator extracted; spec run | met |
-| SD set after burst start, after power-up | ≤ 150 ns | 82.1 ns | 116.1 ns (ss_hot) | chain, comparator extracted; spec run | met |
+| SD set after burst start, after power-up | ≤ 150 ns | 72.5 ns | 103.0 ns (ss_hot) | chain, comparator extracted; spec run | met |
 | comparator DRC / LVS / extraction | clean / match / done | | | comparator layout; comparator run | met |
-| model agreement: the model's code-8 assert level (hysteresis code 4) against the chain's, \|20 log10(model / chain)\| | ≤ 0.5 dB | 0.016 dB | 0.016 dB (tt); 0.013 dB at ss_cold | model from block runs against the chain, comparator extracted; model runs | met |
-| model: extra SD transitions in 1,000 slow ramp crossings, hysteresis code 2, ripple from the filter's .noise (estimate) (stretch) | 0 | 0 | 8 at ff_cold, threshold code 0 (0 at codes 8 and 15, and at the other corners) | model; model-hist run | missed (stretch) |
-| decoder: logic bench failures | 0 | 0 | | Icarus, spec run | met |
-| decoder: routing and DRC violations; worst slack slow / fast, 5 % derate | 0; ≥ 0 ns | 0; 1.007 / 0.686 ns | | decoder through the stock OpenROAD flow; logic_flow on commit 2d3f454 | met |
+| model agreement: the model's code-8 assert level (hysteresis code 4) against the chain's, \|20 log10(model / chain)\| | ≤ 0.5 dB | 0.016 dB | 0.016 dB (tt); 0.013 dB at ss_cold | model from block runs against the chain, comparator extracted; spec run | met |
+| model: extra SD transitions in 1,000 slow ramp crossings, hysteresis code 2, ripple from the filter's .noise (estimate) (stretch) | 0 | 0 | 0 at every corner and at threshold codes 0, 8 and 15 | model; spec run (and the model-hist record) | met |
+| decoder: logic bench failures | 0 | 0 | | Icarus; spec run | met |
+| decoder: routing and DRC violations; worst slack slow / fast, 5 % derate | 0; ≥ 0 ns | 0; 1.007 / 0.686 ns | | decoder through the stock OpenROAD flow; spec run | met |
 
-The drawn comparator is 5133 um2 (the comparator run's area figure), 52.9 x 97.1 um; the other
+The drawn comparator is 5250 um2 (the comparator run's area figure), 54.05 x 97.52 um; the other
 blocks are not drawn.
 
 ![comparator layout](docs/comparator_layout.png)
@@ -128,16 +130,16 @@ blocks are not drawn.
 
 | figure | limit | tt | worst over corners | source, run | status |
 |---|---|---|---|---|---|
-| SD still set after the code-0 burst ends, hysteresis code 4, 30 samples | 0 ns | 72 ns in 1 of 30 | | chain, comparator extracted; spec run | missed (pending) |
-| the same at hysteresis code 7 | 0 ns | 450 ns in 8 of 30 | | chain, comparator extracted; spec run | missed (pending) |
+| SD still set after the code-0 burst ends, hysteresis code 4, 30 samples | 0 ns | 0 in 30 of 30 | | chain, comparator extracted; spec run | met |
+| the same at hysteresis code 7 | 0 ns | 450 ns in 3 of 30 | | chain, comparator extracted; spec run | missed (pending: out of reach, four attempts) |
 | false SD on 100 mV supply steps in 10 ns, no input | 0 | 0 | 0 at every corner | chain, comparator extracted; spec run | met |
 | SD lost on the same steps during a burst | 0 ns | 0 | 0 at every corner | chain, comparator extracted; spec run | met |
-| hysteresis mean step, code 0 to 7, smallest over threshold codes 0, 8, 15 | ≥ 1.4 mV | 1.95 mV | 1.54 mV (ff_cold) | chain, comparator extracted; spec run | met |
-| the same, largest | ≤ 2.6 mV | 2.00 mV | 2.53 mV (ss_hot) | chain, comparator extracted; spec run | met |
+| hysteresis mean step, code 0 to 7, smallest over threshold codes 0, 8, 15 | ≥ 1.4 mV | 1.95 mV | 1.55 mV (ff_cold) | chain, comparator extracted; spec run | met |
+| the same, largest | ≤ 2.6 mV | 2.01 mV | 2.53 mV (ss_hot) | chain, comparator extracted; spec run | met |
 | constant-gm cell released from zero current: tail gate 5 us after | ≤ 2 mV | 0.0001 mV | 0.0001 mV | chain, comparator extracted; spec run | met |
-| the same 2 us after | ≤ 5 mV | 0.13 mV | 0.26 mV (ss_hot) | chain, comparator extracted; spec run | met |
-| Vgs/R cell released from zero current: sink gate 5 us after | ≤ 2 mV | 0 mV | 0.0003 mV (ss_hot) | chain, comparator extracted; spec run | met |
-| the same 2 us after | ≤ 5 mV | 0.0001 mV | 0.0004 mV (ss_hot) | chain, comparator extracted; spec run | met |
+| the same 2 us after | ≤ 5 mV | 0.24 mV | 0.78 mV (ss_hot) | chain, comparator extracted; spec run | met |
+| Vgs/R cell released from zero current: sink gate 5 us after | ≤ 2 mV | 0.0001 mV | 0.0003 mV (ss_hot) | chain, comparator extracted; spec run | met |
+| the same 2 us after | ≤ 5 mV | 0.0001 mV | 0.006 mV (ss_hot) | chain, comparator extracted; spec run | met |
 
 ### Levels and headroom (spec run's levels bench; figures not locked)
 
@@ -148,27 +150,30 @@ comparator against the bias block's replicas.
 
 | corner | zero (V) | code-0 point (V) | code-15 point (V) | filter tail at code 15 (mV) | filter input device at zero + 50 mV (mV) | preamp tail at code 15 (mV) | preamp input device at zero + 50 mV (mV) | assert code 0 / 8 / 15 (mV) | upper threshold, hysteresis code 4 (mV) | filter drop at code 0 (mV) |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt | 1.222 | 1.203 | 0.870 | 277 | 342 | 436 | 313 | 39.19 / 84.42 / 165.00 | 3.92 | 18.84 |
-| ss_hot | 0.946 | 0.928 | 0.625 | 40 | 462 | 235 | 400 | 47.11 / 95.61 / 188.71 | 4.97 | 18.54 |
-| ss_cold | 1.165 | 1.146 | 0.835 | 201 | 108 | 346 | 118 | 32.44 / 72.66 / 143.17 | 4.81 | 18.72 |
-| ff_cold | 1.444 | 1.426 | 1.074 | 479 | 304 | 612 | 288 | 34.16 / 76.28 / 150.39 | 3.06 | 18.82 |
+| tt | 1.222 | 1.202 | 0.869 | 262 | 327 | 436 | 312 | 39.52 / 84.54 / 164.72 | 4.37 | 19.29 |
+| ss_hot | 0.947 | 0.928 | 0.624 | 24 | 445 | 236 | 400 | 47.56 / 95.77 / 188.88 | 5.54 | 19.12 |
+| ss_cold | 1.165 | 1.146 | 0.835 | 189 | 96 | 346 | 117 | 32.83 / 72.82 / 142.81 | 5.28 | 19.19 |
+| ff_cold | 1.444 | 1.424 | 1.073 | 466 | 292 | 611 | 288 | 34.38 / 76.36 / 150.19 | 3.42 | 19.18 |
 
 The hysteresis loop is centred on the tap, so the hysteresis code moves the assert level at low
-threshold codes: the drop at assert is the tap plus the upper threshold (3.92 mV of 18.84 mV at
-code 0 and hysteresis code 4, tt). The datasheet will give the assert levels at hysteresis codes
-0, 4 and 7.
+threshold codes: the drop at assert is the tap plus the upper threshold (4.37 mV of 19.29 mV at
+code 0 and hysteresis code 4, tt). At tt the code-0 assert level is 35.30 mV at hysteresis code
+0, 39.52 at code 4 and 42.46 at code 7 (the datasheet gives them at every corner). The taps were
+set with the upper threshold of the comparator before its half unit (4.015 mV, design/thr_taps.py);
+the half unit raised it by ~0.45 mV, so the assert levels sit ~0.1 dB (code 0) above the taps'
+design values.
 
-Squarer transfer at tt, the same run: the settled drop of `filt` below `zero` is 4.93 mV at
-19.8 mV peak differential at the pins, 15.60 at 35.7, 27.66 at 47.5, 87.43 at 84.2, 281.9 at
-148.5 and 517.4 at 198.1 mV. The code-0 tap is 14.92 mV below `zero` and the code-15 tap 348.0 mV
+Squarer transfer at tt, the same run: the settled drop of `filt` below `zero` is 5.07 mV at
+19.8 mV peak differential at the pins, 15.74 at 35.7, 27.80 at 47.5, 87.64 at 84.2, 282.9 at
+148.5 and 521.4 at 198.1 mV. The code-0 tap is 14.92 mV below `zero` and the code-15 tap 348.0 mV
 below it.
 
 The sd_burst, idd and powerup benches drive 1.5 times the code-8 assert level of a levels run at
 tt on commit 1519686 (84.48 mV at the pins); quiet_mc and supply_step drive 1.5 times its code-0
 level (39.30 mV). The source's EMF is the pin amplitude times 1.0099 (the 50 ohm source against
-the input). The spec run's levels differ from those by 0.1 % and 0.3 %.
+the input). The spec run's levels differ from those by 0.1 % and 0.6 %.
 
-### Behavioural model (model runs; figures from the model unless marked chain)
+### Behavioural model (spec run's model_agree; figures from the model unless marked chain)
 
 The model (`model/euclos_model/model.py`) takes its parameters from that corner's block runs: the
 taps (string and bias block at DC, from the squarer's replica), the squarer into its filter load
@@ -176,59 +181,61 @@ taps (string and bias block at DC, from the squarer's replica), the squarer into
 filter's step response (tau), and the comparator's static loop at hysteresis code 4 (extracted,
 the bias block as a fixture). Its assert level is the amplitude whose drop reaches the tap plus
 the upper threshold; the chain's is the bisected whole-chain burst (comparator extracted, SD
-into an inv_2).
+into an inv_2; the last bracket 0.031 dB wide).
 
 | corner | model assert code 0 / 8 / 15 (mV) | chain, code 8 (mV) | err (dB, model over chain) | tau (ns) | conversion gain (1/V) | upper threshold / offset, hysteresis code 4 (mV) |
 |---|---|---|---|---|---|---|
-| tt | 38.96 / 84.32 / 164.90 | 84.17 | +0.016 | 25.40 | 12.11 | 3.70 / -0.23 |
-| ss_hot | 46.56 / 95.47 / 188.37 | 95.39 | +0.007 | 33.61 | 9.00 | 4.69 / -0.28 |
-| ss_cold | 32.23 / 72.59 / 142.89 | 72.49 | +0.013 | 24.54 | 14.92 | 4.53 / -0.03 |
-| ff_cold | 34.05 / 76.31 / 150.39 | 76.37 | -0.007 | 18.61 | 15.39 | 2.93 / -0.21 |
+| tt | 39.30 / 84.47 / 164.73 | 84.32 | +0.016 | 21.79 | 12.10 | 4.16 / -0.24 |
+| ss_hot | 47.07 / 95.75 / 188.33 | 95.67 | +0.007 | 28.84 | 8.99 | 5.26 / -0.28 |
+| ss_cold | 32.65 / 72.82 / 142.78 | 72.72 | +0.013 | 20.67 | 14.88 | 5.01 / -0.03 |
+| ff_cold | 34.28 / 76.38 / 150.24 | 76.43 | -0.007 | 15.95 | 15.40 | 3.30 / -0.21 |
 
 ### Recorded runs (outside CI)
 
-- `records/model_hist.md` and `records/model_hist.png` (`make model-hist` on commit 2e33929): the
-  behavioural model's assert and deassert levels from slow ramps (0.1 dB/us, 1,000 crossings at
-  each of threshold codes 0, 8 and 15, hysteresis code 2) at the four corners, with a ripple drawn
-  from the filter's output noise spectrum from .noise (0.49-0.60 mV rms, an estimate). SD made no
-  extra transition except at ff_cold, threshold code 0: 8 in 1,000 crossings, where the code-2
-  loop is 3.12 mV against 0.56 mV rms of ripple (the stretch row no_chatter_hyst2 missed there).
+Each ran on the design of commit 6100dc1 (5e3f970 changed only signoff/pending and the
+release_mismatch_c7 row's list of attempts); each record names its run.
 
-- `records/crossings.md` (`make crossings` on commit 2d87806): the chain's shortest benches,
-  levels, sd_burst and hyst, and the comparator's static loop, at four crossings of process,
-  supply, temperature and passives beyond the four signed-off corners (ff at 125 C and 1.62 V with
-  low passives, ss at -40 C and 1.98 V with high passives, ff with high passives, ss with low
-  passives). Every row that binds at every corner is met there: SD set after 105.5 ns at worst
-  (ss_hot_rlow), drift 0.823-1.259, hysteresis steps 1.79-2.19 mV, cmp_step_dev 0.23 mV at most.
-  The comparator's static loop there takes the input common modes of the signed-off corner on
-  the same supply and temperature side.
-- `records/mismatch.md` (`make mismatch-record` on commit bfc7387): the code-0 and code-8 assert
-  levels over the 30 fixed mismatch seeds (D3): sigma 6.19 mV (1.50 dB) at code 0 and 4.46 mV
-  (0.46 dB) at code 8, about the nominal 39.19 and 84.42 mV.
+- `records/model_hist.md` and `records/model_hist.png` (`make model-hist`): the behavioural
+  model's assert and deassert levels from slow ramps (0.1 dB/us, 1,000 crossings at each of
+  threshold codes 0, 8 and 15, hysteresis code 2) at the four corners, with a ripple drawn from
+  the filter's output noise spectrum from .noise (0.48-0.58 mV rms, an estimate). SD made no
+  extra transition at any corner or code; the smallest code-2 loop is 3.86 mV (ff_cold).
+- `records/crossings.md` (`make crossings`): the chain's shortest benches, levels, sd_burst, hyst,
+  filter_loop and cgm_start, and the comparator's static loop, at four crossings of process,
+  supply, temperature and passives beyond the four signed-off corners (ff at 125 C and 1.62 V
+  with low passives, ss at -40 C and 1.98 V with high passives, ff with high passives, ss with
+  low passives). Every row that binds at every corner is met there: SD set after 92.0 ns at
+  worst (ss_hot_rlow), drift 0.826-1.257, hysteresis steps 1.82-2.19 mV, cmp_step_dev 0.16 mV at
+  most, phase margin 66.4 deg at least; the filter's tail is 21.9 mV from triode at the code-15
+  point at ss_hot_rlow.
+- `records/mismatch.md` (`make mismatch-record`): the code-0 and code-8 assert levels over the
+  30 fixed mismatch seeds (D3): sigma 5.21 mV (1.18 dB) at code 0 and 4.37 mV (0.45 dB) at code
+  8, about the nominal 39.52 and 84.54 mV.
 - `records/zero_sigma.md` (`make zero-sigma`): the zero level's sigma at the filter, by device:
-  two thirds of it is the squarer's input pair and its replica.
-- `records/slow_ramps.md` (`make slow-ramps` on commit ec0c04b): the whole chain, comparator
-  extracted, on slow amplitude ramps up through the assert level and down through the deassert
-  level (the filter's output at ~1-2 mV/us, 26 filter time constants or more a 2 mV hysteresis
-  step), at ss_hot and ff_cold, threshold codes 8 and 0, hysteresis codes 0-2 (D9). Codes 1 and
-  2 give one rise and one fall in all eight runs. Code 0 (a loop of ~0.15 mV) gives one extra
-  SD pulse of 2.6-4.8 ns at one crossing in three of its four runs.
+  3.90 mV, two thirds of it the squarer's input pair M1/M2, the eight replica devices 13 %, the
+  filter 13 %.
+- `records/slow_ramps.md` (`make slow-ramps`): the whole chain, comparator extracted, on slow
+  amplitude ramps up through the assert level and down through the deassert level (the filter's
+  output at ~1-2 mV/us, 34 filter time constants or more a 2 mV hysteresis step), at ss_hot and
+  ff_cold, threshold codes 8 and 0, hysteresis codes 0-2 (D9): one rise and one fall in all 12
+  runs.
 
 ### Known margins
 
+- Release at threshold code 0 under mismatch (the project's rows release_mismatch_c4 and c7): the
+  zero level's sigma (4.23 mV margin sigma over the 30 samples, spec run) is a third of the
+  code-0 rest margin (14.16 mV mean). At hysteresis code 4 all 30 samples clear within 250 ns,
+  but the release holds at only ~2.3 sigma a sample (~1 %); at code 7, 3 of 30 stay set (out of
+  reach after four attempts, signoff/pending; docs/failures.md items 24, 27 and 33-37).
+- Supply current: 155.1 uA at tt against 160 uA; the four-copy replica costs ~50 uA of it.
+- Headroom at ss_hot: the filter's tail is 24 mV from triode at the code-15 point (0.624 V).
+- The comparator's step at ss_hot: cmp_step_dev 0.54 mV against 0.6 mV (comparator run).
+- Power-up: the hold ties `vth` to vss for ~2-3 us from the moment iref flows, which covers the
+  bench's 1 us ramp at the four corners (powerup). A ramp much slower than that outlasts the
+  hold; the common-mode current through Cc is then as much smaller, but the constant-gm
+  start-up's overdrive of Id (docs/failures.md item 33) was not simulated on a slow ramp.
 - Hysteresis code 0 has only the fixed half unit's loop, about half a step (0.89-0.92 mV at tt,
-  0.70-1.17 mV over the four corners; cmp_hyst on commit c946447), so the comparator regenerates
-  there. The whole-chain slow ramps (records/slow_ramps.md, on ec0c04b) predate the half unit:
-  with no loop at code 0, SD gave one extra short pulse on a slow crossing; codes 1 and up give
-  one rise and one fall.
-
-- Release at threshold code 0 under mismatch: the zero level's sigma (4.6 mV at the filter) is a
-  third of the code-0 margin, so SD stays set after the burst in 8 of 30 samples at hysteresis
-  code 7 and 1 of 30 at code 4 (the project's rows release_mismatch_c7 and c4; three attempts in
-  docs/failures.md items 24 and 27).
-- Power-up: the inputs' common mode ramping with vdd overshoots the squarer's gate bias vb, and
-  `zero` and `sq` collapse for ~0.5 us near vdd = 1.3 V, before the comparator can drive SD; SD
-  stays low at the four corners (powerup), but with little to spare (docs/failures.md item 24).
+  0.70-1.17 mV over the four corners; cmp_hyst on commit c946447).
 
 ## Commands
 

@@ -6,46 +6,46 @@ signed-off ones, with the comparator extracted: ff_hot_lv (ff, 1.62 V, 125 C, re
 1.98 V, -40 C, res/cap high), ff_cold_rhigh (ff, 1.98 V, -40 C, res/cap high) and ss_hot_rlow
 (ss, 1.62 V, 125 C, res/cap low), beside tt from the same run.
 
-Run: make crossings on 2d87806 (the comparator's static loop on c44f8bc, the same circuits and benches), 2026-12-25.
+Run: make crossings on 6100dc1 with signoff/pending and signoff/euclos.toml's out_of_reach list edited (no design or bench change; committed as 5e3f970), 2026-12-25.
 
 ## records/crossings.toml
 
 | row | limit | tt | ff_cold_rhigh | ff_hot_lv | ss_cold_hv | ss_hot_rlow |
 |---|---|---|---|---|---|---|
-| hyst_mean_step_min | >= 1.4 mV | 1.945 (met) | 2.032 (met) | 1.837 (met) | 2.081 (met) | 1.866 (met) |
-| hyst_mean_step_max | <= 2.6 mV | 2.002 (met) | 2.096 (met) | 1.881 (met) | 2.145 (met) | 1.913 (met) |
-| cgm_startup_settled | <= 2 mV | 0.0001 (met) | 0.0003 (met) | 0.0005 (met) | 0.0001 (met) | 0.0002 (met) |
-| cgm_startup_time | <= 5 mV | 0.1286 (met) | 0.2352 (met) | 0.1053 (met) | 0.2355 (met) | 0.0551 (met) |
-| sd_assert | <= 150 ns | 82.11 (met) | 75.07 (met) | 105.1 (met) | 73.58 (met) | 105.5 (met) |
-| sd_deassert | <= 250 ns | 86.55 (met) | 105.1 (met) | 67.7 (met) | 107.3 (met) | 70.12 (met) |
+| hyst_mean_step_min | >= 1.4 mV | 1.953 (met) | 2.045 (met) | 1.841 (met) | 2.087 (met) | 1.863 (met) |
+| hyst_mean_step_max | <= 2.6 mV | 2.006 (met) | 2.105 (met) | 1.888 (met) | 2.154 (met) | 1.914 (met) |
+| cgm_startup_settled | <= 2 mV | 0.0001 (met) | 0.0002 (met) | 0.0005 (met) | 0.0001 (met) | 0.0002 (met) |
+| cgm_startup_time | <= 5 mV | 0.235 (met) | 0.3267 (met) | 0.1653 (met) | 0.3366 (met) | 0.1574 (met) |
+| sd_assert | <= 150 ns | 72.53 (met) | 65.69 (met) | 90.43 (met) | 64.53 (met) | 92.02 (met) |
+| sd_deassert | <= 250 ns | 74.09 (met) | 86.64 (met) | 59.77 (met) | 88.81 (met) | 62.5 (met) |
 | sd_edges | >= 2 and <= 2 | 2 (met) | 2 (met) | 2 (met) | 2 (met) | 2 (met) |
-| filter_at_lowest | >= 15 mV | 18.84 (met) | 19.8 (met) | 17.29 (met) | 19.79 (met) | 17.53 (met) |
-| square_law_range | <= 1 dB | 0.2674 (met) | 0.2184 (met) | 0.1841 (met) | 0.2432 (met) | 0.2196 (met) |
-| hyst_step_min | >= 1.4 mV | 1.912 (met) | 1.952 (met) | 1.791 (met) | 2.042 (met) | 1.85 (met) |
-| hyst_step_max | <= 2.6 mV | 2.031 (met) | 2.145 (met) | 1.907 (met) | 2.186 (met) | 1.949 (met) |
-| filter_phase_margin | >= 60 deg | 68.88 (met) | 68.44 (met) | 67.68 (met) | 70.16 (met) | 68.97 (met) |
+| filter_at_lowest | >= 15 mV | 19.29 (met) | 20.28 (met) | 17.76 (met) | 20.26 (met) | 17.96 (met) |
+| square_law_range | <= 1 dB | 0.2897 (met) | 0.2511 (met) | 0.2091 (met) | 0.2767 (met) | 0.2419 (met) |
+| hyst_step_min | >= 1.4 mV | 1.93 (met) | 2.001 (met) | 1.819 (met) | 2.069 (met) | 1.856 (met) |
+| hyst_step_max | <= 2.6 mV | 2.032 (met) | 2.134 (met) | 1.916 (met) | 2.19 (met) | 1.938 (met) |
+| filter_phase_margin | >= 60 deg | 67.51 (met) | 66.96 (met) | 66.35 (met) | 68.82 (met) | 67.73 (met) |
 
 Assert level over its value at tt in the same run (drift goals, at most 1.3335 either way):
 
 | code | tt | ff_cold_rhigh | ff_hot_lv | ss_cold_hv | ss_hot_rlow |
 |---|---|---|---|---|---|
-| 0 | 1.0000 (met) | 0.8485 (met) | 1.2594 (met) | 0.8231 (met) | 1.2216 (met) |
-| 8 | 1.0000 (met) | 0.8606 (met) | 1.1832 (met) | 0.8585 (met) | 1.1825 (met) |
-| 15 | 1.0000 (met) | 0.8668 (met) | 1.1770 (met) | 0.8676 (met) | 1.1804 (met) |
+| 0 | 1.0000 (met) | 0.8489 (met) | 1.2573 (met) | 0.8255 (met) | 1.2213 (met) |
+| 8 | 1.0000 (met) | 0.8597 (met) | 1.1830 (met) | 0.8589 (met) | 1.1833 (met) |
+| 15 | 1.0000 (met) | 0.8649 (met) | 1.1763 (met) | 0.8669 (met) | 1.1812 (met) |
 
 Levels bench figures (not rows): zero, the code-15 point and each pair's headroom:
 
 | figure | tt | ff_cold_rhigh | ff_hot_lv | ss_cold_hv | ss_hot_rlow |
 |---|---|---|---|---|---|
-| zero_v | 1.222 | 1.446 | 0.9316 | 1.461 | 0.9478 |
-| code15_point_v | 0.8699 | 1.077 | 0.6067 | 1.095 | 0.622 |
-| headroom_filter_low_mv | 276.8 | 481.8 | 63.77 | 459.2 | 37.15 |
-| headroom_filter_high_mv | 341.8 | 302.2 | 594.1 | 170.6 | 460.6 |
-| headroom_cmp_low_mv | 436.1 | 627.7 | 240.3 | 602.3 | 211.1 |
-| headroom_cmp_high_mv | 312.7 | 300.5 | 501.2 | 176.7 | 380.1 |
+| zero_v | 1.222 | 1.446 | 0.9309 | 1.461 | 0.9483 |
+| code15_point_v | 0.8693 | 1.075 | 0.6055 | 1.095 | 0.6219 |
+| headroom_filter_low_mv | 262.5 | 468.9 | 47.01 | 447.5 | 21.9 |
+| headroom_filter_high_mv | 326.8 | 289.6 | 576.2 | 158.2 | 443.1 |
+| headroom_cmp_low_mv | 435.7 | 626.6 | 239.3 | 602.5 | 211.2 |
+| headroom_cmp_high_mv | 312.5 | 301 | 501.6 | 175.8 | 379.4 |
 
 ## records/crossings_comparator.toml
 
 | row | limit | tt | ff_cold_rhigh | ff_hot_lv | ss_cold_hv | ss_hot_rlow |
 |---|---|---|---|---|---|---|
-| cmp_step_dev | <= 0.6 mV | 0.1123 (met) | 0.1266 (met) | 0.2256 (met) | 0.1571 (met) | 0.1749 (met) |
+| cmp_step_dev | <= 0.6 mV | 0.0472 (met) | 0.1243 (met) | 0.1451 (met) | 0.1598 (met) | 0.1316 (met) |

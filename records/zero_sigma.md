@@ -7,24 +7,39 @@ v(filt) - v(vth) (to a 1 mV threshold shift, or a 1 % resistance shift), times t
 spread over 40 fixed-seed mismatch samples of the device alone at its chain current. The
 comparator's own offset is apart (cmp_offset).
 
-Run: make zero-sigma on ba3e52f, 2026-12-25.
+Run: make zero-sigma on 6100dc1 with signoff/pending and signoff/euclos.toml's out_of_reach list edited (no design or bench change; committed as 5e3f970), 2026-12-25.
 
-Margin with no mismatch: 14.75 mV. Root sum of squares: 4.61 mV.
+Margin with no mismatch: 14.60 mV. Root sum of squares: 3.90 mV.
 
 | device | sensitivity | own sigma | share (mV) | share of the variance |
 |---|---|---|---|---|
-| sq_m2 | 5.497 V/V | 0.411 mV | 2.26 | 24 % |
-| sq_m1 | 5.497 V/V | 0.407 mV | 2.24 | 24 % |
-| sq_m4a | -5.542 V/V | 0.362 mV | 2.00 | 19 % |
-| sq_m4b | -5.542 V/V | 0.348 mV | 1.93 | 18 % |
-| is_str1 | -0.768 V/V | 0.986 mV | 0.76 | 3 % |
-| is_str0 | -0.768 V/V | 0.865 mV | 0.66 | 2 % |
-| filt_m2 | 0.989 V/V | 0.643 mV | 0.64 | 2 % |
-| filt_m3 | -0.572 V/V | 1.047 mV | 0.60 | 2 % |
-| filt_m1 | -0.988 V/V | 0.596 mV | 0.59 | 2 % |
-| is_dum1 | 0.603 V/V | 0.958 mV | 0.58 | 2 % |
-| is_dum0 | 0.603 V/V | 0.856 mV | 0.52 | 1 % |
-| sq_rlp | 0.525 V per unit | 0.097 % | 0.51 | 1 % |
-| sq_rl | -0.520 V per unit | 0.088 % | 0.46 | 1 % |
-| filt_m4 | 0.579 V/V | 0.783 mV | 0.45 | 1 % |
-| str_r0 | 0.014 V per unit | 0.522 % | 0.07 | 0 % |
+| sq_m2 | 5.496 V/V | 0.411 mV | 2.26 | 34 % |
+| sq_m1 | 5.496 V/V | 0.407 mV | 2.24 | 33 % |
+| filt_m4 | 0.571 V/V | 1.430 mV | 0.82 | 4 % |
+| filt_m1 | -0.989 V/V | 0.725 mV | 0.72 | 3 % |
+| filt_m3 | -0.564 V/V | 1.121 mV | 0.63 | 3 % |
+| sq_rl | -0.520 V per unit | 0.116 % | 0.60 | 2 % |
+| sq_m4d | -1.385 V/V | 0.412 mV | 0.57 | 2 % |
+| filt_m2 | 0.989 V/V | 0.572 mV | 0.57 | 2 % |
+| sq_m4f | -1.385 V/V | 0.401 mV | 0.56 | 2 % |
+| is_dum1 | 0.603 V/V | 0.831 mV | 0.50 | 2 % |
+| sq_m4a | -1.385 V/V | 0.362 mV | 0.50 | 2 % |
+| sq_m4c | -1.385 V/V | 0.362 mV | 0.50 | 2 % |
+| sq_m4e | -1.385 V/V | 0.358 mV | 0.50 | 2 % |
+| sq_m4h | -1.385 V/V | 0.357 mV | 0.49 | 2 % |
+| is_dum0 | 0.603 V/V | 0.801 mV | 0.48 | 2 % |
+| sq_m4b | -1.385 V/V | 0.348 mV | 0.48 | 2 % |
+| sq_m4g | -1.385 V/V | 0.304 mV | 0.42 | 1 % |
+| is_str1 | -0.192 V/V | 0.883 mV | 0.17 | 0 % |
+| is_str4 | -0.192 V/V | 0.877 mV | 0.17 | 0 % |
+| is_str6 | -0.192 V/V | 0.858 mV | 0.16 | 0 % |
+| is_str7 | -0.192 V/V | 0.847 mV | 0.16 | 0 % |
+| is_str5 | -0.192 V/V | 0.815 mV | 0.16 | 0 % |
+| is_str0 | -0.192 V/V | 0.802 mV | 0.15 | 0 % |
+| sq_rlp2 | 0.130 V per unit | 0.114 % | 0.15 | 0 % |
+| sq_rlp0 | 0.130 V per unit | 0.112 % | 0.15 | 0 % |
+| is_str2 | -0.192 V/V | 0.720 mV | 0.14 | 0 % |
+| is_str3 | -0.192 V/V | 0.707 mV | 0.14 | 0 % |
+| sq_rlp3 | 0.130 V per unit | 0.102 % | 0.13 | 0 % |
+| sq_rlp1 | 0.130 V per unit | 0.101 % | 0.13 | 0 % |
+| str_r0 | 0.004 V per unit | 0.463 % | 0.02 | 0 % |
