@@ -2,7 +2,7 @@
 *
 * What it does
 *   - Takes the 10 uA bench reference current into an nfet diode of 10 unit devices; its gate is
-*     `nb`, the unit-mirror gate voltage used by the filter OTA tail (8 units) and by the
+*     `nb`, the unit-mirror gate voltage used by the filter OTA tail (10 units) and by the
 *     comparator's hysteresis DAC (series stacks of 8 units, 1/8 uA each).
 *   - Sets the chain's level law (L5, L6, L8). The squarer's conversion goes as
 *     RL*I0/(n*UT)^2 and the taps as Is*Rtap, so fixed copies of iref made the assert level
@@ -30,7 +30,7 @@
 *     4 tail-unit pull-down on ncgm) turns MSU on while the cell carries no current; MSU then
 *     pulls the pfet gate pg into M1's gate ng, and goes off once ncgm comes up.
 *
-* Ports: vdd vss iref nb ncgm id_sq is_str is_dum   (no extra pins)
+* Ports: vdd vss iref nb ncgm id_sq is_str is_dum hold   (no extra pins)
 *   iref   : 10 uA from the bench into the IP (the nb diode's drain)
 *   nb     : unit nfet mirror gate. UNIT = sky130_fd_pr__nfet_01v8 L=2 W=2 at 1 uA (the contract
 *            default, kept); 0.64 V at tt
@@ -108,7 +108,7 @@ XCD is_dum vc cd vss sky130_fd_pr__nfet_01v8 L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.5
 XMC vc vc vss vss sky130_fd_pr__nfet_01v8 L=14 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * ---- pid: 2 units of nb sink from a pfet diode (1 uA copies for vc and the start-up detectors);
-* ---- Id source: two copies of the constant-gm cell's pfet (same W, L as XP2) into vb ----
+* ---- Id source: four copies of the constant-gm cell's pfet (same W, L as XP2) into vb ----
 XMI0 pid nb vss vss sky130_fd_pr__nfet_01v8 L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMI1 pid nb vss vss sky130_fd_pr__nfet_01v8 L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * pfet_01v8_lvt L=4 (Vsg ~ 0.7 V): with pfet_01v8 (Vsg 1.32 V at ss_cold) the sinking units sat

@@ -9,7 +9,7 @@
 * threshold string hangs from.
 * M3, a diode fed with Id by the bias block, sets vb, and so I0 = 2 x (200/104) x Id x 1.17 (the
 * 1.17 is the DIBL of M1/M2 at Vds = 1.2 V against M3 at 0.49 V) = 15.8 uA at Id = 3.52 uA.
-* Id is two copies of the bias block's constant-gm current (n*UT*ln(K)/R), so I0 goes as T/R and
+* Id is four copies of the bias block's constant-gm current (n*UT*ln(K)/R), so I0 goes as T/R and
 * the conversion as (RL/R)/(n*UT): see the bias block for the level law this sets.
 *
 * Ports:
@@ -22,7 +22,7 @@
 *
 * Operating point, tt (1.8 V, 27 C), Id = Is = 2 uA, gmc_filter on sq (block runs
 * with the kit's tt models outside the repository: operating point, AC coupling, burst table):
-*   vb = 0.484 V; I0 = 13.0 uA in M1+M2 (6.52 uA each), the same in M4a+M4b;
+*   vb = 0.484 V; I0 = 13.0 uA in M1+M2 (6.52 uA each), the same in the replica pair (then one copy);
 *   M1: gm = 157 uS, gm/Id = 24.1 /V (the kit's weak-inversion ceiling is ~27 /V): IC ~ 0.13;
 *   sq = zero = 1.309 V; RL*I0 = 0.43 V; M1 Vds - Vdsat = 1.27 V idle, 0.92 V at the lowest sq
 *   of a 165 mV burst (0.52 V at ss_cold).

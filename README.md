@@ -60,7 +60,7 @@ The source column says what each figure was simulated on:
 
 Runs:
 - **spec run**: `signoff run signoff/euclos.toml -j 8` (`make signoff-all RECORD_J=8`) on commit
-  SPECRUN: every row at the four corners and with the configuration's 30 fixed mismatch seeds,
+  214de87 (the commits after it change comments and docs only): every row at the four corners and with the configuration's 30 fixed mismatch seeds,
   and the four planted faults of the chain. Corners: tt; ss_hot at 1.62 V and 125 C; ss_cold at
   1.62 V and -40 C; ff_cold at 1.98 V and -40 C; resistors and capacitors high at ss and low at
   ff. It ended SIGNOFF OPEN: all that failed is in `signoff/pending`. The model's rows

@@ -6,7 +6,7 @@ transistors with the comparator's netlist extracted from its layout and the othe
 from their schematics (junction areas, estimated wire loads); **comparator extracted** is the
 comparator alone with the bias block as its fixture; a model figure says so.
 
-Runs: `signoff run signoff/euclos.toml` (OPEN) and `signoff run signoff/comparator.toml` (PASS), on commit a01c23c, the CI run on its clean clone (2026-12-25). Corners: tt, 1.80 V, 27 C; ss, 1.62 V, 125 C, R and C high; ss, 1.62 V, -40 C, R and C high; ff, 1.98 V, -40 C, R and C low.
+Runs: `signoff run signoff/euclos.toml` (OPEN) and `signoff run signoff/comparator.toml` (PASS), on commit 214de87 (make signoff-all RECORD_J=8, 2026-12-25). Corners: tt, 1.80 V, 27 C; ss, 1.62 V, 125 C, R and C high; ss, 1.62 V, -40 C, R and C high; ff, 1.98 V, -40 C, R and C low.
 
 ## What it is
 
@@ -15,6 +15,9 @@ linear signal at the first gain stage exceeds an assert level set by a 4-bit cod
 160 mV peak differential, 16 steps evenly spaced in dB), and falls with a hysteresis set by a
 3-bit code (2 mV a step at the comparator's input). Squarer, gm-C filter, threshold string
 with tap decoder, bias block, and a three-stage comparator with internal hysteresis.
+Hysteresis code 0 keeps a fixed half step of loop, so the comparator regenerates at every
+code. After power-up SD is held low for ~2-3 us from when iref flows (a timer in the bias
+block ties the selected tap to vss), while the squarer's bias settles from the supply ramp.
 
 ## Pins
 
@@ -36,67 +39,67 @@ extracted netlist). Rows in `signoff/pending` carry their reason there.
 
 | row | what | limit | worst | where | source; run | status |
 |---|---|---|---|---|---|---|
-| sd_assert_typ | SD set after the burst starts, typical | at most 150 ns | 82.111 ns | tt | chain, comparator extracted; chain run | met |
-| sd_deassert_typ | SD cleared after the burst stops, typical | at most 250 ns | 86.554 ns | tt | chain, comparator extracted; chain run | met |
+| sd_assert_typ | SD set after the burst starts, typical | at most 150 ns | 72.526 ns | tt | chain, comparator extracted; chain run | met |
+| sd_deassert_typ | SD cleared after the burst stops, typical | at most 250 ns | 74.09 ns | tt | chain, comparator extracted; chain run | met |
 | sd_edges_typ | SD transitions in the burst bench (exactly one rise and one fall), typical | at least 2, at most 2 | 2 | tt | chain, comparator extracted; chain run | met |
-| sd_assert | SD set after the burst starts, every corner, comparator extracted once drawn | at most 150 ns | 116.11 ns | ss_hot | chain, comparator extracted; chain run | met |
-| sd_deassert | SD cleared after the burst stops, every corner, comparator extracted once drawn | at most 250 ns | 110.59 ns | ss_cold | chain, comparator extracted; chain run | met |
+| sd_assert | SD set after the burst starts, every corner, comparator extracted once drawn | at most 150 ns | 103.06 ns | ss_hot | chain, comparator extracted; chain run | met |
+| sd_deassert | SD cleared after the burst stops, every corner, comparator extracted once drawn | at most 250 ns | 92.671 ns | ss_cold | chain, comparator extracted; chain run | met |
 | sd_edges | SD transitions in the burst bench (exactly one rise and one fall), every corner | at least 2, at most 2 | 2 | tt | chain, comparator extracted; chain run | met |
-| assert_span | assert level, code 15 over code 0 | at least 12 dB | 12.486 dB | tt | chain, comparator extracted; chain run | met |
+| assert_span | assert level, code 15 over code 0 | at least 12 dB | 12.399 dB | tt | chain, comparator extracted; chain run | met |
 | assert_monotonic | assert level rises at every threshold code step (1 = yes) | at least 1 | 1 | tt | chain, comparator extracted; chain run | met |
-| assert_lowest | assert level at threshold code 0, peak differential | at most 40 mV | 39.193 mV | tt | chain, comparator extracted; chain run | met |
-| assert_highest | assert level at threshold code 15, peak differential | at least 160 mV | 165 mV | tt | chain, comparator extracted; chain run | met |
-| filter_at_lowest | filter output below the zero level at the lowest assert level | at least 15 mV | 18.54 mV | ss_hot | chain, comparator extracted; chain run | met |
-| square_law_range | squarer transfer at the highest assert level against the square law through the lowest, input-referred | at most 1 dB | 0.27098 dB | ss_cold | chain, comparator extracted; chain run | met |
-| assert_c8_typ | assert level at threshold code 8, typical (reference for the drift goals) | no limit | 84.419 mV | tt | chain, comparator extracted; chain run | measured (stretch) |
-| assert_c0_top | assert level at code 0, highest over the corners | at most 500 mV | 47.107 mV | ss_hot | chain, comparator extracted; chain run | met (stretch) |
-| assert_c0_bottom | assert level at code 0, lowest over the corners | at least 10 mV | 32.438 mV | ss_cold | chain, comparator extracted; chain run | met (stretch) |
-| assert_c8_top | assert level at code 8, highest over the corners | at most 500 mV | 95.61 mV | ss_hot | chain, comparator extracted; chain run | met (stretch) |
-| assert_c8_bottom | assert level at code 8, lowest over the corners | at least 10 mV | 72.664 mV | ss_cold | chain, comparator extracted; chain run | met (stretch) |
-| assert_c15_top | assert level at code 15, highest over the corners | at most 500 mV | 188.71 mV | ss_hot | chain, comparator extracted; chain run | met (stretch) |
-| assert_c15_bottom | assert level at code 15, lowest over the corners | at least 10 mV | 143.17 mV | ss_cold | chain, comparator extracted; chain run | met (stretch) |
-| hyst_step_min | smallest widening of the loop per hysteresis code step | at least 1.4 mV | 1.449 mV | ff_cold | chain, comparator extracted; chain run | met |
-| hyst_step_max | largest widening of the loop per hysteresis code step | at most 2.6 mV | 2.556 mV | ss_hot | chain, comparator extracted; chain run | met |
-| offset_sigma | comparator input offset, sigma over 30 fixed-seed mismatch samples, hysteresis code 4 | at most 2 mV | 1.1643 mV | tt, sigma of 30 samples | chain, comparator extracted; chain run | met |
+| assert_lowest | assert level at threshold code 0, peak differential | at most 40 mV | 39.517 mV | tt | chain, comparator extracted; chain run | met |
+| assert_highest | assert level at threshold code 15, peak differential | at least 160 mV | 164.72 mV | tt | chain, comparator extracted; chain run | met |
+| filter_at_lowest | filter output below the zero level at the lowest assert level | at least 15 mV | 19.119 mV | ss_hot | chain, comparator extracted; chain run | met |
+| square_law_range | squarer transfer at the highest assert level against the square law through the lowest, input-referred | at most 1 dB | 0.30538 dB | ss_cold | chain, comparator extracted; chain run | met |
+| assert_c8_typ | assert level at threshold code 8, typical (reference for the drift goals) | no limit | 84.543 mV | tt | chain, comparator extracted; chain run | measured (stretch) |
+| assert_c0_top | assert level at code 0, highest over the corners | at most 500 mV | 47.563 mV | ss_hot | chain, comparator extracted; chain run | met (stretch) |
+| assert_c0_bottom | assert level at code 0, lowest over the corners | at least 10 mV | 32.831 mV | ss_cold | chain, comparator extracted; chain run | met (stretch) |
+| assert_c8_top | assert level at code 8, highest over the corners | at most 500 mV | 95.771 mV | ss_hot | chain, comparator extracted; chain run | met (stretch) |
+| assert_c8_bottom | assert level at code 8, lowest over the corners | at least 10 mV | 72.82 mV | ss_cold | chain, comparator extracted; chain run | met (stretch) |
+| assert_c15_top | assert level at code 15, highest over the corners | at most 500 mV | 188.88 mV | ss_hot | chain, comparator extracted; chain run | met (stretch) |
+| assert_c15_bottom | assert level at code 15, lowest over the corners | at least 10 mV | 142.81 mV | ss_cold | chain, comparator extracted; chain run | met (stretch) |
+| hyst_step_min | smallest widening of the loop per hysteresis code step | at least 1.4 mV | 1.509 mV | ff_cold | chain, comparator extracted; chain run | met |
+| hyst_step_max | largest widening of the loop per hysteresis code step | at most 2.6 mV | 2.541 mV | ss_hot | chain, comparator extracted; chain run | met |
+| offset_sigma | comparator input offset, sigma over 30 fixed-seed mismatch samples, hysteresis code 4 | at most 2 mV | 1.2043 mV | tt, sigma of 30 samples | chain, comparator extracted; chain run | met |
 | quiet_mismatch | time SD is high with no input at threshold code 0, in each of 30 fixed-seed mismatch samples | at most 0 ns | 0 ns | tt sample 1 | chain, comparator extracted; chain run | met |
-| quiet_margin | filter output above the selected tap with no input at code 0, mean less 3 sigma | at least 0 mV | -1.1637 mV | tt, 3sigma of 30 samples | chain, comparator extracted; chain run | missed (stretch) |
-| supply_current | supply current with the reference current, hysteresis code 7 | at most 160 uA | 98.245 uA | tt | chain, comparator extracted; chain run | met |
-| filter_phase_margin | phase margin of the gm-C filter's unity-gain loop | at least 60 deg | 66.307 deg | ff_cold | schematic (bias, squarer, filter); chain run | met |
+| quiet_margin | filter output above the selected tap with no input at code 0, mean less 3 sigma | at least 0 mV | 1.4681 mV | tt, 3sigma of 30 samples | chain, comparator extracted; chain run | met (stretch) |
+| supply_current | supply current with the reference current, hysteresis code 7 | at most 160 uA | 155.11 uA | tt | chain, comparator extracted; chain run | met |
+| filter_phase_margin | phase margin of the gm-C filter's unity-gain loop | at least 60 deg | 64.74 deg | ff_cold | schematic (bias, squarer, filter); chain run | met |
 | startup_quiet | SD rises during and after a supply ramp with no input (count) | at most 0 | 0 | tt | chain, comparator extracted; chain run | met |
-| startup_assert | after the supply ramp, SD set after the burst starts | at most 150 ns | 116.08 ns | ss_hot | chain, comparator extracted; chain run | met |
-| model_agreement | model assert level against the whole transistor chain, code 8 and hysteresis code 4 | at most 0.5 dB | 0.015599 dB | tt | model against the chain, comparator extracted; chain run | met |
-| no_chatter_hyst2 | extra SD transitions in 1,000 noisy ramp crossings at hysteresis code 2 (model) | at most 0 | 8 | ff_cold | model; chain run | missed (stretch) |
-| step_spacing | largest departure of a threshold step from the mean step | at most 0.2 dB | 0.0025605 dB | tt | chain, comparator extracted; chain run | met (stretch) |
+| startup_assert | after the supply ramp, SD set after the burst starts | at most 150 ns | 103.04 ns | ss_hot | chain, comparator extracted; chain run | met |
+| model_agreement | model assert level against the whole transistor chain, code 8 and hysteresis code 4 | at most 0.5 dB | 0.0156 dB | tt | model against the chain, comparator extracted; chain run | met |
+| no_chatter_hyst2 | extra SD transitions in 1,000 noisy ramp crossings at hysteresis code 2 (model) | at most 0 | 0 | tt | model; chain run | met (stretch) |
+| step_spacing | largest departure of a threshold step from the mean step | at most 0.2 dB | 0.003879 dB | tt | chain, comparator extracted; chain run | met (stretch) |
 | logic_bench | failures of the logic's self-checking bench and reset test | at most 0 | 0 | tt | decoder RTL and gates, Icarus; chain run | met |
 | logic_routed | routing and DRC violations after the stock OpenROAD flow | at most 0 | 0 | tt | decoder through the OpenROAD flow; chain run | met |
 | logic_slack_slow | worst slack at the slow corner with a 5% derate | at least 0 ns | 1.0067 ns | tt | decoder through the OpenROAD flow; chain run | met |
 | logic_slack_fast | worst slack at the fast corner with a 5% derate | at least 0 ns | 0.6863 ns | tt | decoder through the OpenROAD flow; chain run | met |
-| release_mismatch_c4 | SD still high 250 ns after a code-0 burst is removed, hysteresis code 4, each of 30 mismatch samples | at most 0 ns | 71.98 ns | tt sample 17 | chain, comparator extracted; chain run | missed |
-| release_mismatch_c7 | SD still high 250 ns after a code-0 burst is removed, hysteresis code 7, each of 30 mismatch samples | at most 0 ns | 450 ns | tt sample 2 | chain, comparator extracted; chain run | missed |
+| release_mismatch_c4 | SD still high 250 ns after a code-0 burst is removed, hysteresis code 4, each of 30 mismatch samples | at most 0 ns | 0 ns | tt sample 1 | chain, comparator extracted; chain run | met |
+| release_mismatch_c7 | SD still high 250 ns after a code-0 burst is removed, hysteresis code 7, each of 30 mismatch samples | at most 0 ns | 450 ns | tt sample 1 | chain, comparator extracted; chain run | missed |
 | release_set_c4 | the code-0 burst at hysteresis code 4 sets SD (so that its release is tested), each sample | at least 1 | 1 | tt sample 1 | chain, comparator extracted; chain run | met |
 | release_set_c7 | the code-0 burst at hysteresis code 7 sets SD (so that its release is tested), each sample | at least 1 | 1 | tt sample 1 | chain, comparator extracted; chain run | met |
 | supply_step_quiet | SD rises on 100 mV supply steps in 10 ns with no input (count) | at most 0 | 0 | tt | chain, comparator extracted; chain run | met |
 | supply_step_set | the burst during the supply steps sets SD | at least 1 | 1 | tt | chain, comparator extracted; chain run | met |
 | supply_step_hold | time SD is low during supply steps while a burst at 1.5 times the code-0 level lasts | at most 0 ns | 0 ns | tt | chain, comparator extracted; chain run | met |
-| hyst_mean_step_min | smallest mean widening of the loop per code step, code 0 to code 7, over threshold codes 0, 8 and 15 | at least 1.4 mV | 1.538 mV | ff_cold | chain, comparator extracted; chain run | met |
+| hyst_mean_step_min | smallest mean widening of the loop per code step, code 0 to code 7, over threshold codes 0, 8 and 15 | at least 1.4 mV | 1.547 mV | ff_cold | chain, comparator extracted; chain run | met |
 | hyst_mean_step_max | largest mean widening of the loop per code step, code 0 to code 7, over threshold codes 0, 8 and 15 | at most 2.6 mV | 2.525 mV | ss_hot | chain, comparator extracted; chain run | met |
 | cgm_startup_settled | preamp tail gate 5 us after the constant-gm cell is released from zero current, vdd and iref steady | at most 2 mV | 0.0001 mV | ss_cold | chain, comparator extracted; chain run | met |
-| cgm_startup_time | preamp tail gate 2 us after the constant-gm cell is released from zero current: within 5 mV of its operating point | at most 5 mV | 0.2637 mV | ss_hot | chain, comparator extracted; chain run | met |
+| cgm_startup_time | preamp tail gate 2 us after the constant-gm cell is released from zero current: within 5 mV of its operating point | at most 5 mV | 0.7755 mV | ss_hot | chain, comparator extracted; chain run | met |
 | vr_startup_settled | Is sink gate 5 us after the Vgs/R cell is released from zero current, vdd and iref steady | at most 2 mV | 0.0003 mV | ss_hot | chain, comparator extracted; chain run | met |
-| vr_startup_time | Is sink gate 2 us after the Vgs/R cell is released from zero current: within 5 mV of its operating point | at most 5 mV | 0.0004 mV | ss_hot | chain, comparator extracted; chain run | met |
-| cmp_step_dev | largest departure of any hysteresis code step (code 0 to 7) from 2 mV, at the comparator's input, static loop, comparator alone and extracted | at most 0.6 mV | 0.539 mV | ss_hot | comparator extracted (alone, bias block as fixture); comparator run | met |
+| vr_startup_time | Is sink gate 2 us after the Vgs/R cell is released from zero current: within 5 mV of its operating point | at most 5 mV | 0.006 mV | ss_hot | chain, comparator extracted; chain run | met |
+| cmp_step_dev | largest departure of any hysteresis code step (code 0 to 7) from 2 mV, at the comparator's input, static loop, comparator alone and extracted | at most 0.6 mV | 0.5413 mV | ss_hot | comparator extracted (alone, bias block as fixture); comparator run | met |
 
 Drift goals (chain, comparator extracted; chain run): the assert level at codes 0, 8 and
 15 at each corner over its value at tt, the worst either way.
 
 | goal | figure | status |
 |---|---|---|
-| assert_c0_drift_up | 1.2019 (at most 1.3335) | pass |
-| assert_c0_drift_down | 1.2082 (at most 1.3335) | pass |
-| assert_c8_drift_up | 1.1326 (at most 1.3335) | pass |
-| assert_c8_drift_down | 1.1618 (at most 1.3335) | pass |
-| assert_c15_drift_up | 1.1437 (at most 1.3335) | pass |
-| assert_c15_drift_down | 1.1525 (at most 1.3335) | pass |
+| assert_c0_drift_up | 1.2036 (at most 1.3335) | pass |
+| assert_c0_drift_down | 1.2037 (at most 1.3335) | pass |
+| assert_c8_drift_up | 1.1328 (at most 1.3335) | pass |
+| assert_c8_drift_down | 1.161 (at most 1.3335) | pass |
+| assert_c15_drift_up | 1.1467 (at most 1.3335) | pass |
+| assert_c15_drift_down | 1.1534 (at most 1.3335) | pass |
 
 ## Assert level against threshold code (chain, comparator extracted; chain run)
 
@@ -106,22 +109,22 @@ Hysteresis code 4, no mismatch; peak differential at the pins, mV.
 
 | code | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
-| 0 | 39.19 | 47.11 | 32.44 | 34.16 |
-| 1 | 43.15 | 51.21 | 36.12 | 37.93 |
-| 2 | 47.50 | 55.75 | 39.96 | 42.02 |
-| 3 | 52.28 | 60.80 | 44.27 | 46.54 |
-| 4 | 57.54 | 66.40 | 49.00 | 51.44 |
-| 5 | 63.33 | 72.62 | 54.07 | 56.80 |
-| 6 | 69.70 | 79.54 | 59.75 | 62.74 |
-| 7 | 76.71 | 87.17 | 65.95 | 69.19 |
-| 8 | 84.42 | 95.61 | 72.66 | 76.28 |
-| 9 | 92.90 | 105.00 | 80.16 | 84.15 |
-| 10 | 102.23 | 115.33 | 88.33 | 92.68 |
-| 11 | 112.50 | 126.69 | 97.23 | 102.08 |
-| 12 | 123.80 | 139.37 | 107.19 | 112.55 |
-| 13 | 136.22 | 153.63 | 118.03 | 123.90 |
-| 14 | 149.90 | 170.11 | 129.88 | 136.41 |
-| 15 | 165.00 | 188.71 | 143.17 | 150.39 |
+| 0 | 39.52 | 47.56 | 32.83 | 34.38 |
+| 1 | 43.44 | 51.63 | 36.46 | 38.13 |
+| 2 | 47.77 | 56.13 | 40.28 | 42.20 |
+| 3 | 52.52 | 61.14 | 44.57 | 46.71 |
+| 4 | 57.76 | 66.71 | 49.26 | 51.59 |
+| 5 | 63.53 | 72.89 | 54.31 | 56.93 |
+| 6 | 69.87 | 79.77 | 59.96 | 62.86 |
+| 7 | 76.85 | 87.37 | 66.13 | 69.30 |
+| 8 | 84.54 | 95.77 | 72.82 | 76.36 |
+| 9 | 93.00 | 105.12 | 80.29 | 84.22 |
+| 10 | 102.30 | 115.40 | 88.42 | 92.73 |
+| 11 | 112.54 | 126.70 | 97.28 | 102.10 |
+| 12 | 123.78 | 139.31 | 107.19 | 112.54 |
+| 13 | 136.15 | 153.56 | 117.95 | 123.84 |
+| 14 | 149.76 | 170.14 | 129.67 | 136.28 |
+| 15 | 164.72 | 188.88 | 142.81 | 150.19 |
 
 ### At hysteresis codes 0, 4 and 7
 
@@ -130,10 +133,10 @@ and the hysteresis code moves the assert level, most at low threshold codes.
 
 | corner | upper threshold, hyst 0 / 4 / 7 (mV) | code 0 (mV) | code 8 (mV) | code 15 (mV) |
 |---|---|---|---|---|
-| tt | 0.12 / 3.92 / 6.87 | 34.99 / 39.19 / 42.16 | 82.60 / 84.42 / 85.79 | 164.15 / 165.00 / 165.65 |
-| ss_hot | 0.04 / 4.97 / 8.69 | 40.91 / 47.11 / 51.36 | 92.75 / 95.61 / 97.71 | 187.22 / 188.71 / 189.83 |
-| ss_cold | 0.28 / 4.81 / 8.24 | 27.48 / 32.44 / 35.87 | 70.63 / 72.66 / 74.17 | 142.22 / 143.17 / 143.89 |
-| ff_cold | 0.14 / 3.06 / 5.39 | 31.25 / 34.16 / 36.30 | 75.06 / 76.28 / 77.23 | 149.83 / 150.39 / 150.84 |
+| tt | 0.51 / 4.37 / 7.32 | 35.30 / 39.52 / 42.46 | 82.70 / 84.54 / 85.91 | 163.87 / 164.72 / 165.37 |
+| ss_hot | 0.61 / 5.54 / 9.28 | 41.44 / 47.56 / 51.79 | 92.92 / 95.77 / 97.87 | 187.38 / 188.88 / 190.01 |
+| ss_cold | 0.75 / 5.28 / 8.71 | 27.91 / 32.83 / 36.22 | 70.79 / 72.82 / 74.32 | 141.87 / 142.81 / 143.52 |
+| ff_cold | 0.40 / 3.42 / 5.76 | 31.40 / 34.38 / 36.53 | 75.11 / 76.36 / 77.32 | 149.61 / 150.19 / 150.63 |
 
 Each level cell is hysteresis code 0 / 4 / 7.
 
@@ -147,14 +150,14 @@ common modes.
 
 | code | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
-| 0 | 0.05 | 0.05 | 0.07 | 0.04 |
-| 1 | 1.97 | 2.49 | 2.30 | 1.55 |
-| 2 | 3.95 | 4.98 | 4.60 | 3.14 |
-| 3 | 5.93 | 7.48 | 6.90 | 4.72 |
-| 4 | 7.92 | 9.97 | 9.19 | 6.32 |
-| 5 | 9.90 | 12.47 | 11.49 | 7.91 |
-| 6 | 11.89 | 14.97 | 13.81 | 9.50 |
-| 7 | 13.89 | 17.48 | 16.13 | 11.10 |
+| 0 | 0.90 | 1.16 | 0.96 | 0.71 |
+| 1 | 2.89 | 3.65 | 3.25 | 2.30 |
+| 2 | 4.87 | 6.14 | 5.54 | 3.88 |
+| 3 | 6.85 | 8.64 | 7.84 | 5.48 |
+| 4 | 8.84 | 11.13 | 10.14 | 7.07 |
+| 5 | 10.82 | 13.63 | 12.45 | 8.66 |
+| 6 | 12.81 | 16.14 | 14.76 | 10.25 |
+| 7 | 14.81 | 18.65 | 17.09 | 11.85 |
 
 ## The behavioural model (model from block runs; chain run)
 
@@ -166,10 +169,10 @@ spectrum, so its noise and sigma figures are **estimates**.
 
 | corner | err (dB, model over chain) | model assert code 0 / 8 / 15 (mV) | chain code 8 (mV) | tau (ns) | gain (1/V) | extra SD transitions (codes 0 / 8 / 15) | ripple, estimate (mV rms) |
 |---|---|---|---|---|---|---|---|
-| tt | +0.016 | 38.96 / 84.32 / 164.90 | 84.17 | 25.40 | 12.11 | 0 / 0 / 0 | 0.57 |
-| ss_hot | +0.007 | 46.56 / 95.47 / 188.37 | 95.39 | 33.61 | 9.00 | 0 / 0 / 0 | 0.60 |
-| ss_cold | +0.013 | 32.23 / 72.59 / 142.89 | 72.49 | 24.54 | 14.92 | 0 / 0 / 0 | 0.49 |
-| ff_cold | -0.007 | 34.05 / 76.31 / 150.39 | 76.37 | 18.61 | 15.39 | 8 / 0 / 0 | 0.56 |
+| tt | +0.016 | 39.30 / 84.47 / 164.73 | 84.32 | 21.79 | 12.10 | 0 / 0 / 0 | 0.54 |
+| ss_hot | +0.007 | 47.07 / 95.75 / 188.33 | 95.67 | 28.84 | 8.99 | 0 / 0 / 0 | 0.58 |
+| ss_cold | +0.013 | 32.65 / 72.82 / 142.78 | 72.72 | 20.67 | 14.88 | 0 / 0 / 0 | 0.48 |
+| ff_cold | -0.007 | 34.28 / 76.38 / 150.24 | 76.43 | 15.95 | 15.40 | 0 / 0 / 0 | 0.52 |
 
 The model's assert and deassert histograms from those ramps: records/model_hist.md and
 records/model_hist.png (`make model-hist`).
@@ -185,21 +188,21 @@ the lower one. Timing at every corner is in the rows sd_assert and sd_deassert a
 
 ## Area
 
-The comparator is drawn: 5133 um2 (the comparator run's figure; layout below). The
+The comparator is drawn: 5250 um2 (the comparator run's figure; layout below). The
 other blocks are not drawn; their areas are **estimates**: the transistor and resistor
 area in each block's netlist (W x L) times the drawn comparator's ratio of cell area to
-transistor and resistor area (3.51), plus 1.2 times each MIM capacitor's plate;
+transistor and resistor area (3.55), plus 1.2 times each MIM capacitor's plate;
 the decoder's is its cells' area from synthesis divided by a 0.6 placement density.
 
 | block | transistors and resistors (um2) | MIM plates (um2) | area (um2) | source |
 |---|---|---|---|---|
-| comparator | 1463 | 0 | 5133 | drawn and extracted |
-| squarer | 1256 | 2964 | 7965 | estimate |
-| gmc_filter | 296 | 841 | 2048 | estimate |
-| thr_string | 564 | 502 | 2580 | estimate |
-| bias | 2032 | 729 | 8006 | estimate |
+| comparator | 1479 | 0 | 5250 | drawn and extracted |
+| squarer | 3082 | 2964 | 14498 | estimate |
+| gmc_filter | 304 | 841 | 2088 | estimate |
+| thr_string | 2208 | 502 | 8439 | estimate |
+| bias | 2176 | 2443 | 10656 | estimate |
 | thr_decoder | 210 (cells) | 0 | 350 | estimate |
-| all | | | 26083 | estimate (comparator drawn) |
+| all | | | 41282 | estimate (comparator drawn) |
 
 ![comparator layout](comparator_layout.png)
 

@@ -13,13 +13,13 @@ named bench on that commit.
 |---|---|---|---|
 | D1 | `zero` above the OTA and comparator input range with pfet_01v8 loads | pfet_01v8_lvt loads in the filter OTA and the preamp, and for stage 2; nfet_01v8_lvt pairs with body tied to source | levels prints each pair's headroom (Vds - Vdsat of the diode-side input device at zero + 50 mV) at every corner; sd_burst edges = 2 at every corner (spec run, README) |
 | D2 | SD rises at every power-up | Cf from filt to vdd; the starved stage 2 is held at "no signal" by a long pull-up (comparator XPU); Cv also returned to vdd (R2); a power-on hold: the bias block's timer (2 pF discharged by one 1 uA unit) ties vth to vss for ~2-3 us after the ramp (thr_string XHD), since the input's common-mode ramp and the constant-gm start-up disturb vb and collapse zero and sq for ~0.5 us (docs/failures.md items 33 and 34) | powerup from every node at 0 V: false_sd = 0 and t_assert 56.3-103.0 ns at the four corners (spec run) |
-| D3 | No bench runs the chain with mismatch | quiet_mc: the whole chain, code 0, 30 fixed-seed samples; the levels bench under mismatch as a record | quiet_mismatch (SD low in each of 30 samples) and the quiet_margin stretch row (spec run); records/mismatch.md (`make mismatch-record` on commit bfc7387): the code-0 and code-8 assert levels over the 30 seeds, sigma 6.19 mV (1.50 dB) and 4.46 mV (0.46 dB) |
-| D4 | A filter-level sigma under 1 mV is out of reach | squarer devices W*L = 100 um2, L = 0.5 um; RL/RL' w = 2 um; the zero level's sigma by device in records/zero_sigma.md | zero-level sigma 4.61 mV at the filter (records/zero_sigma.md); quiet_mc margin sigma 4.99 mV at tt (30 samples, spec run) against the plan's ~4 mV |
+| D3 | No bench runs the chain with mismatch | quiet_mc: the whole chain, code 0, 30 fixed-seed samples; the levels bench under mismatch as a record | quiet_mismatch (SD low in each of 30 samples) and the quiet_margin stretch row, +1.47 mV (spec run); records/mismatch.md (`make mismatch-record` on 6100dc1's design): the code-0 and code-8 assert levels over the 30 seeds, sigma 5.21 mV (1.18 dB) and 4.37 mV (0.45 dB) |
+| D4 | A filter-level sigma under 1 mV is out of reach | squarer devices W*L = 100 um2, L = 0.5 um; RL/RL' w = 2 um; the replica as four copies of the pair; the zero level's sigma by device in records/zero_sigma.md | zero-level sigma 3.90 mV at the filter, two thirds of it M1/M2 (records/zero_sigma.md, on 6100dc1's design); quiet_mc margin sigma 4.23 mV at tt (30 samples, spec run) against the plan's ~4 mV |
 | D5 | 18 mV at the lowest level not reachable with RL*I0 = 0.33 V | first cut RL*I0 = 0.43 V, I0 = 13 uA; now I0 15.8 uA from the constant-gm cell; coupling 0.87 (0.93 not reached, docs/failures.md item 2) | filter_at_lowest 19.29 mV, assert level 39.52 mV at code 0, square-law error 0.29 dB at tt (spec run) |
 | D6 | Holding the assert level over temperature pushes the code-15 point out of range | partial tracking: the squarer's Id from the constant-gm cell (I0 ~ T/R) and Is from a Vgs/R cell (taps ~ Vgs), so the level goes as sqrt(Vgs*n*UT); input pairs that work from ~0.55 V | spec run: drift goals 1.204 / 1.204 (code 0), 1.133 / 1.161 (code 8), 1.147 / 1.153 (code 15) up / down; code-15 point 0.624 V at ss_hot with the filter tail 24 mV from triode, 96 mV for the filter input device at ss_cold (README, Levels) |
-| D7 | A tracking branch set by iref*R makes assert level and hysteresis follow R | the taps' current is Vgs/RV and I0 goes as 1/R, so the resistors cancel in the level (Rtap/RV, RL/R); the DAC unit stays a fixed copy of iref, so the hysteresis step goes as R | crossings: every binding row met at ff_hot_lv, ss_cold_hv, ff_cold_rhigh and ss_hot_rlow, drift 0.823-1.259, hyst steps 1.79-2.19 mV, cmp_step_dev at most 0.23 mV |
+| D7 | A tracking branch set by iref*R makes assert level and hysteresis follow R | the taps' current is Vgs/RV and I0 goes as 1/R, so the resistors cancel in the level (Rtap/RV, RL/R); the DAC unit stays a fixed copy of iref, so the hysteresis step goes as R | crossings (records/crossings.md, on 6100dc1's design): every binding row met at ff_hot_lv, ss_cold_hv, ff_cold_rhigh and ss_hot_rlow, drift 0.826-1.257, hyst steps 1.82-2.19 mV, cmp_step_dev at most 0.16 mV |
 | D8 | The hysteresis step breaks 2 +- 0.6 mV with a fixed-iref tail | preamp pair in weak/moderate inversion on a constant-gm tail (K = 8, res_high_po), DAC unit a fixed copy of iref (8 nb units in series) | hyst step_min / step_max 1.509-2.541 mV and the mean-step rows at every corner (spec run); cmp_step_dev 0.047-0.541 mV, static loop, comparator alone and extracted (comparator run); the planted hysteresis fault is caught by cmp_step_dev (L11); start-up: cgm_start (R3) and powerup |
-| D9 | Kickback on the high-impedance vth can make SD chatter on a slow crossing | Cv = 1 pF cap_mim_m3_1 on vth (returned to vdd, R2); TGs of lvt devices, L = 0.5; a fixed half unit of hysteresis current on th, so that hysteresis code 0 regenerates (design/comparator.spice, DAC) | hyst and cmp_offset drive vth through the real decoder, string and taps; records/slow_ramps.md (make slow-ramps on ec0c04b): the whole chain, comparator extracted, ramps at ~1-2 mV/us at the filter (at least 26 tau a 2 mV step) at ss_hot and ff_cold, threshold codes 8 and 0: one rise and one fall at hysteresis codes 1 and 2 in all 8 runs; at code 0 one extra 2.6-4.8 ns SD pulse in 3 of 4 runs, from SD dwelling near vdd/2 and a 0.1 mV disturbance, not kickback beyond the loop (listed in signoff/pending, slow_ramps_hyst0); these runs predate the half unit, which gives code 0 a static loop of 0.89-0.92 mV at tt and 0.70-1.17 mV over the four corners (cmp_hyst, c946447; docs/failures.md item 32) |
+| D9 | Kickback on the high-impedance vth can make SD chatter on a slow crossing | Cv = 1 pF cap_mim_m3_1 on vth (returned to vdd, R2); TGs of lvt devices, L = 0.5; a fixed half unit of hysteresis current on th, so that hysteresis code 0 regenerates (design/comparator.spice, DAC; docs/failures.md items 30, 32 and 38) | hyst and cmp_offset drive vth through the real decoder, string and taps; records/slow_ramps.md (make slow-ramps on 6100dc1): the whole chain, comparator extracted, ramps at ~1-2 mV/us at the filter (at least 34 tau a 2 mV step) at ss_hot and ff_cold, threshold codes 8 and 0: one rise and one fall at hysteresis codes 0, 1 and 2 in all 12 runs (before the half unit, code 0 gave an extra 2.6-4.8 ns pulse in 3 of 4 runs, make slow-ramps on ec0c04b) |
 | D10 | The flow's slack rows would time nothing on an unclocked decoder | flow/logic_flow.sh: the simulated gate netlist through the kit's stock OpenROAD flow (sky130hd) with slow and fast Liberty and KLayout DRC; flow/thr_decoder.sdc sets a 10 ns virtual clock, input and output delays, a buf_2 driver and 10 fF of tap gate and wire on each output, and a 5 % early and late derate; flow/flow_report.py fails on a missing report, an unread line, no constrained path or an infinite slack, a missing derate, or a routed netlist that is not the simulated one (tests/test_flow_report.py) | logic_flow on commit 2d3f454: 0 violations, worst slack 1.007 ns slow and 0.686 ns fast (both hold; setup 4.78 and 5.60 ns); with the port delays taken out of the SDC (not committed) the script failed on an infinite slack |
 | R1 | SD can stay high for ever after the signal is lost (code 0, hysteresis code 7, mismatch) | quiet_mc sets SD with a burst and removes it, at hysteresis codes 4 and 7, in each of 30 samples (rows release_mismatch_c4/c7, release_set_c4/c7); attempts on the zero level's sigma and the release (docs/failures.md items 19, 24, 27, 33-37) | held: code 4 clears in 30 of 30 and 3 of 30 stay set at code 7 (spec run); release_mismatch_c7 out of reach after four attempts (best 1 of 30), listed in signoff/pending |
 | R2 | A supply dip raises SD with no signal | Cv returned to vdd (returning it to `zero`, as suggested, was not enough) | held, fixed: supply_step (steps both ways, with and without signal) rows supply_step_quiet/set/hold met at every corner; powerup (spec run) |
