@@ -261,10 +261,11 @@ and the SKY130 kit under `$PDK_ROOT`, and the `signoff` command.
 
 `bash .ci/run` is what CI runs. It installs what is missing, runs `make test`, prints
 `signoff/pending`, and runs `signoff run` on each configuration in `signoff/`. The CI run on a
-clean clone of commit a01c23c (CI=true, an empty HOME, `../shared` beside it) took 770 s (12.8
-minutes) and 74 CPU-minutes on this 8-core machine, against the 30 minutes aimed at; it ended
-SIGNOFF PASS for the comparator and SIGNOFF OPEN for the chain, exit 0. From its CPU time a
-2-core machine would take about 40 minutes (an estimate, not run).
+clean clone of commit 3e9e112 (CI=true, an empty HOME, `../shared` beside it) took 899 s (15.0
+minutes) and 89 CPU-minutes on this 8-core machine, against the 30 minutes aimed at; it ended
+SIGNOFF PASS for the comparator and SIGNOFF OPEN for the chain (only release_mismatch_c7 open,
+listed in `signoff/pending`), exit 0. From its CPU time a 2-core machine would take about 45
+minutes (an estimate, not run).
 
 ## Sign-off
 
