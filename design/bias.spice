@@ -229,7 +229,8 @@ Cw_isdum is_dum vss 5f
 * while it is) ----
 * Ch from hold to vdd lifts hold with vdd; one nb unit (1 uA of iref) discharges it at 0.5 V/us
 * once iref flows, so the string's pull-down (Vt ~0.6 V) lets go (vdd - 0.6 V) x Ch / 1 uA =
-* 2.0 us (1.62 V) to 2.8 us (1.98 V) after iref starts: past the ~1.3 us that zero, sq and filt
+* 2.0 us (1.62 V) to 2.8 us (1.98 V) after iref starts (an estimate; powerup at tt: hold passes
+* 0.6 V 2.9 us into the run, iref ramping from 0 with vdd over the first 1 us): past the ~1.3 us that zero, sq and filt
 * take to recover at ss_cold from the power-up disturbance of vb (docs/failures.md), well before
 * a signal needs SD. In steady state hold sits at vss (the unit in triode): no static current.
 * A supply that drops to 0 V leaves Ch charged to at most a diode drop (hold is clamped by the

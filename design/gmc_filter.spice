@@ -3,10 +3,11 @@
 * What it does: a five-transistor OTA wired as a unity-gain follower (the top ties fb to out)
 * with Cf from out to vdd. It averages the squarer's sq into filt with tau = Cf/gm1. Cf returns
 * to vdd (D2): unpowered, out starts at vdd, above `zero`, i.e. "no signal".
-* Tail of 10 units (10 uA; it was 8, and 4 before that): with 8, tau ~38 ns at ss_hot (unity-gain
-* 4.17 MHz, filter_loop), against ~58 ns
-* with 4 units, for the assert time at hot (L5); the mirror pole moves up with the current, so the
-* phase margin holds (71 deg at ss_hot). The figures below the ports are from the 4-unit tail.
+* Tail of 10 units (10 uA; 8 before, 4 in the first cut): tau 21.8 ns at tt and 28.8 ns at ss_hot
+* (model_agree's fit; ~58 ns at ss_hot with 4 units), for the assert time at hot (L5); the mirror
+* pole moves up with the current, so the phase margin holds: 64.7-69.9 deg at the four corners
+* (filter_loop; both in the spec run on commit 214de87). The figures below the ports are from
+* the 4-unit tail.
 * Input pair: nfet_01v8_lvt, each with its body tied to its source (the common tail) in an
 * isolated p-well over deep n-well (D1, D6), so no body effect: the pair works from ~0.55 V up
 * to zero + 50 mV at every corner. Load: pfet_01v8_lvt mirror (D1). Tail: ten bias-block unit

@@ -58,7 +58,8 @@ XM3 vb vb vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=104 nf=2 ad=15.08 as=30.16 pd=
 * at M1's current density, Vds and RL drop, so `zero` tracks sq at no signal as one copy did. The
 * replica's Vt error reaches `zero` as RL'*gm*dVt; four copies in parallel have 4x gm on RL'/4
 * (the same gain) and average four draws: their share of the zero level's variance is a quarter
-* (37 % of it with one copy, records/zero_sigma.md). Cost: 3 x I0 = 47 uA more supply, free of the
+* (37 % of it with one copy, make zero-sigma on 64f47f4; 13 % with four, records/zero_sigma.md on
+* 6100dc1's design). Cost: 3 x I0 = 47 uA more supply, free of the
 * 3 pF input budget (the replica's gates sit on vb, not on the input). The string's Is is four
 * times the dummy's on sq (the bias block), so each RL' copy carries I0 + Is as RL does.
 XM4a zero vb vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=200 nf=2 ad=29 as=58 pd=200.58 ps=401.16

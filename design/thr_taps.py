@@ -22,11 +22,10 @@ TRANSFER = [(13.86, 2.503), (19.80, 4.925), (26.74, 8.836), (35.65, 15.595), (47
 A_LOWEST_MV = 39.3      # code 0 assert level: under the 40 mV limit with 0.15 dB to spare
 A_HIGHEST_MV = 165.0    # code 15 assert level: over the 160 mV limit with 0.27 dB to spare
 H_UP_MV = 4.015         # comparator upper threshold at hysteresis code 4, from the same run
-IS_PER_STRAND_UA = 1.892  # is_str of the bias block is 4 x Is (Vgs/R, 1.892 uA at tt), as simulated
+IS_UA = 1.892           # Is (Vgs/R) as simulated at tt; is_str of the bias block is STRANDS x Is
 STRANDS = 4             # `zero` is four replica copies on RL/4, so the string carries 4 x Is: each
                         # segment is four parallel w = 1 strands of the length that Is alone needs
                         # (R/4 with the same res_high_po geometry, so the same corners and tempco)
-IS_UA = IS_PER_STRAND_UA  # the lengths below are those of one strand at Is
 
 # res_high_po, w = 1 um, tt, 27 C: R(l) = R_END + R_PER_UM * l, from an ngspice operating point of
 # the kit's model at l = 10 and 100 um (3.628 k and 32.86 k).
@@ -91,14 +90,16 @@ def main():
     out.write("* on 4 pF (~120 ns) vth's tail after a burst held back the release of a marginal mismatch\n")
     out.write("* sample (quiet_mc, tt, sample 3: SD fell 365 ns after the burst on 4 pF, 315 ns on 1 pF).\n")
     out.write("XCv vth vdd sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4\n")
-    out.write("* Power-on hold: while the bias block's hold is high (a timer, ~2-3 us after the supply ramp)\n")
+    out.write("* Power-on hold: while the bias block's hold is high (a timer of ~3 us from power-up)\n")
     out.write("* XHD ties vth to vss, below filt whatever the chain does, so SD stays low. At power-up\n")
     out.write("* the input's common mode pours current through Cc and Rb into vb and the constant-gm\n")
     out.write("* start-up overdrives Id: zero and sq fall near 0 V for ~0.5 us and vth and filt recover\n")
-    out.write("* at different rates (docs/failures.md). Released, vth rises to its tap through the tap\n")
-    out.write("* resistance and the gate onto Cv (~0.1-0.4 us), from below: the no-signal side. W/L = 4\n")
-    out.write("* holds vth near 0.1 V against the ~35 uA that the selected tap then gives; off (hold at vss)\n")
-    out.write("* it leaks picoamperes into vth.\n")
+    out.write("* at different rates (docs/failures.md). W/L = 4 holds vth at 0.05-0.15 V while hold is\n")
+    out.write("* above ~1 V, against the selected tap's current (the chain draws ~40-50 uA more then); as\n")
+    out.write("* hold falls to its threshold the switch lets go gradually, and vth comes back to its tap\n")
+    out.write("* from below, the no-signal side, within 1 mV 0.6 us after hold passes 0.6 V (powerup, tt:\n")
+    out.write("* hold at 0.6 V 2.9 us into the run; a probe of the bench's own deck on commit 3e9e112).\n")
+    out.write("* Off (hold at vss) it leaks into vth only subthreshold current (an estimate, not simulated).\n")
     out.write("XHD vth hold vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58\n")
     out.write("* Estimated wire loads (until drawn): 1 fF on each tap, 5 fF on vth.\n")
     for k in range(15):

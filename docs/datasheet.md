@@ -16,8 +16,9 @@ linear signal at the first gain stage exceeds an assert level set by a 4-bit cod
 3-bit code (2 mV a step at the comparator's input). Squarer, gm-C filter, threshold string
 with tap decoder, bias block, and a three-stage comparator with internal hysteresis.
 Hysteresis code 0 keeps a fixed half step of loop, so the comparator regenerates at every
-code. After power-up SD is held low for ~2-3 us from when iref flows (a timer in the bias
-block ties the selected tap to vss), while the squarer's bias settles from the supply ramp.
+code. After power-up SD is held low for about 3 us (a timer in the bias block, run from
+iref, ties the selected tap to vss; the tap is back 3.5 us into the powerup bench at tt),
+while the squarer's bias settles from the supply ramp.
 
 ## Pins
 
