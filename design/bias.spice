@@ -141,11 +141,12 @@ XM2f pg ng ns ns sky130_fd_pr__nfet_01v8_lvt L=1 W=16 nf=1 ad=4.64 as=4.64 pd=32
 XM2g pg ng ns ns sky130_fd_pr__nfet_01v8_lvt L=1 W=16 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 XM2h pg ng ns ns sky130_fd_pr__nfet_01v8_lvt L=1 W=16 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 * R: sets gm1 = m*ln(K)/R; the hysteresis step is 2*Iu/gm1 = 2*Iu*R/(m*ln K), so R is chosen for
-* 2.0 mV per code at tt with Iu ~ 0.115 uA (4 x ~25 kohm, res_high_po w=1, layout-friendly).
-XR1 ns nr1 vss sky130_fd_pr__res_high_po w=1 l=77
-XR2 nr1 nr2 vss sky130_fd_pr__res_high_po w=1 l=77
-XR3 nr2 nr3 vss sky130_fd_pr__res_high_po w=1 l=77
-XR4 nr3 vss vss sky130_fd_pr__res_high_po w=1 l=77
+* 2.0 mV per code at tt with Iu ~ 0.115 uA: 4 x 24.8 kohm at the kit width 1.41 um, whose own model
+* is what extraction gives (l = 106.7, the value that w = 1, l = 77 had under the generic model).
+XR1 ns nr1 vss sky130_fd_pr__res_high_po_1p41 l=106.7
+XR2 nr1 nr2 vss sky130_fd_pr__res_high_po_1p41 l=106.7
+XR3 nr2 nr3 vss sky130_fd_pr__res_high_po_1p41 l=106.7
+XR4 nr3 vss vss sky130_fd_pr__res_high_po_1p41 l=106.7
 * pfet_01v8_lvt mirror, L=4 (VSD differs by ~0.7 V between the branches), Vsg ~ 0.6 V keeps
 * M2's drain at ~1 V even at 1.62 V.
 XP1 ng pg vdd vdd sky130_fd_pr__pfet_01v8_lvt L=4 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -186,10 +187,12 @@ XMSU pg su ng vss sky130_fd_pr__nfet_01v8 L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 p
 XMV1a vx nvr vss vss sky130_fd_pr__nfet_01v8 L=2 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XMV1b vx nvr vss vss sky130_fd_pr__nfet_01v8 L=2 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XMV2 vp vx nvr nvr sky130_fd_pr__nfet_01v8_lvt L=2 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XRV1 nvr vr1 vss sky130_fd_pr__res_high_po w=1 l=215
-XRV2 vr1 vr2 vss sky130_fd_pr__res_high_po w=1 l=215
-XRV3 vr2 vr3 vss sky130_fd_pr__res_high_po w=1 l=215
-XRV4 vr3 vss vss sky130_fd_pr__res_high_po w=1 l=215
+* RV: 4 x 68.6 kohm at 1.41 um (l = 297, the generic w = 1, l = 215 value), the width of R, so
+* that the ratio R/RV holds over the resistor corners
+XRV1 nvr vr1 vss sky130_fd_pr__res_high_po_1p41 l=297
+XRV2 vr1 vr2 vss sky130_fd_pr__res_high_po_1p41 l=297
+XRV3 vr2 vr3 vss sky130_fd_pr__res_high_po_1p41 l=297
+XRV4 vr3 vss vss sky130_fd_pr__res_high_po_1p41 l=297
 XPV1 vx vp vdd vdd sky130_fd_pr__pfet_01v8_lvt L=1 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XPV2 vp vp vdd vdd sky130_fd_pr__pfet_01v8_lvt L=1 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XCV vx vss sky130_fd_pr__cap_mim_m3_1 w=38 l=38

@@ -23,6 +23,8 @@ SYMBOLS = {
     "nfet_01v8": FET_N, "nfet_01v8_lvt": FET_N, "nfet_03v3_nvt": FET_N,
     "pfet_01v8": FET_P, "pfet_01v8_lvt": FET_P, "pfet_01v8_hvt": FET_P,
     "res_high_po": [("r0", 0, 30), ("r1", 0, -30), ("b", -20, 0)],  # xschem lists M (bottom) first
+    **{f"res_high_po_{width}": [("r0", 0, 30), ("r1", 0, -30), ("b", -20, 0)]
+       for width in ("0p35", "0p69", "1p41", "2p85", "5p73")},
     "cap_mim_m3_1": [("c0", 0, -30), ("c1", 0, 30)],
     "res_generic_m1": [("r0", 0, 30), ("r1", 0, -30)],  # a metal strap, an R card of the kit's model
 }
@@ -135,6 +137,10 @@ def schematic(name, ports, header, devices, trailer):
                 props += [f"{key.upper() if key in 'lw' else key}={values[key]}" for key in keys]
             elif short == "res_generic_m1":
                 props += [f"W={values['w']}", f"L={values['l']}", "mult=1"]
+            elif short.startswith("res_high_po_"):
+                if "w" in values:
+                    raise ConvertError(f"{card}: {short} has its width in the model; give no w")
+                props += [f"L={values['l']}", f"mult={values.get('mult', '1')}"]
             elif short.startswith("res"):
                 props += [f"W={values['w']}", f"L={values['l']}", f"mult={values.get('mult', '1')}"]
             else:
