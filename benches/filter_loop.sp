@@ -13,7 +13,7 @@
 
 Vdd vdd 0 {vdd}
 Iref vdd iref 10u
-Xbias vdd 0 iref nb ncgm id_sq is_str is_dum hold bias
+Xbias vdd 0 iref nb ncgm id_sq is_str is_dum hold nh bias
 
 * squarer: vb = id_sq, sq = is_dum, zero = is_str
 Rinp inp 0 50

@@ -54,7 +54,7 @@ HEAD = """\
 .param vdd=1.8
 Vdd vdd 0 {{vdd}}
 Iref vdd iref 10u
-Xbias vdd 0 iref nb ncgm id_sq is_str is_dum hold bias
+Xbias vdd 0 iref nb ncgm id_sq is_str is_dum hold nh bias
 Vsq id_sq 0 0.55
 Vstr is_str 0 0.9
 Vdum is_dum 0 0.9
@@ -75,7 +75,7 @@ Rinp cm inp 50k
 Rinn ninn inn 5k
 Cinp inp vdd 1p
 Cinn inn vdd 1.7p
-Xcmp vdd 0 inp inn hyst0 hyst1 hyst2 nb ncgm out comparator
+Xcmp vdd 0 inp inn hyst0 hyst1 hyst2 nh ncgm out comparator
 * out drives one inverter gate in the chain
 Cout out 0 5f
 Ehalf hv 0 vdd 0 0.5

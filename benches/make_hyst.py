@@ -37,7 +37,7 @@ Ethr3 thr3 0 t3 0 {{vdd}}
 Ehyst0 hyst0 0 h0 0 {{vdd}}
 Ehyst1 hyst1 0 h1 0 {{vdd}}
 Ehyst2 hyst2 0 h2 0 {{vdd}}
-Xbias vdd 0 iref nb ncgm vb strbot sq hold bias
+Xbias vdd 0 iref nb ncgm vb strbot sq hold nh bias
 * the squarer at rest gives zero (its inputs held at common mode through 50 ohm)
 Vin0 sp 0 0.9
 Rsp sp inp 50
@@ -50,7 +50,7 @@ Vtri tri 0 PWL(0 {span}m {t0n}n {span}m {t1n}n -{span}m {t2n}n {span}m)
 Bfin fdrv 0 V = v(vth) + v(tri)
 Rfin fdrv fin 10k
 Xfilt vdd 0 fin filt nb filt gmc_filter
-Xcmp vdd 0 vth filt hyst0 hyst1 hyst2 nb ncgm sd comparator
+Xcmp vdd 0 vth filt hyst0 hyst1 hyst2 nh ncgm sd comparator
 Xload sd 0 0 vdd vdd sdb sky130_fd_sc_hd__inv_2
 * half the supply: the logic threshold at which SD is read
 Ehalf hv 0 vdd 0 0.5

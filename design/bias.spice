@@ -21,16 +21,19 @@
 *     a weak-inversion beta multiplier of nfet_01v8_lvt (the SAME device, length and current
 *     density as the preamp input pair, body tied to source), K = 8, res_high_po R. In weak
 *     inversion I_c*R = n*UT*ln(K) and gm(M1) = I_c/(n*UT) = ln(K)/R, so a pair device m = 5
-*     times M1 at the same density has gm1 = m*ln(K)/R over temperature and process; the
-*     hysteresis step 2*Iu/gm1 then goes as R (mean step 1.55-2.55 mV/code over the four
-*     corners, hyst bench, the README's spec run).
+*     times M1 at the same density has gm1 = m*ln(K)/R over temperature and process.
+*   - Makes `nh`, the gate of the comparator's hysteresis DAC units, from a copy of the Vgs/R
+*     cell's current, so the step 2*Iu/gm1 goes as Vgs*R/RV and not as R: with Iu a fixed copy
+*     of iref (nb) the step followed R's corners, 1.53-2.50 mV with R at 1.41 um (cmp_hyst,
+*     ss_hot and ff_cold, on commit 7bad3e4); from nh it is 1.84-2.22 mV at the four corners
+*     (cmp_hyst on the uncommitted tree on top of 7bad3e4; docs/failures.md).
 *     I_c (~0.9 uA at tt) is copied by a pfet_01v8_lvt into a cascoded nfet_01v8 diode, the
 *     tail unit: ncgm. The comparator's tail is 10 of these units.
 *   - Start-up (D8), part of the cell: a detector node su (1 uA pull-up from the iref mirror,
 *     4 tail-unit pull-down on ncgm) turns MSU on while the cell carries no current; MSU then
 *     pulls the pfet gate pg into M1's gate ng, and goes off once ncgm comes up.
 *
-* Ports: vdd vss iref nb ncgm id_sq is_str is_dum hold   (no extra pins)
+* Ports: vdd vss iref nb ncgm id_sq is_str is_dum hold nh
 *   iref   : 10 uA from the bench into the IP (the nb diode's drain)
 *   nb     : unit nfet mirror gate. UNIT = sky130_fd_pr__nfet_01v8 L=2 W=2 at 1 uA (the contract
 *            default, kept); 0.64 V at tt
@@ -40,6 +43,7 @@
 *   id_sq  : sourced 4 x I_c, 3.52 uA at tt into vb = 0.49 V
 *   is_str, is_dum : sunk 4 x Is and Is (Is = Vgs/RV, 1.89 uA at tt; the units sit at VDS ~ 0.4 V
 *            under their cascodes, 9 % below the 2.07 uA of the cell's own diode at 1.08 V)
+*   nh     : hysteresis DAC unit gate, two nb units carrying a copy of Vgs/RV (~1 uA each at tt)
 *   hold   : power-on hold, high for ~2-3 us after the supply ramp, then at vss (thr_string)
 *
 * Operating point, tt (1.8 V, 27 C), from block operating-point runs (outside the repository):
@@ -57,7 +61,7 @@
 * Wire loads: estimated, 1 fF on each internal net and 5 fF on each inter-block net this block
 * drives (plain C elements, until drawn).
 
-.subckt bias vdd vss iref nb ncgm id_sq is_str is_dum hold
+.subckt bias vdd vss iref nb ncgm id_sq is_str is_dum hold nh
 
 * ---- reference diode: 10 x unit on iref (10 uA, 1 uA per unit, Vgs ~ 0.6 V at tt) ----
 * Separate instances (no m=): each is one unit, the same as every mirror output unit.
@@ -196,6 +200,13 @@ XRV4 vr3 vss vss sky130_fd_pr__res_high_po_1p41 l=297
 XPV1 vx vp vdd vdd sky130_fd_pr__pfet_01v8_lvt L=1 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XPV2 vp vp vdd vdd sky130_fd_pr__pfet_01v8_lvt L=1 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XCV vx vss sky130_fd_pr__cap_mim_m3_1 w=38 l=38
+* hysteresis DAC gate nh: a copy of PV2 (the cell's I = Vgs/RV) into two nb units, so each unit
+* carries ~1 uA at tt, as on nb. The step 2*Iu/gm1 with gm1 = m*ln(K)/R then goes as Vgs*R/RV:
+* the resistors cancel, as they do in the taps, and the step follows the taps over corners.
+XPH nh vp vdd vdd sky130_fd_pr__pfet_01v8_lvt L=1 W=7.1 nf=1 ad=2.059 as=2.059 pd=14.78 ps=14.78
+XMH0 nh nh vss vss sky130_fd_pr__nfet_01v8 L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMH1 nh nh vss vss sky130_fd_pr__nfet_01v8 L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Cw_nh nh vss 5f
 * CV = 2.89 pF: with the string's eight sink units the gates on nvr grew by six units; at
 * 1.46 pF the loop rang after the powerup ramp at ff_cold (strbot swung 0.1-1.3 V)
 * start-up, as the constant-gm cell's: sv is pulled up by 1 uA from pid and pulled down by four

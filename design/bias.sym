@@ -7,7 +7,7 @@ G {}
 V {}
 S {}
 E {}
-B 4 -60 -10 60 190 {}
+B 4 -60 -10 60 210 {}
 T {bias} -55 -30 0 0 0.25 0.25 {}
 T {@name} -55 -50 0 0 0.2 0.2 {}
 B 5 -82.5 7.5 -77.5 12.5 {name=vdd dir=inout}
@@ -37,3 +37,6 @@ T {is_dum} -55 144 0 0 0.15 0.15 {}
 B 5 -82.5 167.5 -77.5 172.5 {name=hold dir=inout}
 L 7 -80 170 -60 170 {}
 T {hold} -55 164 0 0 0.15 0.15 {}
+B 5 -82.5 187.5 -77.5 192.5 {name=nh dir=inout}
+L 7 -80 190 -60 190 {}
+T {nh} -55 184 0 0 0.15 0.15 {}

@@ -9,7 +9,7 @@
 *     p-well), in weak/moderate inversion (IC ~ 0.25) at the density of the bias block's
 *     constant-gm device M1, so gm1 = 5*gm(M1) ~ ln(K)*5/R; tail = 10 tail units on ncgm
 *     (~9 uA at tt). pfet_01v8_lvt mirror load, diode on the inp side (d1), output d2 (inn
-*     side); a ~300 kohm res_high_po between d1 and d2 limits the gain (~25) and d2's excursion.
+*     side); a ~330 kohm res_high_po between d1 and d2 limits the gain (~25) and d2's excursion.
 *   Stage 2: common-source pfet_01v8_lvt on d2 whose nfet sink mirrors an identical replica pfet
 *     on d1, so the stage trips exactly at d2 = d1, the preamp's balance (~3 uA per branch).
 *   Stage 3: inverter to `out`; a second inverter makes outb, a third hh (out's polarity), for
@@ -21,7 +21,8 @@
 *   DAC: 1, 2, 4 unit sinks switched into the hysteresis pair's tail by hyst0..2. A unit is 8
 *     nb units (nfet_01v8 W=2 L=2) in series: a W=2 L=16 composite at 1/8 of a unit mirror's
 *     current (Iu ~ 0.115 uA at every corner; a single W=2 L=16 device was 1.48x off and moved
-*     +-12% over corners). Iu is a fixed copy of iref and gm1 ~ 1/R: step = 2*Iu/gm1 ~ R.
+*     +-12% over corners). Iu is a copy of the bias block's Vgs/RV (its pin nb is wired to the
+*     bias block's nh) and gm1 ~ 1/R, so step = 2*Iu/gm1 ~ Vgs*R/RV: the resistors cancel.
 *     A fixed half unit (8 in series, W=1 L=2) is always on into th through XSH (gate on vdd, a
 *     copy of the bit switches): with no Ih at code 0 the static loop was 0.055 mV (cmp_hyst,
 *     signoff sim signoff/comparator.toml, tt, on commit ae99f40), too little for the comparator
@@ -35,15 +36,15 @@
 * Ports: vdd vss inp inn hyst0 hyst1 hyst2 nb ncgm out   (no extra bias pins)
 *   inp, inn : inputs; work from zero + 50 mV down to ~0.65 V at ss_cold (see the report)
 *   hyst0..2 : static CMOS code pins, LSB first
-*   nb       : unit nfet mirror gate (bias block), feeds the DAC unit stacks
+*   nb       : DAC unit gate, wired to the bias block's nh (~1 uA per W=2 L=2 unit at tt)
 *   ncgm     : tail-unit gate from the constant-gm cell (bias block), ~0.9 uA per unit at tt
 *   out      : CMOS output, drives one sky130_fd_sc_hd__inv_2 gate
 * Operating point, tt (inputs 1.12 V, the cmp_hyst fixture, block run outside the repository):
 *   tail 9.1 uA, pair 4.55 uA/side at gm/Id 25.8, load Vsg 0.61 V (gm/Id 10.7), stage 2 ~3.3 uA
 *   per branch. Static loop, comparator alone and extracted (cmp_hyst bench, signoff sim
 *   signoff/comparator.toml cmp_hyst --corner C): see docs/failures.md and the report's table;
-*   code steps 1.5-2.6 mV over the four corners, set mostly by R (res corner), since Iu is a
-*   fixed copy of iref and gm1 ~ 1/R.
+*   code steps 1.84-2.22 mV over the four corners with the DAC on the bias block's nh (cmp_hyst
+*   on the tree that moved it there); 1.5-2.6 mV before, when Iu was a fixed copy of iref.
 * Wire loads: none here. The block is drawn (layout/comparator.tcl); its extracted netlist, with
 * the wiring capacitance, stands in for this one wherever the layout key is set.
 
@@ -85,14 +86,15 @@ XT9 t ncgm vss vss sky130_fd_pr__nfet_01v8 L=4 W=16 nf=1 ad=4.64 as=4.64 pd=32.5
 * set read 2.07 mV on the old sizes, 1.4x their estimate). The larger gates put ~0.8 pF on d1.
 XL1 d1 d1 vdd vdd sky130_fd_pr__pfet_01v8_lvt L=3 W=24 nf=1 ad=6.96 as=6.96 pd=48.58 ps=48.58
 XL2 d2 d1 vdd vdd sky130_fd_pr__pfet_01v8_lvt L=3 W=24 nf=1 ad=6.96 as=6.96 pd=48.58 ps=48.58
-* gain limiter: res_high_po between the load nodes, 4 x ~75 kohm = ~300 kohm. At the trip d2 = d1
+* gain limiter: res_high_po at the kit width 0.35 um between the load nodes, 4 x 82.9 kohm = 332 kohm
+* under the width's own model (the layout draws it as 8 x 37 um). At the trip d2 = d1
 * (stage 2 is matched to the load's Vsg) so it carries no current there and leaves the trip
 * points and loop width alone; it cuts the preamp gain to gm1*(R||rout) ~ 25 and, above all, the
 * resting excursion of d2 (0.33 V without it), which set most of the delay (77 ns -> ~17 ns).
-XRC1 d1 rc1 vss sky130_fd_pr__res_high_po w=0.35 l=74
-XRC2 rc1 rc2 vss sky130_fd_pr__res_high_po w=0.35 l=74
-XRC3 rc2 rc3 vss sky130_fd_pr__res_high_po w=0.35 l=74
-XRC4 rc3 d2 vss sky130_fd_pr__res_high_po w=0.35 l=74
+XRC1 d1 rc1 vss sky130_fd_pr__res_high_po_0p35 l=74
+XRC2 rc1 rc2 vss sky130_fd_pr__res_high_po_0p35 l=74
+XRC3 rc2 rc3 vss sky130_fd_pr__res_high_po_0p35 l=74
+XRC4 rc3 d2 vss sky130_fd_pr__res_high_po_0p35 l=74
 
 * ---- stage 2: common-source pfet on d2, its sink set by a replica on d1 (matched Vsg) ----
 * XP2a and its replica XP2r are the same small device (W=4 L=1: 18 fF of gate on d2 instead of

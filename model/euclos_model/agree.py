@@ -77,7 +77,7 @@ def taps_deck(env):
     """String, bias block and the squarer's replica (inputs quiet) at DC: the 16 tap drops."""
     vdd = float(env["SIGNOFF_VDD"])
     lines = [header(env, "tap voltages"), "Vdd vdd 0 {vdd}", "Iref vdd iref 10u",
-             "Xbias vdd 0 iref nb ncgm vb strbot sq hold bias", *QUIET_INPUTS,
+             "Xbias vdd 0 iref nb ncgm vb strbot sq hold nh bias", *QUIET_INPUTS,
              "Xsq vdd 0 inp inn vb sq zero squarer",
              f"Xstr vdd 0 zero strbot vth {SEL} hold thr_string", *code_pins(vdd, 0),
              ".control", "set noaskquit"]
@@ -102,7 +102,7 @@ def transfer_deck(env):
     vdd = float(env["SIGNOFF_VDD"])
     lo, hi = WINDOW_NS
     lines = [header(env, "squarer transfer into the filter"), ".param amp=0", "Vdd vdd 0 {vdd}",
-             "Iref vdd iref 10u", "Xbias vdd 0 iref nb ncgm vb strbot sq hold bias",
+             "Iref vdd iref 10u", "Xbias vdd 0 iref nb ncgm vb strbot sq hold nh bias",
              f"Bp srcp 0 V = 0.9 + 0.5*amp*sin(2*pi*{FREQ:g}*time)",
              f"Bn srcn 0 V = 0.9 - 0.5*amp*sin(2*pi*{FREQ:g}*time)",
              "Rsp srcp inp 50", "Rsn srcn inn 50",
@@ -124,7 +124,7 @@ def transfer_deck(env):
 
 def fixture(levels):
     """The bias block as a fixture: its squarer and string outputs end on sources at their levels."""
-    return ["Xbias vdd 0 iref nb ncgm fx_vb fx_strbot fx_sq fx_hold bias",
+    return ["Xbias vdd 0 iref nb ncgm fx_vb fx_strbot fx_sq fx_hold nh bias",
             f"Vfx_vb fx_vb 0 {levels['lvl_vb']:.6f}",
             f"Vfx_strbot fx_strbot 0 {levels['lvl_strbot']:.6f}",
             f"Vfx_sq fx_sq 0 {levels['lvl_sq']:.6f}"]
@@ -156,7 +156,7 @@ def comparator_deck(env, levels, cm_v, hyst=HYST):
              f"Vcm cm 0 {cm_v:.6f}",
              f"Ve cm ninn PWL(0 {-RAMP_MV}m 3u {-RAMP_MV}m {t1:g}u {RAMP_MV}m {t2:g}u {-RAMP_MV}m)",
              "Rinp cm inp 50k", "Rinn ninn inn 5k", "Cinp inp vdd 1p", "Cinn inn vdd 1.7p",
-             "Xcmp vdd 0 inp inn hyst0 hyst1 hyst2 nb ncgm sd comparator",
+             "Xcmp vdd 0 inp inn hyst0 hyst1 hyst2 nh ncgm sd comparator",
              "Xload sd 0 0 vdd vdd sdb sky130_fd_sc_hd__inv_2",
              ".control", "set noaskquit", f"tran 50n {t2:g}u 0 50n",
              "let e = v(cm) - v(ninn)",

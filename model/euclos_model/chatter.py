@@ -42,7 +42,7 @@ def noise_deck(env):
     """.noise at filt: the squarer with its loads and the filter, inputs quiet through 50 ohm."""
     vdd = float(env["SIGNOFF_VDD"])
     lines = [agree.header(env, "noise at the filter output"), "Vdd vdd 0 {vdd}", "Iref vdd iref 10u",
-             "Xbias vdd 0 iref nb ncgm vb strbot sq hold bias",
+             "Xbias vdd 0 iref nb ncgm vb strbot sq hold nh bias",
              "Vinp sp 0 DC 0.9 AC 1", "Vinn sn 0 0.9", "Rsp sp inp 50", "Rsn sn inn 50",
              "Xsq vdd 0 inp inn vb sq zero squarer", "Xfilt vdd 0 sq filt nb filt gmc_filter",
              f"Xstr vdd 0 zero strbot vth {agree.SEL} hold thr_string", *agree.code_pins(vdd, 8),
