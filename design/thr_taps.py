@@ -24,14 +24,15 @@ A_HIGHEST_MV = 165.0    # code 15 assert level: over the 160 mV limit with 0.27 
 H_UP_MV = 4.015         # comparator upper threshold at hysteresis code 4, from the same run
 IS_UA = 1.892           # Is (Vgs/R) as simulated at tt; is_str of the bias block is STRANDS x Is
 STRANDS = 4             # `zero` is four replica copies on RL/4, so the string carries 4 x Is: each
-                        # segment is four parallel w = 1 strands of the length that Is alone needs
+                        # segment is four parallel strands of the length that Is alone needs
                         # (R/4 with the same res_high_po geometry, so the same corners and tempco)
 
-# res_high_po, w = 1 um, tt, 27 C: R(l) = R_END + R_PER_UM * l, from an ngspice operating point of
-# the kit's model at l = 10 and 100 um (3.628 k and 32.86 k).
-W_UM = 1.0
-R_END = 380.0
-R_PER_UM = 324.8
+# res_high_po at the kit width 1.41 um, under that width's own model (what extraction gives), tt,
+# 27 C: R(l) = R_END + R_PER_UM * l, from an ngspice operating point of the model at l = 10 and
+# 100 um with 50 mV across (2.568 k and 23.26 k).
+MODEL = "sky130_fd_pr__res_high_po_1p41"
+R_END = 268.4
+R_PER_UM = 229.93
 
 
 def drop_mv(amplitude_mv):
@@ -74,8 +75,7 @@ def main():
     for k, length in enumerate(lengths):
         for strand in range(STRANDS):
             note = f"  $ tap {k}: {taps[k]:.2f} mV below zero" if strand == 0 else ""
-            out.write(f"XR{k}_{strand} {nodes[k]} {nodes[k + 1]} vss sky130_fd_pr__res_high_po w={W_UM:g}"
-                      f" l={length:.3f}{note}\n")
+            out.write(f"XR{k}_{strand} {nodes[k]} {nodes[k + 1]} vss {MODEL} l={length:.3f}{note}\n")
     out.write("* Transmission gates tap -> vth: lvt devices so that taps from 0.5 V to 1.6 V pass at 1.62 V;\n")
     out.write("* L = 0.5 um keeps the 15 off gates' leakage into vth small at 125 C. Only DC passes: size is no concern.\n")
     for k in range(16):

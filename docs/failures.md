@@ -295,3 +295,12 @@ commit that each item names; probe decks are the run's own deck with more nodes 
     code-0 loop 0.05-0.44 dB there. `make model-hist` on 6100dc1 (records/model_hist.md): no
     extra SD transition in 1,000 crossings at any corner or threshold code; the code-2 loop at
     ff_cold is 3.86 mV against 0.52 mV rms of estimated filter noise (3.12 against 0.56 before).
+39. **At the kit width, the hysteresis step still followed the constant-gm resistor's corners.**
+    With R moved to 1.41 um under its own model at the same value at tt, the steps were
+    2.416-2.508 mV at ss_hot and 1.483-1.607 mV at ff_cold (`hyst`), cmp_step_dev 0.499 and
+    0.470 mV (`cmp_hyst`, both on 7bad3e4): a corner spread of 1.63 in a window that holds 1.86,
+    because the DAC unit was a fixed copy of iref and gm1 goes as 1/R. A wider body buys little
+    (14.1 % at 5.73 um against 15.0 %). Fix: the DAC units take their gate from a copy of the
+    Vgs/R cell's current (bias pin `nh`), so the step goes as Vgs·R/RV and the resistor corners
+    cancel: 1.831-2.217 mV at the four corners (`hyst`), cmp_step_dev 0.044-0.215 mV
+    (`cmp_hyst`, 9774f9a; records/hyst_kit_widths.md).
