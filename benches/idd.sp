@@ -1,6 +1,7 @@
 * idd: supply current of the whole EUCLOS chain with the hysteresis DAC at full code (7),
 * threshold code 8: idle, then a 500 MHz burst at 1.5 times the typical code-8 assert level.
-* The reference current is drawn from vdd too, so it is counted. Taken from a transient (not .op).
+* Iref draws its 10 uA through Vdd and returns it through the IP to vss, so -i(Vdd) alone holds
+* the IP's current and the reference's, each once. Taken from a transient (not .op).
 * Prints idd_ua: the larger of the idle and burst averages.
 .include ../design/euclos.spice
 .param vdd=1.8
@@ -31,7 +32,7 @@ Xload sd 0 0 vdd vdd sdb sky130_fd_sc_hd__inv_2
 .tran 0.37n 1u
 .meas tran i_idle avg i(Vdd) from=300n to=600n
 .meas tran i_burst avg i(Vdd) from=800n to=1000n
-.meas tran idd_idle_ua param='(-i_idle+10u)*1e6'
-.meas tran idd_burst_ua param='(-i_burst+10u)*1e6'
+.meas tran idd_idle_ua param='-i_idle*1e6'
+.meas tran idd_burst_ua param='-i_burst*1e6'
 .meas tran idd_ua param='max(idd_idle_ua, idd_burst_ua)'
 .end
