@@ -41,8 +41,8 @@ def code_sources(vdd, thr, hyst):
     return lines
 
 
-def chain_deck(env, root):
-    """Whole chain: transfer at code 15, then the tap drops at every code."""
+def chain_deck(env, root, amplitudes_mv=AMPLITUDES_MV, codes=range(16)):
+    """Whole chain: transfer at code 15, then the tap drops at the given codes."""
     vdd = float(env["SIGNOFF_VDD"])
     lines = [header(env, root), ".param amp=0", "Vdd vdd 0 {vdd}", "Iref vdd iref 10u",
              *code_sources(vdd, 15, 4),
@@ -53,7 +53,7 @@ def chain_deck(env, root):
              "Xload sd 0 0 vdd vdd sdb sky130_fd_sc_hd__inv_2",
              ".control", "set noaskquit"]
     lo, hi = WINDOW_NS
-    for i, amp in enumerate(AMPLITUDES_MV):
+    for i, amp in enumerate(amplitudes_mv):
         lines += [f"alterparam amp={amp * 1e-3:g}", "reset",
                   f"tran 0.37n {T_END_NS}n",
                   "let din = v(inp) - v(inn)",
@@ -62,7 +62,7 @@ def chain_deck(env, root):
                   f"meas tran filt{i} avg v(xdut.filt) from={lo}n to={hi}n",
                   "destroy all"]
     lines += ["alterparam amp=0", "reset"]  # reset drops alter's changes, so it comes first
-    for code in range(16):
+    for code in codes:
         lines += [f"alter vthr{b} dc={vdd if code >> b & 1 else 0}" for b in range(4)]
         lines += ["op",
                   f"let tap{code} = v(xdut.zero) - v(xdut.vth)", f"print tap{code}",
