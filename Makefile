@@ -4,7 +4,8 @@
 #   make flow      the decoder through the stock OpenROAD flow (flow/logic_flow.sh; build/flow)
 #   make layout    the drawn comparator: build/layout/comparator.gds (make layout-png: its PNG in docs/)
 #   make signoff   signoff run on the configuration (minutes; only SIGNOFF PASS is signed off)
-#   make crossings, make mismatch-record, make zero-sigma, make model-hist, make slow-ramps: the recorded runs outside CI; each writes
+#   make crossings, make mismatch-record, make zero-sigma, make model-hist, make slow-ramps, make release-record:
+#                  the recorded runs outside CI; each writes
 #                  its committed table in records/ (see records/*.py)
 SHELL := bash
 export TMPDIR := /tmp
@@ -12,7 +13,7 @@ export TERM := xterm
 PY := build/venv/bin/python
 CONFIG := signoff/euclos.toml
 
-.PHONY: all venv netlists schematics test chain signoff string logic-sim flow clean crossings mismatch-record zero-sigma model-hist slow-ramps layout layout-png signoff-all datasheet
+.PHONY: all venv netlists schematics test chain signoff string logic-sim flow clean crossings mismatch-record zero-sigma model-hist slow-ramps release-record layout layout-png signoff-all datasheet
 all: netlists
 
 build/venv/done: model/pyproject.toml
@@ -148,6 +149,23 @@ slow-ramps: venv netlists
 	python3 records/slow_ramps.py "make slow-ramps on $(RUN_LABEL)" ss_hot,ff_cold 8,0 0,1,2 \
 	    build/records/slow_ramps/* > build/records/slow_ramps.md
 	cp build/records/slow_ramps.md records/slow_ramps.md
+
+# The release under mismatch at hysteresis codes 7 down to 0 in one transient (release_codes), 30
+# samples at ss_hot and ss_cold, threshold codes 0-2. Each run is THRESHOLD_CODE:A_MV, A_MV the
+# code's assert level at tt (levels bench at tt on 17bef08). Narrow it with RELEASE_CORNERS and
+# RELEASE_RUNS; a run that is missing or gives no figure stays in the table as a miss.
+RELEASE_CORNERS ?= ss_hot,ss_cold
+RELEASE_RUNS ?= 0:39.59 1:43.54 2:47.88
+release-record: venv netlists
+	rm -rf build/records/release_mc
+	for run in $(RELEASE_RUNS); do IFS=: read -r thr level <<< "$$run"; \
+	    signoff sim records/release_mc.toml release_codes --corner $(RELEASE_CORNERS) --samples 30 \
+	        --at thr=$$thr --at a_mv=$$level -j $(RECORD_J) --out build/records/release_mc/thr$$thr || true; \
+	done
+	python3 records/release_mc.py "make release-record on $(RUN_LABEL)" $(RELEASE_CORNERS) \
+	    $$(for run in $(RELEASE_RUNS); do printf '%s,' "$${run%%:*}"; done | sed 's/,$$//') \
+	    build/records/release_mc/* > build/records/release_mc.md
+	cp build/records/release_mc.md records/release_mc.md
 
 clean:
 	rm -rf build
