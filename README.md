@@ -111,7 +111,7 @@ Runs:
 | comparator offset sigma (30 samples, tt, code 4) | ≤ 2 mV | 1.20 mV | | chain, comparator extracted; spec run | met |
 | SD high with no input, code 0, each of 30 samples | 0 ns | 0 | | chain, comparator extracted; spec run | met |
 | margin above the tap, mean less 3 sigma (stretch) | ≥ 0 mV | 1.47 mV | | chain, comparator extracted; spec run | met |
-| supply current, hysteresis code 7, with iref | ≤ 160 uA | 155.1 uA | | chain, comparator extracted; spec run | met |
+| supply current, hysteresis code 7, with iref | ≤ 160 uA | 147.5 uA | | chain, comparator extracted; idd at tt, `signoff sim` on 17bef08 (the spec run's 155.1 uA counted iref twice) | met |
 | filter loop phase margin | ≥ 60 deg | 67.5 deg | 64.7 deg (ff_cold) | bias, squarer and filter (schematics); spec run | met |
 | false SD over power-up | 0 | 0 | 0 at every corner | chain, comparator extracted; spec run | met |
 | SD set after burst start, after power-up | ≤ 150 ns | 72.5 ns | 103.0 ns (ss_hot) | chain, comparator extracted; spec run | met |
@@ -132,6 +132,10 @@ blocks are not drawn.
 |---|---|---|---|---|---|
 | SD still set after the code-0 burst ends, hysteresis code 4, 30 samples | 0 ns | 0 in 30 of 30 | | chain, comparator extracted; spec run | met |
 | the same at hysteresis code 7 | 0 ns | 450 ns in 3 of 30 | | chain, comparator extracted; spec run | missed (pending: out of reach, four attempts) |
+| SD still set 250 ns after the code-0 burst ends, hysteresis code 4, 30 samples at ss_hot (release_mc) | 0 ns | | 56 ns in 1 of 30 | chain, comparator extracted; `signoff sim` on 4bec939 | missed (pending) |
+| the same at ss_cold | 0 ns | | 400 ns in 5 of 30 (3 stuck) | chain, comparator extracted; `signoff sim` on 4bec939 | missed (pending) |
+| SD set after a burst at 1.5 times the corner's own code-8 level (sd_burst_own) | ≤ 150 ns | 72.6 ns | 88.9 ns (ss_hot) | chain, comparator extracted; `signoff sim` on 8e12494 | met |
+| SD cleared after the same burst ends | ≤ 250 ns | 73.8 ns | 93.3 ns (ss_hot) | chain, comparator extracted; `signoff sim` on 8e12494 | met |
 | false SD on 100 mV supply steps in 10 ns, no input | 0 | 0 | 0 at every corner | chain, comparator extracted; spec run | met |
 | SD lost on the same steps during a burst | 0 ns | 0 | 0 at every corner | chain, comparator extracted; spec run | met |
 | hysteresis mean step, code 0 to 7, smallest over threshold codes 0, 8, 15 | ≥ 1.4 mV | 1.95 mV | 1.55 mV (ff_cold) | chain, comparator extracted; spec run | met |
@@ -193,7 +197,8 @@ into an inv_2; the last bracket 0.031 dB wide).
 ### Recorded runs (outside CI)
 
 Each ran on the design of commit 6100dc1 (5e3f970 changed only signoff/pending and the
-release_mismatch_c7 row's list of attempts); each record names its run.
+release_mismatch_c7 row's list of attempts), apart from the release record; each record names its
+run.
 
 - `records/model_hist.md` and `records/model_hist.png` (`make model-hist`): the behavioural
   model's assert and deassert levels from slow ramps (0.1 dB/us, 1,000 crossings at each of
@@ -214,6 +219,10 @@ release_mismatch_c7 row's list of attempts); each record names its run.
 - `records/zero_sigma.md` (`make zero-sigma`): the zero level's sigma at the filter, by device:
   3.90 mV, two thirds of it the squarer's input pair M1/M2, the eight replica devices 13 %, the
   filter 13 %.
+- `records/release_mc.md` (`make release-record`): the release after a burst at 1.5 times the
+  threshold code's level under 30 mismatch samples, hysteresis codes 7 down to 0 in one transient.
+  Only ss_cold at threshold code 0 has been run (on 4bec939, 41 CPU-minutes): 0 of 30 samples stay
+  set at hysteresis code 0, 1 at codes 1-2, 3 at code 3, 5 at code 4 and 12 at code 7.
 - `records/slow_ramps.md` (`make slow-ramps`): the whole chain, comparator extracted, on slow
   amplitude ramps up through the assert level and down through the deassert level (the filter's
   output at ~1-2 mV/us, 34 filter time constants or more a 2 mV hysteresis step), at ss_hot and
@@ -227,7 +236,7 @@ release_mismatch_c7 row's list of attempts); each record names its run.
   code-0 rest margin (14.16 mV mean). At hysteresis code 4 all 30 samples clear within 250 ns,
   but the release holds at only ~2.3 sigma a sample (~1 %); at code 7, 3 of 30 stay set (out of
   reach after four attempts, signoff/pending; docs/failures.md items 24, 27 and 33-37).
-- Supply current: 155.1 uA at tt against 160 uA; the four-copy replica costs ~50 uA of it.
+- Supply current: 147.5 uA at tt against 160 uA (idd on 17bef08); the four-copy replica costs ~50 uA of it.
 - Headroom at ss_hot: the filter's tail is 24 mV from triode at the code-15 point (0.624 V).
 - The comparator's step at ss_hot: cmp_step_dev 0.54 mV against 0.6 mV (comparator run).
 - Power-up: the hold ties `vth` to vss for ~2-3 us from the moment iref flows, which covers the
@@ -253,7 +262,7 @@ and the SKY130 kit under `$PDK_ROOT`, and the `signoff` command.
   `make layout-png` redraws `docs/comparator_layout.png` from it.
 - `make signoff`: `signoff run` on the chain's configuration.
 - `make crossings`, `make mismatch-record`, `make zero-sigma`, `make model-hist`,
-  `make slow-ramps`: the recorded runs; each rewrites its committed table in `records/` and names the commit it ran on.
+  `make slow-ramps`, `make release-record`: the recorded runs; each rewrites its committed table in `records/` and names the commit it ran on.
 - `make flow`: the decoder's gate netlist through the kit's stock OpenROAD flow (sky130hd), its
   run folder under `build/flow` (`flow/logic_flow.sh`; about 45 s).
 - `make signoff-all` then `make datasheet`: both configurations' sign-off runs, then
@@ -292,7 +301,8 @@ chain is not signed off yet: the rows in `signoff/pending` are open.
 - `benches/`: the ngspice decks and their post scripts. `make_hyst.py` types out the hyst and
   cmp_offset decks, `make_cmp_hyst.py` the comparator's static-loop deck.
 - `model/euclos_model/`: product Python: the measurement code (the levels bench, and assert
-  levels, steps and edges from waveforms, and the zero-level sigma bench), the behavioural model
+  levels, steps and edges from waveforms, the zero-level sigma bench, and sd_burst_own, which finds the
+  corner's own code-8 level before it runs the burst), the behavioural model
   (`model.py`), its agreement bench (`agree.py`, model_agree) and its slow-ramp bench
   (`chatter.py`, model_chatter).
 - `records/`: the recorded runs' configurations, their table writers and the committed tables.

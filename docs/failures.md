@@ -295,3 +295,27 @@ commit that each item names; probe decks are the run's own deck with more nodes 
     code-0 loop 0.05-0.44 dB there. `make model-hist` on 6100dc1 (records/model_hist.md): no
     extra SD transition in 1,000 crossings at any corner or threshold code; the code-2 loop at
     ff_cold is 3.86 mV against 0.52 mV rms of estimated filter noise (3.12 against 0.56 before).
+
+## Release at the hot and cold corners, and the supply figure (the repairs step)
+
+Runs: `signoff sim signoff/euclos.toml BENCH --corner C --samples 30` on the tree of 4bec939 (the
+design of 7bad3e4); probes are a run's own deck with a longer transient and more nodes written.
+
+39. **The idd bench counted iref twice.** `Iref vdd iref` draws its 10 uA through Vdd, and the
+    deck added 10 uA to -i(Vdd) again, so idd_ua read 155.1 uA (the spec run). Fix: idd_ua is
+    -i(Vdd) alone, 147.49 uA at tt (idle 144.53 uA; signoff sim on 17bef08).
+40. **SD stays set after a code-0 burst at ss_cold in 5 of 30 samples, hysteresis code 4**
+    (release_mc, release_mismatch_c4_cold; 1 of 30 at ss_hot, 0 at tt and ff_cold). Three are
+    stuck: samples 1, 8 and 14 (rest margins 1.92, 7.12 and 4.53 mV) still had SD high 3 us after
+    the burst, with filt - vth back at its rest value within 0.01 mV. Two are late: samples 7
+    and 20 (5.22 and 7.71 mV) cleared 331 and 266 ns after the burst, where filt - vth was still
+    0.3 mV short of rest, so their margins sit within about 0.3 mV of their own lower thresholds.
+    Sample 1 at ss_hot (6.64 mV) is late in the same way (305 ns). `zero` dips about 1.2 mV after
+    the burst and recovers in ~600 ns, but vth follows it, so the dip itself is common to both
+    comparator inputs. Cause: the mean rest margin at ss_cold is 10.84 mV against 14.6-14.9 mV at
+    the other corners (sigma 3.9-4.7 mV everywhere), because the filter's follower has a
+    systematic offset of +2.93 mV there (sq - filt at rest without mismatch; +0.23 mV at tt,
+    -1.19 mV at ss_hot, +0.80 mV at ff_cold). It is about 8.5 mV per volt of out - dg, and dg is
+    0.34 V below `zero` at ss_cold (the lvt mirror's Vsg is 0.80 V at -40 C). With the comparator
+    shown vth 2.93 mV lower (a probe copy, not a design) only sample 1 stays set at ss_cold.
+    Not fixed: both rows are in `signoff/pending`.
