@@ -40,7 +40,7 @@
 *   id_sq  : sourced 4 x I_c, 3.52 uA at tt into vb = 0.49 V
 *   is_str, is_dum : sunk 4 x Is and Is (Is = Vgs/RV, 1.89 uA at tt; the units sit at VDS ~ 0.4 V
 *            under their cascodes, 9 % below the 2.07 uA of the cell's own diode at 1.08 V)
-*   hold   : power-on hold, high for ~2-3 us after the supply ramp, then at vss (thr_string)
+*   hold   : power-on hold, high while the supply is low or a cell is starting, then at vss (thr_string)
 *
 * Operating point, tt (1.8 V, 27 C), from block operating-point runs (outside the repository):
 *   v(nb) 0.640, v(ncgm) 0.541, cgm cell: I_c 0.88 uA, v(ng) 0.409 (M1 gm/Id 24.8, IC ~ 0.25),
@@ -228,21 +228,40 @@ Cw_ncgm ncgm vss 5f
 Cw_idsq id_sq vss 5f
 Cw_isstr is_str vss 5f
 Cw_isdum is_dum vss 5f
-* ---- power-on hold: `hold` is high for ~2-3 us after the supply ramp (thr_string ties vth to vss
-* while it is) ----
-* Ch from hold to vdd lifts hold with vdd; one nb unit (1 uA of iref) discharges it at 0.5 V/us
-* once iref flows, so the string's pull-down (Vt ~0.6 V) lets go (vdd - 0.6 V) x Ch / 1 uA =
-* 2.0 us (1.62 V) to 2.8 us (1.98 V) after iref starts (an estimate; powerup at tt: hold passes
-* 0.6 V 2.9 us into the run, iref ramping from 0 with vdd over the first 1 us): past the ~1.3 us that zero, sq and filt
-* take to recover at ss_cold from the power-up disturbance of vb (docs/failures.md), well before
-* a signal needs SD. In steady state hold sits at vss (the unit in triode): no static current.
-* A supply that drops to 0 V leaves Ch charged to at most a diode drop (hold is clamped by the
-* unit's drain junction), so the next ramp still lifts hold to ~vdd - 0.6 V: a shorter hold.
-* The hold is timed from iref, not from the ramp: a ramp much slower than the bench's 1 us
-* outlasts it, but then the common-mode current through Cc is as much smaller.
-XCh hold vdd sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
-* Ch = 2.0 pF (31.6 um square, 2 fF/um2)
-XTH hold nb vss vss sky130_fd_pr__nfet_01v8 L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* the iref mirror's unit (1 uA)
+* ---- power-on hold: `hold` is high while vdd is below the detector's trip or either start-up
+* ---- detector (su, sv) is high, and for the timer's run after all three have cleared ----
+* A supply ramp slower than a few us outlasts any timer started by the ramp itself, and until the
+* Vgs/R cell runs the string carries no current, so vth sits at zero, above filt (docs/failures.md).
+* Runs below: powerup_slow, powerup_1ms and powerup with the bias block's nodes written out, on an
+* uncommitted tree on top of 7bad3e4; the bench's iref ramps with vdd.
+* supply detector: a two-diode stack (lvt over regular nfet) whose bottom diode is copied twice into
+* det against 3/8 uA from pid, so det falls once vdd passes the stack's two Vgs at 3/16 uA. Both
+* diodes run near their zero-temperature-coefficient density, so the trip moves with process more
+* than with temperature: 1.31 (tt), 1.35 (ss_hot), 1.44 (ss_cold), 1.28 V (ff_cold) on the 1 ms
+* ramp, 1.19-1.40 V at the crossings; at ss_cold over 30 mismatch samples 1.455 V mean, sigma
+* 8.7 mV, at most 1.476 V (powerup_slow). sv clears 0.12 V or more below it there.
+* L = 16 on the regular nfets: at L = 20 the ss models stall the transient's first step.
+XDT vdd vdd dm dm sky130_fd_pr__nfet_01v8_lvt L=18 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XDB dm dm vss vss sky130_fd_pr__nfet_01v8 L=16 W=0.42 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XDM0 det dm vss vss sky130_fd_pr__nfet_01v8 L=16 W=0.42 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XDM1 det dm vss vss sky130_fd_pr__nfet_01v8 L=16 W=0.42 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XDP det pid vdd vdd sky130_fd_pr__pfet_01v8_lvt L=16 W=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+* timer reset: any request empties Ct
+XRD tmr det vss vss sky130_fd_pr__nfet_01v8_lvt L=0.5 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XRU tmr su vss vss sky130_fd_pr__nfet_01v8_lvt L=0.5 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XRV tmr sv vss vss sky130_fd_pr__nfet_01v8_lvt L=0.5 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* timer: 1/4 uA from pid into Ct = 0.6 pF (17.3 um square). hold falls 2.1-2.5 us after the last
+* request clears on the 1 us ramp (powerup), 2.7-2.8 us on the 50 us ramp and 3.3-5.0 us on the
+* 1 ms ramp, where iref is still ~70 % of its final value.
+XTC tmr pid vdd vdd sky130_fd_pr__pfet_01v8_lvt L=16 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XCt tmr vss sky130_fd_pr__cap_mim_m3_1 w=17.3 l=17.3
+* output: hold follows vdd from the lvt pfet's Vgs up while Ct is empty
+XHP hold tmr vdd vdd sky130_fd_pr__pfet_01v8_lvt L=0.5 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XHN hold tmr vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* Settled, the stack and det draw 1.0 uA at tt (idd with and without this section: 158.49 and
+* 157.49 uA); tmr sits at vdd and the other devices are off.
+Cw_dm dm vss 1f
+Cw_det det vss 1f
+Cw_tmr tmr vss 1f
 Cwhold hold vss 5f
 .ends bias
