@@ -311,9 +311,11 @@ def main(argv):
          "3-bit code (2 mV a step at the comparator's input). Squarer, gm-C filter, threshold string",
          "with tap decoder, bias block, and a three-stage comparator with internal hysteresis.",
          "Hysteresis code 0 keeps a fixed half step of loop, so the comparator regenerates at every",
-         "code. After power-up SD is held low for about 3 us (a timer in the bias block, run from",
-         "iref, ties the selected tap to vss; the tap is back 3.5 us into the powerup bench at tt),",
-         "while the squarer's bias settles from the supply ramp.", "",
+         "code. During power-up SD is held low while the supply is below the bias block's trip",
+         "(1.19-1.48 V over the corners, crossings and mismatch), while either of its start-up",
+         "detectors is high, and for 2-5 us after: the bias block ties the selected tap to vss (the",
+         "tap is back 4.3 us into the powerup bench at tt) while the string's current and the",
+         "squarer's bias settle.", "",
          "## Pins", "", "| pin | kind | use |", "|---|---|---|"]
     L += [f"| {pin} | {kind} | {use} |" for pin, kind, use in PINS]
     L += ["", "## Every row, with its limit, worst figure, source and run", "",

@@ -38,9 +38,10 @@ the measured squarer transfer. SD rises once `filt` falls below the tap by the c
 threshold.
 
 The replica that sets `zero` is four copies of the squarer's pair on four copies of RL, so its
-share of the zero level's mismatch is a quarter of one copy's. For ~2-3 us after power-up a timer
-in the bias block ties `vth` to vss, so SD stays low while the squarer's bias recovers from the
-supply ramp (docs/failures.md, items 33 and 34).
+share of the zero level's mismatch is a quarter of one copy's. During power-up the bias block ties
+`vth` to vss while the supply is below its detector's trip (1.19-1.48 V), while either start-up
+detector is high, and for a 2-5 us timer after, so SD stays low while the string's current and the
+squarer's bias come up (docs/failures.md, items 33, 34 and 39).
 
 The bias laws hold the assert level over temperature and the resistor corners: the squarer's
 current is four copies of the constant-gm cell's (it goes as n·UT/R), and the taps' current is a
@@ -87,6 +88,10 @@ Runs:
   held (err 0.016 dB): the model's tau is the circuit's. In the spec run signoff caught the same
   fault by filter_phase_margin.
 - **CI run**: `bash .ci/run` on a clean clone, described under "Commands".
+- **powerup runs**: `signoff sim signoff/euclos.toml powerup_slow powerup_1ms powerup supply_step
+  --corner tt,ss_hot,ss_cold,ff_cold`, the same three powerup benches through
+  `records/crossings.toml` at its four crossings (all met), and quiet_mc with 30 samples at tt,
+  on an uncommitted tree whose design, benches and configuration are those of commit dc7c499.
 
 ### Main function and the specification's rows
 
@@ -140,6 +145,10 @@ blocks are not drawn.
 | the same 2 us after | ≤ 5 mV | 0.24 mV | 0.78 mV (ss_hot) | chain, comparator extracted; spec run | met |
 | Vgs/R cell released from zero current: sink gate 5 us after | ≤ 2 mV | 0.0001 mV | 0.0003 mV (ss_hot) | chain, comparator extracted; spec run | met |
 | the same 2 us after | ≤ 5 mV | 0.0001 mV | 0.006 mV (ss_hot) | chain, comparator extracted; spec run | met |
+| false SD over a 50 us supply ramp | 0 | 0 | 0 at every corner | chain, comparator extracted; powerup runs on dc7c499's design | met |
+| SD set after burst start, after the 50 us ramp | ≤ 150 ns | 72.8 ns | 103.2 ns (ss_hot) | chain, comparator extracted; powerup runs on dc7c499's design | met |
+| false SD over a 1 ms supply ramp | 0 | 0 | 0 at every corner | chain, comparator extracted; powerup runs on dc7c499's design | met |
+| SD set after burst start, after the 1 ms ramp | ≤ 150 ns | 72.8 ns | 103.2 ns (ss_hot) | chain, comparator extracted; powerup runs on dc7c499's design | met |
 
 ### Levels and headroom (spec run's levels bench; figures not locked)
 
@@ -230,10 +239,13 @@ release_mismatch_c7 row's list of attempts); each record names its run.
 - Supply current: 155.1 uA at tt against 160 uA; the four-copy replica costs ~50 uA of it.
 - Headroom at ss_hot: the filter's tail is 24 mV from triode at the code-15 point (0.624 V).
 - The comparator's step at ss_hot: cmp_step_dev 0.54 mV against 0.6 mV (comparator run).
-- Power-up: the hold ties `vth` to vss for ~2-3 us from the moment iref flows, which covers the
-  bench's 1 us ramp at the four corners (powerup). A ramp much slower than that outlasts the
-  hold; the common-mode current through Cc is then as much smaller, but the constant-gm
-  start-up's overdrive of Id (docs/failures.md item 33) was not simulated on a slow ramp.
+- Power-up: the hold's supply trip is 1.44 V at ss_cold on the 1 ms ramp (1.455 V mean, sigma
+  8.7 mV, at most 1.476 V over 30 mismatch samples on the 50 us ramp), 0.14 V below the lowest
+  supply, and 0.12 V or more above the supply at which the Vgs/R cell starts there. At the
+  lowest supplies of a ramp (below ~0.55 V at ss_hot, ~0.87 V at ss_cold), before the
+  comparator has its tail current, SD can follow the supply (at most 0.52 V at ss_hot, 0.44 V
+  at ss_cold); it never crosses half the final supply, which the power-up rows count. The trip was simulated with iref ramping with vdd; with
+  iref present before the supply it sits somewhat higher (not simulated).
 - Hysteresis code 0 has only the fixed half unit's loop, about half a step (0.89-0.92 mV at tt,
   0.70-1.17 mV over the four corners; cmp_hyst on commit c946447).
 

@@ -295,3 +295,36 @@ commit that each item names; probe decks are the run's own deck with more nodes 
     code-0 loop 0.05-0.44 dB there. `make model-hist` on 6100dc1 (records/model_hist.md): no
     extra SD transition in 1,000 crossings at any corner or threshold code; the code-2 loop at
     ff_cold is 3.86 mV against 0.52 mV rms of estimated filter noise (3.12 against 0.56 before).
+
+## Power-on hold on slow supply ramps (the repairs step)
+
+Runs: `signoff sim signoff/euclos.toml BENCH --corner C` (the chain, comparator extracted) on an
+uncommitted tree on top of 7bad3e4 (items 39 and 40: 7bad3e4's design with the new bench; items 41
+and 42: the new hold as it was being sized); the design that came out is dc7c499's. Probes are the
+run's own deck with the bias block's nodes written out.
+
+39. **A 50 us supply ramp never fired the power-on hold.** powerup_slow on 7bad3e4's design:
+    false_sd 1 at tt, ss_cold and ff_cold. Ch lifted `hold` to 0.09-0.11 V only (it needs a
+    ramp faster than 1 uA / 2 pF), and SD was above half the final supply from 25.0 to 30.0 us at
+    tt (vdd 0.90-1.08 V) and from 37.7 to 40.2 us at ss_cold (1.22-1.30 V). Each time the Vgs/R
+    cell had not started yet (its detector sv high up to 1.08 V at tt, 1.32 V at ss_cold), so the
+    string carried no current and vth sat at zero, above filt. Fix: a level-sensing hold. A
+    two-diode supply detector and the start-up detectors su and sv empty the timer's capacitor,
+    and `hold` falls a timer's run (2-5 us) after all three have cleared. powerup_slow and
+    powerup_1ms on dc7c499's design: false_sd 0 and t_assert 56.7-103.2 ns at the four corners
+    and the four crossings; hold released at 1.20-1.45 V on the 1 ms ramp.
+40. **The 50 us deck's burst never set SD at ss_hot** with a 10 ns step limit and nothing else.
+    After the breakpoint at the burst's start the step grew back to 10 ns, five carrier periods,
+    and truncation-error control saw the sampled sine as constant. Fix: a 0 V source with a
+    breakpoint every 0.37 ns from 10 ns before the burst. With a breakpoint every 1 ns SD still
+    rose 3.5 ns (tt) and 8.2 ns (ss_hot) later than with a 0.37 ns limit over the whole run
+    (72.86 and 103.37 ns, 6.5 CPU-minutes a run); every 0.5 or 0.37 ns it rose within 0.15 ns of
+    it. The ramp's own waveforms with the 10 ns limit matched the fine run's within 0.01 us.
+41. **The new detector stalled the transient at ss_cold** ("timestep too small", at the first
+    step): its regular nfets at L = 20, W = 0.42 under the ss models; each other device alone
+    ran. Fix: L = 16.
+42. **A 1:1 detector copy put the release too near the lowest supply**: det fell at 1.530 V at
+    ss_cold on the 50 us ramp (1.401 V at tt, 1.474 V at ss_hot), and at 1.24-1.38 V with the
+    stack at 1/8 uA. The diodes' current at the trip sets how far above their zero-temperature
+    point they run. Fix: 3/8 uA from pid against two copies, 3/16 uA in the stack: 1.32 (tt),
+    1.36 (ss_hot), 1.45 (ss_cold), 1.29 V (ff_cold) on the 50 us ramp.

@@ -12,7 +12,7 @@ named bench on that commit.
 | id | finding (short) | handled by | shown by |
 |---|---|---|---|
 | D1 | `zero` above the OTA and comparator input range with pfet_01v8 loads | pfet_01v8_lvt loads in the filter OTA and the preamp, and for stage 2; nfet_01v8_lvt pairs with body tied to source | levels prints each pair's headroom (Vds - Vdsat of the diode-side input device at zero + 50 mV) at every corner; sd_burst edges = 2 at every corner (spec run, README) |
-| D2 | SD rises at every power-up | Cf from filt to vdd; the starved stage 2 is held at "no signal" by a long pull-up (comparator XPU); Cv also returned to vdd (R2); a power-on hold: the bias block's timer (2 pF discharged by one 1 uA unit) ties vth to vss for ~2-3 us after the ramp (thr_string XHD), since the input's common-mode ramp and the constant-gm start-up disturb vb and collapse zero and sq for ~0.5 us (docs/failures.md items 33 and 34) | powerup from every node at 0 V: false_sd = 0 and t_assert 56.3-103.0 ns at the four corners (spec run) |
+| D2 | SD rises at every power-up | Cf from filt to vdd; the starved stage 2 is held at "no signal" by a long pull-up (comparator XPU); Cv also returned to vdd (R2); a power-on hold: the bias block ties vth to vss (thr_string XHD) while the supply is below its detector's trip (1.19-1.48 V), while either start-up detector is high, and for a 2-5 us timer after, since the string carries no current until the Vgs/R cell runs, and the input's common-mode ramp and the constant-gm start-up disturb vb and collapse zero and sq for ~0.5 us (docs/failures.md items 33, 34 and 39) | powerup from every node at 0 V: false_sd = 0 and t_assert 56.3-103.0 ns at the four corners (spec run); powerup_slow and powerup_1ms (50 us and 1 ms ramps): false_sd = 0 and t_assert 56.7-103.2 ns at the four corners (runs on the design of dc7c499) |
 | D3 | No bench runs the chain with mismatch | quiet_mc: the whole chain, code 0, 30 fixed-seed samples; the levels bench under mismatch as a record | quiet_mismatch (SD low in each of 30 samples) and the quiet_margin stretch row, +1.47 mV (spec run); records/mismatch.md (`make mismatch-record` on 6100dc1's design): the code-0 and code-8 assert levels over the 30 seeds, sigma 5.21 mV (1.18 dB) and 4.37 mV (0.45 dB) |
 | D4 | A filter-level sigma under 1 mV is out of reach | squarer devices W*L = 100 um2, L = 0.5 um; RL/RL' w = 2 um; the replica as four copies of the pair; the zero level's sigma by device in records/zero_sigma.md | zero-level sigma 3.90 mV at the filter, two thirds of it M1/M2 (records/zero_sigma.md, on 6100dc1's design); quiet_mc margin sigma 4.23 mV at tt (30 samples, spec run) against the plan's ~4 mV |
 | D5 | 18 mV at the lowest level not reachable with RL*I0 = 0.33 V | first cut RL*I0 = 0.43 V, I0 = 13 uA; now I0 15.8 uA from the constant-gm cell; coupling 0.87 (0.93 not reached, docs/failures.md item 2) | filter_at_lowest 19.29 mV, assert level 39.52 mV at code 0, square-law error 0.29 dB at tt (spec run) |
