@@ -1,7 +1,7 @@
 * cmp_offset: the comparator's input offset under mismatch (one sample a run; the row draws
 * 30), in its place in the chain as in the hyst bench (typed out by benches/make_hyst.py).
 * Threshold code 8, hysteresis code 4: one down/up ramp at 0.01 mV/ns about the tap; the
-* offset is the mean of the upper and lower thresholds in vth - filt, in mV.
+* offset is the mean of the upper and lower thresholds in vthf - filt, in mV.
 .param mc_mm_switch=1
 .include ../design/euclos.spice
 .param vdd=1.8
@@ -30,19 +30,20 @@ Rsn sp inn 50
 Xsq vdd 0 inp inn vb sq zero squarer
 Xdec vdd 0 thr0 thr1 thr2 thr3 sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11 sel12 sel13 sel14 sel15 seln0 seln1 seln2 seln3 seln4 seln5 seln6 seln7 seln8 seln9 seln10 seln11 seln12 seln13 seln14 seln15 thr_decoder
 Xstr vdd 0 zero strbot vth sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11 sel12 sel13 sel14 sel15 seln0 seln1 seln2 seln3 seln4 seln5 seln6 seln7 seln8 seln9 seln10 seln11 seln12 seln13 seln14 seln15 hold thr_string
-* the stimulus in place of the squarer output: the tap level plus a triangle, through 10 kohm
+* the stimulus in place of the squarer output: the buffered tap level plus a triangle, through 10 kohm
 Vtri tri 0 PWL(0 20m 300n 20m 4300n -20m 8300n 20m)
-Bfin fdrv 0 V = v(vth) + v(tri)
+Bfin fdrv 0 V = v(vthf) + v(tri)
 Rfin fdrv fin 10k
 Xfilt vdd 0 fin filt nb filt gmc_filter
-Xcmp vdd 0 vth filt hyst0 hyst1 hyst2 nh ncgm sd comparator
+Xrep vdd 0 vth vthf nb vthf gmc_filter
+Xcmp vdd 0 vthf filt hyst0 hyst1 hyst2 nh ncgm sd comparator
 Xload sd 0 0 vdd vdd sdb sky130_fd_sc_hd__inv_2
 * half the supply: the logic threshold at which SD is read
 Ehalf hv 0 vdd 0 0.5
 .control
-save sd vth filt hv
+save sd vthf filt hv
 tran 1n 8300n 0 2n
-let e = v(vth) - v(filt)
+let e = v(vthf) - v(filt)
 meas tran tr_8_4 when v(sd)=v(hv) rise=1
 meas tran tf_8_4 when v(sd)=v(hv) fall=1
 meas tran up_8_4 find e at=tr_8_4

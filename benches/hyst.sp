@@ -31,17 +31,18 @@ Rsn sp inn 50
 Xsq vdd 0 inp inn vb sq zero squarer
 Xdec vdd 0 thr0 thr1 thr2 thr3 sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11 sel12 sel13 sel14 sel15 seln0 seln1 seln2 seln3 seln4 seln5 seln6 seln7 seln8 seln9 seln10 seln11 seln12 seln13 seln14 seln15 thr_decoder
 Xstr vdd 0 zero strbot vth sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11 sel12 sel13 sel14 sel15 seln0 seln1 seln2 seln3 seln4 seln5 seln6 seln7 seln8 seln9 seln10 seln11 seln12 seln13 seln14 seln15 hold thr_string
-* the stimulus in place of the squarer output: the tap level plus a triangle, through 10 kohm
+* the stimulus in place of the squarer output: the buffered tap level plus a triangle, through 10 kohm
 Vtri tri 0 PWL(0 20m 300n 20m 4300n -20m 8300n 20m)
-Bfin fdrv 0 V = v(vth) + v(tri)
+Bfin fdrv 0 V = v(vthf) + v(tri)
 Rfin fdrv fin 10k
 Xfilt vdd 0 fin filt nb filt gmc_filter
-Xcmp vdd 0 vth filt hyst0 hyst1 hyst2 nh ncgm sd comparator
+Xrep vdd 0 vth vthf nb vthf gmc_filter
+Xcmp vdd 0 vthf filt hyst0 hyst1 hyst2 nh ncgm sd comparator
 Xload sd 0 0 vdd vdd sdb sky130_fd_sc_hd__inv_2
 * half the supply: the logic threshold at which SD is read
 Ehalf hv 0 vdd 0 0.5
 .control
-save sd vth filt hv
+save sd vthf filt hv
 alter vt0 dc=0
 alter vt1 dc=0
 alter vt2 dc=0
@@ -50,7 +51,7 @@ alter vh0 dc=0
 alter vh1 dc=0
 alter vh2 dc=0
 tran 1n 8300n 0 2n
-let e = v(vth) - v(filt)
+let e = v(vthf) - v(filt)
 meas tran tr_0_0 when v(sd)=v(hv) rise=1
 meas tran tf_0_0 when v(sd)=v(hv) fall=1
 meas tran up_0_0 find e at=tr_0_0
@@ -63,7 +64,7 @@ alter vh0 dc=1
 alter vh1 dc=0
 alter vh2 dc=0
 tran 1n 8300n 0 2n
-let e = v(vth) - v(filt)
+let e = v(vthf) - v(filt)
 meas tran tr_0_1 when v(sd)=v(hv) rise=1
 meas tran tf_0_1 when v(sd)=v(hv) fall=1
 meas tran up_0_1 find e at=tr_0_1
@@ -76,7 +77,7 @@ alter vh0 dc=0
 alter vh1 dc=1
 alter vh2 dc=0
 tran 1n 8300n 0 2n
-let e = v(vth) - v(filt)
+let e = v(vthf) - v(filt)
 meas tran tr_0_2 when v(sd)=v(hv) rise=1
 meas tran tf_0_2 when v(sd)=v(hv) fall=1
 meas tran up_0_2 find e at=tr_0_2
@@ -89,7 +90,7 @@ alter vh0 dc=1
 alter vh1 dc=1
 alter vh2 dc=0
 tran 1n 8300n 0 2n
-let e = v(vth) - v(filt)
+let e = v(vthf) - v(filt)
 meas tran tr_0_3 when v(sd)=v(hv) rise=1
 meas tran tf_0_3 when v(sd)=v(hv) fall=1
 meas tran up_0_3 find e at=tr_0_3
@@ -102,7 +103,7 @@ alter vh0 dc=0
 alter vh1 dc=0
 alter vh2 dc=1
 tran 1n 8300n 0 2n
-let e = v(vth) - v(filt)
+let e = v(vthf) - v(filt)
 meas tran tr_0_4 when v(sd)=v(hv) rise=1
 meas tran tf_0_4 when v(sd)=v(hv) fall=1
 meas tran up_0_4 find e at=tr_0_4
@@ -115,7 +116,7 @@ alter vh0 dc=1
 alter vh1 dc=0
 alter vh2 dc=1
 tran 1n 8300n 0 2n
-let e = v(vth) - v(filt)
+let e = v(vthf) - v(filt)
 meas tran tr_0_5 when v(sd)=v(hv) rise=1
 meas tran tf_0_5 when v(sd)=v(hv) fall=1
 meas tran up_0_5 find e at=tr_0_5
@@ -128,7 +129,7 @@ alter vh0 dc=0
 alter vh1 dc=1
 alter vh2 dc=1
 tran 1n 8300n 0 2n
-let e = v(vth) - v(filt)
+let e = v(vthf) - v(filt)
 meas tran tr_0_6 when v(sd)=v(hv) rise=1
 meas tran tf_0_6 when v(sd)=v(hv) fall=1
 meas tran up_0_6 find e at=tr_0_6
@@ -141,7 +142,7 @@ alter vh0 dc=1
 alter vh1 dc=1
 alter vh2 dc=1
 tran 1n 8300n 0 2n
-let e = v(vth) - v(filt)
+let e = v(vthf) - v(filt)
 meas tran tr_0_7 when v(sd)=v(hv) rise=1
 meas tran tf_0_7 when v(sd)=v(hv) fall=1
 meas tran up_0_7 find e at=tr_0_7
@@ -158,7 +159,7 @@ alter vh0 dc=0
 alter vh1 dc=0
 alter vh2 dc=0
 tran 1n 8300n 0 2n
-let e = v(vth) - v(filt)
+let e = v(vthf) - v(filt)
 meas tran tr_8_0 when v(sd)=v(hv) rise=1
 meas tran tf_8_0 when v(sd)=v(hv) fall=1
 meas tran up_8_0 find e at=tr_8_0
@@ -171,7 +172,7 @@ alter vh0 dc=1
 alter vh1 dc=0
 alter vh2 dc=0
 tran 1n 8300n 0 2n
-let e = v(vth) - v(filt)
+let e = v(vthf) - v(filt)
 meas tran tr_8_1 when v(sd)=v(hv) rise=1
 meas tran tf_8_1 when v(sd)=v(hv) fall=1
 meas tran up_8_1 find e at=tr_8_1
@@ -184,7 +185,7 @@ alter vh0 dc=0
 alter vh1 dc=1
 alter vh2 dc=0
 tran 1n 8300n 0 2n
-let e = v(vth) - v(filt)
+let e = v(vthf) - v(filt)
 meas tran tr_8_2 when v(sd)=v(hv) rise=1
 meas tran tf_8_2 when v(sd)=v(hv) fall=1
 meas tran up_8_2 find e at=tr_8_2
@@ -197,7 +198,7 @@ alter vh0 dc=1
 alter vh1 dc=1
 alter vh2 dc=0
 tran 1n 8300n 0 2n
-let e = v(vth) - v(filt)
+let e = v(vthf) - v(filt)
 meas tran tr_8_3 when v(sd)=v(hv) rise=1
 meas tran tf_8_3 when v(sd)=v(hv) fall=1
 meas tran up_8_3 find e at=tr_8_3
@@ -210,7 +211,7 @@ alter vh0 dc=0
 alter vh1 dc=0
 alter vh2 dc=1
 tran 1n 8300n 0 2n
-let e = v(vth) - v(filt)
+let e = v(vthf) - v(filt)
 meas tran tr_8_4 when v(sd)=v(hv) rise=1
 meas tran tf_8_4 when v(sd)=v(hv) fall=1
 meas tran up_8_4 find e at=tr_8_4
@@ -223,7 +224,7 @@ alter vh0 dc=1
 alter vh1 dc=0
 alter vh2 dc=1
 tran 1n 8300n 0 2n
-let e = v(vth) - v(filt)
+let e = v(vthf) - v(filt)
 meas tran tr_8_5 when v(sd)=v(hv) rise=1
 meas tran tf_8_5 when v(sd)=v(hv) fall=1
 meas tran up_8_5 find e at=tr_8_5
@@ -236,7 +237,7 @@ alter vh0 dc=0
 alter vh1 dc=1
 alter vh2 dc=1
 tran 1n 8300n 0 2n
-let e = v(vth) - v(filt)
+let e = v(vthf) - v(filt)
 meas tran tr_8_6 when v(sd)=v(hv) rise=1
 meas tran tf_8_6 when v(sd)=v(hv) fall=1
 meas tran up_8_6 find e at=tr_8_6
@@ -249,7 +250,7 @@ alter vh0 dc=1
 alter vh1 dc=1
 alter vh2 dc=1
 tran 1n 8300n 0 2n
-let e = v(vth) - v(filt)
+let e = v(vthf) - v(filt)
 meas tran tr_8_7 when v(sd)=v(hv) rise=1
 meas tran tf_8_7 when v(sd)=v(hv) fall=1
 meas tran up_8_7 find e at=tr_8_7
@@ -266,7 +267,7 @@ alter vh0 dc=0
 alter vh1 dc=0
 alter vh2 dc=0
 tran 1n 8300n 0 2n
-let e = v(vth) - v(filt)
+let e = v(vthf) - v(filt)
 meas tran tr_15_0 when v(sd)=v(hv) rise=1
 meas tran tf_15_0 when v(sd)=v(hv) fall=1
 meas tran up_15_0 find e at=tr_15_0
@@ -279,7 +280,7 @@ alter vh0 dc=1
 alter vh1 dc=0
 alter vh2 dc=0
 tran 1n 8300n 0 2n
-let e = v(vth) - v(filt)
+let e = v(vthf) - v(filt)
 meas tran tr_15_1 when v(sd)=v(hv) rise=1
 meas tran tf_15_1 when v(sd)=v(hv) fall=1
 meas tran up_15_1 find e at=tr_15_1
@@ -292,7 +293,7 @@ alter vh0 dc=0
 alter vh1 dc=1
 alter vh2 dc=0
 tran 1n 8300n 0 2n
-let e = v(vth) - v(filt)
+let e = v(vthf) - v(filt)
 meas tran tr_15_2 when v(sd)=v(hv) rise=1
 meas tran tf_15_2 when v(sd)=v(hv) fall=1
 meas tran up_15_2 find e at=tr_15_2
@@ -305,7 +306,7 @@ alter vh0 dc=1
 alter vh1 dc=1
 alter vh2 dc=0
 tran 1n 8300n 0 2n
-let e = v(vth) - v(filt)
+let e = v(vthf) - v(filt)
 meas tran tr_15_3 when v(sd)=v(hv) rise=1
 meas tran tf_15_3 when v(sd)=v(hv) fall=1
 meas tran up_15_3 find e at=tr_15_3
@@ -318,7 +319,7 @@ alter vh0 dc=0
 alter vh1 dc=0
 alter vh2 dc=1
 tran 1n 8300n 0 2n
-let e = v(vth) - v(filt)
+let e = v(vthf) - v(filt)
 meas tran tr_15_4 when v(sd)=v(hv) rise=1
 meas tran tf_15_4 when v(sd)=v(hv) fall=1
 meas tran up_15_4 find e at=tr_15_4
@@ -331,7 +332,7 @@ alter vh0 dc=1
 alter vh1 dc=0
 alter vh2 dc=1
 tran 1n 8300n 0 2n
-let e = v(vth) - v(filt)
+let e = v(vthf) - v(filt)
 meas tran tr_15_5 when v(sd)=v(hv) rise=1
 meas tran tf_15_5 when v(sd)=v(hv) fall=1
 meas tran up_15_5 find e at=tr_15_5
@@ -344,7 +345,7 @@ alter vh0 dc=0
 alter vh1 dc=1
 alter vh2 dc=1
 tran 1n 8300n 0 2n
-let e = v(vth) - v(filt)
+let e = v(vthf) - v(filt)
 meas tran tr_15_6 when v(sd)=v(hv) rise=1
 meas tran tf_15_6 when v(sd)=v(hv) fall=1
 meas tran up_15_6 find e at=tr_15_6
@@ -357,7 +358,7 @@ alter vh0 dc=1
 alter vh1 dc=1
 alter vh2 dc=1
 tran 1n 8300n 0 2n
-let e = v(vth) - v(filt)
+let e = v(vthf) - v(filt)
 meas tran tr_15_7 when v(sd)=v(hv) rise=1
 meas tran tf_15_7 when v(sd)=v(hv) fall=1
 meas tran up_15_7 find e at=tr_15_7

@@ -45,12 +45,13 @@ Rsn sp inn 50
 Xsq vdd 0 inp inn vb sq zero squarer
 Xdec vdd 0 thr0 thr1 thr2 thr3 {sel} {seln} thr_decoder
 Xstr vdd 0 zero strbot vth {sel} {seln} hold thr_string
-* the stimulus in place of the squarer output: the tap level plus a triangle, through 10 kohm
+* the stimulus in place of the squarer output: the buffered tap level plus a triangle, through 10 kohm
 Vtri tri 0 PWL(0 {span}m {t0n}n {span}m {t1n}n -{span}m {t2n}n {span}m)
-Bfin fdrv 0 V = v(vth) + v(tri)
+Bfin fdrv 0 V = v(vthf) + v(tri)
 Rfin fdrv fin 10k
 Xfilt vdd 0 fin filt nb filt gmc_filter
-Xcmp vdd 0 vth filt hyst0 hyst1 hyst2 nh ncgm sd comparator
+Xrep vdd 0 vth vthf nb vthf gmc_filter
+Xcmp vdd 0 vthf filt hyst0 hyst1 hyst2 nh ncgm sd comparator
 Xload sd 0 0 vdd vdd sdb sky130_fd_sc_hd__inv_2
 * half the supply: the logic threshold at which SD is read
 Ehalf hv 0 vdd 0 0.5
@@ -74,7 +75,7 @@ def common(thr, hyst, mismatch=False):
 def ramp_lines(tag):
     stop = T0_NS + 2 * T_HALF_NS
     return [f"tran 1n {stop:g}n 0 2n",
-            "let e = v(vth) - v(filt)",
+            "let e = v(vthf) - v(filt)",
             f"meas tran tr_{tag} when v(sd)=v(hv) rise=1",
             f"meas tran tf_{tag} when v(sd)=v(hv) fall=1",
             f"meas tran up_{tag} find e at=tr_{tag}",
@@ -92,7 +93,7 @@ def hyst_deck():
            "* and mean_step_min_mv / mean_step_max_mv, the widening from code 0 to 7 over seven steps.",
            common(THR_CODES[0], 0).rstrip(),
            ".control",
-           "save sd vth filt hv"]
+           "save sd vthf filt hv"]
     for thr in THR_CODES:
         for b, bit in enumerate(bits(thr, 4)):
             out.append(f"alter vt{b} dc={bit}")
@@ -110,9 +111,9 @@ def offset_deck():
     out = ["* cmp_offset: the comparator's input offset under mismatch (one sample a run; the row draws",
            "* 30), in its place in the chain as in the hyst bench (typed out by benches/make_hyst.py).",
            "* Threshold code 8, hysteresis code 4: one down/up ramp at 0.01 mV/ns about the tap; the",
-           "* offset is the mean of the upper and lower thresholds in vth - filt, in mV.",
+           "* offset is the mean of the upper and lower thresholds in vthf - filt, in mV.",
            common(8, 4, mismatch=True).rstrip(),
-           ".control", "save sd vth filt hv"]
+           ".control", "save sd vthf filt hv"]
     out += ramp_lines("8_4")
     out += ["let offset_mv = mid_8_4_mv", "let loop_mv = loop_8_4_mv", "print offset_mv", "print loop_mv",
             ".endc", ".end"]

@@ -35,7 +35,7 @@ Xload sd 0 0 vdd vdd sdb sky130_fd_sc_hd__inv_2
 .tran 0.37n 5.0u
 .control
 run
-let dm = v(xdut.filt) - v(xdut.vth)
+let dm = v(xdut.filt) - v(xdut.vthf)
 meas tran marg avg dm from=1u to=3u
 let margin_mv = marg * 1e3
 print margin_mv

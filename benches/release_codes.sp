@@ -53,7 +53,7 @@ Xload sd 0 0 vdd vdd sdb sky130_fd_sc_hd__inv_2
 
 .control
 run
-let dm = v(xdut.filt) - v(xdut.vth)
+let dm = v(xdut.filt) - v(xdut.vthf)
 meas tran rest_dm avg dm from=100n to=300n
 let margin_mv = rest_dm * 1e3
 print margin_mv

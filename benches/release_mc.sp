@@ -43,7 +43,7 @@ Xload sd 0 0 vdd vdd sdb sky130_fd_sc_hd__inv_2
 run
 
 * rest margin, and how far filt - vth and zero are from rest at the window's end
-let dm = v(xdut.filt) - v(xdut.vth)
+let dm = v(xdut.filt) - v(xdut.vthf)
 meas tran rest_dm avg dm from=100n to=200n
 meas tran end_dm avg dm from=1.10u to=1.15u
 meas tran rest_zero avg v(xdut.zero) from=100n to=200n

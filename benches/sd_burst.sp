@@ -41,6 +41,6 @@ run
 wrdata sd_wave.txt v(sd)
 * for the datasheet's burst plot (docs/datasheet.py): the replica level, the selected tap and the
 * filter output beside SD
-wrdata chain_wave.txt v(xdut.zero) v(xdut.vth) v(xdut.filt) v(sd)
+wrdata chain_wave.txt v(xdut.zero) v(xdut.vthf) v(xdut.filt) v(sd)
 .endc
 .end

@@ -80,13 +80,14 @@ def taps_deck(env):
              "Xbias vdd 0 iref nb ncgm vb strbot sq hold nh bias", *QUIET_INPUTS,
              "Xsq vdd 0 inp inn vb sq zero squarer",
              f"Xstr vdd 0 zero strbot vth {SEL} hold thr_string", *code_pins(vdd, 0),
+             "Xrep vdd 0 vth vthf nb vthf gmc_filter",
              ".control", "set noaskquit"]
     for code in range(16):
         for k in {code, code - 1} - {-1}:
             on = k == code
             lines += [f"alter vsel{k} dc={vdd if on else 0}", f"alter vseln{k} dc={0 if on else vdd}"]
-        lines += ["op", f"let tap{code} = v(zero) - v(vth)", f"print tap{code}",
-                  f"let vth{code} = v(vth)", f"print vth{code}"]
+        lines += ["op", f"let tap{code} = v(zero) - v(vthf)", f"print tap{code}",
+                  f"let vth{code} = v(vthf)", f"print vth{code}"]
         if code == 0:
             lines += ["let lvl_vb = v(vb)", "let lvl_strbot = v(strbot)", "let lvl_sq = v(sq)",
                       "let lvl_zero = v(zero)", "print lvl_vb", "print lvl_strbot",
