@@ -327,10 +327,10 @@ design of 7bad3e4); probes are a run's own deck with a longer transient and more
     -1.19 mV at ss_hot, +0.80 mV at ff_cold). It is about 8.5 mV per volt of out - dg, and dg is
     0.34 V below `zero` at ss_cold (the lvt mirror's Vsg is 0.80 V at -40 C). With the comparator
     shown vth 2.93 mV lower (a probe copy, not a design) only sample 1 stays set at ss_cold.
-    Not fixed: both rows are in `signoff/pending`. A candidate fix, not committed: vth reaches
-    the comparator through a copy of the filter's follower (10 uA more), so that its systematic
-    offset and its settling reach both inputs. On the tree of 84dd443 with design/euclos.spice so
-    patched, release_mc kept no sample set at tt, ss_hot, ss_cold or ff_cold (30 each), the
+    Fix: vth reaches the comparator through a copy of the filter's follower (Xrep in
+    design/euclos.spice, 10 uA more), so that its systematic offset and its settling reach both
+    inputs. On 213e53b: release_mc kept no sample set at ss_cold or ss_hot (30 each). First shown
+    on the tree of 84dd443 with design/euclos.spice so patched: release_mc kept no sample set at tt, ss_hot, ss_cold or ff_cold (30 each), the
     margin that the comparator sees was 13.65-15.89 mV in the mean (sigma 3.71-4.49 mV), and idd
     read 157.45 uA at tt.
 
