@@ -22,9 +22,9 @@ T {inp} -55 44 0 0 0.15 0.15 {}
 B 5 -82.5 67.5 -77.5 72.5 {name=inn dir=inout}
 L 7 -80 70 -60 70 {}
 T {inn} -55 64 0 0 0.15 0.15 {}
-B 5 -82.5 87.5 -77.5 92.5 {name=vb dir=inout}
+B 5 -82.5 87.5 -77.5 92.5 {name=id_sq dir=inout}
 L 7 -80 90 -60 90 {}
-T {vb} -55 84 0 0 0.15 0.15 {}
+T {id_sq} -55 84 0 0 0.15 0.15 {}
 B 5 -82.5 107.5 -77.5 112.5 {name=sq dir=inout}
 L 7 -80 110 -60 110 {}
 T {sq} -55 104 0 0 0.15 0.15 {}
