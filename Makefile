@@ -4,7 +4,8 @@
 #   make flow      the decoder through the stock OpenROAD flow (flow/logic_flow.sh; build/flow)
 #   make layout    the drawn comparator: build/layout/comparator.gds (make layout-png: its PNG in docs/)
 #   make signoff   signoff run on the configuration (minutes; only SIGNOFF PASS is signed off)
-#   make crossings, make mismatch-record, make zero-sigma, make model-hist, make slow-ramps: the recorded runs outside CI; each writes
+#   make crossings, make mismatch-record, make zero-sigma, make model-hist, make slow-ramps,
+#   make release-sweep: the recorded runs outside CI; each writes
 #                  its committed table in records/ (see records/*.py)
 SHELL := bash
 export TMPDIR := /tmp
@@ -12,7 +13,7 @@ export TERM := xterm
 PY := build/venv/bin/python
 CONFIG := signoff/euclos.toml
 
-.PHONY: all venv netlists schematics test chain signoff string logic-sim flow clean crossings mismatch-record zero-sigma model-hist slow-ramps layout layout-png signoff-all datasheet
+.PHONY: all venv netlists schematics test chain signoff string logic-sim flow clean crossings mismatch-record zero-sigma model-hist slow-ramps release-sweep layout layout-png signoff-all datasheet
 all: netlists
 
 build/venv/done: model/pyproject.toml
@@ -148,6 +149,19 @@ slow-ramps: venv netlists
 	python3 records/slow_ramps.py "make slow-ramps on $(RUN_LABEL)" ss_hot,ff_cold 8,0 0,1,2 \
 	    build/records/slow_ramps/* > build/records/slow_ramps.md
 	cp build/records/slow_ramps.md records/slow_ramps.md
+
+# Release time against burst amplitude at threshold codes 0 and 15 (the deassert_max deck through
+# records/release_sweep.toml), at tt and ss_hot; a burst below a code's assert level stays in the
+# table as "not set".
+RELEASE_CORNERS := tt,ss_hot
+RELEASE_AMPS := 40,60,80,120,160,200,240
+release-sweep: venv netlists
+	rm -rf build/records/release_sweep
+	-signoff sim records/release_sweep.toml release_sweep --corner $(RELEASE_CORNERS) --at a_mv=$(RELEASE_AMPS) \
+	    -j $(RECORD_J) --out build/records/release_sweep
+	python3 records/release_sweep.py "make release-sweep on $(RUN_LABEL)" $(RELEASE_CORNERS) $(RELEASE_AMPS) \
+	    build/records/release_sweep > build/records/release_sweep.md
+	cp build/records/release_sweep.md records/release_sweep.md
 
 clean:
 	rm -rf build
