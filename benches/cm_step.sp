@@ -1,7 +1,7 @@
 * cm_step: input common-mode steps through the whole EUCLOS chain, no signal
 .include ../design/euclos.spice
 .param vdd=1.8
-.param cm=0.9
+.param vcm=0.9
 Vdd vdd 0 {vdd}
 Iref vdd iref 10u
 
@@ -15,21 +15,20 @@ Vhyst1 hyst1 0 0
 Vhyst2 hyst2 0 {vdd}
 
 * common mode: +20 mV in 10 ns at 1 us, -20 mV in 10 ns at 3 us, +10 mV in 1 ns at 5 us
-Vcm cm 0 PWL(0 {cm} 1u {cm} 1.01u {cm+0.02} 3u {cm+0.02} 3.01u {cm} 5u {cm} 5.001u {cm+0.01})
-Rsp cm inp 50
-Rsn cm inn 50
+Vcm src 0 PWL(0 {vcm} 1u {vcm} 1.01u {vcm+0.02} 3u {vcm+0.02} 3.01u {vcm} 5u {vcm} 5.001u {vcm+0.01})
+Rsp src inp 50
+Rsn src inn 50
 Xdut vdd 0 inp inn iref thr0 thr1 thr2 thr3 hyst0 hyst1 hyst2 sd euclos
 Xload sd 0 0 vdd vdd sdb sky130_fd_sc_hd__inv_2
 
 .tran 0.5n 7u
 .control
 run
-let margin = v(xdut.filt) - v(xdut.vth)
-meas tran margin_rest avg margin from=0.5u to=1u
-meas tran margin_low min margin from=1u to=7u
-let margin_rest_mv = margin_rest * 1e3
-let margin_low_mv = margin_low * 1e3
-print margin_rest_mv margin_low_mv
+
+* filt above the code-0 tap: at rest, and its lowest over the steps
+let margin = (v(xdut.filt) - v(xdut.vth)) * 1e3
+meas tran margin_rest_mv avg margin from=0.5u to=1u
+meas tran margin_low_mv min margin from=1u to=7u
 wrdata sd_wave.txt v(sd)
 .endc
 .end

@@ -295,3 +295,50 @@ commit that each item names; probe decks are the run's own deck with more nodes 
     code-0 loop 0.05-0.44 dB there. `make model-hist` on 6100dc1 (records/model_hist.md): no
     extra SD transition in 1,000 crossings at any corner or threshold code; the code-2 loop at
     ff_cold is 3.86 mV against 0.52 mV rms of estimated filter noise (3.12 against 0.56 before).
+
+## Common-mode steps and the release after strong signals (the squarer's repair step)
+
+Runs: `signoff sim signoff/euclos.toml BENCH --corner C` (the chain, comparator extracted) on the
+commit that each item names. Probe decks are the bench's own deck with more nodes written out,
+run on a copy of the tree that the item names.
+
+39. **An input common-mode step raised SD with no signal** (B1). cm_step at tt on 5fed6d4: one SD
+    rise, filt - vth from 15.04 mV at rest to -13.58 mV on the +20 mV step in 10 ns. The pair's
+    gates took the step through Cc at once, and vb and the replica's gates only through Rb
+    (5.25 kohm): the gates stood up to 9.5 mV above vb and sq fell 65 mV below zero (probe of
+    cm_step). Once the charge had spread, every gate sat up to 6 mV high for ~250 ns, and sq
+    (pole ~11 ns) with filt, and zero (~19 ns) with vth, follow that common move at different
+    speeds. Rb of 1 kohm alone
+    (probe copies of 5fed6d4) cut the first part but still lost the margin at ss_cold (filt -
+    vth -6.1 mV, SD rose).
+40. **With the input common mode at vdd - 0.9 V, supply_step failed**: on 5fed6d4 at tt,
+    false_sd 1 and lost_sd 260.9 ns. The 100 mV step in 10 ns lifted the gates 41 mV above vb and
+    vb 25 mV, so sq fell 650 mV and zero 250 mV, and filt stayed below vth on the way back (probe
+    of supply_step at tt). Attempts on probe copies of 5fed6d4: Rb 500 ohm with 20 pF on vb and
+    0.25 pF on sq (met at tt; at ss_cold filt - vth -18.5 mV and SD rose); Rb 1 kohm with 1 pF on
+    zero (-32.8 mV at ss_cold, SD rose); Rb 1 kohm and 500 ohm over a 3.5 kohm resistor under a
+    shared source (-6.9 and -1.8 mV at ss_cold against about -5.2 mV where SD rises: a resistor
+    tail holds the current against a step only in the ratio of the step to its own drop). Fix (0ad3584): the pair and the replica on one tail of 23 copies of the Id diode,
+    with the ten devices' bodies on the shared source, so a common-mode step moves the source and
+    not the current, and Rb 1 kohm so that the replica's gates follow the pair's within a
+    nanosecond. On 8c1ca3e cm_step and supply_step are met at the four corners; cm_step's lowest
+    filt - vth is 9.0 mV at ss_cold (11.2 mV at rest). quiet_mc at tt with 30 samples on the
+    same commit: SD never high with no input, margin sigma 4.17 mV (mean less 3 sigma 2.13 mV),
+    release_mismatch_c4 met in 30 of 30 and release_mismatch_c7 missed in 1 (9.1 ns).
+41. **SD cleared late after a 240 mV burst** (B3). deassert_max at code 0 on 5fed6d4: 266 ns at
+    tt and 307 ns at ss_cold (the 1.0099 EMF of the other benches); at ss_hot the filter slewed
+    back from sq's floor of 0.37 V with its own tail out of saturation. The tail of item 40
+    brought it to 204 ns (tt), 241 (ss_hot) and 267 ns (ss_cold): it moves a fifth of zero - sq
+    onto zero, so the floor is higher, but vth then has to follow zero back down. Fix: a diode
+    from zero to sq (nfet_01v8_lvt, W = 10, L = 0.5, its body on sq) that conducts beyond the
+    code-15 drop. Its Vt falls with temperature, so its width is a compromise: W = 20 gave 239 ns
+    at ss_cold and a square-law error of 0.70 dB at ss_hot, W = 4 gave 248 ns and 0.28 dB. On
+    8c1ca3e at W = 10: 187.6 (tt), 230.3 (ss_hot), 243.1 (ss_cold), 152.5 ns (ff_cold), and the
+    square-law error 0.29-0.40 dB over the four corners (levels).
+42. **Open: the zero level at ss_hot is 60 mV lower.** The tail copies Id into I0 at one ratio
+    (4.6 at tt and at ss_hot), where the old diode M3 gave 4.48 at tt and 4.25 at ss_hot,
+    because the pair's DIBL against M3 fell with the 1.62 V supply. zero at ss_hot is 0.875 V
+    against 0.935 V on 5fed6d4, and with the present string the filter's tail is 39 mV into
+    triode at the code-15 point (levels headroom_filter_low_mv at ss_hot, 8c1ca3e; +7.6 mV on
+    5fed6d4). The taps regenerated from the tail's transfer (code 15 at ~0.32 V in place of 0.36 V
+    at tt) give back about 30 mV of it (an estimate).
