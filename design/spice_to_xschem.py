@@ -22,7 +22,8 @@ FET_P = [("d", 20, 30), ("g", -20, 0), ("s", 20, -30), ("b", 20, 0)]
 SYMBOLS = {
     "nfet_01v8": FET_N, "nfet_01v8_lvt": FET_N, "nfet_03v3_nvt": FET_N,
     "pfet_01v8": FET_P, "pfet_01v8_lvt": FET_P, "pfet_01v8_hvt": FET_P,
-    "res_high_po": [("r0", 0, 30), ("r1", 0, -30), ("b", -20, 0)],  # xschem lists M (bottom) first
+    # res_high_po only at the kit's widths, each under its own model (what extraction gives);
+    # xschem lists M (bottom) first
     **{f"res_high_po_{width}": [("r0", 0, 30), ("r1", 0, -30), ("b", -20, 0)]
        for width in ("0p35", "0p69", "1p41", "2p85", "5p73")},
     "cap_mim_m3_1": [("c0", 0, -30), ("c1", 0, 30)],
@@ -141,8 +142,6 @@ def schematic(name, ports, header, devices, trailer):
                 if "w" in values:
                     raise ConvertError(f"{card}: {short} has its width in the model; give no w")
                 props += [f"L={values['l']}", f"mult={values.get('mult', '1')}"]
-            elif short.startswith("res"):
-                props += [f"W={values['w']}", f"L={values['l']}", f"mult={values.get('mult', '1')}"]
             else:
                 props += [f"W={values['w']}", f"L={values['l']}", f"MF={values.get('mf', '1')}"]
             props = " ".join(props)

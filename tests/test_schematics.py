@@ -80,3 +80,33 @@ def test_a_card_it_cannot_draw_fails_and_writes_nothing(tmp_path, card, says):
                           capture_output=True, text=True)
     assert done.returncode == 1 and says in done.stderr
     assert not (tmp_path / "odd.sch").exists()
+
+
+KIT_WIDTH_MODELS = {f"sky130_fd_pr__res_high_po_{w}" for w in ("0p35", "0p69", "1p41", "2p85", "5p73")}
+
+
+def poly_resistors(text):
+    """(card, model, params) of every res_high_po instance in a SPICE text."""
+    found = []
+    for words in cards(text):
+        models = [w for w in words[1:] if "=" not in w and "res_high_po" in w]
+        if words[0].upper().startswith("X") and models:
+            params = {k.lower(): v for k, v in (w.split("=", 1) for w in words[1:] if "=" in w)}
+            found.append((words[0], models[-1], params))
+    return found
+
+
+@pytest.mark.parametrize("cell", CELLS)
+def test_every_poly_resistor_is_at_a_kit_width_under_its_own_model(cell):
+    resistors = poly_resistors((ROOT / f"design/{cell}.spice").read_text())
+    for card, model, params in resistors:
+        assert model in KIT_WIDTH_MODELS, f"{cell} {card}: {model} is not a kit width's own model"
+        assert "w" not in params, f"{cell} {card}: the width is the model's; give no w"
+
+
+def test_the_resistor_check_catches_the_generic_model_and_a_width():
+    bad = poly_resistors("XR1 a b vss sky130_fd_pr__res_high_po w=1 l=10\n"
+                         "XR2 a b vss sky130_fd_pr__res_high_po_1p41 w=1.41 l=10\n"
+                         "XR3 a b vss sky130_fd_pr__res_high_po_2p85 l=10\n")
+    assert [model in KIT_WIDTH_MODELS for _, model, _ in bad] == [False, True, True]
+    assert ["w" in params for _, _, params in bad] == [True, True, False]
