@@ -20,8 +20,10 @@ XM1 sq g1 s s sky130_fd_pr__nfet_01v8 L=0.5 W=200 nf=2 ad=29 as=58 pd=200.58 ps=
 * one isolated p-well tied to s, so a common-mode step moves gate, source and body together.
 XM2 sq g2 s s sky130_fd_pr__nfet_01v8 L=0.5 W=200 nf=2 ad=29 as=58 pd=200.58 ps=401.16
 XRL vdd sq vss sky130_fd_pr__res_high_po_2p85 l=285.55
-* RL = 32.67 kohm, the value of the w = 2, l = 200 body it replaced. Its own 2.85 um body puts
-* 43 fF on sq (21 fF at w = 2), counted in the sq pole: 14.2 MHz at tt (cin).
+* RL = 32.67 kohm, the value of the w = 2, l = 200 body it replaced (operating points of both
+* under the sign-off tt models). Its own 2.85 um body puts 43 fF on sq (21 fF at w = 2, an AC
+* deck on the resistor alone), counted in the sq pole: 14.2 MHz at tt (cin, uncommitted tree on
+* top of 5fed6d4).
 
 * replica: four copies of the pair on four copies of RL
 * Four copies on RL/4 have the gain of one and average four draws, so their share of the zero
