@@ -33,7 +33,7 @@ build/design/thr_decoder.spice: build/rtl/thr_decoder.v design/gates_to_spice.py
 
 # xschem leaf cells: typed from the hand-written SPICE (design/spice_to_xschem.py, committed beside
 # it), then netlisted by xschem; that netlist is what the benches simulate.
-XCELLS := squarer gmc_filter bias comparator thr_string
+XCELLS := squarer gmc_filter tap_buffer bias comparator thr_string
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 build/xschem/%.spice: design/%.spice design/spice_to_xschem.py
 	mkdir -p build/xschem "$$HOME/.xschem"

@@ -14,7 +14,7 @@ from pathlib import Path
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
-CELLS = ["squarer", "gmc_filter", "bias", "comparator", "thr_string"]
+CELLS = ["squarer", "gmc_filter", "tap_buffer", "bias", "comparator", "thr_string"]
 SIZES = {"l", "w", "nf", "ad", "as", "pd", "ps"}
 
 
