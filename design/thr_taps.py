@@ -14,25 +14,25 @@ import math
 import sys
 
 # Settled drop of filt below zero (mV) against amplitude (mV peak differential), tt.
-TRANSFER_RUN = ("levels bench at tt (signoff sim signoff/euclos.toml levels --corner tt), on the blocks of "
-                "commit 'Chain bias laws: squarer Id from the constant-gm cell, Is from a Vgs/R cell, eight-unit filter tail'")
-TRANSFER = [(13.86, 2.503), (19.80, 4.925), (26.74, 8.836), (35.65, 15.595), (47.53, 27.652), (63.38, 49.242),
-            (84.17, 87.426), (111.90, 156.519), (148.53, 281.776), (198.04, 518.134), (267.50, 854.076)]
+TRANSFER_RUN = "levels bench at tt (signoff sim signoff/euclos.toml levels --corner tt) on commit 12a9558"
+TRANSFER = [(13.46, 2.365), (19.23, 4.685), (25.96, 8.419), (34.61, 14.845), (46.15, 26.255),
+            (61.53, 46.484), (81.72, 81.634), (108.64, 143.347), (144.21, 249.585),
+            (195.56, 420.048), (258.71, 512.800)]
 
 A_LOWEST_MV = 39.3      # code 0 assert level: under the 40 mV limit with 0.15 dB to spare
 A_HIGHEST_MV = 165.0    # code 15 assert level: over the 160 mV limit with 0.27 dB to spare
-H_UP_MV = 4.015         # comparator upper threshold at hysteresis code 4, from the same run
-IS_UA = 1.892           # Is (Vgs/R) as simulated at tt; is_str of the bias block is STRANDS x Is
+H_UP_MV = 3.767         # comparator upper threshold at hysteresis code 4, from the same run
+IS_UA = 1.936           # Is (Vgs/R) at tt, from the same run's tap drops; is_str is STRANDS x Is
 STRANDS = 4             # `zero` is four replica copies on RL/4, so the string carries 4 x Is: each
                         # segment is four parallel strands of the length that Is alone needs
                         # (R/4 with the same res_high_po geometry, so the same corners and tempco)
 
 # res_high_po at the kit width 1.41 um, under that width's own model (what extraction gives), tt,
-# 27 C: R(l) = R_END + R_PER_UM * l, from an ngspice operating point of the model at l = 10 and
-# 100 um with 50 mV across (2.568 k and 23.26 k).
+# 27 C: R(l) = R_END + R_PER_UM * l, from an ngspice operating point of the model in the model set
+# that signoff simulates, at l = 10 and 100 um with 50 mV across (2.581 k and 23.31 k).
 MODEL = "sky130_fd_pr__res_high_po_1p41"
-R_END = 268.4
-R_PER_UM = 229.93
+R_END = 277.9
+R_PER_UM = 230.31
 
 
 def drop_mv(amplitude_mv):
