@@ -139,7 +139,7 @@ datasheet: build/venv/matplotlib
 # hysteresis code 4, from the spec run's levels bench (README); the deck ramps in fractions of it.
 # A run that misses (edges other than 2) or gives no figure stays in the table.
 # Each run is CORNER:THRESHOLD_CODE:A_MV; signoff sim exits non-zero on a miss, which the table records.
-RAMP_RUNS := ss_hot:8:95.77 ff_cold:8:76.36 ss_hot:0:47.56 ff_cold:0:34.38
+RAMP_RUNS := ss_hot:8:93.02 ff_cold:8:79.55 ss_hot:0:43.15 ff_cold:0:36.83
 slow-ramps: venv netlists
 	rm -rf build/records/slow_ramps
 	for run in $(RAMP_RUNS); do IFS=: read -r corner thr level <<< "$$run"; \
@@ -152,10 +152,10 @@ slow-ramps: venv netlists
 
 # The release under mismatch at hysteresis codes 7 down to 0 in one transient (release_codes), 30
 # samples at ss_hot and ss_cold, threshold codes 0-2. Each run is THRESHOLD_CODE:A_MV, A_MV the
-# code's assert level at tt (levels bench at tt on 17bef08). Narrow it with RELEASE_CORNERS and
+# code's assert level at tt (levels bench at tt on 5968b0c). Narrow it with RELEASE_CORNERS and
 # RELEASE_RUNS; a run that is missing or gives no figure stays in the table as a miss.
 RELEASE_CORNERS ?= ss_hot,ss_cold
-RELEASE_RUNS ?= 0:39.59 1:43.54 2:47.88
+RELEASE_RUNS ?= 0:39.34 1:43.28 2:47.61
 release-record: venv netlists
 	rm -rf build/records/release_mc
 	for run in $(RELEASE_RUNS); do IFS=: read -r thr level <<< "$$run"; \

@@ -35,7 +35,7 @@ Eh2 hyst2 0 h2 0 {vdd}
 * common mode: the corner told from vdd and temper (levels run, README), the point by vsel
 Vsel sel 0 0
 Btemp tk 0 V = temper
-Bcm cm 0 V = v(vdd) > 1.9 ? (v(sel) < 0.5 ? 1.4255 : (v(sel) < 1.5 ? 1.2498 : 1.0740)) : (v(vdd) > 1.7 ? (v(sel) < 0.5 ? 1.2029 : (v(sel) < 1.5 ? 1.0364 : 0.8699)) : (v(tk) > 50 ? (v(sel) < 0.5 ? 0.9277 : (v(sel) < 1.5 ? 0.7762 : 0.6246)) : (v(sel) < 0.5 ? 1.1458 : (v(sel) < 1.5 ? 0.9906 : 0.8354))))
+Bcm cm 0 V = v(vdd) > 1.9 ? (v(sel) < 0.5 ? 1.4397 : (v(sel) < 1.5 ? 1.2841 : 1.1284)) : (v(vdd) > 1.7 ? (v(sel) < 0.5 ? 1.1815 : (v(sel) < 1.5 ? 1.0339 : 0.8864)) : (v(tk) > 50 ? (v(sel) < 0.5 ? 0.8587 : (v(sel) < 1.5 ? 0.7245 : 0.5902)) : (v(sel) < 0.5 ? 1.1424 : (v(sel) < 1.5 ? 1.0048 : 0.8672))))
 * inp = the tap level; inn = cm - e
 Ve cm ninn PWL(0 0)
 Rinp cm inp 50k

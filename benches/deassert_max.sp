@@ -4,7 +4,7 @@
 .param a_mv=240
 * source EMF over pin amplitude: 14 mV of EMF gave 13.46 mV at the pins (levels at tt, the
 * squarer with the 1 kohm Rb)
-.param emf_per_pin=1.040
+.param emf_per_pin=1.0401
 .param amp={a_mv*1e-3*emf_per_pin}
 .param t_on0=0.2u t_off0=0.7u t_code=2.2u t_on15=2.7u t_off15=3.2u t_end=4.2u
 Vdd vdd 0 {vdd}

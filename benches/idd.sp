@@ -6,7 +6,7 @@
 .include ../design/euclos.spice
 .param vdd=1.8
 .param a_c8_mv=84.48
-.param emf_per_pin=1.0099
+.param emf_per_pin=1.0401
 .param amp={1.5*a_c8_mv*1e-3*emf_per_pin}
 .param t_on=600n t_off=1000n
 Vdd vdd 0 {vdd}

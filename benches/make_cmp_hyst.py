@@ -23,11 +23,11 @@ BASE_CODE = 0.5        # the comparator's fixed half unit: the loop is that of c
 # Common modes of the comparator's inputs at each corner: the code-0 point (the highest tap less
 # the upper threshold), the code-15 point (the lowest) and their middle, from the levels run
 # (README, "Levels and headroom"). The deck tells the corner from vdd and the temperature.
-POINTS = {  # corner: (code-0 point, code-15 point), volts
-    "tt": (1.2029, 0.8699),
-    "ss_hot": (0.9277, 0.6246),
-    "ss_cold": (1.1458, 0.8354),
-    "ff_cold": (1.4255, 1.0740),
+POINTS = {  # corner: (code-0 point, code-15 point), volts; levels at the four corners on 5968b0c
+    "tt": (1.1815, 0.8864),
+    "ss_hot": (0.8587, 0.5902),
+    "ss_cold": (1.1424, 0.8672),
+    "ff_cold": (1.4397, 1.1284),
 }
 
 HEAD = """\

@@ -5,7 +5,7 @@
 .include ../design/euclos.spice
 .param vdd=1.8
 .param a_c8_mv=84.48
-.param emf_per_pin=1.0099
+.param emf_per_pin=1.0401
 .param amp={1.5*a_c8_mv*1e-3*emf_per_pin}
 .param t_ramp=1m
 .param t_on=1.005m t_off=1.0055m

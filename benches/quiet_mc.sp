@@ -7,8 +7,8 @@
 .include ../design/euclos.spice
 .param vdd=1.8
 .param mc_mm_switch=1
-.param a_c0_mv=39.30
-.param emf_per_pin=1.0099
+.param a_c0_mv=39.34
+.param emf_per_pin=1.0401
 .param amp={1.5*a_c0_mv*1e-3*emf_per_pin}
 .param t1=3.0u t1e=3.3u t2=4.0u t2e=4.3u tend=5.0u
 Vdd vdd 0 {vdd}

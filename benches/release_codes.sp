@@ -4,10 +4,10 @@
 .param mc_mm_switch=1
 
 * thr: threshold code (0 to 3); a_mv: its typical assert level at the pins in mV (signoff sim --at;
-* the default is code 0's from the levels bench at tt on 17bef08)
+* the default is code 0's from the levels bench at tt on 5968b0c)
 .param thr=0
-.param a_mv=39.59
-.param emf_per_pin=1.0099
+.param a_mv=39.34
+.param emf_per_pin=1.0401
 .param amp={1.5*a_mv*1e-3*emf_per_pin}
 
 * Eight segments of 1.25 us, hysteresis code 7 first. Each code is set while the input is idle,

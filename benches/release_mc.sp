@@ -3,10 +3,10 @@
 .param vdd=1.8
 .param mc_mm_switch=1
 
-* burst level: 1.5 times the typical code-0 assert level at the pins (39.59 mV from the levels
-* bench at tt on 17bef08); emf_per_pin is the 50 ohm source's loss from the same run
-.param a_c0_mv=39.59
-.param emf_per_pin=1.0099
+* burst level: 1.5 times the typical code-0 assert level at the pins (39.34 mV from the levels
+* bench at tt on 5968b0c); emf_per_pin is the 50 ohm source's loss from the same run
+.param a_c0_mv=39.34
+.param emf_per_pin=1.0401
 .param amp={1.5*a_c0_mv*1e-3*emf_per_pin}
 
 * The run starts from the operating point, which is the rest state (the power-on hold is

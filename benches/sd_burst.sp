@@ -9,7 +9,7 @@
 * The typical assert level of code 8 at the pins (mV peak differential): the levels run at tt
 * named in the README. emf_per_pin: source EMF over pin amplitude, from the same run.
 .param a_c8_mv=84.48
-.param emf_per_pin=1.0099
+.param emf_per_pin=1.0401
 .param amp={1.5*a_c8_mv*1e-3*emf_per_pin}
 .param t_on=200n t_off=700n
 Vdd vdd 0 {vdd}

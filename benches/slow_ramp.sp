@@ -24,7 +24,7 @@
 .param thr=8 hyst=0
 .param a_mv=84.42
 * source EMF over pin amplitude at tt (levels run, as in sd_burst); measured again in each run
-.param emf_per_pin=1.0099
+.param emf_per_pin=1.0401
 .param f0={thr < 4 ? 0.78 : 0.94} f1={thr < 4 ? 1.02 : 1.04} f2={thr < 4 ? 0.65 : 0.93}
 .param t_start=150n t_hold=700n t_up=8.8u t_dn=9.6u
 .param t_end={t_hold+t_up+t_dn}

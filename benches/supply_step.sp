@@ -6,8 +6,8 @@
 .include ../design/euclos.spice
 .param vdd=1.8
 .param dv={vdd-0.1 >= 1.62 ? -0.1 : 0.1}
-.param a_c0_mv=39.30
-.param emf_per_pin=1.0099
+.param a_c0_mv=39.34
+.param emf_per_pin=1.0401
 .param amp={1.5*a_c0_mv*1e-3*emf_per_pin}
 Vdd vdd 0 PWL(0 {vdd} 1u {vdd} 1.01u {vdd+dv} 1.6u {vdd+dv} 1.61u {vdd} 3.0u {vdd} 3.01u {vdd+dv} 3.6u {vdd+dv} 3.61u {vdd})
 Iref vdd iref 10u

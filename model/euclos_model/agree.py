@@ -44,7 +44,7 @@ BURST_START_NS = 300
 BURST_NS = 1500
 BISECT_DB = 0.05
 START_DB = 1.0          # the first bracket: the model's level +/- this, widened while it misses
-EMF_PER_PIN = 1.0099    # first guess only (README); each run measures its pin amplitude
+EMF_PER_PIN = 1.0401    # first guess only (README); each run measures its pin amplitude
 RAMP_MV = 12.0          # the comparator's ramp runs from -RAMP_MV to +RAMP_MV and back
 RAMP_MV_PER_US = 0.2
 
