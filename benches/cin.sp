@@ -11,7 +11,7 @@ Vthr2 thr2 0 0
 Vthr3 thr3 0 0
 
 * the squarer with its bias, its filter load and the string on zero, as in the top level
-Xbias vdd 0 iref nb ncgm vb strbot sq hold bias
+Xbias vdd 0 iref nb ncgm vb strbot sq hold nh bias
 Vp inp 0 DC 0.9 AC 0.5
 Vn inn 0 DC 0.9 AC 0.5 180
 Xsq vdd 0 inp inn vb sq zero squarer
