@@ -25,8 +25,8 @@ Xload sd 0 0 vdd vdd sdb sky130_fd_sc_hd__inv_2
 .control
 run
 
-* filt above the code-0 tap: at rest, and its lowest over the steps
-let margin = (v(xdut.filt) - v(xdut.vth)) * 1e3
+* filt above the buffered code-0 tap: at rest, and its lowest over the steps
+let margin = (v(xdut.filt) - v(xdut.vthf)) * 1e3
 meas tran margin_rest_mv avg margin from=0.5u to=1u
 meas tran margin_low_mv min margin from=1u to=7u
 wrdata sd_wave.txt v(sd)

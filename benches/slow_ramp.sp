@@ -70,6 +70,6 @@ print thr_code hyst_code
 let apin = v(emf) * pin_per_emf
 wrdata ramp_wave.txt v(sd) apin
 * the comparator's inputs and the string's top, for reading a crossing (not used by the post)
-wrdata ramp_nodes.txt v(xdut.vth) v(xdut.filt) v(xdut.zero)
+wrdata ramp_nodes.txt v(xdut.vthf) v(xdut.filt) v(xdut.zero)
 .endc
 .end

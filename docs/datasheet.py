@@ -44,7 +44,7 @@ SOURCE = {
 CHAIN = "chain, comparator extracted"
 PINS = [
     ("vdd, vss", "supply", "1.62 to 1.98 V"),
-    ("inp, inn", "analog in", "the 500 MHz linear signal, AC-coupled inside (Cc 3 pF a phase)"),
+    ("inp, inn", "analog in", "the 500 MHz linear signal, AC-coupled inside; at most 240 mV peak differential"),
     ("iref", "analog in", "10 uA into the IP from a reference"),
     ("thr[3:0]", "static CMOS in", "threshold code: assert level 40 to 160 mV peak differential in 16 steps"),
     ("hyst[2:0]", "static CMOS in", "hysteresis code: 2 mV a step at the comparator's input"),
@@ -184,6 +184,68 @@ def decoder_cell_area_um2(stat):
     return float(match[1])
 
 
+def record_table(path, columns):
+    """Rows of the one markdown table in a committed record, and the record's run line."""
+    text = need_file(path).read_text()
+    run = re.search(r"^Run: (.+)$", text, re.M)
+    if not run:
+        raise DatasheetError(f"{path} names no run")
+    rows = []
+    for line in text.splitlines():
+        match = TABLE_ROW.match(line)
+        if not match or set(line) <= set("|-"):
+            continue
+        cells = [cell.strip() for cell in match[1].split("|")]
+        if cells[0] == "corner":
+            continue
+        if len(cells) != columns:
+            raise DatasheetError(f"a row of {path} has {len(cells)} cells, not {columns}: {line}")
+        rows.append(cells)
+    if not rows:
+        raise DatasheetError(f"{path} holds no table rows")
+    return rows, run[1].rstrip(".")
+
+
+def release_sweep(path):
+    """{(corner, code): [(burst mV, cleared ns)]} from records/release_sweep.md; not set is left out."""
+    rows, run = record_table(path, 6)
+    sweep = {}
+    for corner, burst, _set0, clear0, _set15, clear15 in rows:
+        for code, cleared in ((0, clear0), (15, clear15)):
+            if cleared != "not set":
+                sweep.setdefault((corner, code), []).append((float(burst), float(cleared)))
+    return sweep, run
+
+
+def allowed_codes(path):
+    """{threshold code: {hysteresis code: stayed-set counts by corner}} from records/release_mc.md."""
+    rows, run = record_table(path, 9)
+    counts = {}
+    for corner, thr, _burst, hyst, stayed, *_ in rows:
+        match = re.fullmatch(r"(\d+) of (\d+)", stayed)
+        if not match:
+            raise DatasheetError(f"{path}: unread count {stayed!r}")
+        counts.setdefault(int(thr), {}).setdefault(int(hyst), {})[corner] = int(match[1])
+    return counts, run
+
+
+def plot_release(sweep, path):
+    fig, ax = plt.subplots(figsize=(5.5, 3.4), dpi=110)
+    for (corner, code), points in sorted(sweep.items()):
+        bursts, cleared = zip(*sorted(points))
+        ax.plot(bursts, cleared, marker="o", ms=3, ls="-" if code == 0 else "--",
+                label=f"{corner}, threshold code {code}")
+    ax.axhline(250, color="grey", lw=0.8, ls="--")
+    ax.set_xlabel("burst amplitude (mV peak differential at the pins)")
+    ax.set_ylabel("SD cleared after the burst (ns)")
+    ax.set_title("Release time against input amplitude, hysteresis code 4", fontsize=10)
+    ax.grid(True, lw=0.3)
+    ax.legend(fontsize=7)
+    fig.tight_layout()
+    fig.savefig(path)
+    plt.close(fig)
+
+
 def plot_levels(levels, path):
     fig, ax = plt.subplots(figsize=(5.5, 3.6), dpi=110)
     for corner in CORNERS:
@@ -281,6 +343,11 @@ def main(argv):
         levels[corner], figures[corner] = levels_of(chain_run, corner)
     loops = {corner: loops_of(cmp_run, corner) for corner in CORNERS}
     wave = wave_of(chain_run)
+    inputs = {c: printed(chain_run / "spec" / "cin" / c / "run.log") for c in CORNERS}
+    supply = printed(chain_run / "spec" / "idd" / "tt" / "run.log")
+    sweep, sweep_run = release_sweep(Path("records/release_sweep.md"))
+    allowed, allowed_run = allowed_codes(Path("records/release_mc.md"))
+    plot_release(sweep, docs / "datasheet_release.png")
     plot_levels(levels, docs / "datasheet_levels.png")
     plot_loops(loops, docs / "datasheet_hysteresis.png")
     plot_wave(wave, docs / "datasheet_burst.png")
@@ -318,6 +385,18 @@ def main(argv):
          "squarer's bias settle.", "",
          "## Pins", "", "| pin | kind | use |", "|---|---|---|"]
     L += [f"| {pin} | {kind} | {use} |" for pin, kind, use in PINS]
+    L += ["", "## Input and supply (chain; chain run)", "",
+          "Each input phase loads the post-amplifier with a capacitance and a parallel resistance at",
+          "500 MHz (the cin bench, an AC analysis of the squarer with its bias, filter and string).",
+          "The largest input for which the release time is specified is 240 mV peak differential",
+          "(row deassert_max).", "",
+          "| corner | input capacitance per phase (pF) | parallel resistance per phase (ohm) |",
+          "|---|---|---|"]
+    for c in CORNERS:
+        f = inputs[c]
+        L.append(f"| {c} | {need(f, 'cin_pf', f'cin at {c}'):.3f} | {need(f, 'rin_ohm', f'cin at {c}'):.0f} |")
+    L += ["", f"Supply current at tt, hysteresis code 7: {need(supply, 'idd_idle_ua', 'idd'):.1f} uA idle and "
+          f"{need(supply, 'idd_burst_ua', 'idd'):.1f} uA during a burst, the 10 uA reference included (idd)."]
     L += ["", "## Every row, with its limit, worst figure, source and run", "",
           "Worst is over the four corners, or the statistic over the 30 fixed mismatch seeds where the",
           "row has samples; status is signoff's (its words \"on the schematic\" are left out here: they",
@@ -383,6 +462,29 @@ def main(argv):
           "`zero` is the replica level, `vth` the selected tap, `filt` the filter output; SD rises once",
           "`filt` falls below `vth` by the upper threshold, and falls once it is back above `vth` by",
           "the lower one. Timing at every corner is in the rows sd_assert and sd_deassert above.", "",
+          "## Release time against input amplitude (chain, comparator extracted; record)", "",
+          f"From records/release_sweep.md ({sweep_run}). Bursts below a code's assert level do not",
+          "set SD and are left out.", "",
+          "![release time against amplitude](datasheet_release.png)", ""]
+    L += ["## Hysteresis codes at the lowest threshold codes (chain, comparator extracted; record)", "",
+          "At the lowest threshold codes the hysteresis loop is a large part of the tap's drop, so",
+          "under mismatch a part can stay set after the signal is lost. A hysteresis code is allowed",
+          "at a threshold code only where no sample of the 30 stayed set at both ss_hot and ss_cold",
+          f"(records/release_mc.md, {allowed_run}); a code not recorded at both corners is not allowed.", "",
+          "| threshold code | " + " | ".join(f"hyst {h}" for h in range(8)) + " |",
+          "|---|" + "---|" * 8]
+    for thr in sorted(allowed):
+        cells = []
+        for h in range(8):
+            byc = allowed[thr].get(h, {})
+            if {"ss_hot", "ss_cold"} - set(byc):
+                cells.append("not recorded")
+            else:
+                worst = max(byc["ss_hot"], byc["ss_cold"])
+                cells.append("allowed" if worst == 0 else f"no ({worst} of 30)")
+        L.append(f"| {thr} | " + " | ".join(cells) + " |")
+    L += ["", "Threshold codes above those in the table are not in the record: their release under",
+          "mismatch was recorded at no hysteresis code.", "",
           "## Area", "",
           f"The comparator is drawn: {area:.0f} um2 (the comparator run's figure; layout below). The",
           "other blocks are not drawn; their areas are **estimates**: the transistor and resistor",
@@ -407,7 +509,11 @@ def main(argv):
           "- records/zero_sigma.md: the zero level's sigma at the filter, by device.",
           "- records/slow_ramps.md: the whole chain on slow amplitude ramps at ss_hot and ff_cold,",
           "  hysteresis codes 0-2, SD's edges counted.",
-          "- records/model_hist.md: the model's assert and deassert histograms at the four corners.", ""]
+          "- records/model_hist.md: the model's assert and deassert histograms at the four corners.",
+          "- records/release_sweep.md: release time against burst amplitude at tt and ss_hot.",
+          "- records/release_mc.md: the release under mismatch at hysteresis codes 0-7, threshold codes",
+          "  0-2, ss_hot and ss_cold.",
+          "- records/hyst_kit_widths.md: the hysteresis step with the bias resistors at a kit width.", ""]
     (docs / "datasheet.md").write_text("\n".join(L))
     return 0
 

@@ -65,11 +65,13 @@ def test_burst_deck_replaces_only_the_level_ratio_include_and_supply():
     assert [line for line in deck.splitlines() if line in kept] == kept
 
 
-@pytest.mark.parametrize("cut", [".param a_c8_mv=84.48\n", ".param emf_per_pin=1.0099\n",
-                                 ".include ../design/euclos.spice\n", ".param t_on=200n t_off=700n\n"])
-def test_burst_deck_without_a_line_it_replaces_fails(cut):
+@pytest.mark.parametrize("start", [".param a_c8_mv=", ".param emf_per_pin=", ".include ../design/euclos.spice",
+                                   ".param t_on="])
+def test_burst_deck_without_a_line_it_replaces_fails(start):
     text = (ROOT / "benches" / "sd_burst.sp").read_text()
-    assert cut in text
+    lines = [line for line in text.splitlines(keepends=True) if line.startswith(start)]
+    assert len(lines) == 1
+    cut = lines[0]
     with pytest.raises(MeasureError):
         b.burst_deck(text.replace(cut, ""), "* head\n", 90.0, 1.01)
 

@@ -84,14 +84,14 @@ def chain_deck(env, root):
              "Xdut vdd 0 inp inn iref thr0 thr1 thr2 thr3 hyst0 hyst1 hyst2 sd euclos",
              "Xload sd 0 0 vdd vdd sdb sky130_fd_sc_hd__inv_2",
              ".control", "set noaskquit", "op",
-             "let margin_0 = v(xdut.filt) - v(xdut.vth)", "print margin_0"]
+             "let margin_0 = v(xdut.filt) - v(xdut.vthf)", "print margin_0"]
     for label, path, device, kind, *_ in DEVICES:
         if kind == "res":
             probe = res_probe(path)
             lines += [f"let r0_{label} = {probe}[resistance]", f"let r1_{label} = r0_{label} * {1 + DR_REL:g}",
                       f"set r0s_{label} = $&r0_{label}",
                       f"alter {probe}[resistance] = $&r1_{label}", "op",
-                      f"let margin_{label} = v(xdut.filt) - v(xdut.vth)", f"print margin_{label}",
+                      f"let margin_{label} = v(xdut.filt) - v(xdut.vthf)", f"print margin_{label}",
                       f"alter {probe}[resistance] = $r0s_{label}"]
         else:
             probe = mos_probe(path, device)
@@ -99,9 +99,9 @@ def chain_deck(env, root):
                       f"let d0_{label} = {probe}[delvto]", f"let d1_{label} = d0_{label} + {DVT_V:g}",
                       f"set d0s_{label} = $&d0_{label}",
                       f"alter {probe}[delvto] = $&d1_{label}", "op",
-                      f"let margin_{label} = v(xdut.filt) - v(xdut.vth)", f"print margin_{label}",
+                      f"let margin_{label} = v(xdut.filt) - v(xdut.vthf)", f"print margin_{label}",
                       f"alter {probe}[delvto] = $d0s_{label}"]
-    lines += ["op", "let margin_end = v(xdut.filt) - v(xdut.vth)", "print margin_end", ".endc", ".end"]
+    lines += ["op", "let margin_end = v(xdut.filt) - v(xdut.vthf)", "print margin_end", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
