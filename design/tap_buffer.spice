@@ -6,7 +6,7 @@
 * release_mc probes on 4bec939) that moves with out - dg over the corners; here it reaches vth too.
 * It is half of the filter at the same current density and the same devices' lengths, so the
 * offset and the time constant (gm/C) are those of the filter, at half its current.
-.subckt tap_buffer vdd vss in out nb
+.subckt tap_buffer vdd vss in out nb hold
 XM1 dg in tail tail sky130_fd_pr__nfet_01v8_lvt L=4 W=7.5 nf=1 ad=2.175 as=2.175 pd=15.58 ps=15.58
 * input (+), the filter's XM1 at half width: the same density at half the tail
 XM2 out out tail tail sky130_fd_pr__nfet_01v8_lvt L=4 W=7.5 nf=1 ad=2.175 as=2.175 pd=15.58 ps=15.58
@@ -21,9 +21,12 @@ XT2 tail nb vss vss sky130_fd_pr__nfet_01v8 L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58
 XT3 tail nb vss vss sky130_fd_pr__nfet_01v8 L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XT4 tail nb vss vss sky130_fd_pr__nfet_01v8 L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XT5 tail nb vss vss sky130_fd_pr__nfet_01v8 L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XCo out vdd sky130_fd_pr__cap_mim_m3_1 w=20.5 l=20.5
-* Co = 0.84 pF, half of the filter's Cf: the filter's time constant, so a move of zero (and the tap
-* with it) reaches vthf as it reaches filt
+XCo out vdd sky130_fd_pr__cap_mim_m3_1 w=14.5 l=14.5
+* Co = 0.42 pF to vdd, so vthf takes a supply step as filt does (on Cf to vdd); a quarter of Cf,
+* so vthf follows a move of zero (the tap with it) within half the filter's time constant
+XHB out hold vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* power-on hold, as the string's XHD on vth: Co to vdd starts vthf at the supply, above filt (SD
+* high), until the tail is biased; the hold ties vthf to vss instead
 *
 * Estimate until drawn: the pair's isolated p-well at half the filter's (plain C).
 Cpw tail vdd 0.07p

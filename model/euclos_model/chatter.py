@@ -39,16 +39,19 @@ SPECTRUM = "noise_spectrum.txt"
 
 
 def noise_deck(env):
-    """.noise at filt: the squarer with its loads and the filter, inputs quiet through 50 ohm."""
+    """.noise at the comparator's input, filt against the buffered tap vthf: the squarer with its
+    loads, the filter, the string and the tap buffer, inputs quiet through 50 ohm. Noise common to
+    sq and zero (the squarer's tail, RL's supply) reaches both inputs and is left out."""
     vdd = float(env["SIGNOFF_VDD"])
     lines = [agree.header(env, "noise at the filter output"), "Vdd vdd 0 {vdd}", "Iref vdd iref 10u",
              "Xbias vdd 0 iref nb ncgm vb strbot sq hold nh bias",
              "Vinp sp 0 DC 0.9 AC 1", "Vinn sn 0 0.9", "Rsp sp inp 50", "Rsn sn inn 50",
              "Xsq vdd 0 inp inn vb sq zero squarer", "Xfilt vdd 0 sq filt nb filt gmc_filter",
              f"Xstr vdd 0 zero strbot vth {agree.SEL} hold thr_string", *agree.code_pins(vdd, 8),
-             "Cw_sq sq 0 5f", "Cw_zero zero 0 5f", "Cw_filt filt 0 5f",
+             "Xbuf vdd 0 vth vthf nb hold tap_buffer",
+             "Cw_sq sq 0 5f", "Cw_zero zero 0 5f", "Cw_filt filt 0 5f", "Cw_vthf vthf 0 5f",
              ".control", "set noaskquit",
-             f"noise v(filt) vinp dec 20 {NOISE_BAND[0]} {NOISE_BAND[1]}",
+             f"noise v(filt,vthf) vinp dec 20 {NOISE_BAND[0]} {NOISE_BAND[1]}",
              "setplot noise1", f"wrdata {SPECTRUM} onoise_spectrum",
              "setplot noise2", "let noise_filt = onoise_total", "print noise_filt",
              ".endc", ".end"]
