@@ -4,8 +4,8 @@
 * the same kind of follower: filt through the filter, vthf through this cell. The 5T follower has a
 * systematic offset of up to ~3 mV (sq - filt at rest, +2.9 mV at ss_cold, -1.2 mV at ss_hot,
 * release_mc probes on 4bec939) that moves with out - dg over the corners; here it reaches vth too.
-* It is half of the filter at the same current density and the same devices' lengths, so the
-* offset and the time constant (gm/C) are those of the filter, at half its current.
+* It is half of the filter at the same current density and the same devices' lengths, so its
+* offset is the filter's, at half its current.
 .subckt tap_buffer vdd vss in out nb hold
 XM1 dg in tail tail sky130_fd_pr__nfet_01v8_lvt L=4 W=7.5 nf=1 ad=2.175 as=2.175 pd=15.58 ps=15.58
 * input (+), the filter's XM1 at half width: the same density at half the tail

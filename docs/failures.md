@@ -412,3 +412,28 @@ run on a copy of the tree that the item names.
     triode at the code-15 point (levels headroom_filter_low_mv at ss_hot, 8c1ca3e; +7.6 mV on
     5fed6d4). The taps regenerated from the tail's transfer (code 15 at ~0.32 V in place of 0.36 V
     at tt) give back about 30 mV of it (an estimate).
+
+## The tap buffer (the repairs step)
+
+Runs: the first spec run of this step (`make signoff-all` on 1bbf7c2), then `signoff sim
+signoff/euclos.toml BENCH --corner C` on the tree committed as 3743bc1.
+
+50. **The tap buffer on 0.84 pF to vdd raised SD at power-up and slowed the release after a
+    240 mV burst.** The first spec run: startup_quiet 1 at ss_cold, because Co to vdd starts vthf
+    at the supply, above filt, until the buffer's tail is biased; deassert_max 251.8 ns at ss_hot
+    (230.3 ns before the buffer, item 48). Fix: the power-on hold ties vthf to vss too (XHB), and
+    Co is 0.42 pF, so vthf follows zero within half the filter's time constant: startup_quiet 0
+    at the four corners, deassert_max 156.6-236.0 ns, supply_step and cm_step met at the four
+    corners.
+51. **The model's ripple counted noise that reaches both comparator inputs.** The same spec run:
+    no_chatter_hyst2 (a stretch row) gave 62 extra transitions at ss_hot, threshold code 0: the
+    .noise at filt alone was 0.90 mV rms there (0.48-0.58 mV before), because the squarer's
+    shared tail puts its noise on sq and zero alike. The comparator sees filt against vthf: the
+    noise of v(filt, vthf) is 0.47 mV rms at ss_hot and 0.53 mV at ff_cold, and the model makes no
+    extra transition at either.
+52. **One late release at ss_hot and at ss_cold.** release_mc with the half-size buffer and the
+    squarer's tail: sample 25 (rest margins 6.16 and 6.09 mV) clears 10.9 ns (ss_hot) and 8.7 ns
+    (ss_cold) into the window that starts 250 ns after the code-0 burst; with a full-size copy of
+    the follower on the older squarer no sample was late (item 41). Sample 13 at ss_hot (rest
+    margin 28.5 mV) is not set by the burst at 1.5 times the typical code-0 level. Not fixed: the
+    three rows are in `signoff/pending`.
