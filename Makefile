@@ -132,7 +132,10 @@ signoff-all: venv netlists
 	signoff run signoff/euclos.toml -j $(RECORD_J)
 	signoff run signoff/comparator.toml -j $(RECORD_J)
 datasheet: build/venv/matplotlib
-	build/venv/bin/python docs/datasheet.py "signoff runs on $(DATASHEET_LABEL)" build/signoff/euclos build/signoff/comparator
+	rm -rf build/signoff-cin
+	signoff sim signoff/euclos.toml cin --corner tt,ss_hot,ss_cold,ff_cold -j $(RECORD_J) --out build/signoff-cin
+	build/venv/bin/python docs/datasheet.py "signoff runs on $(DATASHEET_LABEL)" build/signoff/euclos build/signoff/comparator \
+	    build/signoff-cin
 
 # Slow amplitude ramps through the whole chain (design review D9): SD's edges at ss_hot and ff_cold,
 # threshold codes 8 and 0, hysteresis codes 0-2. a_mv is the code's assert level at that corner at

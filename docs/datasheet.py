@@ -2,11 +2,12 @@
 """Types out docs/datasheet.md and its plots from two sign-off runs (generated: rerun
 `make datasheet` rather than editing the datasheet or the plots).
 
-Usage: python docs/datasheet.py LABEL CHAIN_RUN COMPARATOR_RUN
+Usage: python docs/datasheet.py LABEL CHAIN_RUN COMPARATOR_RUN CIN_RUN
 
 CHAIN_RUN is the folder of `signoff run signoff/euclos.toml` (build/signoff/euclos) and
 COMPARATOR_RUN that of `signoff run signoff/comparator.toml` (build/signoff/comparator); LABEL
-names the commit they ran on. From them it takes: each row's worst figure and status (signoff's
+names the commit they ran on. CIN_RUN is the folder of `signoff sim signoff/euclos.toml cin` at
+the four corners (no row holds the input capacitance, so the sign-off run does not run it). From them it takes: each row's worst figure and status (signoff's
 spec/table.md), the assert level at each threshold code and corner and at hysteresis codes 0, 4
 and 7 (the levels bench's printout), the hysteresis loop at each code (the cmp_hyst bench's
 post.log), an SD burst (sd_burst's chain_wave.txt at tt), the comparator's drawn area (the
@@ -327,9 +328,9 @@ def goals_table(report):
 
 
 def main(argv):
-    if len(argv) != 4:
+    if len(argv) != 5:
         raise DatasheetError(__doc__.split("\n\n")[1])
-    label, chain_run, cmp_run = argv[1], Path(argv[2]), Path(argv[3])
+    label, chain_run, cmp_run, cin_run = argv[1], Path(argv[2]), Path(argv[3]), Path(argv[4])
     docs = Path("docs")
     chain_report = json.loads(need_file(chain_run / "report.json").read_text())
     cmp_report = json.loads(need_file(cmp_run / "report.json").read_text())
@@ -343,7 +344,7 @@ def main(argv):
         levels[corner], figures[corner] = levels_of(chain_run, corner)
     loops = {corner: loops_of(cmp_run, corner) for corner in CORNERS}
     wave = wave_of(chain_run)
-    inputs = {c: printed(chain_run / "spec" / "cin" / c / "run.log") for c in CORNERS}
+    inputs = {c: printed(cin_run / "spec" / "cin" / c / "run.log") for c in CORNERS}
     supply = printed(chain_run / "spec" / "idd" / "tt" / "run.log")
     sweep, sweep_run = release_sweep(Path("records/release_sweep.md"))
     allowed, allowed_run = allowed_codes(Path("records/release_mc.md"))
