@@ -72,7 +72,8 @@ signoff/euclos.toml`` and the *comparator run* ``signoff run signoff/comparator.
      - medium
      - The taps go as Vgs·Rtap/RV and I0 as 1/R, so the resistors cancel in the level; the
        hysteresis DAC now takes a copy of Vgs/RV too (B9).
-     - records/crossings.md (``make crossings``): every binding row at the four crossings.
+     - records/crossings.md (``make crossings``, on 6100dc1's design, not rerun since): every
+       binding row at the four crossings; the drift goals at every corner (spec run).
    * - D8
      - The hysteresis step broke 2 ± 0.6 mV with a fixed-iref tail at ss_hot.
      - high
@@ -119,8 +120,8 @@ signoff/euclos.toml`` and the *comparator run* ``signoff run signoff/comparator.
    * - L1
      - ``zero`` moved 10-16 mV at every burst edge, settling over ~400 ns through vb.
      - low
-     - Kept common-mode with ``sq`` (both hang from vb); vb's impedance halved, then stiffened
-       again for B3.
+     - Kept common-mode with ``sq``: both hang from the same gate bias, and since B1 the pair and
+       its replica share one tail, so ``zero`` and ``sq`` move together.
      - sd_burst edges = 2 and the supply_step rows at every corner (spec run); the datasheet's
        burst plot of ``zero``, ``vth`` and ``filt``.
    * - L2

@@ -168,6 +168,9 @@ def device_area_um2(netlist):
         if not match:
             continue
         params = {k.lower(): float(v) for k, v in PARAM.findall(match[2])}
+        width = re.search(r"res_high_po_(\d)p(\d+)", match[1])
+        if width and "w" not in params:
+            params["w"] = float(f"{width[1]}.{width[2]}")  # the kit width's model fixes W
         if "w" not in params or "l" not in params:
             raise DatasheetError(f"a device in {netlist} has no W or L: {line}")
         area = params["w"] * params["l"] * params.get("mult", 1) * params.get("m", 1) * params.get("mf", 1)
@@ -370,25 +373,26 @@ def main(argv):
          "from their schematics (junction areas, estimated wire loads); **comparator extracted** is the",
          "comparator alone with the bias block as its fixture; a model figure says so.", "",
          f"Runs: `signoff run signoff/euclos.toml` ({chain_report['verdict']}) and "
-         f"`signoff run signoff/comparator.toml` ({cmp_report['verdict']}), on {label}. Corners: "
+         f"`signoff run signoff/comparator.toml` ({cmp_report['verdict']}): {label}. Corners: "
          + "; ".join(CORNER_TEXT[c] for c in CORNERS) + ".", "",
          "## What it is", "",
          "A loss-of-signal detector for an SFP receive lane on SKY130: SD rises when the 500 MHz",
          "linear signal at the first gain stage exceeds an assert level set by a 4-bit code (40 to",
          "160 mV peak differential, 16 steps evenly spaced in dB), and falls with a hysteresis set by a",
          "3-bit code (2 mV a step at the comparator's input). Squarer, gm-C filter, threshold string",
-         "with tap decoder, bias block, and a three-stage comparator with internal hysteresis.",
+         "with tap decoder and tap buffer, bias block, and a three-stage comparator with internal",
+         "hysteresis.",
          "Hysteresis code 0 keeps a fixed half step of loop, so the comparator regenerates at every",
          "code. During power-up SD is held low while the supply is below the bias block's trip",
          "(1.19-1.48 V over the corners, crossings and mismatch), while either of its start-up",
-         "detectors is high, and for 2-5 us after: the bias block ties the selected tap to vss (the",
-         "tap is back 4.3 us into the powerup bench at tt) while the string's current and the",
-         "squarer's bias settle.", "",
+         "detectors is high, and for 2-5 us after: the bias block ties the selected tap and the tap",
+         "buffer's output to vss while the string's current and the squarer's bias settle.", "",
          "## Pins", "", "| pin | kind | use |", "|---|---|---|"]
     L += [f"| {pin} | {kind} | {use} |" for pin, kind, use in PINS]
-    L += ["", "## Input and supply (chain; chain run)", "",
+    L += ["", "## Input and supply (chain)", "",
           "Each input phase loads the post-amplifier with a capacitance and a parallel resistance at",
-          "500 MHz (the cin bench, an AC analysis of the squarer with its bias, filter and string).",
+          "500 MHz (the cin bench, an AC analysis of the squarer with its bias, filter and string,",
+          "`signoff sim signoff/euclos.toml cin` at the four corners on the same design).",
           "The largest input for which the release time is specified is 240 mV peak differential",
           "(row deassert_max).", "",
           "| corner | input capacitance per phase (pF) | parallel resistance per phase (ohm) |",
@@ -397,7 +401,7 @@ def main(argv):
         f = inputs[c]
         L.append(f"| {c} | {need(f, 'cin_pf', f'cin at {c}'):.3f} | {need(f, 'rin_ohm', f'cin at {c}'):.0f} |")
     L += ["", f"Supply current at tt, hysteresis code 7: {need(supply, 'idd_idle_ua', 'idd'):.1f} uA idle and "
-          f"{need(supply, 'idd_burst_ua', 'idd'):.1f} uA during a burst, the 10 uA reference included (idd)."]
+          f"{need(supply, 'idd_burst_ua', 'idd'):.1f} uA during a burst, the 10 uA reference included (idd, chain run)."]
     L += ["", "## Every row, with its limit, worst figure, source and run", "",
           "Worst is over the four corners, or the statistic over the 30 fixed mismatch seeds where the",
           "row has samples; status is signoff's (its words \"on the schematic\" are left out here: they",
@@ -470,7 +474,7 @@ def main(argv):
     L += ["## Hysteresis codes at the lowest threshold codes (chain, comparator extracted; record)", "",
           "At the lowest threshold codes the hysteresis loop is a large part of the tap's drop, so",
           "under mismatch a part can stay set after the signal is lost. A hysteresis code is allowed",
-          "at a threshold code only where no sample of the 30 stayed set at both ss_hot and ss_cold",
+          "at a threshold code only where no sample of the 30 stayed set, at ss_hot and at ss_cold",
           f"(records/release_mc.md, {allowed_run}); a code not recorded at both corners is not allowed.", "",
           "| threshold code | " + " | ".join(f"hyst {h}" for h in range(8)) + " |",
           "|---|" + "---|" * 8]

@@ -6,47 +6,59 @@ raises SD (signal detect) when the signal returns. The assert level is set by a 
 in 2 mV steps at the comparator's input. It runs from 1.62 to 1.98 V and from -40 to 125 C, on
 SKY130 transistors, resistors and capacitors only. The hysteresis is internal to the comparator:
 a second differential pair, driven from the output, feeds positive feedback into the preamp's
-load, and its tail is a 3-bit binary current DAC. The preamp runs on a constant-gm tail, so each
-step of the loop stays near 2 mV as process and temperature move.
+load, and its tail is a 3-bit binary current DAC. The preamp runs on a constant-gm tail and the
+DAC on a copy of a Vgs/R current, so each step of the loop stays near 2 mV as process,
+temperature and the resistors move.
 
 The whole chain is on transistors and meets the specification's transistor rows at the four
 corners, with the comparator drawn in Magic and its extracted netlist in every chain bench; the
-squarer, filter, string, bias block and decoder are simulated from their schematics. A
+squarer, filter, tap buffer, string, bias block and decoder are simulated from their schematics,
+with every poly resistor at one of the kit's drawn widths under that width's own model. A
 behavioural model, fitted to each corner's block runs, agrees with the transistors within
-0.02 dB; the decoder goes through the kit's stock OpenROAD flow. The datasheet is
-`docs/datasheet.md`. What is not met yet is in `signoff/pending` with its reason.
+0.08 dB; the decoder goes through the kit's stock OpenROAD flow. The datasheet is
+`docs/datasheet.md`, and the design review's findings with the runs that cover them are in
+`doc/design_review.rst`. What is not met yet is in `signoff/pending` with its reason.
 
 ## Block diagram
 
 ```
  inp ─┤Cc├─┬─ M1 ┐   sq  ┌──────────────┐ filt ┌─────────────────────────┐
  inn ─┤Cc├─┼─ M2 ┴─ RL ─►│ gm-C filter  │─────►│ comparator: preamp,     │──► sd
-          Rb  Rb         │ 5T OTA,      │      │ CS stage, inverter;     │
-           └─ vb ◄─ M3   │ Cf to vdd    │ vth  │ hysteresis pair + DAC   │◄── hyst[2:0]
- zero ◄─ RL'/4 ─ M4a..M4h └────────────┘  ┌──►│ (constant-gm tail)      │
-   └─ string R0..R15 ─ 16 taps ─ TG ─ vth ─┘   └─────────────────────────┘
+          Rb  Rb ├─ s    │ 5T OTA,      │      │ CS stage, inverter;     │
+           └─ vg ┤  tail │ Cf to vdd    │ vthf │ hysteresis pair + DAC   │◄── hyst[2:0]
+ zero ◄─ RL'/4 ─ M4a..M4h (on s)──────┘  ┌───►│ (constant-gm tail)      │
+   │  diode zero → sq beyond the code-15 drop│   └─────────────────────────┘
+   └─ string R0..R15 ─ 16 taps ─ TG ─ vth ─► tap buffer (half a filter follower) ─┘
                                    ├─ Cv to vdd
-                                   └─ XHD to vss while `hold` (power-on hold)
+                                   └─ to vss while `hold` (power-on hold; vthf too)
  thr[3:0] ─► thr_decoder (4→16, sky130_fd_sc_hd) ─► tap gates
  iref (10 uA) ─► bias: unit mirror, constant-gm cell (squarer Id, preamp tail), Vgs/R cell
-                 (string and dummy currents), each with its start-up; the power-on timer `hold`
+                 (string and dummy currents, hysteresis DAC gate nh), each with its start-up;
+                 the power-on hold (supply and start-up detectors, then a timer)
 ```
 
-A signal raises the squarer's summed drain current, so `sq` falls below the replica level
+A signal raises the squarer pair's summed drain current, so `sq` falls below the replica level
 `zero`. The filter averages `sq` into `filt`. The selected tap sits below `zero` by a drop set from
-the measured squarer transfer. SD rises once `filt` falls below the tap by the comparator's upper
-threshold.
+the measured squarer transfer, and reaches the comparator through the tap buffer as `vthf`. SD
+rises once `filt` falls below `vthf` by the comparator's upper threshold.
 
-The replica that sets `zero` is four copies of the squarer's pair on four copies of RL, so its
-share of the zero level's mismatch is a quarter of one copy's. During power-up the bias block ties
-`vth` to vss while the supply is below its detector's trip (1.19-1.48 V), while either start-up
-detector is high, and for a 2-5 us timer after, so SD stays low while the string's current and the
-squarer's bias come up (docs/failures.md, items 33, 34 and 39).
+The pair M1/M2 and its replica (four copies of the pair on four copies of RL) share one tail, and
+their bodies sit on the shared source `s`. An input common-mode step then moves `s`, not the
+current, so `sq` and `zero` stay together. A signal takes its rectified current from the replica:
+`zero` rises by a fifth of `zero - sq` and `sq` falls by four fifths, which the taps see as
+before. A diode from `zero` to `sq` conducts only beyond the code-15 drop and limits how far `sq`
+falls on a strong signal, so SD clears in time after one.
+
+The tap buffer is half of the filter's follower at the same current density, so the follower's
+systematic offset (up to +2.9 mV at ss_cold) reaches both comparator inputs. During power-up the
+bias block ties `vth` and `vthf` to vss while the supply is below its detector's trip
+(1.19-1.48 V), while either start-up detector is high, and for a 2-5 us timer after.
 
 The bias laws hold the assert level over temperature and the resistor corners: the squarer's
-current is four copies of the constant-gm cell's (it goes as n·UT/R), and the taps' current is a
+current is a copy of the constant-gm cell's (it goes as n·UT/R), and the taps' current is a
 Vgs over a resistor (Vgs/RV), so the resistors cancel in the level and it goes as
-sqrt(Vgs·n·UT) (docs/failures.md, "Chain bias laws").
+sqrt(Vgs·n·UT). The hysteresis DAC takes a copy of Vgs/RV too, so the step goes as Vgs·R/RV and
+follows the taps (records/hyst_kit_widths.md).
 
 ## Results
 
@@ -61,17 +73,19 @@ The source column says what each figure was simulated on:
 
 Runs:
 - **spec run**: `signoff run signoff/euclos.toml -j 8` (`make signoff-all RECORD_J=8`) on commit
-  214de87 (the commits after it change comments and docs only): every row at the four corners and with the configuration's 30 fixed mismatch seeds,
-  and the four planted faults of the chain. Corners: tt; ss_hot at 1.62 V and 125 C; ss_cold at
-  1.62 V and -40 C; ff_cold at 1.98 V and -40 C; resistors and capacitors high at ss and low at
-  ff. It ended SIGNOFF OPEN: all that failed is in `signoff/pending`. The model's rows
-  (model_agree, model_chatter at the four corners) and the decoder's (logic_sim, logic_flow) are
-  in it.
+  3743bc1 (the commits after it change comments, documents, `signoff/pending` and the
+  datasheet's generator only): every row at the four corners and with the configuration's 30
+  fixed mismatch seeds, and the four planted faults of the chain. Corners: tt; ss_hot at 1.62 V
+  and 125 C; ss_cold at 1.62 V and -40 C; ff_cold at 1.98 V and -40 C; resistors and capacitors
+  high at ss and low at ff. It ended SIGNOFF OPEN: all that failed is in `signoff/pending`. The
+  model's rows (model_agree, model_chatter at the four corners) and the decoder's (logic_sim,
+  logic_flow) are in it.
   - The start-up fault (the start-up switch's source left open) was caught by
-    cgm_startup_settled: 585 mV at ss_cold against 2 mV at most (473-585 mV at the four corners).
-  - The filter fault (Cf drawn at a quarter) by filter_phase_margin: 50.1 deg at ff_cold against
-    60 at least (50.1-55.8 deg at the four corners).
-  - The replica fault (the four RL' copies drawn 1 % long) by assert_lowest: 44.82 mV at tt
+    cgm_startup_settled: 585.7 mV at ss_cold against 2 mV at most (475-586 mV at the four
+    corners).
+  - The filter fault (Cf drawn at a quarter) by filter_phase_margin: 51.1 deg at ff_cold against
+    60 at least (51.1-57.2 deg at the four corners).
+  - The replica fault (the four RL' copies drawn 1 % long) by assert_lowest: 44.62 mV at tt
     against 40.
   - The logic fault (the threshold code's two low bits crossed in the decoder) by logic_bench:
     288 failed checks.
@@ -79,7 +93,7 @@ Runs:
   DRC, LVS, extraction, the static hysteresis loop at the four corners, and the two planted
   comparator faults. It ended SIGNOFF PASS.
   - The hysteresis fault (the feedback pair's drains swapped, in the layout script and the
-    schematic alike) was caught by cmp_step_dev: 2.00-2.21 mV at the four corners against 0.6.
+    schematic alike) was caught by cmp_step_dev: 2.00-2.16 mV at the four corners against 0.6.
   - The layout fault (the via from each pair row's B-side drain strap to the d2 column left out)
     was caught by LVS: the inn-side drains float in the layout.
 - **model fault run** (a record, on an earlier design): the planted filter fault
@@ -88,41 +102,37 @@ Runs:
   held (err 0.016 dB): the model's tau is the circuit's. In the spec run signoff caught the same
   fault by filter_phase_margin.
 - **CI run**: `bash .ci/run` on a clean clone, described under "Commands".
-- **powerup runs**: `signoff sim signoff/euclos.toml powerup_slow powerup_1ms powerup supply_step
-  --corner tt,ss_hot,ss_cold,ff_cold`, the same three powerup benches through
-  `records/crossings.toml` at its four crossings (all met), and quiet_mc with 30 samples at tt,
-  on an uncommitted tree whose design, benches and configuration are those of commit dc7c499.
 
 ### Main function and the specification's rows
 
 | figure | limit | tt | worst over corners (where) | source, run | status |
 |---|---|---|---|---|---|
-| SD set after burst start (sd_burst) | ≤ 150 ns | 72.5 ns | 103.1 ns (ss_hot) | chain, comparator extracted; spec run | met |
-| SD cleared after burst end | ≤ 250 ns | 74.1 ns | 92.7 ns (ss_cold) | chain, comparator extracted; spec run | met |
+| SD set after burst start (sd_burst) | ≤ 150 ns | 75.5 ns | 103.5 ns (ss_hot) | chain, comparator extracted; spec run | met |
+| SD cleared after burst end | ≤ 250 ns | 79.1 ns | 94.4 ns (ss_hot) | chain, comparator extracted; spec run | met |
 | SD edges in the burst bench | exactly 2 | 2 | 2 at every corner | chain, comparator extracted; spec run | met |
-| assert level, code 0 | ≤ 40 mV (tt) | 39.52 mV | | chain, comparator extracted; spec run | met |
-| assert level, code 8 | (reference) | 84.54 mV | | chain, comparator extracted; spec run | |
-| assert level, code 15 | ≥ 160 mV (tt) | 164.72 mV | | chain, comparator extracted; spec run | met |
-| span, code 15 over code 0 | ≥ 12 dB (tt) | 12.40 dB | | chain, comparator extracted; spec run | met |
+| assert level, code 0 | ≤ 40 mV (tt) | 39.33 mV | | chain, comparator extracted; spec run | met |
+| assert level, code 8 | (reference) | 84.48 mV | | chain, comparator extracted; spec run | |
+| assert level, code 15 | ≥ 160 mV (tt) | 165.00 mV | | chain, comparator extracted; spec run | met |
+| span, code 15 over code 0 | ≥ 12 dB (tt) | 12.45 dB | | chain, comparator extracted; spec run | met |
 | monotonic over the 16 codes | yes (tt) | yes | | chain, comparator extracted; spec run | met |
-| largest step departure from the mean (stretch) | ≤ 0.2 dB (tt) | 0.0039 dB | | chain, comparator extracted; spec run | met |
-| filter drop at the lowest assert level | ≥ 15 mV | 19.29 mV | 19.12 mV (ss_hot) | chain, comparator extracted; spec run | met |
-| square-law error at code 15 | ≤ 1.0 dB | 0.29 dB | 0.31 dB (ss_cold) | chain, comparator extracted; spec run | met |
-| assert-level drift, code 0 / 8 / 15, up | ≤ 1.3335 | | 1.204 / 1.133 / 1.147 (ss_hot) | chain, comparator extracted; spec run | met |
-| assert-level drift, code 0 / 8 / 15, down | ≤ 1.3335 | | 1.204 / 1.161 / 1.153 (ss_cold) | chain, comparator extracted; spec run | met |
-| hysteresis step in the chain, smallest | ≥ 1.4 mV | 1.93 mV | 1.51 mV (ff_cold) | chain, comparator extracted; spec run | met |
-| hysteresis step in the chain, largest | ≤ 2.6 mV | 2.03 mV | 2.54 mV (ss_hot) | chain, comparator extracted; spec run | met |
-| hysteresis step, largest departure from 2 mV, static loop, codes 0-7 | ≤ 0.6 mV | 0.05 mV | 0.54 mV (ss_hot) | comparator extracted; comparator run | met |
-| comparator offset sigma (30 samples, tt, code 4) | ≤ 2 mV | 1.20 mV | | chain, comparator extracted; spec run | met |
+| largest step departure from the mean (stretch) | ≤ 0.2 dB (tt) | 0.0010 dB | | chain, comparator extracted; spec run | met |
+| filter drop at the lowest assert level | ≥ 15 mV | 19.13 mV | 15.89 mV (ss_hot) | chain, comparator extracted; spec run | met |
+| square-law error at code 15 | ≤ 1.0 dB | 0.27 dB | 0.32 dB (ss_hot) | chain, comparator extracted; spec run | met |
+| assert-level drift, code 0 / 8 / 15, up | ≤ 1.3335 | | 1.097 / 1.101 / 1.095 (ss_hot) | chain, comparator extracted; spec run | met |
+| assert-level drift, code 0 / 8 / 15, down | ≤ 1.3335 | | 1.110 / 1.128 / 1.147 (ss_cold) | chain, comparator extracted; spec run | met |
+| hysteresis step in the chain, smallest | ≥ 1.4 mV | 1.94 mV | 1.81 mV (ss_hot) | chain, comparator extracted; spec run | met |
+| hysteresis step in the chain, largest | ≤ 2.6 mV | 2.05 mV | 2.21 mV (ss_cold) | chain, comparator extracted; spec run | met |
+| hysteresis step, largest departure from 2 mV, static loop, codes 0-7 | ≤ 0.6 mV | 0.04 mV | 0.21 mV (ss_cold) | comparator extracted; comparator run | met |
+| comparator offset sigma (30 samples, tt, code 4) | ≤ 2 mV | 0.99 mV | | chain, comparator extracted; spec run | met |
 | SD high with no input, code 0, each of 30 samples | 0 ns | 0 | | chain, comparator extracted; spec run | met |
-| margin above the tap, mean less 3 sigma (stretch) | ≥ 0 mV | 1.47 mV | | chain, comparator extracted; spec run | met |
-| supply current, hysteresis code 7, with iref | ≤ 160 uA | 147.5 uA | | chain, comparator extracted; idd at tt, `signoff sim` on 17bef08 (the spec run's 155.1 uA counted iref twice) | met |
-| filter loop phase margin | ≥ 60 deg | 67.5 deg | 64.7 deg (ff_cold) | bias, squarer and filter (schematics); spec run | met |
-| false SD over power-up | 0 | 0 | 0 at every corner | chain, comparator extracted; spec run | met |
-| SD set after burst start, after power-up | ≤ 150 ns | 72.5 ns | 103.0 ns (ss_hot) | chain, comparator extracted; spec run | met |
+| margin above the tap, mean less 3 sigma (stretch) | ≥ 0 mV | 1.83 mV | | chain, comparator extracted; spec run | met |
+| supply current, hysteresis code 7, with iref | ≤ 160 uA | 155.9 uA | | chain, comparator extracted; spec run | met |
+| filter loop phase margin | ≥ 60 deg | 67.1 deg | 64.1 deg (ff_cold) | bias, squarer and filter (schematics); spec run | met |
+| false SD over power-up (1 us ramp) | 0 | 0 | 0 at every corner | chain, comparator extracted; spec run | met |
+| SD set after burst start, after power-up | ≤ 150 ns | 75.3 ns | 103.1 ns (ss_hot) | chain, comparator extracted; spec run | met |
 | comparator DRC / LVS / extraction | clean / match / done | | | comparator layout; comparator run | met |
-| model agreement: the model's code-8 assert level (hysteresis code 4) against the chain's, \|20 log10(model / chain)\| | ≤ 0.5 dB | 0.016 dB | 0.016 dB (tt); 0.013 dB at ss_cold | model from block runs against the chain, comparator extracted; spec run | met |
-| model: extra SD transitions in 1,000 slow ramp crossings, hysteresis code 2, ripple from the filter's .noise (estimate) (stretch) | 0 | 0 | 0 at every corner and at threshold codes 0, 8 and 15 | model; spec run (and the model-hist record) | met |
+| model agreement: the model's code-8 assert level (hysteresis code 4) against the chain's, \|20 log10(model / chain)\| | ≤ 0.5 dB | 0.016 dB | 0.071 dB (ss_hot) | model from block runs against the chain, comparator extracted; spec run | met |
+| model: extra SD transitions in 1,000 slow ramp crossings, hysteresis code 2, ripple from .noise at the comparator's input (estimate) (stretch) | 0 | 0 | 0 at every corner and at threshold codes 0, 8 and 15 | model; spec run | met |
 | decoder: logic bench failures | 0 | 0 | | Icarus; spec run | met |
 | decoder: routing and DRC violations; worst slack slow / fast, 5 % derate | 0; ≥ 0 ns | 0; 1.007 / 0.686 ns | | decoder through the stock OpenROAD flow; spec run | met |
 
@@ -133,130 +143,142 @@ blocks are not drawn.
 
 ### The project's own rows
 
-| figure | limit | tt | worst over corners | source, run | status |
-|---|---|---|---|---|---|
-| SD still set after the code-0 burst ends, hysteresis code 4, 30 samples | 0 ns | 0 in 30 of 30 | | chain, comparator extracted; spec run | met |
-| the same at hysteresis code 7 | 0 ns | 450 ns in 3 of 30 | | chain, comparator extracted; spec run | missed (pending: out of reach, four attempts) |
-| SD still set 250 ns after the code-0 burst ends, hysteresis code 4, 30 samples at ss_hot (release_mc) | 0 ns | | 56 ns in 1 of 30 | chain, comparator extracted; `signoff sim` on 4bec939 | missed (pending) |
-| the same at ss_cold | 0 ns | | 400 ns in 5 of 30 (3 stuck) | chain, comparator extracted; `signoff sim` on 4bec939 | missed (pending) |
-| SD set after a burst at 1.5 times the corner's own code-8 level (sd_burst_own) | ≤ 150 ns | 72.6 ns | 88.9 ns (ss_hot) | chain, comparator extracted; `signoff sim` on 8e12494 | met |
-| SD cleared after the same burst ends | ≤ 250 ns | 73.8 ns | 93.3 ns (ss_hot) | chain, comparator extracted; `signoff sim` on 8e12494 | met |
-| false SD on 100 mV supply steps in 10 ns, no input | 0 | 0 | 0 at every corner | chain, comparator extracted; spec run | met |
-| SD lost on the same steps during a burst | 0 ns | 0 | 0 at every corner | chain, comparator extracted; spec run | met |
-| hysteresis mean step, code 0 to 7, smallest over threshold codes 0, 8, 15 | ≥ 1.4 mV | 1.95 mV | 1.55 mV (ff_cold) | chain, comparator extracted; spec run | met |
-| the same, largest | ≤ 2.6 mV | 2.01 mV | 2.53 mV (ss_hot) | chain, comparator extracted; spec run | met |
-| constant-gm cell released from zero current: tail gate 5 us after | ≤ 2 mV | 0.0001 mV | 0.0001 mV | chain, comparator extracted; spec run | met |
-| the same 2 us after | ≤ 5 mV | 0.24 mV | 0.78 mV (ss_hot) | chain, comparator extracted; spec run | met |
-| Vgs/R cell released from zero current: sink gate 5 us after | ≤ 2 mV | 0.0001 mV | 0.0003 mV (ss_hot) | chain, comparator extracted; spec run | met |
-| the same 2 us after | ≤ 5 mV | 0.0001 mV | 0.006 mV (ss_hot) | chain, comparator extracted; spec run | met |
-| false SD over a 50 us supply ramp | 0 | 0 | 0 at every corner | chain, comparator extracted; powerup runs on dc7c499's design | met |
-| SD set after burst start, after the 50 us ramp | ≤ 150 ns | 72.8 ns | 103.2 ns (ss_hot) | chain, comparator extracted; powerup runs on dc7c499's design | met |
-| false SD over a 1 ms supply ramp | 0 | 0 | 0 at every corner | chain, comparator extracted; powerup runs on dc7c499's design | met |
-| SD set after burst start, after the 1 ms ramp | ≤ 150 ns | 72.8 ns | 103.2 ns (ss_hot) | chain, comparator extracted; powerup runs on dc7c499's design | met |
+All from the spec run, chain with the comparator extracted.
+
+| figure | limit | tt | worst over corners | status |
+|---|---|---|---|---|
+| SD still set 250 ns after the code-0 burst ends, hysteresis code 4, 30 samples at tt | 0 ns | 0 in 30 of 30 | | met |
+| the same at hysteresis code 7 | 0 ns | 450 ns in 1 of 30, 40.5 and 23.1 ns in 2 | | missed (pending: out of reach, four attempts) |
+| the same at hysteresis code 4, 30 samples at ss_hot (release_mc) | 0 ns | | 10.9 ns in 1 of 30 | missed (pending) |
+| the same at ss_cold | 0 ns | | 8.7 ns in 1 of 30 | missed (pending) |
+| the release_mc burst sets SD, each sample at ss_hot / ss_cold | 1 | | 29 of 30 / 30 of 30 | missed at ss_hot (pending) |
+| SD set after a burst at 1.5 times the corner's own code-8 level (sd_burst_own) | ≤ 150 ns | 75.5 ns | 94.3 ns (ss_hot) | met |
+| SD cleared after the same burst ends | ≤ 250 ns | 79.1 ns | 101.5 ns (ss_hot) | met |
+| SD rises on input common-mode steps, +20 and -20 mV in 10 ns, +10 mV in 1 ns, code 0 (cm_step) | 0 | 0 | 0 at every corner | met |
+| SD cleared after a 240 mV burst, the later of codes 0 and 15 (deassert_max) | ≤ 250 ns | 190.9 ns | 236.0 ns (ss_hot) | met |
+| false SD on 100 mV supply steps in 10 ns, no input, the input common mode following vdd | 0 | 0 | 0 at every corner | met |
+| SD lost on the same steps during a burst | 0 ns | 0 | 0 at every corner | met |
+| false SD over a 50 us supply ramp / SD set after the burst that follows | 0 / ≤ 150 ns | 0 / 75.4 ns | 0 / 104.9 ns (ss_hot) | met |
+| false SD over a 1 ms supply ramp / SD set after the burst that follows | 0 / ≤ 150 ns | 0 / 75.4 ns | 0 / 104.9 ns (ss_hot) | met |
+| hysteresis mean step, code 0 to 7, smallest over threshold codes 0, 8, 15 | ≥ 1.4 mV | | 1.85 mV (ss_hot) | met |
+| the same, largest | ≤ 2.6 mV | | 2.19 mV (ss_cold) | met |
+| constant-gm cell released from zero current: tail gate 5 us after | ≤ 2 mV | | 0.21 mV (ss_hot) | met |
+| the same 2 us after | ≤ 5 mV | | 1.50 mV (ss_cold) | met |
+| Vgs/R cell released from zero current: sink gate 5 us after | ≤ 2 mV | | 0.003 mV (ss_hot) | met |
+| the same 2 us after | ≤ 5 mV | | 0.35 mV (ss_cold) | met |
 
 ### Levels and headroom (spec run's levels bench; figures not locked)
 
 The input pairs must work from `zero` + 50 mV down to the code-15 point (D1, D6). Headroom is
 Vds - Vdsat of the device that bounds each pair: the tail at the code-15 point, the diode-side
 input device at `zero` + 50 mV. The preamp's figures are node voltages of the extracted
-comparator against the bias block's replicas.
+comparator against the bias block's replicas. The upper threshold is taken at `vth`, ahead of the
+tap buffer, so it holds the buffer's offset as well as the comparator's.
 
-| corner | zero (V) | code-0 point (V) | code-15 point (V) | filter tail at code 15 (mV) | filter input device at zero + 50 mV (mV) | preamp tail at code 15 (mV) | preamp input device at zero + 50 mV (mV) | assert code 0 / 8 / 15 (mV) | upper threshold, hysteresis code 4 (mV) | filter drop at code 0 (mV) |
+| corner | zero (V) | code-0 point (V) | code-15 point (V) | filter tail at code 15 (mV) | filter input device at zero + 50 mV (mV) | preamp tail at code 15 (mV) | preamp input device at zero + 50 mV (mV) | assert code 0 / 8 / 15 (mV) | upper threshold at vth, hysteresis code 4 (mV) | filter drop at code 0 (mV) |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt | 1.222 | 1.202 | 0.869 | 262 | 327 | 436 | 312 | 39.52 / 84.54 / 164.72 | 4.37 | 19.29 |
-| ss_hot | 0.947 | 0.928 | 0.624 | 24 | 445 | 236 | 400 | 47.56 / 95.77 / 188.88 | 5.54 | 19.12 |
-| ss_cold | 1.165 | 1.146 | 0.835 | 189 | 96 | 346 | 117 | 32.83 / 72.82 / 142.81 | 5.28 | 19.19 |
-| ff_cold | 1.444 | 1.424 | 1.073 | 466 | 292 | 611 | 288 | 34.38 / 76.36 / 150.19 | 3.42 | 19.18 |
+| tt | 1.201 | 1.181 | 0.886 | 279 | 348 | 452 | 332 | 39.33 / 84.48 / 165.00 | 3.80 | 19.13 |
+| ss_hot | 0.875 | 0.859 | 0.590 | -6 | 517 | 200 | 467 | 43.14 / 93.02 / 180.61 | 1.94 | 15.89 |
+| ss_cold | 1.164 | 1.142 | 0.867 | 221 | 97 | 378 | 121 | 35.43 / 74.92 / 143.87 | 7.16 | 21.46 |
+| ff_cold | 1.461 | 1.440 | 1.128 | 521 | 274 | 667 | 272 | 36.83 / 79.55 / 155.21 | 4.74 | 20.92 |
 
 The hysteresis loop is centred on the tap, so the hysteresis code moves the assert level at low
-threshold codes: the drop at assert is the tap plus the upper threshold (4.37 mV of 19.29 mV at
-code 0 and hysteresis code 4, tt). At tt the code-0 assert level is 35.30 mV at hysteresis code
-0, 39.52 at code 4 and 42.46 at code 7 (the datasheet gives them at every corner). The taps were
-set with the upper threshold of the comparator before its half unit (4.015 mV, design/thr_taps.py);
-the half unit raised it by ~0.45 mV, so the assert levels sit ~0.1 dB (code 0) above the taps'
-design values.
+threshold codes: at tt the code-0 assert level is 35.25 mV at hysteresis code 0, 39.33 at code 4
+and 42.27 at code 7 (the datasheet gives them at every corner).
 
-Squarer transfer at tt, the same run: the settled drop of `filt` below `zero` is 5.07 mV at
-19.8 mV peak differential at the pins, 15.74 at 35.7, 27.80 at 47.5, 87.64 at 84.2, 282.9 at
-148.5 and 521.4 at 198.1 mV. The code-0 tap is 14.92 mV below `zero` and the code-15 tap 348.0 mV
-below it.
+Squarer transfer at tt, the same run: the settled drop of `filt` below `zero` is 4.68 mV at
+19.2 mV peak differential at the pins, 14.84 at 34.6, 26.25 at 46.2, 81.64 at 81.7, 249.6 at
+144.2, 420.1 at 195.6 and 512.8 at 258.7 mV (the diode from `zero` to `sq` limits it there). The
+code-0 tap is 15.33 mV below `zero` and the code-15 tap 310.4 mV below it.
 
-The sd_burst, idd and powerup benches drive 1.5 times the code-8 assert level of a levels run at
-tt on commit 1519686 (84.48 mV at the pins); quiet_mc and supply_step drive 1.5 times its code-0
-level (39.30 mV). The source's EMF is the pin amplitude times 1.0099 (the 50 ohm source against
-the input). The spec run's levels differ from those by 0.1 % and 0.6 %.
+The sd_burst, idd and powerup benches drive 1.5 times the code-8 assert level of the levels run
+at tt on commit 5968b0c (84.48 mV at the pins); quiet_mc, supply_step and release_mc drive 1.5
+times its code-0 level (39.34 mV). The source's EMF is the pin amplitude times 1.0401 (the 50 ohm
+source against the input's 0.42 pF and 1.34 kohm a phase). The spec run's levels are within
+0.02 % of those.
 
 ### Behavioural model (spec run's model_agree; figures from the model unless marked chain)
 
 The model (`model/euclos_model/model.py`) takes its parameters from that corner's block runs: the
-taps (string and bias block at DC, from the squarer's replica), the squarer into its filter load
-(settled drop at ten amplitudes, fitted to d0 + Vc (I0(A/Ax) - 1) up to the code-15 point), the
-filter's step response (tau), and the comparator's static loop at hysteresis code 4 (extracted,
-the bias block as a fixture). Its assert level is the amplitude whose drop reaches the tap plus
-the upper threshold; the chain's is the bisected whole-chain burst (comparator extracted, SD
-into an inv_2; the last bracket 0.031 dB wide).
+taps at the tap buffer's output (string, buffer and bias block at DC, from the squarer's
+replica), the squarer into its filter load (settled drop at ten amplitudes, fitted to
+d0 + Vc (I0(A/Ax) - 1) up to the code-15 point), the filter's step response (tau), and the
+comparator's static loop at hysteresis code 4 (extracted, the bias block as a fixture). Its
+assert level is the amplitude whose drop reaches the tap plus the upper threshold; the chain's is
+the bisected whole-chain burst (comparator extracted, SD into an inv_2).
 
 | corner | model assert code 0 / 8 / 15 (mV) | chain, code 8 (mV) | err (dB, model over chain) | tau (ns) | conversion gain (1/V) | upper threshold / offset, hysteresis code 4 (mV) |
 |---|---|---|---|---|---|---|
-| tt | 39.30 / 84.47 / 164.73 | 84.32 | +0.016 | 21.79 | 12.10 | 4.16 / -0.24 |
-| ss_hot | 47.07 / 95.75 / 188.33 | 95.67 | +0.007 | 28.84 | 8.99 | 5.26 / -0.28 |
-| ss_cold | 32.65 / 72.82 / 142.78 | 72.72 | +0.013 | 20.67 | 14.88 | 5.01 / -0.03 |
-| ff_cold | 34.28 / 76.38 / 150.24 | 76.43 | -0.007 | 15.95 | 15.40 | 3.30 / -0.21 |
+| tt | 39.96 / 84.62 / 160.37 | 84.46 | +0.016 | 21.81 | 12.14 | 4.17 / -0.23 |
+| ss_hot | 43.80 / 92.56 / 175.48 | 91.80 | +0.071 | 28.96 | 9.23 | 3.88 / -0.27 |
+| ss_cold | 36.02 / 74.97 / 141.59 | 74.99 | -0.003 | 20.66 | 14.54 | 4.71 / -0.03 |
+| ff_cold | 37.65 / 79.84 / 151.26 | 79.61 | +0.026 | 15.93 | 14.39 | 4.36 / -0.21 |
+
+The model's ripple is the noise of `filt` against `vthf` from .noise (0.43-0.53 mV rms over the
+four corners, an estimate): noise that the squarer's shared tail puts on `sq` and `zero` alike
+reaches both comparator inputs and is left out.
 
 ### Recorded runs (outside CI)
 
-Each ran on the design of commit 6100dc1 (5e3f970 changed only signoff/pending and the
-release_mismatch_c7 row's list of attempts), apart from the release record; each record names its
-run.
+Each record names its run. The release record and the slow ramps ran on this step's design; the
+others ran on the design of commit 6100dc1, before it, and are not rerun.
 
-- `records/model_hist.md` and `records/model_hist.png` (`make model-hist`): the behavioural
-  model's assert and deassert levels from slow ramps (0.1 dB/us, 1,000 crossings at each of
-  threshold codes 0, 8 and 15, hysteresis code 2) at the four corners, with a ripple drawn from
-  the filter's output noise spectrum from .noise (0.48-0.58 mV rms, an estimate). SD made no
-  extra transition at any corner or code; the smallest code-2 loop is 3.86 mV (ff_cold).
-- `records/crossings.md` (`make crossings`): the chain's shortest benches, levels, sd_burst, hyst,
-  filter_loop and cgm_start, and the comparator's static loop, at four crossings of process,
-  supply, temperature and passives beyond the four signed-off corners (ff at 125 C and 1.62 V
-  with low passives, ss at -40 C and 1.98 V with high passives, ff with high passives, ss with
-  low passives). Every row that binds at every corner is met there: SD set after 92.0 ns at
-  worst (ss_hot_rlow), drift 0.826-1.257, hysteresis steps 1.82-2.19 mV, cmp_step_dev 0.16 mV at
-  most, phase margin 66.4 deg at least; the filter's tail is 21.9 mV from triode at the code-15
-  point at ss_hot_rlow.
-- `records/mismatch.md` (`make mismatch-record`): the code-0 and code-8 assert levels over the
-  30 fixed mismatch seeds (D3): sigma 5.21 mV (1.18 dB) at code 0 and 4.37 mV (0.45 dB) at code
-  8, about the nominal 39.52 and 84.54 mV.
-- `records/zero_sigma.md` (`make zero-sigma`): the zero level's sigma at the filter, by device:
-  3.90 mV, two thirds of it the squarer's input pair M1/M2, the eight replica devices 13 %, the
-  filter 13 %.
 - `records/release_mc.md` (`make release-record`): the release after a burst at 1.5 times the
-  threshold code's level under 30 mismatch samples, hysteresis codes 7 down to 0 in one transient.
-  Only ss_cold at threshold code 0 has been run (on 4bec939, 41 CPU-minutes): 0 of 30 samples stay
-  set at hysteresis code 0, 1 at codes 1-2, 3 at code 3, 5 at code 4 and 12 at code 7.
+  threshold code's typical level under 30 mismatch samples, hysteresis codes 7 down to 0 in one
+  transient, at ss_hot and ss_cold, on 2c960bc (the spec run's design). Threshold code 0 only was run
+  (82 CPU-minutes; codes 1 and 2 would take about 160 more): no sample stayed set at hysteresis
+  codes 0-3 at either corner, sample 25 cleared 11 ns (ss_hot) and 8 ns (ss_cold) late at code
+  4, and 3 of 30 stayed set at codes 6 and 7 at both corners (12 of 30 at code 7 at ss_cold
+  before the tap buffer, on 4bec939). The datasheet allows hysteresis codes 0-3 at threshold
+  code 0.
+- `records/release_sweep.md` (`make release-sweep` on 2c960bc): release time against burst
+  amplitude, 40-240 mV at threshold codes 0 and 15, tt and ss_hot: at most 190.9 ns (tt) and
+  236.0 ns (ss_hot), at 240 mV and threshold code 0; the datasheet plots it.
 - `records/slow_ramps.md` (`make slow-ramps`): the whole chain, comparator extracted, on slow
-  amplitude ramps up through the assert level and down through the deassert level (the filter's
-  output at ~1-2 mV/us, 34 filter time constants or more a 2 mV hysteresis step), at ss_hot and
-  ff_cold, threshold codes 8 and 0, hysteresis codes 0-2 (D9): one rise and one fall in all 12
-  runs.
+  amplitude ramps up through the assert level and down through the deassert level, at ss_hot and
+  ff_cold, threshold codes 8 and 0, hysteresis codes 0-2 (D9), on 2c960bc: one rise and one fall
+  in all 12 runs, with the comparator's kickback landing on the tap buffer's output.
+- `records/hyst_kit_widths.md`: cmp_hyst and hyst at ss_hot and ff_cold with the bias resistors at
+  the generic width, at 1.41 um, and with the DAC on the Vgs/R copy (B9).
+- `records/model_hist.md` and `records/model_hist.png` (`make model-hist`, 6100dc1): the
+  behavioural model's assert and deassert levels from slow ramps at the four corners.
+- `records/crossings.md` (`make crossings`, 6100dc1): the chain's shortest benches at four
+  crossings of process, supply, temperature and passives beyond the four signed-off corners. The
+  power-on hold's benches ran at the same crossings on its own design (dc7c499, docs/failures.md
+  item 42). The crossings were not rerun on this step's design.
+- `records/mismatch.md` (`make mismatch-record`, 6100dc1): the code-0 and code-8 assert levels
+  over the 30 fixed mismatch seeds (D3): sigma 5.21 mV (1.18 dB) at code 0 and 4.37 mV (0.45 dB)
+  at code 8.
+- `records/zero_sigma.md` (`make zero-sigma`, 6100dc1): the zero level's sigma at the filter, by
+  device: 3.90 mV, two thirds of it the squarer's input pair M1/M2.
 
 ### Known margins
 
-- Release at threshold code 0 under mismatch (the project's rows release_mismatch_c4 and c7): the
-  zero level's sigma (4.23 mV margin sigma over the 30 samples, spec run) is a third of the
-  code-0 rest margin (14.16 mV mean). At hysteresis code 4 all 30 samples clear within 250 ns,
-  but the release holds at only ~2.3 sigma a sample (~1 %); at code 7, 3 of 30 stay set (out of
-  reach after four attempts, signoff/pending; docs/failures.md items 24, 27 and 33-37).
-- Supply current: 147.5 uA at tt against 160 uA (idd on 17bef08); the four-copy replica costs ~50 uA of it.
-- Headroom at ss_hot: the filter's tail is 24 mV from triode at the code-15 point (0.624 V).
-- The comparator's step at ss_hot: cmp_step_dev 0.54 mV against 0.6 mV (comparator run).
+- Release at threshold code 0 under mismatch: the zero level's sigma (4.74 mV margin sigma over
+  the 30 samples at tt, spec run) is a third of the code-0 rest margin (16.05 mV mean). At
+  hysteresis code 4 all 30 samples clear within 250 ns at tt, and one sample (25) clears 10.9 ns
+  (ss_hot) and 8.7 ns (ss_cold) late; at code 7, 3 of 30 stay set at tt (out of reach after four
+  attempts). All are in `signoff/pending`; the datasheet gives the hysteresis codes allowed at the
+  lowest threshold codes.
+- Supply current: 155.9 uA at tt against 160 uA; the four-copy replica costs ~50 uA of it and the
+  tap buffer 5 uA.
+- Headroom at ss_hot: the filter's tail is 6 mV into triode at the code-15 point (0.590 V),
+  because `zero` sits 60 mV lower there with the squarer's shared tail; the square-law error there
+  is 0.32 dB and filter_at_lowest 15.89 mV against 15 (spec run). The crossings were not rerun on
+  this design.
+- Release after the largest input: 236.0 ns at ss_hot against 250 ns (deassert_max).
 - Power-up: the hold's supply trip is 1.44 V at ss_cold on the 1 ms ramp (1.455 V mean, sigma
   8.7 mV, at most 1.476 V over 30 mismatch samples on the 50 us ramp), 0.14 V below the lowest
-  supply, and 0.12 V or more above the supply at which the Vgs/R cell starts there. At the
-  lowest supplies of a ramp (below ~0.55 V at ss_hot, ~0.87 V at ss_cold), before the
-  comparator has its tail current, SD can follow the supply (at most 0.52 V at ss_hot, 0.44 V
-  at ss_cold); it never crosses half the final supply, which the power-up rows count. The trip was simulated with iref ramping with vdd; with
-  iref present before the supply it sits somewhat higher (not simulated).
-- Hysteresis code 0 has only the fixed half unit's loop, about half a step (0.89-0.92 mV at tt,
-  0.70-1.17 mV over the four corners; cmp_hyst on commit c946447).
+  supply (runs on dc7c499's design). At the lowest supplies of a ramp (below ~0.55 V at ss_hot,
+  ~0.87 V at ss_cold), before the comparator has its tail current, SD can follow the supply (at
+  most 0.52 V at ss_hot); it never crosses half the final supply, which the power-up rows count.
+  The trip was simulated with iref ramping with vdd; with iref present before the supply it sits
+  somewhat higher (not simulated).
+- The tap buffer's output carries 0.42 pF to vdd where `vth` had 1 pF before the buffer: the
+  comparator's kickback lands on the buffer's output, which restores it within about half the
+  filter's time constant. The slow-ramp record on 2c960bc gave one rise and one fall in all 12
+  runs (D9).
+- Hysteresis code 0 has only the fixed half unit's loop, about half a step.
 
 ## Commands
 
@@ -274,11 +296,12 @@ and the SKY130 kit under `$PDK_ROOT`, and the `signoff` command.
   `make layout-png` redraws `docs/comparator_layout.png` from it.
 - `make signoff`: `signoff run` on the chain's configuration.
 - `make crossings`, `make mismatch-record`, `make zero-sigma`, `make model-hist`,
-  `make slow-ramps`, `make release-record`: the recorded runs; each rewrites its committed table in `records/` and names the commit it ran on.
+  `make slow-ramps`, `make release-record`, `make release-sweep`: the recorded runs; each
+  rewrites its committed table in `records/` and names the commit it ran on.
 - `make flow`: the decoder's gate netlist through the kit's stock OpenROAD flow (sky130hd), its
   run folder under `build/flow` (`flow/logic_flow.sh`; about 45 s).
 - `make signoff-all` then `make datasheet`: both configurations' sign-off runs, then
-  `docs/datasheet.md` and its plots from them (`docs/datasheet.py`).
+  `docs/datasheet.md` and its plots from them and from a cin run of its own (`docs/datasheet.py`).
 
 `bash .ci/run` is what CI runs. It installs what is missing, runs `make test`, prints
 `signoff/pending`, and runs `signoff run` on each configuration in `signoff/`. The CI run on a
@@ -299,8 +322,9 @@ chain is not signed off yet: the rows in `signoff/pending` are open.
 
 ## Files
 
-- `design/`: the leaf cells as hand-written SPICE (`squarer`, `gmc_filter`, `bias`, `comparator`),
-  with the reason for each size beside the device.
+- `design/`: the leaf cells as hand-written SPICE (`squarer`, `gmc_filter`, `tap_buffer`, `bias`,
+  `comparator`), with the reason for each size beside the device. Every res_high_po is at one of
+  the kit's widths under that width's own model (tests/test_schematics.py checks it).
   - `thr_string.spice` is typed out by `thr_taps.py` from the measured squarer transfer.
   - The xschem cells (`*.sch`, `*.sym`) are typed out from the SPICE by `spice_to_xschem.py`.
   - `gates_to_spice.py` types the decoder's gate netlist into SPICE, and `comparator_dac.py`
@@ -321,10 +345,11 @@ chain is not signed off yet: the rows in `signoff/pending` are open.
 - `tests/`: pytest, `cases/` and `faults/`. The faults are planted patches, each saying that it is
   a deliberate test bug.
 - `signoff/`: the two configurations (`euclos.toml` for the chain, `comparator.toml` for the drawn
-  comparator), the locked limits' copies, and `pending`.
+  comparator), the locked limits' copies (the squarer's and the string's wait for their layouts),
+  and `pending`.
 - `docs/`:
   - `failures.md`: each design failure met, with its cause and fix.
-  - `review.md`: the review table.
   - `comparator_layout.png`: the comparator's layout (made by `make layout-png`).
   - `datasheet.md` and its plots, typed out by `datasheet.py` from the sign-off runs.
-- `doc/design_review.rst`: the cases of the second review that held.
+- `doc/design_review.rst`: the review table: every finding of the design reviews with its failing
+  case, severity, fix and the test or run that covers it.

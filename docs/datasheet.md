@@ -6,7 +6,7 @@ transistors with the comparator's netlist extracted from its layout and the othe
 from their schematics (junction areas, estimated wire loads); **comparator extracted** is the
 comparator alone with the bias block as its fixture; a model figure says so.
 
-Runs: `signoff run signoff/euclos.toml` (OPEN) and `signoff run signoff/comparator.toml` (PASS), on commit 214de87 (make signoff-all RECORD_J=8, 2026-12-25). Corners: tt, 1.80 V, 27 C; ss, 1.62 V, 125 C, R and C high; ss, 1.62 V, -40 C, R and C high; ff, 1.98 V, -40 C, R and C low.
+Runs: `signoff run signoff/euclos.toml` (OPEN) and `signoff run signoff/comparator.toml` (PASS): signoff runs on 3743bc1, 2026-12-26. Corners: tt, 1.80 V, 27 C; ss, 1.62 V, 125 C, R and C high; ss, 1.62 V, -40 C, R and C high; ff, 1.98 V, -40 C, R and C low.
 
 ## What it is
 
@@ -14,24 +14,41 @@ A loss-of-signal detector for an SFP receive lane on SKY130: SD rises when the 5
 linear signal at the first gain stage exceeds an assert level set by a 4-bit code (40 to
 160 mV peak differential, 16 steps evenly spaced in dB), and falls with a hysteresis set by a
 3-bit code (2 mV a step at the comparator's input). Squarer, gm-C filter, threshold string
-with tap decoder, bias block, and a three-stage comparator with internal hysteresis.
+with tap decoder and tap buffer, bias block, and a three-stage comparator with internal
+hysteresis.
 Hysteresis code 0 keeps a fixed half step of loop, so the comparator regenerates at every
 code. During power-up SD is held low while the supply is below the bias block's trip
 (1.19-1.48 V over the corners, crossings and mismatch), while either of its start-up
-detectors is high, and for 2-5 us after: the bias block ties the selected tap to vss (the
-tap is back 4.3 us into the powerup bench at tt) while the string's current and the
-squarer's bias settle.
+detectors is high, and for 2-5 us after: the bias block ties the selected tap and the tap
+buffer's output to vss while the string's current and the squarer's bias settle.
 
 ## Pins
 
 | pin | kind | use |
 |---|---|---|
 | vdd, vss | supply | 1.62 to 1.98 V |
-| inp, inn | analog in | the 500 MHz linear signal, AC-coupled inside (Cc 3 pF a phase) |
+| inp, inn | analog in | the 500 MHz linear signal, AC-coupled inside; at most 240 mV peak differential |
 | iref | analog in | 10 uA into the IP from a reference |
 | thr[3:0] | static CMOS in | threshold code: assert level 40 to 160 mV peak differential in 16 steps |
 | hyst[2:0] | static CMOS in | hysteresis code: 2 mV a step at the comparator's input |
 | sd | CMOS out | signal detect, high while the signal is present; drives one logic gate |
+
+## Input and supply (chain)
+
+Each input phase loads the post-amplifier with a capacitance and a parallel resistance at
+500 MHz (the cin bench, an AC analysis of the squarer with its bias, filter and string,
+`signoff sim signoff/euclos.toml cin` at the four corners on the same design).
+The largest input for which the release time is specified is 240 mV peak differential
+(row deassert_max).
+
+| corner | input capacitance per phase (pF) | parallel resistance per phase (ohm) |
+|---|---|---|
+| tt | 0.420 | 1340 |
+| ss_hot | 0.410 | 1523 |
+| ss_cold | 0.421 | 1430 |
+| ff_cold | 0.437 | 1193 |
+
+Supply current at tt, hysteresis code 7: 155.9 uA idle and 153.3 uA during a burst, the 10 uA reference included (idd, chain run).
 
 ## Every row, with its limit, worst figure, source and run
 
@@ -42,67 +59,79 @@ extracted netlist). Rows in `signoff/pending` carry their reason there.
 
 | row | what | limit | worst | where | source; run | status |
 |---|---|---|---|---|---|---|
-| sd_assert_typ | SD set after the burst starts, typical | at most 150 ns | 72.526 ns | tt | chain, comparator extracted; chain run | met |
-| sd_deassert_typ | SD cleared after the burst stops, typical | at most 250 ns | 74.09 ns | tt | chain, comparator extracted; chain run | met |
+| sd_assert_typ | SD set after the burst starts, typical | at most 150 ns | 75.458 ns | tt | chain, comparator extracted; chain run | met |
+| sd_deassert_typ | SD cleared after the burst stops, typical | at most 250 ns | 79.054 ns | tt | chain, comparator extracted; chain run | met |
 | sd_edges_typ | SD transitions in the burst bench (exactly one rise and one fall), typical | at least 2, at most 2 | 2 | tt | chain, comparator extracted; chain run | met |
-| sd_assert | SD set after the burst starts, every corner, comparator extracted once drawn | at most 150 ns | 103.06 ns | ss_hot | chain, comparator extracted; chain run | met |
-| sd_deassert | SD cleared after the burst stops, every corner, comparator extracted once drawn | at most 250 ns | 92.671 ns | ss_cold | chain, comparator extracted; chain run | met |
+| sd_assert | SD set after the burst starts, every corner, comparator extracted once drawn | at most 150 ns | 103.46 ns | ss_hot | chain, comparator extracted; chain run | met |
+| sd_deassert | SD cleared after the burst stops, every corner, comparator extracted once drawn | at most 250 ns | 94.423 ns | ss_hot | chain, comparator extracted; chain run | met |
 | sd_edges | SD transitions in the burst bench (exactly one rise and one fall), every corner | at least 2, at most 2 | 2 | tt | chain, comparator extracted; chain run | met |
-| assert_span | assert level, code 15 over code 0 | at least 12 dB | 12.399 dB | tt | chain, comparator extracted; chain run | met |
+| assert_span | assert level, code 15 over code 0 | at least 12 dB | 12.454 dB | tt | chain, comparator extracted; chain run | met |
 | assert_monotonic | assert level rises at every threshold code step (1 = yes) | at least 1 | 1 | tt | chain, comparator extracted; chain run | met |
-| assert_lowest | assert level at threshold code 0, peak differential | at most 40 mV | 39.517 mV | tt | chain, comparator extracted; chain run | met |
-| assert_highest | assert level at threshold code 15, peak differential | at least 160 mV | 164.72 mV | tt | chain, comparator extracted; chain run | met |
-| filter_at_lowest | filter output below the zero level at the lowest assert level | at least 15 mV | 19.119 mV | ss_hot | chain, comparator extracted; chain run | met |
-| square_law_range | squarer transfer at the highest assert level against the square law through the lowest, input-referred | at most 1 dB | 0.30538 dB | ss_cold | chain, comparator extracted; chain run | met |
-| assert_c8_typ | assert level at threshold code 8, typical (reference for the drift goals) | no limit | 84.543 mV | tt | chain, comparator extracted; chain run | measured (stretch) |
-| assert_c0_top | assert level at code 0, highest over the corners | at most 500 mV | 47.563 mV | ss_hot | chain, comparator extracted; chain run | met (stretch) |
-| assert_c0_bottom | assert level at code 0, lowest over the corners | at least 10 mV | 32.831 mV | ss_cold | chain, comparator extracted; chain run | met (stretch) |
-| assert_c8_top | assert level at code 8, highest over the corners | at most 500 mV | 95.771 mV | ss_hot | chain, comparator extracted; chain run | met (stretch) |
-| assert_c8_bottom | assert level at code 8, lowest over the corners | at least 10 mV | 72.82 mV | ss_cold | chain, comparator extracted; chain run | met (stretch) |
-| assert_c15_top | assert level at code 15, highest over the corners | at most 500 mV | 188.88 mV | ss_hot | chain, comparator extracted; chain run | met (stretch) |
-| assert_c15_bottom | assert level at code 15, lowest over the corners | at least 10 mV | 142.81 mV | ss_cold | chain, comparator extracted; chain run | met (stretch) |
-| hyst_step_min | smallest widening of the loop per hysteresis code step | at least 1.4 mV | 1.509 mV | ff_cold | chain, comparator extracted; chain run | met |
-| hyst_step_max | largest widening of the loop per hysteresis code step | at most 2.6 mV | 2.541 mV | ss_hot | chain, comparator extracted; chain run | met |
-| offset_sigma | comparator input offset, sigma over 30 fixed-seed mismatch samples, hysteresis code 4 | at most 2 mV | 1.2043 mV | tt, sigma of 30 samples | chain, comparator extracted; chain run | met |
+| assert_lowest | assert level at threshold code 0, peak differential | at most 40 mV | 39.333 mV | tt | chain, comparator extracted; chain run | met |
+| assert_highest | assert level at threshold code 15, peak differential | at least 160 mV | 165 mV | tt | chain, comparator extracted; chain run | met |
+| filter_at_lowest | filter output below the zero level at the lowest assert level | at least 15 mV | 15.888 mV | ss_hot | chain, comparator extracted; chain run | met |
+| square_law_range | squarer transfer at the highest assert level against the square law through the lowest, input-referred | at most 1 dB | 0.32327 dB | ss_hot | chain, comparator extracted; chain run | met |
+| assert_c8_typ | assert level at threshold code 8, typical (reference for the drift goals) | no limit | 84.482 mV | tt | chain, comparator extracted; chain run | measured (stretch) |
+| assert_c0_top | assert level at code 0, highest over the corners | at most 500 mV | 43.135 mV | ss_hot | chain, comparator extracted; chain run | met (stretch) |
+| assert_c0_bottom | assert level at code 0, lowest over the corners | at least 10 mV | 35.429 mV | ss_cold | chain, comparator extracted; chain run | met (stretch) |
+| assert_c8_top | assert level at code 8, highest over the corners | at most 500 mV | 93.017 mV | ss_hot | chain, comparator extracted; chain run | met (stretch) |
+| assert_c8_bottom | assert level at code 8, lowest over the corners | at least 10 mV | 74.921 mV | ss_cold | chain, comparator extracted; chain run | met (stretch) |
+| assert_c15_top | assert level at code 15, highest over the corners | at most 500 mV | 180.61 mV | ss_hot | chain, comparator extracted; chain run | met (stretch) |
+| assert_c15_bottom | assert level at code 15, lowest over the corners | at least 10 mV | 143.87 mV | ss_cold | chain, comparator extracted; chain run | met (stretch) |
+| hyst_step_min | smallest widening of the loop per hysteresis code step | at least 1.4 mV | 1.808 mV | ss_hot | chain, comparator extracted; chain run | met |
+| hyst_step_max | largest widening of the loop per hysteresis code step | at most 2.6 mV | 2.209 mV | ss_cold | chain, comparator extracted; chain run | met |
+| offset_sigma | comparator input offset, sigma over 30 fixed-seed mismatch samples, hysteresis code 4 | at most 2 mV | 0.98521 mV | tt, sigma of 30 samples | chain, comparator extracted; chain run | met |
 | quiet_mismatch | time SD is high with no input at threshold code 0, in each of 30 fixed-seed mismatch samples | at most 0 ns | 0 ns | tt sample 1 | chain, comparator extracted; chain run | met |
-| quiet_margin | filter output above the selected tap with no input at code 0, mean less 3 sigma | at least 0 mV | 1.4681 mV | tt, 3sigma of 30 samples | chain, comparator extracted; chain run | met (stretch) |
-| supply_current | supply current with the reference current, hysteresis code 7 | at most 160 uA | 155.11 uA | tt | chain, comparator extracted; chain run | met |
-| filter_phase_margin | phase margin of the gm-C filter's unity-gain loop | at least 60 deg | 64.74 deg | ff_cold | schematic (bias, squarer, filter); chain run | met |
+| quiet_margin | filter output above the selected tap with no input at code 0, mean less 3 sigma | at least 0 mV | 1.8268 mV | tt, 3sigma of 30 samples | chain, comparator extracted; chain run | met (stretch) |
+| supply_current | supply current with the reference current, hysteresis code 7 | at most 160 uA | 155.86 uA | tt | chain, comparator extracted; chain run | met |
+| filter_phase_margin | phase margin of the gm-C filter's unity-gain loop | at least 60 deg | 64.072 deg | ff_cold | schematic (bias, squarer, filter); chain run | met |
 | startup_quiet | SD rises during and after a supply ramp with no input (count) | at most 0 | 0 | tt | chain, comparator extracted; chain run | met |
-| startup_assert | after the supply ramp, SD set after the burst starts | at most 150 ns | 103.04 ns | ss_hot | chain, comparator extracted; chain run | met |
-| model_agreement | model assert level against the whole transistor chain, code 8 and hysteresis code 4 | at most 0.5 dB | 0.0156 dB | tt | model against the chain, comparator extracted; chain run | met |
+| startup_assert | after the supply ramp, SD set after the burst starts | at most 150 ns | 103.05 ns | ss_hot | chain, comparator extracted; chain run | met |
+| model_agreement | model assert level against the whole transistor chain, code 8 and hysteresis code 4 | at most 0.5 dB | 0.071493 dB | ss_hot | model against the chain, comparator extracted; chain run | met |
 | no_chatter_hyst2 | extra SD transitions in 1,000 noisy ramp crossings at hysteresis code 2 (model) | at most 0 | 0 | tt | model; chain run | met (stretch) |
-| step_spacing | largest departure of a threshold step from the mean step | at most 0.2 dB | 0.003879 dB | tt | chain, comparator extracted; chain run | met (stretch) |
+| step_spacing | largest departure of a threshold step from the mean step | at most 0.2 dB | 0.00098748 dB | tt | chain, comparator extracted; chain run | met (stretch) |
 | logic_bench | failures of the logic's self-checking bench and reset test | at most 0 | 0 | tt | decoder RTL and gates, Icarus; chain run | met |
 | logic_routed | routing and DRC violations after the stock OpenROAD flow | at most 0 | 0 | tt | decoder through the OpenROAD flow; chain run | met |
 | logic_slack_slow | worst slack at the slow corner with a 5% derate | at least 0 ns | 1.0067 ns | tt | decoder through the OpenROAD flow; chain run | met |
 | logic_slack_fast | worst slack at the fast corner with a 5% derate | at least 0 ns | 0.6863 ns | tt | decoder through the OpenROAD flow; chain run | met |
+| sd_assert_own | SD set after the start of a burst at 1.5 times the corner's own code-8 level, hysteresis code 4 | at most 150 ns | 94.29 ns | ss_hot | chain, comparator extracted; chain run | met |
+| sd_deassert_own | SD cleared after the end of the same burst | at most 250 ns | 101.49 ns | ss_hot | chain, comparator extracted; chain run | met |
 | release_mismatch_c4 | SD still high 250 ns after a code-0 burst is removed, hysteresis code 4, each of 30 mismatch samples | at most 0 ns | 0 ns | tt sample 1 | chain, comparator extracted; chain run | met |
-| release_mismatch_c7 | SD still high 250 ns after a code-0 burst is removed, hysteresis code 7, each of 30 mismatch samples | at most 0 ns | 450 ns | tt sample 1 | chain, comparator extracted; chain run | missed |
+| release_mismatch_c7 | SD still high 250 ns after a code-0 burst is removed, hysteresis code 7, each of 30 mismatch samples | at most 0 ns | 450 ns | tt sample 25 | chain, comparator extracted; chain run | missed |
 | release_set_c4 | the code-0 burst at hysteresis code 4 sets SD (so that its release is tested), each sample | at least 1 | 1 | tt sample 1 | chain, comparator extracted; chain run | met |
 | release_set_c7 | the code-0 burst at hysteresis code 7 sets SD (so that its release is tested), each sample | at least 1 | 1 | tt sample 1 | chain, comparator extracted; chain run | met |
+| release_mismatch_c4_hot | SD still high 250 ns after a code-0 burst is removed, hysteresis code 4, each of 30 mismatch samples at ss_hot | at most 0 ns | 10.93 ns | ss_hot sample 25 | chain, comparator extracted; chain run | missed |
+| release_set_c4_hot | the code-0 burst of release_mc sets SD, each sample at ss_hot | at least 1 | 0 | ss_hot sample 13 | chain, comparator extracted; chain run | missed |
+| release_mismatch_c4_cold | SD still high 250 ns after a code-0 burst is removed, hysteresis code 4, each of 30 mismatch samples at ss_cold | at most 0 ns | 8.705 ns | ss_cold sample 25 | chain, comparator extracted; chain run | missed |
+| release_set_c4_cold | the code-0 burst of release_mc sets SD, each sample at ss_cold | at least 1 | 1 | ss_cold sample 1 | chain, comparator extracted; chain run | met |
 | supply_step_quiet | SD rises on 100 mV supply steps in 10 ns with no input (count) | at most 0 | 0 | tt | chain, comparator extracted; chain run | met |
 | supply_step_set | the burst during the supply steps sets SD | at least 1 | 1 | tt | chain, comparator extracted; chain run | met |
 | supply_step_hold | time SD is low during supply steps while a burst at 1.5 times the code-0 level lasts | at most 0 ns | 0 ns | tt | chain, comparator extracted; chain run | met |
-| hyst_mean_step_min | smallest mean widening of the loop per code step, code 0 to code 7, over threshold codes 0, 8 and 15 | at least 1.4 mV | 1.547 mV | ff_cold | chain, comparator extracted; chain run | met |
-| hyst_mean_step_max | largest mean widening of the loop per code step, code 0 to code 7, over threshold codes 0, 8 and 15 | at most 2.6 mV | 2.525 mV | ss_hot | chain, comparator extracted; chain run | met |
-| cgm_startup_settled | preamp tail gate 5 us after the constant-gm cell is released from zero current, vdd and iref steady | at most 2 mV | 0.0001 mV | ss_cold | chain, comparator extracted; chain run | met |
-| cgm_startup_time | preamp tail gate 2 us after the constant-gm cell is released from zero current: within 5 mV of its operating point | at most 5 mV | 0.7755 mV | ss_hot | chain, comparator extracted; chain run | met |
-| vr_startup_settled | Is sink gate 5 us after the Vgs/R cell is released from zero current, vdd and iref steady | at most 2 mV | 0.0003 mV | ss_hot | chain, comparator extracted; chain run | met |
-| vr_startup_time | Is sink gate 2 us after the Vgs/R cell is released from zero current: within 5 mV of its operating point | at most 5 mV | 0.006 mV | ss_hot | chain, comparator extracted; chain run | met |
-| cmp_step_dev | largest departure of any hysteresis code step (code 0 to 7) from 2 mV, at the comparator's input, static loop, comparator alone and extracted | at most 0.6 mV | 0.5413 mV | ss_hot | comparator extracted (alone, bias block as fixture); comparator run | met |
+| powerup_slow_quiet | SD rises during and after a 50 us supply ramp with no input (count) | at most 0 | 0 | tt | chain, comparator extracted; chain run | met |
+| powerup_slow_assert | after the 50 us supply ramp, SD set after the burst starts | at most 150 ns | 104.85 ns | ss_hot | chain, comparator extracted; chain run | met |
+| powerup_1ms_quiet | SD rises during and after a 1 ms supply ramp with no input (count) | at most 0 | 0 | tt | chain, comparator extracted; chain run | met |
+| powerup_1ms_assert | after the 1 ms supply ramp, SD set after the burst starts | at most 150 ns | 104.87 ns | ss_hot | chain, comparator extracted; chain run | met |
+| cm_step_quiet | SD rises on input common-mode steps of +20 and -20 mV in 10 ns and +10 mV in 1 ns, no signal, threshold code 0, hysteresis code 4 (count) | at most 0 | 0 | tt | chain, comparator extracted; chain run | met |
+| deassert_max | SD cleared after a 240 mV burst is removed, the later of threshold codes 0 and 15, hysteresis code 4 | at most 250 ns | 236.04 ns | ss_hot | chain, comparator extracted; chain run | met |
+| hyst_mean_step_min | smallest mean widening of the loop per code step, code 0 to code 7, over threshold codes 0, 8 and 15 | at least 1.4 mV | 1.851 mV | ss_hot | chain, comparator extracted; chain run | met |
+| hyst_mean_step_max | largest mean widening of the loop per code step, code 0 to code 7, over threshold codes 0, 8 and 15 | at most 2.6 mV | 2.192 mV | ss_cold | chain, comparator extracted; chain run | met |
+| cgm_startup_settled | preamp tail gate 5 us after the constant-gm cell is released from zero current, vdd and iref steady | at most 2 mV | 0.207 mV | ss_hot | chain, comparator extracted; chain run | met |
+| cgm_startup_time | preamp tail gate 2 us after the constant-gm cell is released from zero current: within 5 mV of its operating point | at most 5 mV | 1.4968 mV | ss_cold | chain, comparator extracted; chain run | met |
+| vr_startup_settled | Is sink gate 5 us after the Vgs/R cell is released from zero current, vdd and iref steady | at most 2 mV | 0.0031 mV | ss_hot | chain, comparator extracted; chain run | met |
+| vr_startup_time | Is sink gate 2 us after the Vgs/R cell is released from zero current: within 5 mV of its operating point | at most 5 mV | 0.3488 mV | ss_cold | chain, comparator extracted; chain run | met |
+| cmp_step_dev | largest departure of any hysteresis code step (code 0 to 7) from 2 mV, at the comparator's input, static loop, comparator alone and extracted | at most 0.6 mV | 0.2097 mV | ss_cold | comparator extracted (alone, bias block as fixture); comparator run | met |
 
 Drift goals (chain, comparator extracted; chain run): the assert level at codes 0, 8 and
 15 at each corner over its value at tt, the worst either way.
 
 | goal | figure | status |
 |---|---|---|
-| assert_c0_drift_up | 1.2036 (at most 1.3335) | pass |
-| assert_c0_drift_down | 1.2037 (at most 1.3335) | pass |
-| assert_c8_drift_up | 1.1328 (at most 1.3335) | pass |
-| assert_c8_drift_down | 1.161 (at most 1.3335) | pass |
-| assert_c15_drift_up | 1.1467 (at most 1.3335) | pass |
-| assert_c15_drift_down | 1.1534 (at most 1.3335) | pass |
+| assert_c0_drift_up | 1.0967 (at most 1.3335) | pass |
+| assert_c0_drift_down | 1.1102 (at most 1.3335) | pass |
+| assert_c8_drift_up | 1.101 (at most 1.3335) | pass |
+| assert_c8_drift_down | 1.1276 (at most 1.3335) | pass |
+| assert_c15_drift_up | 1.0946 (at most 1.3335) | pass |
+| assert_c15_drift_down | 1.1469 (at most 1.3335) | pass |
 
 ## Assert level against threshold code (chain, comparator extracted; chain run)
 
@@ -112,22 +141,22 @@ Hysteresis code 4, no mismatch; peak differential at the pins, mV.
 
 | code | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
-| 0 | 39.52 | 47.56 | 32.83 | 34.38 |
-| 1 | 43.44 | 51.63 | 36.46 | 38.13 |
-| 2 | 47.77 | 56.13 | 40.28 | 42.20 |
-| 3 | 52.52 | 61.14 | 44.57 | 46.71 |
-| 4 | 57.76 | 66.71 | 49.26 | 51.59 |
-| 5 | 63.53 | 72.89 | 54.31 | 56.93 |
-| 6 | 69.87 | 79.77 | 59.96 | 62.86 |
-| 7 | 76.85 | 87.37 | 66.13 | 69.30 |
-| 8 | 84.54 | 95.77 | 72.82 | 76.36 |
-| 9 | 93.00 | 105.12 | 80.29 | 84.22 |
-| 10 | 102.30 | 115.40 | 88.42 | 92.73 |
-| 11 | 112.54 | 126.70 | 97.28 | 102.10 |
-| 12 | 123.78 | 139.31 | 107.19 | 112.54 |
-| 13 | 136.15 | 153.56 | 117.95 | 123.84 |
-| 14 | 149.76 | 170.14 | 129.67 | 136.28 |
-| 15 | 164.72 | 188.88 | 142.81 | 150.19 |
+| 0 | 39.33 | 43.14 | 35.43 | 36.83 |
+| 1 | 43.27 | 47.31 | 38.78 | 40.56 |
+| 2 | 47.61 | 52.03 | 42.56 | 44.69 |
+| 3 | 52.38 | 57.17 | 46.79 | 49.20 |
+| 4 | 57.64 | 62.80 | 51.33 | 54.16 |
+| 5 | 63.42 | 69.11 | 56.40 | 59.64 |
+| 6 | 69.78 | 76.00 | 62.03 | 65.65 |
+| 7 | 76.78 | 83.71 | 68.14 | 72.26 |
+| 8 | 84.48 | 93.02 | 74.92 | 79.55 |
+| 9 | 92.96 | 103.29 | 82.41 | 87.57 |
+| 10 | 102.29 | 114.25 | 90.64 | 96.41 |
+| 11 | 112.55 | 124.81 | 99.70 | 106.11 |
+| 12 | 123.84 | 136.24 | 109.65 | 116.83 |
+| 13 | 136.27 | 149.04 | 120.70 | 128.66 |
+| 14 | 149.95 | 164.73 | 132.24 | 140.99 |
+| 15 | 165.00 | 180.61 | 143.87 | 155.21 |
 
 ### At hysteresis codes 0, 4 and 7
 
@@ -136,10 +165,10 @@ and the hysteresis code moves the assert level, most at low threshold codes.
 
 | corner | upper threshold, hyst 0 / 4 / 7 (mV) | code 0 (mV) | code 8 (mV) | code 15 (mV) |
 |---|---|---|---|---|
-| tt | 0.51 / 4.37 / 7.32 | 35.30 / 39.52 / 42.46 | 82.70 / 84.54 / 85.91 | 163.87 / 164.72 / 165.37 |
-| ss_hot | 0.61 / 5.54 / 9.28 | 41.44 / 47.56 / 51.79 | 92.92 / 95.77 / 97.87 | 187.38 / 188.88 / 190.01 |
-| ss_cold | 0.75 / 5.28 / 8.71 | 27.91 / 32.83 / 36.22 | 70.79 / 72.82 / 74.32 | 141.87 / 142.81 / 143.52 |
-| ff_cold | 0.40 / 3.42 / 5.76 | 31.40 / 34.38 / 36.53 | 75.11 / 76.36 / 77.32 | 149.61 / 150.19 / 150.63 |
+| tt | 0.06 / 3.80 / 6.73 | 35.25 / 39.33 / 42.27 | 82.63 / 84.48 / 85.91 | 163.85 / 165.00 / 165.90 |
+| ss_hot | -1.70 / 1.94 / 4.71 | 38.41 / 43.14 / 46.34 | 90.62 / 93.02 / 94.81 | 179.31 / 180.61 / 181.59 |
+| ss_cold | 2.98 / 7.16 / 10.35 | 31.07 / 35.43 / 38.32 | 72.96 / 74.92 / 76.38 | 142.81 / 143.87 / 144.70 |
+| ff_cold | 0.81 / 4.74 / 7.69 | 32.98 / 36.83 / 39.47 | 77.81 / 79.55 / 80.83 | 154.09 / 155.21 / 156.04 |
 
 Each level cell is hysteresis code 0 / 4 / 7.
 
@@ -153,14 +182,14 @@ common modes.
 
 | code | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
-| 0 | 0.90 | 1.16 | 0.96 | 0.71 |
-| 1 | 2.89 | 3.65 | 3.25 | 2.30 |
-| 2 | 4.87 | 6.14 | 5.54 | 3.88 |
-| 3 | 6.85 | 8.64 | 7.84 | 5.48 |
-| 4 | 8.84 | 11.13 | 10.14 | 7.07 |
-| 5 | 10.82 | 13.63 | 12.45 | 8.66 |
-| 6 | 12.81 | 16.14 | 14.76 | 10.25 |
-| 7 | 14.81 | 18.65 | 17.09 | 11.85 |
+| 0 | 0.91 | 0.86 | 0.90 | 0.92 |
+| 1 | 2.89 | 2.73 | 3.05 | 2.99 |
+| 2 | 4.87 | 4.60 | 5.21 | 5.05 |
+| 3 | 6.86 | 6.47 | 7.36 | 7.12 |
+| 4 | 8.85 | 8.33 | 9.52 | 9.19 |
+| 5 | 10.83 | 10.21 | 11.69 | 11.27 |
+| 6 | 12.82 | 12.08 | 13.86 | 13.35 |
+| 7 | 14.82 | 13.96 | 16.04 | 15.43 |
 
 ## The behavioural model (model from block runs; chain run)
 
@@ -172,10 +201,10 @@ spectrum, so its noise and sigma figures are **estimates**.
 
 | corner | err (dB, model over chain) | model assert code 0 / 8 / 15 (mV) | chain code 8 (mV) | tau (ns) | gain (1/V) | extra SD transitions (codes 0 / 8 / 15) | ripple, estimate (mV rms) |
 |---|---|---|---|---|---|---|---|
-| tt | +0.016 | 39.30 / 84.47 / 164.73 | 84.32 | 21.79 | 12.10 | 0 / 0 / 0 | 0.54 |
-| ss_hot | +0.007 | 47.07 / 95.75 / 188.33 | 95.67 | 28.84 | 8.99 | 0 / 0 / 0 | 0.58 |
-| ss_cold | +0.013 | 32.65 / 72.82 / 142.78 | 72.72 | 20.67 | 14.88 | 0 / 0 / 0 | 0.48 |
-| ff_cold | -0.007 | 34.28 / 76.38 / 150.24 | 76.43 | 15.95 | 15.40 | 0 / 0 / 0 | 0.52 |
+| tt | +0.016 | 39.96 / 84.62 / 160.37 | 84.46 | 21.81 | 12.14 | 0 / 0 / 0 | 0.49 |
+| ss_hot | +0.071 | 43.80 / 92.56 / 175.48 | 91.80 | 28.96 | 9.23 | 0 / 0 / 0 | 0.53 |
+| ss_cold | -0.003 | 36.02 / 74.97 / 141.59 | 74.99 | 20.66 | 14.54 | 0 / 0 / 0 | 0.43 |
+| ff_cold | +0.026 | 37.65 / 79.84 / 151.26 | 79.61 | 15.93 | 14.39 | 0 / 0 / 0 | 0.47 |
 
 The model's assert and deassert histograms from those ramps: records/model_hist.md and
 records/model_hist.png (`make model-hist`).
@@ -189,6 +218,27 @@ records/model_hist.png (`make model-hist`).
 `filt` falls below `vth` by the upper threshold, and falls once it is back above `vth` by
 the lower one. Timing at every corner is in the rows sd_assert and sd_deassert above.
 
+## Release time against input amplitude (chain, comparator extracted; record)
+
+From records/release_sweep.md (make release-sweep on 2c960bc, 2026-12-26). Bursts below a code's assert level do not
+set SD and are left out.
+
+![release time against amplitude](datasheet_release.png)
+
+## Hysteresis codes at the lowest threshold codes (chain, comparator extracted; record)
+
+At the lowest threshold codes the hysteresis loop is a large part of the tap's drop, so
+under mismatch a part can stay set after the signal is lost. A hysteresis code is allowed
+at a threshold code only where no sample of the 30 stayed set, at ss_hot and at ss_cold
+(records/release_mc.md, make release-record on 2c960bc, 2026-12-26); a code not recorded at both corners is not allowed.
+
+| threshold code | hyst 0 | hyst 1 | hyst 2 | hyst 3 | hyst 4 | hyst 5 | hyst 6 | hyst 7 |
+|---|---|---|---|---|---|---|---|---|
+| 0 | allowed | allowed | allowed | allowed | no (1 of 30) | no (2 of 30) | no (3 of 30) | no (3 of 30) |
+
+Threshold codes above those in the table are not in the record: their release under
+mismatch was recorded at no hysteresis code.
+
 ## Area
 
 The comparator is drawn: 5250 um2 (the comparator run's figure; layout below). The
@@ -200,12 +250,12 @@ the decoder's is its cells' area from synthesis divided by a 0.6 placement densi
 | block | transistors and resistors (um2) | MIM plates (um2) | area (um2) | source |
 |---|---|---|---|---|
 | comparator | 1479 | 0 | 5250 | drawn and extracted |
-| squarer | 3082 | 2964 | 14498 | estimate |
+| squarer | 6158 | 2964 | 25418 | estimate |
 | gmc_filter | 304 | 841 | 2088 | estimate |
-| thr_string | 2208 | 502 | 8439 | estimate |
-| bias | 2176 | 2443 | 10656 | estimate |
+| thr_string | 3835 | 502 | 14215 | estimate |
+| bias | 3417 | 1743 | 14221 | estimate |
 | thr_decoder | 210 (cells) | 0 | 350 | estimate |
-| all | | | 41282 | estimate (comparator drawn) |
+| all | | | 61543 | estimate (comparator drawn) |
 
 ![comparator layout](comparator_layout.png)
 
@@ -218,3 +268,7 @@ the decoder's is its cells' area from synthesis divided by a 0.6 placement densi
 - records/slow_ramps.md: the whole chain on slow amplitude ramps at ss_hot and ff_cold,
   hysteresis codes 0-2, SD's edges counted.
 - records/model_hist.md: the model's assert and deassert histograms at the four corners.
+- records/release_sweep.md: release time against burst amplitude at tt and ss_hot.
+- records/release_mc.md: the release under mismatch at hysteresis codes 0-7, threshold codes
+  0-2, ss_hot and ss_cold.
+- records/hyst_kit_widths.md: the hysteresis step with the bias resistors at a kit width.

@@ -8,15 +8,23 @@ A sample stayed set when SD was high at any time from 250 to 650 ns after the bu
 Set counts the samples with SD high at the burst's end, and held those in which SD was
 still high from the code before when the burst began.
 
-Run: make release-record on 4bec939, 2026-12-26.
+Run: make release-record on 2c960bc, 2026-12-26.
 
 | corner | threshold code | burst (mV at the pins) | hysteresis code | stayed set | set | held | longest late (ns) | samples that stayed set |
 |---|---|---|---|---|---|---|---|---|
-| ss_cold | 0 | 59.39 | 0 | 0 of 30 | 30 | 0 | 0 | none |
-| ss_cold | 0 | 59.39 | 1 | 1 of 30 | 30 | 1 | 400 | 1 |
-| ss_cold | 0 | 59.39 | 2 | 1 of 30 | 30 | 1 | 400 | 1 |
-| ss_cold | 0 | 59.39 | 3 | 3 of 30 | 30 | 2 | 400 | 1, 8, 14 |
-| ss_cold | 0 | 59.39 | 4 | 5 of 30 | 30 | 3 | 400 | 1, 7, 8, 14, 20 |
-| ss_cold | 0 | 59.39 | 5 | 8 of 30 | 30 | 6 | 400 | 1, 7, 8, 11, 12, 14, 20, 30 |
-| ss_cold | 0 | 59.39 | 6 | 11 of 30 | 30 | 8 | 400 | 1, 7, 8, 11, 12, 14, 15, 16, 20, 21, 30 |
-| ss_cold | 0 | 59.39 | 7 | 12 of 30 | 30 | 0 | 400 | 1, 5, 7, 8, 11, 12, 14, 15, 16, 20, 21, 30 |
+| ss_hot | 0 | 59.01 | 0 | 0 of 30 | 30 | 0 | 0 | none |
+| ss_hot | 0 | 59.01 | 1 | 0 of 30 | 30 | 0 | 0 | none |
+| ss_hot | 0 | 59.01 | 2 | 0 of 30 | 30 | 0 | 0 | none |
+| ss_hot | 0 | 59.01 | 3 | 0 of 30 | 30 | 0 | 0 | none |
+| ss_hot | 0 | 59.01 | 4 | 1 of 30 | 29 | 0 | 11 | 25 |
+| ss_hot | 0 | 59.01 | 5 | 2 of 30 | 29 | 0 | 145 | 3, 25 |
+| ss_hot | 0 | 59.01 | 6 | 3 of 30 | 29 | 2 | 400 | 3, 20, 25 |
+| ss_hot | 0 | 59.01 | 7 | 3 of 30 | 29 | 0 | 400 | 3, 20, 25 |
+| ss_cold | 0 | 59.01 | 0 | 0 of 30 | 30 | 0 | 0 | none |
+| ss_cold | 0 | 59.01 | 1 | 0 of 30 | 30 | 0 | 0 | none |
+| ss_cold | 0 | 59.01 | 2 | 0 of 30 | 30 | 0 | 0 | none |
+| ss_cold | 0 | 59.01 | 3 | 0 of 30 | 30 | 0 | 0 | none |
+| ss_cold | 0 | 59.01 | 4 | 1 of 30 | 30 | 0 | 8 | 25 |
+| ss_cold | 0 | 59.01 | 5 | 1 of 30 | 30 | 1 | 400 | 25 |
+| ss_cold | 0 | 59.01 | 6 | 3 of 30 | 30 | 2 | 400 | 3, 20, 25 |
+| ss_cold | 0 | 59.01 | 7 | 3 of 30 | 30 | 0 | 400 | 3, 20, 25 |

@@ -6,21 +6,21 @@ a 0.5 us burst of 500 MHz at the pin amplitude given (peak differential, the sou
 1.040 times it) at threshold code 0, then, the code pins switched while idle, one at
 code 15, hysteresis code 4. Times run from the burst's start (set) and its end (cleared).
 
-Run: make release-sweep on ddf8913, 2026-12-26.
+Run: make release-sweep on 2c960bc, 2026-12-26.
 
 | corner | burst (mV) | code 0 set (ns) | code 0 cleared (ns) | code 15 set (ns) | code 15 cleared (ns) |
 |---|---|---|---|---|---|
-| tt | 40 | 238.7 | 72.2 | not set | not set |
-| tt | 60 | 71.9 | 105.1 | not set | not set |
-| tt | 80 | 54.3 | 122.9 | not set | not set |
-| tt | 120 | 40.7 | 144.1 | not set | not set |
-| tt | 160 | 34.6 | 161.6 | not set | not set |
-| tt | 200 | 31.0 | 179.6 | 151.9 | 42.5 |
-| tt | 240 | 28.6 | 187.6 | 139.7 | 51.4 |
+| tt | 40 | 282.6 | 77.3 | not set | not set |
+| tt | 60 | 77.1 | 110.0 | not set | not set |
+| tt | 80 | 58.9 | 126.7 | not set | not set |
+| tt | 120 | 44.7 | 147.2 | not set | not set |
+| tt | 160 | 38.5 | 165.0 | not set | not set |
+| tt | 200 | 35.0 | 182.6 | 129.3 | 55.2 |
+| tt | 240 | 32.7 | 190.9 | 122.5 | 64.1 |
 | ss_hot | 40 | not set | not set | not set | not set |
-| ss_hot | 60 | 108.7 | 124.1 | not set | not set |
-| ss_hot | 80 | 75.7 | 148.8 | not set | not set |
-| ss_hot | 120 | 54.2 | 180.5 | not set | not set |
-| ss_hot | 160 | 44.8 | 200.1 | not set | not set |
-| ss_hot | 200 | 39.8 | 217.8 | 271.8 | 39.6 |
-| ss_hot | 240 | 36.5 | 230.2 | 170.1 | 58.8 |
+| ss_hot | 60 | 103.3 | 132.3 | not set | not set |
+| ss_hot | 80 | 76.0 | 155.9 | not set | not set |
+| ss_hot | 120 | 55.9 | 185.7 | not set | not set |
+| ss_hot | 160 | 46.9 | 205.5 | not set | not set |
+| ss_hot | 200 | 42.0 | 223.5 | 172.5 | 56.6 |
+| ss_hot | 240 | 38.9 | 236.0 | 143.8 | 73.9 |

@@ -14,19 +14,19 @@ rise, deassert at its last fall; times from the start of the run (the up ramp ru
 to 9.5 us, the down ramp to 19.1 us); an edge count over 1 on a ramp gives the time from its
 first to its last edge there. The run time is wall time on one core.
 
-Run: make slow-ramps on 6100dc1, 2026-12-25.
+Run: make slow-ramps on 2c960bc, 2026-12-26.
 
 | corner | threshold code | hysteresis code | a_mv | SD edges | on the up ramp | on the down ramp | assert (mV) | at (us) | deassert (mV) | at (us) | hysteresis (dB) | run time (s) | one rise, one fall |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| ss_hot | 8 | 0 | 95.77 | 2 (1 rises, 1 falls) | 1 | 1 | 92.83 | 3.186 | 91.84 | 16.668 | 0.094 | 184 | met |
-| ss_hot | 8 | 1 | 95.77 | 2 (1 rises, 1 falls) | 1 | 1 | 93.55 | 3.848 | 91.10 | 17.335 | 0.231 | 181 | met |
-| ss_hot | 8 | 2 | 95.77 | 2 (1 rises, 1 falls) | 1 | 1 | 94.27 | 4.507 | 90.36 | 18.008 | 0.368 | 191 | met |
-| ss_hot | 0 | 0 | 47.56 | 2 (1 rises, 1 falls) | 1 | 1 | 41.10 | 3.755 | 39.06 | 14.680 | 0.443 | 179 | met |
-| ss_hot | 0 | 1 | 47.56 | 2 (1 rises, 1 falls) | 1 | 1 | 42.76 | 5.027 | 37.27 | 15.653 | 1.192 | 179 | met |
-| ss_hot | 0 | 2 | 47.56 | 2 (1 rises, 1 falls) | 1 | 1 | 44.34 | 6.246 | 35.40 | 16.676 | 1.956 | 182 | met |
-| ff_cold | 8 | 0 | 76.36 | 2 (1 rises, 1 falls) | 1 | 1 | 75.11 | 4.617 | 74.64 | 14.872 | 0.054 | 181 | met |
-| ff_cold | 8 | 1 | 76.36 | 2 (1 rises, 1 falls) | 1 | 1 | 75.43 | 4.987 | 74.31 | 15.252 | 0.129 | 175 | met |
-| ff_cold | 8 | 2 | 76.36 | 2 (1 rises, 1 falls) | 1 | 1 | 75.75 | 5.363 | 73.98 | 15.633 | 0.206 | 178 | met |
-| ff_cold | 0 | 0 | 34.38 | 2 (1 rises, 1 falls) | 1 | 1 | 31.26 | 5.474 | 30.33 | 13.058 | 0.265 | 186 | met |
-| ff_cold | 0 | 1 | 34.38 | 2 (1 rises, 1 falls) | 1 | 1 | 32.05 | 6.317 | 29.48 | 13.694 | 0.726 | 181 | met |
-| ff_cold | 0 | 2 | 34.38 | 2 (1 rises, 1 falls) | 1 | 1 | 32.83 | 7.151 | 28.61 | 14.350 | 1.195 | 180 | met |
+| ss_hot | 8 | 0 | 93.02 | 2 (1 rises, 1 falls) | 1 | 1 | 89.79 | 2.544 | 88.95 | 17.178 | 0.081 | 236 | met |
+| ss_hot | 8 | 1 | 93.02 | 2 (1 rises, 1 falls) | 1 | 1 | 90.34 | 3.066 | 88.39 | 17.701 | 0.189 | 234 | met |
+| ss_hot | 8 | 2 | 93.02 | 2 (1 rises, 1 falls) | 1 | 1 | 90.90 | 3.585 | 87.83 | 18.228 | 0.298 | 247 | met |
+| ss_hot | 0 | 0 | 43.15 | 2 (1 rises, 1 falls) | 1 | 1 | 38.65 | 4.798 | 37.02 | 13.802 | 0.374 | 228 | met |
+| ss_hot | 0 | 1 | 43.15 | 2 (1 rises, 1 falls) | 1 | 1 | 39.90 | 5.854 | 35.69 | 14.599 | 0.968 | 224 | met |
+| ss_hot | 0 | 2 | 43.15 | 2 (1 rises, 1 falls) | 1 | 1 | 41.12 | 6.881 | 34.30 | 15.431 | 1.574 | 238 | met |
+| ff_cold | 8 | 0 | 79.55 | 2 (1 rises, 1 falls) | 1 | 1 | 77.86 | 4.515 | 77.28 | 15.086 | 0.065 | 251 | met |
+| ff_cold | 8 | 1 | 79.55 | 2 (1 rises, 1 falls) | 1 | 1 | 78.32 | 5.017 | 76.82 | 15.597 | 0.168 | 253 | met |
+| ff_cold | 8 | 2 | 79.55 | 2 (1 rises, 1 falls) | 1 | 1 | 78.77 | 5.522 | 76.36 | 16.109 | 0.271 | 280 | met |
+| ff_cold | 0 | 0 | 36.83 | 2 (1 rises, 1 falls) | 1 | 1 | 33.49 | 5.595 | 32.32 | 13.091 | 0.309 | 232 | met |
+| ff_cold | 0 | 1 | 36.83 | 2 (1 rises, 1 falls) | 1 | 1 | 34.51 | 6.616 | 31.22 | 13.867 | 0.869 | 232 | met |
+| ff_cold | 0 | 2 | 36.83 | 2 (1 rises, 1 falls) | 1 | 1 | 35.51 | 7.611 | 30.09 | 14.671 | 1.438 | 225 | met |
