@@ -3,11 +3,9 @@
 * What it does: a five-transistor OTA wired as a unity-gain follower (the top ties fb to out)
 * with Cf from out to vdd. It averages the squarer's sq into filt with tau = Cf/gm1. Cf returns
 * to vdd (D2): unpowered, out starts at vdd, above `zero`, i.e. "no signal".
-* Tail of 10 units (10 uA; 8 before, 4 in the first cut): tau 21.8 ns at tt and 28.8 ns at ss_hot
-* (model_agree's fit; ~58 ns at ss_hot with 4 units), for the assert time at hot (L5); the mirror
-* pole moves up with the current, so the phase margin holds: 64.7-69.9 deg at the four corners
-* (filter_loop; both in the spec run on commit 214de87). The figures below the ports are from
-* the 4-unit tail.
+* Tail of 10 units (10 uA): tau 21.8 ns at tt and 29.0 ns at ss_hot (model_agree's fit), for the
+* assert time at hot (L5); the mirror pole moves up with the current, so the phase margin holds:
+* 64.1-69.8 deg at the four corners (filter_loop; both in the spec run on commit 3743bc1).
 * Input pair: nfet_01v8_lvt, each with its body tied to its source (the common tail) in an
 * isolated p-well over deep n-well (D1, D6), so no body effect: the pair works from ~0.55 V up
 * to zero + 50 mV at every corner. Load: pfet_01v8_lvt mirror (D1). Tail: ten bias-block unit
@@ -23,29 +21,24 @@
 *   fb        inverting input; the top ties it to out (unity gain). It is a port so that the
 *             filter_loop bench can break the loop there (L to out, C to an AC source).
 *
-* Operating point, tt (1.8 V, 27 C), in = sq = 1.309 V (block runs with
-* the kit's tt models outside the repository, and benches/filter_loop.sp):
-*   tail 4.1 uA at 0.84 V; input devices 2.04 uA each, Vgs = 0.47 V, gm = 39.9 uS (gm/Id 19.5);
-*   mirror Vsg = 0.54 V (dg = 1.26 V). Cf/gm = 42.6 ns (tt), ~58 ns at ss_hot (cap high);
-*   step response 63 % in 48 ns (63 ns at ss_hot). Slew 1.8 V/us falling, 2.1 V/us rising.
-*   Loop gain 41 dB, unity-gain 3.4 MHz, phase margin 73 deg (71-75 over the four corners).
-*   Follower error out - in: +0.5 mV at 1.2 V, -0.4 mV at 1.3 V; |error| < 2 mV from 1.02 V to
-*   1.46 V; the rest is a gain error of ~9 mV/V (finite 5T gain), +6.5 mV at 0.5 V; it follows
-*   down to 0.3 V (the tail leaves saturation below ~0.55 V, the error stays < 12 mV).
+* The follower has a systematic offset sq - filt at rest of +0.23 mV at tt, -1.19 mV at ss_hot,
+* +2.93 mV at ss_cold and +0.80 mV at ff_cold (release_mc probes on 4bec939): about 8.5 mV per
+* volt of out - dg, and dg sits 0.34 V below zero at ss_cold. The tap buffer, half of this
+* follower, puts the same offset on the tap (docs/failures.md item 41).
 *
 * Sizes:
 .subckt gmc_filter vdd vss in out nb fb
 XM1 dg in tail tail sky130_fd_pr__nfet_01v8_lvt L=4 W=15 nf=1 ad=4.35 as=4.35 pd=30.58 ps=30.58
-* input (+), moderate inversion at 2 uA: gm = 40 uS sets tau with Cf; L = 4 for gain (gm/gds
+* input (+), moderate inversion at 5 uA: gm ~ 78 uS (Cf over the fitted tau at tt) sets tau; L = 4 for gain (gm/gds
 * ~ 200: the follower's systematic error is (gds1 + gds4)/gm per volt away from balance);
 * W*L = 60 um^2 >= 40 for offset (5.46 mV*um -> 0.7 mV per device)
 XM2 out fb tail tail sky130_fd_pr__nfet_01v8_lvt L=4 W=15 nf=1 ad=4.35 as=4.35 pd=30.58 ps=30.58
 * input (-), matched copy of XM1
 XM3 dg dg vdd vdd sky130_fd_pr__pfet_01v8_lvt L=3 W=24 nf=1 ad=6.96 as=6.96 pd=48.58 ps=48.58
-* mirror diode: W/L = 8 for Vsg ~ 0.54 V, so dg ~ 1.26 V, near zero at tt (the follower balances
+* mirror diode: W/L = 8 for Vsg ~ 0.54 V at 2 uA (more at 5 uA), so dg sits near zero at tt (the follower balances
 * where out = dg) and the input device on this side stays saturated up to zero + 50 mV at every
 * corner (pfet_01v8 would put dg near 0.75 V, D1); L = 3 for gm/gds ~ 200 while the mirror pole
-* (gm 28 uS on 0.6 pF, ~ 7 MHz) stays 2x above the unity-gain frequency
+* stays above the unity-gain frequency (phase margin 64.1-69.8 deg, filter_loop, spec run)
 XM4 out dg vdd vdd sky130_fd_pr__pfet_01v8_lvt L=3 W=24 nf=1 ad=6.96 as=6.96 pd=48.58 ps=48.58
 * mirror output, matched copy of XM3
 XT9 tail nb vss vss sky130_fd_pr__nfet_01v8 L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -69,8 +62,8 @@ XT7 tail nb vss vss sky130_fd_pr__nfet_01v8 L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58
 XT8 tail nb vss vss sky130_fd_pr__nfet_01v8 L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * tail unit 8
 XCf out vdd sky130_fd_pr__cap_mim_m3_1 w=29 l=29
-* Cf = 1.70 pF: tau = Cf/gm, 25.4 ns at tt and 33.6 ns at ss_hot with the 8-unit tail (the
-* model_agree runs' fitted small-signal tau; 41 and 54 ns with 4 units), returned to vdd (D2)
+* Cf = 1.70 pF: tau = Cf/gm, 21.8 ns at tt and 29.0 ns at ss_hot (model_agree's fit in the spec
+* run on 3743bc1), returned to vdd (D2)
 *
 * Estimate until drawn: isolated p-well (the pair's body = tail) to deep n-well (at vdd),
 * ~270 um^2 and 70 um of edge at 0.38 fF/um^2 and 0.37 fF/um: 0.13 pF, rounded up (plain C).
