@@ -305,11 +305,15 @@ and the SKY130 kit under `$PDK_ROOT`, and the `signoff` command.
 
 `bash .ci/run` is what CI runs. It installs what is missing, runs `make test`, prints
 `signoff/pending`, and runs `signoff run` on each configuration in `signoff/`. The CI run on a
-clean clone of commit 3e9e112 (CI=true, an empty HOME, `../shared` beside it) took 899 s (15.0
-minutes) and 89 CPU-minutes on this 8-core machine, against the 30 minutes aimed at; it ended
-SIGNOFF PASS for the comparator and SIGNOFF OPEN for the chain (only release_mismatch_c7 open,
-listed in `signoff/pending`), exit 0. From its CPU time a 2-core machine would take about 45
-minutes (an estimate, not run).
+clean clone of commit 979f232 (CI=true, an empty HOME, `../shared` beside it) took 1427 s (23.8
+minutes) and 156 CPU-minutes on this 8-core machine, against the 30 minutes aimed at; it ended
+SIGNOFF PASS for the comparator and SIGNOFF OPEN for the chain (only rows listed in
+`signoff/pending` open), exit 0. The commits after it change comments and documents only. Its CPU
+time is a little over the 150 CPU-minutes under which the project keeps CI, so that a 2-core
+machine stays well within CI's 120-minute limit: such a machine would take about 80 minutes (an
+estimate from the CPU time, not run). The largest
+shares are quiet_mc and hyst (about 23 CPU-minutes each), model_agree (14), release_mc (12),
+levels (10) and powerup_1ms (8).
 
 ## Sign-off
 
