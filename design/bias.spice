@@ -8,8 +8,8 @@
 *     RL*I0/(n*UT)^2 and the taps as Is*Rtap, so fixed copies of iref made the assert level
 *     grow as T (1.371 times its typical value at ss_hot, code 0) and the code-0 drop fall with
 *     the resistors (13.8 mV at ff_cold). Here:
-*       . `id_sq` SOURCES Id = 4 x I_c of the constant-gm cell (below) into the squarer's diode
-*         replica vb: I0 goes as n*UT*ln(K)/R, so the conversion goes as (RL/R)/(n*UT): the
+*       . `id_sq` SOURCES Id = 4 x I_c of the constant-gm cell (below) into the squarer's tail
+*         diode, whose 23 units carry the pair's and the replica's I0: I0 goes as n*UT*ln(K)/R, so the conversion goes as (RL/R)/(n*UT): the
 *         resistors cancel and one power of T is left;
 *       . `is_str` and `is_dum` SINK Is = Vgs/RV from a self-biased Vgs/R cell (two matched
 *         cascoded copies: one from the bottom of the threshold string, one from sq): the taps
@@ -40,7 +40,7 @@
 *   ncgm   : comparator tail-unit gate. TAIL UNIT = sky130_fd_pr__nfet_01v8 L=4 W=16 (changed
 *            from a 1 uA W=2 L=2 default: W/L = 4 for Vdsat ~ 0.06 V, L=4 for a tail current
 *            that moves little with the input common mode); 0.54 V at tt, ~0.9 uA per unit
-*   id_sq  : sourced 4 x I_c, 3.52 uA at tt into vb = 0.49 V
+*   id_sq  : sourced 4 x I_c, ~3.6 uA at tt into the squarer's tail diode (~0.58 V)
 *   is_str, is_dum : sunk 4 x Is and Is (Is = Vgs/RV, 1.89 uA at tt; the units sit at VDS ~ 0.4 V
 *            under their cascodes, 9 % below the 2.07 uA of the cell's own diode at 1.08 V)
 *   nh     : hysteresis DAC unit gate, two nb units carrying a copy of Vgs/RV (~1 uA each at tt)
@@ -53,7 +53,7 @@
 *   v(vx) 1.080, v(vp) 1.270, its start-up node sv 12 mV (MSV off). Whole-chain operating point,
 *   tt, no input (a deck outside the repository on the levels bench's netlists).
 * Supply current from vdd, tt: iref 10, pid diode 2, cgm cell 2 x 0.88, ncgm diode 0.88, its
-*   cascode gate 0.88, id_sq 3.52 (1.76 before vb was made stiffer), cascode gate vc 1, start-up detectors 1 + 1, Vgs/R cell
+*   cascode gate 0.88, id_sq ~3.6, cascode gate vc 1, start-up detectors 1 + 1, Vgs/R cell
 *   2.07 + 1.99: 24.3 uA, plus the 5 x 1.89 = 9.5 uA of Is that the squarer's resistors carry
 *   into is_str/is_dum: 33.8 uA, over the plan's 25 uA by the Vgs/R cell's 4 uA and the string's
 *   4 x Is (the chain's total: idd bench at tt, docs/failures.md item 24).
@@ -112,16 +112,15 @@ XCD is_dum vc cd vss sky130_fd_pr__nfet_01v8 L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.5
 XMC vc vc vss vss sky130_fd_pr__nfet_01v8 L=14 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * ---- pid: 2 units of nb sink from a pfet diode (1 uA copies for vc and the start-up detectors);
-* ---- Id source: four copies of the constant-gm cell's pfet (same W, L as XP2) into vb ----
+* ---- Id source: four copies of the constant-gm cell's pfet (same W, L as XP2) into the squarer's tail diode ----
 XMI0 pid nb vss vss sky130_fd_pr__nfet_01v8 L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMI1 pid nb vss vss sky130_fd_pr__nfet_01v8 L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * pfet_01v8_lvt L=4 (Vsg ~ 0.7 V): with pfet_01v8 (Vsg 1.32 V at ss_cold) the sinking units sat
 * at VDS = 0.3 V and Id fell 5%; L=4 keeps the VSD difference (diode ~0.7 V, out ~1.0-1.3 V)
 * to ~1-2% of current.
 * XPO0..XPO3 sit on pg, not pid: Id = 4 x I_c (n*UT*ln(K)/R) makes I0 follow T/R (see the top).
-* Four copies (3.52 uA) into a squarer diode twice the old width: the same I0, with vb's
-* impedance halved (1/gm of M3, ~12 kohm), which a burst's edges disturb through Cc and Rb (L1)
-* and the input's common-mode ramp at power-up.
+* Four copies (~3.6 uA at tt) set the squarer's tail, which a common-mode step at the inputs
+* does not reach (it moves the tail's source node instead).
 XPI0 pid pid vdd vdd sky130_fd_pr__pfet_01v8_lvt L=4 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XPI1 pid pid vdd vdd sky130_fd_pr__pfet_01v8_lvt L=4 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XPO0 id_sq pg vdd vdd sky130_fd_pr__pfet_01v8_lvt L=4 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58

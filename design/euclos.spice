@@ -7,6 +7,7 @@
 *  zero (replica) -> thr_string --tap k--> vth --(inp)--> comparator;  thr -> thr_decoder -> tap gates
 *  bias: iref -> nb (unit mirror), id_sq (into vb), is_str (string), is_dum (dummy on sq), ncgm (preamp tail)
 .subckt euclos vdd vss inp inn iref thr0 thr1 thr2 thr3 hyst0 hyst1 hyst2 sd
+* vb carries Id from the bias block into the squarer's tail diode (the squarer's port id_sq)
 Xbias vdd vss iref nb ncgm vb strbot sq hold nh bias
 Xsq vdd vss inp inn vb sq zero squarer
 Xfilt vdd vss sq filt nb filt gmc_filter
