@@ -308,7 +308,9 @@ and the SKY130 kit under `$PDK_ROOT`, and the `signoff` command.
 clean clone of commit 979f232 (CI=true, an empty HOME, `../shared` beside it) took 1427 s (23.8
 minutes) and 156 CPU-minutes on this 8-core machine, against the 30 minutes aimed at; it ended
 SIGNOFF PASS for the comparator and SIGNOFF OPEN for the chain (only rows listed in
-`signoff/pending` open), exit 0. The commits after it change comments and documents only. Its CPU
+`signoff/pending` open), exit 0. The commits after it change comments and documents, and re-base
+the Cf fault patch onto the filter's new comment lines (the same slip: filter_loop at ff_cold
+51.06 deg on a patched copy). Its CPU
 time is a little over the 150 CPU-minutes under which the project keeps CI, so that a 2-core
 machine stays well within CI's 120-minute limit: such a machine would take about 80 minutes (an
 estimate from the CPU time, not run). The largest
