@@ -1,65 +1,4 @@
-* EUCLOS bias block (hand-written SPICE).
-*
-* What it does
-*   - Takes the 10 uA bench reference current into an nfet diode of 10 unit devices; its gate is
-*     `nb`, the unit-mirror gate voltage used by the filter OTA tail (10 units) and by the
-*     comparator's hysteresis DAC (series stacks of 8 units, 1/8 uA each).
-*   - Sets the chain's level law (L5, L6, L8). The squarer's conversion goes as
-*     RL*I0/(n*UT)^2 and the taps as Is*Rtap, so fixed copies of iref made the assert level
-*     grow as T (1.371 times its typical value at ss_hot, code 0) and the code-0 drop fall with
-*     the resistors (13.8 mV at ff_cold). Here:
-*       . `id_sq` SOURCES Id = 4 x I_c of the constant-gm cell (below) into the squarer's tail
-*         diode, whose 23 units carry the pair's and the replica's I0: I0 goes as n*UT*ln(K)/R, so the conversion goes as (RL/R)/(n*UT): the
-*         resistors cancel and one power of T is left;
-*       . `is_str` and `is_dum` SINK Is = Vgs/RV from a self-biased Vgs/R cell (two matched
-*         cascoded copies: one from the bottom of the threshold string, one from sq): the taps
-*         go as Vgs*(Rtap/RV), so the resistors cancel and the taps fall with temperature as
-*         Vgs does (0.558 V at tt, 0.483 V at ss_hot), against the conversion's 1/T.
-*       The assert level then goes as sqrt(Vgs*n*UT): 1.22 times its typical value at ss_hot and
-*       1/1.22 at ss_cold (code 0, levels bench), and the code-0 drop holds at every corner.
-*   - Makes `ncgm`, the gate voltage of the comparator preamp's tail, from a constant-gm cell:
-*     a weak-inversion beta multiplier of nfet_01v8_lvt (the SAME device, length and current
-*     density as the preamp input pair, body tied to source), K = 8, res_high_po R. In weak
-*     inversion I_c*R = n*UT*ln(K) and gm(M1) = I_c/(n*UT) = ln(K)/R, so a pair device m = 5
-*     times M1 at the same density has gm1 = m*ln(K)/R over temperature and process.
-*   - Makes `nh`, the gate of the comparator's hysteresis DAC units, from a copy of the Vgs/R
-*     cell's current, so the step 2*Iu/gm1 goes as Vgs*R/RV and not as R: with Iu a fixed copy
-*     of iref (nb) the step followed R's corners, 1.53-2.50 mV with R at 1.41 um (cmp_hyst,
-*     ss_hot and ff_cold, on commit 7bad3e4); from nh it is 1.84-2.22 mV at the four corners
-*     (cmp_hyst on the uncommitted tree on top of 7bad3e4; docs/failures.md).
-*     I_c (~0.9 uA at tt) is copied by a pfet_01v8_lvt into a cascoded nfet_01v8 diode, the
-*     tail unit: ncgm. The comparator's tail is 10 of these units.
-*   - Start-up (D8), part of the cell: a detector node su (1 uA pull-up from the iref mirror,
-*     4 tail-unit pull-down on ncgm) turns MSU on while the cell carries no current; MSU then
-*     pulls the pfet gate pg into M1's gate ng, and goes off once ncgm comes up.
-*
-* Ports: vdd vss iref nb ncgm id_sq is_str is_dum hold nh
-*   iref   : 10 uA from the bench into the IP (the nb diode's drain)
-*   nb     : unit nfet mirror gate. UNIT = sky130_fd_pr__nfet_01v8 L=2 W=2 at 1 uA (the contract
-*            default, kept); 0.64 V at tt
-*   ncgm   : comparator tail-unit gate. TAIL UNIT = sky130_fd_pr__nfet_01v8 L=4 W=16 (changed
-*            from a 1 uA W=2 L=2 default: W/L = 4 for Vdsat ~ 0.06 V, L=4 for a tail current
-*            that moves little with the input common mode); 0.54 V at tt, ~0.9 uA per unit
-*   id_sq  : sourced 4 x I_c, ~3.6 uA at tt into the squarer's tail diode (~0.58 V)
-*   is_str, is_dum : sunk 4 x Is and Is (Is = Vgs/RV, 1.89 uA at tt; the units sit at VDS ~ 0.4 V
-*            under their cascodes, 9 % below the 2.07 uA of the cell's own diode at 1.08 V)
-*   nh     : hysteresis DAC unit gate, two nb units carrying a copy of Vgs/RV (~1 uA each at tt)
-*   hold   : power-on hold, high while the supply is low or a cell is starting, then at vss (thr_string)
-*
-* Operating point, tt (1.8 V, 27 C), from block operating-point runs (outside the repository):
-*   v(nb) 0.640, v(ncgm) 0.541, cgm cell: I_c 0.88 uA, v(ng) 0.409 (M1 gm/Id 24.8, IC ~ 0.25),
-*   v(ns) = I_c*R = 88 mV, v(pg) 1.156; cascode gates vc 1.09 V, vcg 1.04 V (tail diode drain nt
-*   0.35 V); start-up node su 12 mV (MSU off). Vgs/R cell: v(nvr) 0.558 (RV = 281 kohm, 1.99 uA),
-*   v(vx) 1.080, v(vp) 1.270, its start-up node sv 12 mV (MSV off). Whole-chain operating point,
-*   tt, no input (a deck outside the repository on the levels bench's netlists).
-* Supply current from vdd, tt: iref 10, pid diode 2, cgm cell 2 x 0.88, ncgm diode 0.88, its
-*   cascode gate 0.88, id_sq ~3.6, cascode gate vc 1, start-up detectors 1 + 1, Vgs/R cell
-*   2.07 + 1.99: 24.3 uA, plus the 5 x 1.89 = 9.5 uA of Is that the squarer's resistors carry
-*   into is_str/is_dum: 33.8 uA, over the plan's 25 uA by the Vgs/R cell's 4 uA and the string's
-*   4 x Is (the chain's total: idd bench at tt, docs/failures.md item 24).
-*
-* Wire loads: estimated, 1 fF on each internal net and 5 fF on each inter-block net this block
-* drives (plain C elements, until drawn).
+* EUCLOS bias block
 
 .subckt bias vdd vss iref nb ncgm id_sq is_str is_dum hold nh
 

@@ -1,11 +1,5 @@
-* euclos: loss-of-signal detector for an SFP receive lane (top level, hand-written over the leaf cells).
-* SD rises when the 500 MHz linear signal at inp/inn exceeds the assert level set by thr[3:0]
-* (40 to 160 mV peak differential in 16 steps) and falls with a hysteresis set by hyst[2:0].
-* Ports: vdd vss inp inn iref thr0..thr3 hyst0..hyst2 sd. iref: 10 uA into the IP from a reference.
-*
-*  inp/inn -> squarer -> sq -> gmc_filter -> filt --(inn)--> comparator -> sd
-*  zero (replica) -> thr_string --tap k--> vth --(inp)--> comparator;  thr -> thr_decoder -> tap gates
-*  bias: iref -> nb (unit mirror), id_sq (into vb), is_str (string), is_dum (dummy on sq), ncgm (preamp tail)
+* EUCLOS top level
+
 .subckt euclos vdd vss inp inn iref thr0 thr1 thr2 thr3 hyst0 hyst1 hyst2 sd
 * vb carries Id from the bias block into the squarer's tail diode (the squarer's port id_sq)
 Xbias vdd vss iref nb ncgm vb strbot sq hold nh bias
