@@ -5,7 +5,8 @@
 #   make layout    the drawn comparator: build/layout/comparator.gds (make layout-png: its PNG in docs/)
 #   make signoff   signoff run on the configuration (minutes; only SIGNOFF PASS is signed off)
 #   make crossings, make mismatch-record, make zero-sigma, make model-hist, make slow-ramps,
-#   make release-record, make release-sweep: the recorded runs outside CI; each writes
+#   make release-record, make release-sweep, make margin-record, make late-release: the recorded
+#                  runs outside CI; each writes
 #                  its committed table in records/ (see records/*.py)
 SHELL := bash
 export TMPDIR := /tmp
@@ -13,7 +14,7 @@ export TERM := xterm
 PY := build/venv/bin/python
 CONFIG := signoff/euclos.toml
 
-.PHONY: all venv netlists schematics test chain signoff string logic-sim flow clean crossings mismatch-record zero-sigma model-hist slow-ramps release-record release-sweep layout layout-png signoff-all datasheet
+.PHONY: all venv netlists schematics test chain signoff string logic-sim flow clean crossings mismatch-record zero-sigma model-hist slow-ramps release-record release-sweep margin-record late-release layout layout-png signoff-all datasheet
 all: netlists
 
 build/venv/done: model/pyproject.toml
@@ -182,6 +183,33 @@ release-sweep: venv netlists
 	python3 records/release_sweep.py "make release-sweep on $(RUN_LABEL)" $(SWEEP_CORNERS) $(SWEEP_AMPS) \
 	    build/records/release_sweep > build/records/release_sweep.md
 	cp build/records/release_sweep.md records/release_sweep.md
+
+# The code-0 rest margin (rest_margin, the bench of the CI rows rest_margin_*) with 300 samples at
+# ss_hot and ss_cold, each signoff call timed for the record's CPU cost (records/margin.py).
+MARGIN_CORNERS := ss_hot,ss_cold
+MARGIN_SAMPLES := 300
+margin-record: venv netlists
+	rm -rf build/records/margin
+	mkdir -p build/records/margin
+	for corner in $$(echo $(MARGIN_CORNERS) | tr , ' '); do \
+	    /usr/bin/time -f '%U %S %e' -o build/records/margin/$$corner.time \
+	        signoff sim $(CONFIG) rest_margin --corner $$corner --samples $(MARGIN_SAMPLES) \
+	        -j $(RECORD_J) --out build/records/margin/$$corner || true; \
+	done
+	$(PY) records/margin.py "make margin-record on $(RUN_LABEL)" $(MARGIN_CORNERS) $(MARGIN_SAMPLES) \
+	    build/records/margin > build/records/margin.md
+	cp build/records/margin.md records/margin.md
+
+# The late-release fraction per hysteresis and threshold code: the model's release thresholds at
+# ss_hot and ss_cold (records/late_release.toml) against the margins of `make margin-record`, run
+# first; records/late_release.py also checks them against records/release_mc.md.
+late-release: venv netlists
+	rm -rf build/records/late_release
+	-signoff sim records/late_release.toml late_release --corner $(MARGIN_CORNERS) -j $(RECORD_J) \
+	    --out build/records/late_release
+	$(PY) records/late_release.py "make late-release on $(RUN_LABEL)" $(MARGIN_CORNERS) \
+	    build/records/late_release build/records/margin records/release_mc.md > build/records/late_release.md
+	cp build/records/late_release.md records/late_release.md
 
 clean:
 	rm -rf build

@@ -1,5 +1,6 @@
 """The `model_chatter` bench: the behavioural model's slow amplitude ramps at hysteresis code 2,
-with a ripple at the filter output equal to the filter's estimated output noise.
+and at every other hysteresis code, with a ripple at the filter output equal to the filter's
+estimated output noise.
 
 Run by signoff as a command bench (one corner a run). The model's parameters come from that
 corner's block runs, as in model_agree (euclos_model.agree), with the comparator's static loop
@@ -15,6 +16,11 @@ one crossing each way. Prints extra_transitions (SD edges beyond one a crossing,
 over the three codes; the stretch row no_chatter_hyst2), the estimated noise, and each code's
 mean and sigma of the amplitudes where SD rose and fell. Writes those amplitudes to
 ramp_levels.csv in the run's folder (records/model_hist.py makes the histograms from them).
+
+The other hysteresis codes (OTHER_HYST) take their static loops from one comparator transient
+that steps the code pins (euclos_model.loops), at the same tap level, and the same ramps with
+ripple drawn from the same seed: extra_transitions_hN is the largest count over the three
+threshold codes at hysteresis code N, and extra_hN_cK the count at threshold code K.
 """
 import csv
 import math
@@ -24,10 +30,13 @@ from pathlib import Path
 import numpy as np
 from scipy.signal import lfilter
 
-from . import agree, measure, spice
+from dataclasses import replace
+
+from . import agree, loops, measure, spice
 from .model import Model
 
 HYST = 2
+OTHER_HYST = (0, 1, 3, 4, 5, 6, 7)
 CODES = (0, 8, 15)
 RAMPS_PER_CODE = 1000            # crossings at each code: 500 up and 500 down
 RAMP_DB_PER_US = 0.1
@@ -150,12 +159,30 @@ def main():
         writer = csv.writer(out)
         writer.writerow(["code", "edge", "amplitude_mv"])
         writer.writerows((c, e, f"{a:.5f}") for c, e, a in rows)
+
+    # other hysteresis codes: static loops at the code-8 tap's level, as for code 2
+    taps_v = spice.run(agree.taps_deck(env), folder, "model_taps_loops")
+    names = ["lvl_vb", "lvl_strbot", "lvl_sq", "lvl_zero"]
+    levels = dict(zip(names, spice.need(taps_v, *names)))
+    cm_v = spice.need(taps_v, f"vth{agree.CODE}")[0]
+    others = {}
+    for hyst, (offset_h, loop_h) in loops.measure_loops(env, folder, levels, cm_v, OTHER_HYST).items():
+        model_h = replace(model, offset_mv=offset_h, loop_mv=loop_h)
+        rng_h = np.random.default_rng(SEED)
+        counts = [ramp_crossings(model_h, code, spectrum, rng_h)[0] for code in CODES]
+        others[f"extra_transitions_h{hyst}"] = measure.worst(counts, "max")
+        others.update({f"extra_h{hyst}_c{code}": count for code, count in zip(CODES, counts)})
+        others[f"h{hyst}_loop_mv"] = loop_h
+        others[f"h{hyst}_offset_mv"] = offset_h
+
     print(f"# model (block runs), hysteresis code {HYST}: offset {offset:.3f} mV, loop {loop:.3f} mV; "
           f"filter output noise {noise_mv:.4f} mV rms, an ESTIMATE from .noise ({NOISE_BAND[0]} to "
           f"{NOISE_BAND[1]}Hz); {RAMPS_PER_CODE} crossings at each of codes {CODES}, "
           f"{RAMP_DB_PER_US} dB/us, seed {SEED}; the sigmas are estimates (built on that noise)")
+    print(f"# hysteresis codes {OTHER_HYST}: static loops from ramps at {loops.RATES_MV_PER_US} mV/us "
+          f"extrapolated to zero rate, the same ramps and seed")
     figures = {"extra_transitions": measure.worst(extras, "max"), "noise_est_mv": noise_mv,
-               "h2_loop_mv": loop, "h2_offset_mv": offset, **figures}
+               "h2_loop_mv": loop, "h2_offset_mv": offset, **figures, **others}
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     return 0
