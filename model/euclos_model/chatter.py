@@ -25,12 +25,11 @@ threshold codes at hysteresis code N, and extra_hN_cK the count at threshold cod
 import csv
 import math
 import sys
+from dataclasses import replace
 from pathlib import Path
 
 import numpy as np
 from scipy.signal import lfilter
-
-from dataclasses import replace
 
 from . import agree, loops, measure, spice
 from .model import Model

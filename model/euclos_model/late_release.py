@@ -24,7 +24,6 @@ import math
 import sys
 from pathlib import Path
 
-
 from . import agree, loops, measure, spice
 from .model import Model, fit_time_constant, fit_transfer, working_range
 
@@ -40,27 +39,37 @@ TYPICAL_LEVELS_MV = {0: 39.34, 1: 43.28, 2: 47.61}
 TARGET_PPM = 100.0
 
 
-def release_threshold_mv(model, amp_mv, burst_ns=BURST_NS, window_ns=WINDOW_NS):
-    """The rest margin (mV) below which SD is still set window_ns after a burst of amp_mv (mV
-    peak differential at the pins) that lasted burst_ns ends, at the model's own tap and
-    hysteresis code."""
-    (amp_mv, burst_ns, window_ns) = measure._checked([amp_mv, burst_ns, window_ns], "burst")
-    if amp_mv <= 0 or burst_ns <= 0 or window_ns < 0:
+def burst_excess_mv(model, amp_mv, burst_ns=BURST_NS):
+    """X: the filter's drop above rest at the end of a burst of amp_mv (mV peak differential at
+    the pins) that lasted burst_ns."""
+    (amp_mv, burst_ns) = measure._checked([amp_mv, burst_ns], "burst")
+    if amp_mv <= 0 or burst_ns <= 0:
         raise measure.MeasureError("the burst needs a positive amplitude and length")
     share = 1.0 - math.exp(-burst_ns / model.tau_ns)
-    excess = (float(model.drop_mv(amp_mv)) - model.rest_mv) * share
+    return (float(model.drop_mv(amp_mv)) - model.rest_mv) * share
+
+
+def release_threshold_mv(model, amp_mv, burst_ns=BURST_NS, window_ns=WINDOW_NS):
+    """The rest margin (mV) below which SD is still set window_ns after the burst ends, at the
+    model's own tap and hysteresis code."""
+    (window_ns,) = measure._checked([window_ns], "window")
+    if window_ns < 0:
+        raise measure.MeasureError("the window cannot start before the burst's end")
+    excess = burst_excess_mv(model, amp_mv, burst_ns)
     return -model.lower_mv + excess * math.exp(-window_ns / model.tau_ns)
 
 
-def clear_time_ns(model, amp_mv, margin_mv, burst_ns=BURST_NS):
+def clear_time_ns(tau_ns, lower_mv, excess_mv, margin_mv):
     """When SD clears after the burst's end for a part with rest margin margin_mv; infinite when
-    the margin is at or below the lower threshold's own."""
-    share = 1.0 - math.exp(-burst_ns / model.tau_ns)
-    excess = (float(model.drop_mv(amp_mv)) - model.rest_mv) * share
-    room = margin_mv + model.lower_mv
+    the margin does not reach past the lower threshold."""
+    (tau_ns, lower_mv, excess_mv, margin_mv) = measure._checked([tau_ns, lower_mv, excess_mv, margin_mv],
+                                                                 "release")
+    if tau_ns <= 0 or excess_mv <= 0:
+        raise measure.MeasureError("tau and the burst's excess must be positive")
+    room = margin_mv + lower_mv
     if room <= 0:
         return math.inf
-    return max(0.0, model.tau_ns * math.log(excess / room))
+    return max(0.0, tau_ns * math.log(excess_mv / room))
 
 
 def gaussian_tail(mean, sigma, threshold):
@@ -122,10 +131,11 @@ def main():
     env = spice.environment()
     folder = Path(env["SIGNOFF_DIR"])
     model, found = build(env, folder)
-    figures = {"tau_ns": model.tau_ns, "rest_mv": model.rest_mv,
-               "nominal_margin_mv": model.taps_mv[0] - model.rest_mv}
-    for code in TYPICAL_LEVELS_MV:
+    figures = {"tau_ns": model.tau_ns, "rest_mv": model.rest_mv, "scale_mv": model.scale_mv,
+               "char_mv": model.char_mv, "nominal_margin_mv": model.taps_mv[0] - model.rest_mv}
+    for code, level in TYPICAL_LEVELS_MV.items():
         figures[f"tap{code}_mv"] = model.taps_mv[code]
+        figures[f"excess_c{code}_mv"] = burst_excess_mv(model, BURST_FACTOR * level)
     for hyst, (offset, loop) in sorted(found.items()):
         figures[f"h{hyst}_offset_mv"] = offset
         figures[f"h{hyst}_loop_mv"] = loop
