@@ -125,10 +125,14 @@ def table(label, corners, late_dir, margin_dir, release_md):
               "records/release_mc.md (threshold code 0) lists the samples that stayed set at each hysteresis",
               "code. With each sample's margin from the margin run (the same seeds), the true boundary lies",
               "between the largest margin that stayed set and the smallest that cleared in time. The model",
-              "agrees when its threshold lies in that interval. Clear times run from the burst's end: the",
-              "model's for the sample with the smallest margin that stayed set, the record's latest.", "",
-              "| corner | hysteresis code | stayed set (margin mV) | smallest margin cleared (mV) | model threshold (mV) | agrees | model clear time (ns) | record, latest clear (ns) |",
-              "|---|---|---|---|---|---|---|---|"]
+              "agrees when its threshold lies in that interval. The count is compared with the tail of the",
+              "margin's distribution below the model's threshold, times the record's samples. Clear times",
+              "run from the burst's end: the model's for the sample with the smallest margin that stayed",
+              "set, the record's latest. The model leaves out the comparator's own mismatch (each sample's",
+              "lower threshold moves with it), the squarer's recovery after the burst and the comparator's",
+              "delay.", "",
+              "| corner | hysteresis code | stayed set (margin mV) | smallest margin cleared (mV) | model threshold (mV) | agrees | stayed set of 30, model's tail | model clear time (ns) | record, latest clear (ns) |",
+              "|---|---|---|---|---|---|---|---|---|"]
     for corner in corners:
         m = models[corner]
         first = {sample: value for sample, value in margins[corner].items() if sample <= RECORD_SAMPLES}
@@ -152,8 +156,10 @@ def table(label, corners, late_dir, margin_dir, release_md):
                 clear = late_release.clear_time_ns(m["tau_ns"], m[f"h{h}_lower_mv"], m["excess_c0_mv"], smallest)
                 clear_text = f"{clear:.0f}" if clear != float("inf") else "never"
                 record_text = f"{250 + longest:.0f}" if longest < 400 else "after 650"
+            expected = counted * late_release.gaussian_tail(stats[corner]["mean"], stats[corner]["sigma"], threshold)
             lines.append(f"| {corner} | {h} | {listed} | {high:.2f} | {threshold:.2f} | "
-                         f"{'yes' if agrees else 'no'} | {clear_text} | {record_text} |")
+                         f"{'yes' if agrees else 'no'} | {len(late)} of {counted}, {expected:.2f} | "
+                         f"{clear_text} | {record_text} |")
     lines.append("")
     return "\n".join(lines)
 

@@ -37,7 +37,9 @@ def table(label, corners, samples, out_dir):
              "code 4 (benches/rest_margin.sp): the whole chain, comparator extracted, from its operating",
              "point, one mismatch sample a run with signoff's fixed seeds 1 to N. The CI rows",
              "rest_margin_mean_* and rest_margin_sigma_* read the first 30 of the same seeds. Sigma is",
-             "taken with n - 1; the quantiles interpolate between order statistics.", "",
+             "taken with n - 1; the quantiles interpolate between order statistics. The design is the",
+             "one at the run's commit: a change to a block on the margin's path (squarer, filter, tap",
+             "buffer, string, bias) calls for a rerun.", "",
              f"Run: {label}.", "",
              "| corner | samples | mean (mV) | sigma (mV) | min (mV) | 0.1 % | 1 % | 5 % | median | 95 % | 99 % | max (mV) | mean - 3.719 sigma (mV) | first 30: mean / sigma (mV) |",
              "|---|---|---|---|---|---|---|---|---|---|---|---|---|---|"]
