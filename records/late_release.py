@@ -19,7 +19,6 @@ from euclos_model.measure import MeasureError
 
 HYST_CODES = late_release.HYST_CODES
 THR_CODES = tuple(late_release.TYPICAL_LEVELS_MV)
-SENSITIVITY_MV = 1.0
 RECORD_SAMPLES = 30
 ROW = re.compile(r"^\|\s*(?P<corner>\w+)\s*\|\s*(?P<thr>\d+)\s*\|[^|]*\|\s*(?P<hyst>\d)\s*\|\s*(?P<stayed>\d+) of (?P<of>\d+)"
                  r"\s*\|[^|]*\|[^|]*\|\s*(?P<late>[0-9.]+)\s*\|\s*(?P<samples>[^|]*)\|", re.M)
@@ -33,7 +32,8 @@ def model_figures(late_dir, corner):
     values = spice.parse_values(log.read_text())
     names = ["tau_ns", "nominal_margin_mv"] + [f"h{h}_lower_mv" for h in HYST_CODES] + \
             [f"release_h{h}_c{k}_mv" for h in HYST_CODES for k in THR_CODES] + \
-            [f"excess_c{k}_mv" for k in THR_CODES]
+            [f"excess_c{k}_mv" for k in THR_CODES] + \
+            [f"chain_release_h{late_release.CHECK_HYST}_mv", "chain_shift_mv"]
     try:
         return dict(zip(names, spice.need(values, *names)))
     except spice.SimulationError as error:
@@ -82,19 +82,25 @@ def table(label, corners, late_dir, margin_dir, release_md):
              "every threshold code; the comparator's own mismatch is not in it.", "",
              f"Runs: {label}; margins from records/margin.md.", "",
              "## Model at each corner", "",
-             "| corner | tau (ns) | nominal margin (mV) | margin mean / sigma (mV) | lower threshold, hysteresis codes 0-7 (mV) |",
-             "|---|---|---|---|---|"]
+             f"| corner | tau (ns) | nominal margin (mV) | margin mean / sigma (mV) | lower threshold, hysteresis codes 0-7 (mV) | threshold at hysteresis code {late_release.CHECK_HYST}, model / chain (mV) | chain's shift (mV) |",
+             "|---|---|---|---|---|---|---|"]
     for corner in corners:
         m, s = models[corner], stats[corner]
         lower = " / ".join(f"{m[f'h{h}_lower_mv']:.2f}" for h in HYST_CODES)
+        check = late_release.CHECK_HYST
         lines.append(f"| {corner} | {m['tau_ns']:.2f} | {m['nominal_margin_mv']:.2f} | "
-                     f"{s['mean']:.2f} / {s['sigma']:.2f} ({s['n']} samples) | {lower} |")
+                     f"{s['mean']:.2f} / {s['sigma']:.2f} ({s['n']} samples) | {lower} | "
+                     f"{m[f'release_h{check}_c0_mv']:.2f} / {m[f'chain_release_h{check}_mv']:.2f} | "
+                     f"{m['chain_shift_mv']:+.2f} |")
 
     lines += ["", "## Fraction late", "",
-              f"Met: the Gaussian tail is at most {late_release.TARGET_PPM:g} ppm. The last two columns raise the threshold",
-              f"by {SENSITIVITY_MV:g} mV to show how fast the tail grows (the check below finds the model's thresholds low).", "",
-              "| corner | threshold code | hysteresis code | threshold (mV) | (mean - threshold) / sigma | Gaussian tail (ppm) | samples below | target | tail at +1 mV (ppm) | target at +1 mV |",
-              "|---|---|---|---|---|---|---|---|---|---|"]
+              f"Met: the Gaussian tail is at most {late_release.TARGET_PPM:g} ppm. The last three columns add the chain's shift",
+              "(above) to every threshold: the chain from its blocks with no mismatch, released after",
+              f"the code-0 burst at hysteresis code {late_release.CHECK_HYST} with its margin set by a source in series with the",
+              "comparator's tap input and bisected to 0.05 mV, needs that much more margin than the",
+              "model. The shift is taken at that one code and corner and applied at every code.", "",
+              "| corner | threshold code | hysteresis code | threshold (mV) | (mean - threshold) / sigma | Gaussian tail (ppm) | samples below | target | with the shift: threshold (mV) | tail (ppm) | target |",
+              "|---|---|---|---|---|---|---|---|---|---|---|"]
     allowed = {}
     for corner in corners:
         m, s = models[corner], stats[corner]
@@ -103,18 +109,18 @@ def table(label, corners, late_dir, margin_dir, release_md):
             for h in HYST_CODES:
                 threshold = m[f"release_h{h}_c{k}_mv"]
                 tail = late_release.gaussian_tail(s["mean"], s["sigma"], threshold)
-                raised = late_release.gaussian_tail(s["mean"], s["sigma"], threshold + SENSITIVITY_MV)
+                shifted = threshold + m["chain_shift_mv"]
+                raised = late_release.gaussian_tail(s["mean"], s["sigma"], shifted)
                 below = late_release.count_below(values, threshold)
                 met, met_raised = tail <= target, raised <= target
                 ok, ok_raised = allowed.get((k, h), (True, True))
                 allowed[k, h] = (ok and met, ok_raised and met_raised)
                 lines.append(f"| {corner} | {k} | {h} | {threshold:.2f} | {(s['mean'] - threshold) / s['sigma']:.2f} | "
                              f"{ppm(tail)} | {below} of {len(values)} | {'met' if met else 'not met'} | "
-                             f"{ppm(raised)} | {'met' if met_raised else 'not met'} |")
+                             f"{shifted:.2f} | {ppm(raised)} | {'met' if met_raised else 'not met'} |")
 
     lines += ["", f"## Codes that meet {late_release.TARGET_PPM:g} ppm at {' and '.join(corners)}", "",
-              "Yes where the tail is met at every corner; the second entry is with the threshold "
-              f"{SENSITIVITY_MV:g} mV higher.", "",
+              "Yes where the tail is met at every corner: the model's threshold / with the chain's shift.", "",
               "| threshold code | " + " | ".join(f"hyst {h}" for h in HYST_CODES) + " |",
               "|---|" + "---|" * len(HYST_CODES)]
     for k in THR_CODES:
@@ -126,12 +132,12 @@ def table(label, corners, late_dir, margin_dir, release_md):
               "code. With each sample's margin from the margin run (the same seeds), the true boundary lies",
               "between the largest margin that stayed set and the smallest that cleared in time. The model",
               "agrees when its threshold lies in that interval. The count is compared with the tail of the",
-              "margin's distribution below the model's threshold, times the record's samples. Clear times",
+              "margin's distribution below each threshold, times the record's samples. Clear times",
               "run from the burst's end: the model's for the sample with the smallest margin that stayed",
               "set, the record's latest. The model leaves out the comparator's own mismatch (each sample's",
               "lower threshold moves with it), the squarer's recovery after the burst and the comparator's",
               "delay.", "",
-              "| corner | hysteresis code | stayed set (margin mV) | smallest margin cleared (mV) | model threshold (mV) | agrees | stayed set of 30, model's tail | model clear time (ns) | record, latest clear (ns) |",
+              "| corner | hysteresis code | stayed set (margin mV) | smallest margin cleared (mV) | threshold (mV), model / with the shift | agrees | stayed set: record / model's tail / with the shift | model clear time (ns) | record, latest clear (ns) |",
               "|---|---|---|---|---|---|---|---|---|"]
     for corner in corners:
         m = models[corner]
@@ -148,7 +154,8 @@ def table(label, corners, late_dir, margin_dir, release_md):
             high = min(cleared)
             low = max((first[sample] for sample in late), default=None)
             threshold = m[f"release_h{h}_c0_mv"]
-            agrees = (low is None or threshold >= low) and threshold < high
+            shifted = threshold + m["chain_shift_mv"]
+            agrees = ["yes" if (low is None or value >= low) and value < high else "no" for value in (threshold, shifted)]
             listed = ", ".join(f"{sample} ({first[sample]:.2f})" for sample in late) or "none"
             clear_text, record_text = "", ""
             if late:
@@ -156,9 +163,10 @@ def table(label, corners, late_dir, margin_dir, release_md):
                 clear = late_release.clear_time_ns(m["tau_ns"], m[f"h{h}_lower_mv"], m["excess_c0_mv"], smallest)
                 clear_text = f"{clear:.0f}" if clear != float("inf") else "never"
                 record_text = f"{250 + longest:.0f}" if longest < 400 else "after 650"
-            expected = counted * late_release.gaussian_tail(stats[corner]["mean"], stats[corner]["sigma"], threshold)
-            lines.append(f"| {corner} | {h} | {listed} | {high:.2f} | {threshold:.2f} | "
-                         f"{'yes' if agrees else 'no'} | {len(late)} of {counted}, {expected:.2f} | "
+            expected = [counted * late_release.gaussian_tail(stats[corner]["mean"], stats[corner]["sigma"], value)
+                        for value in (threshold, shifted)]
+            lines.append(f"| {corner} | {h} | {listed} | {high:.2f} | {threshold:.2f} / {shifted:.2f} | "
+                         f"{' / '.join(agrees)} | {len(late)} of {counted} / {expected[0]:.2f} / {expected[1]:.2f} | "
                          f"{clear_text} | {record_text} |")
     lines.append("")
     return "\n".join(lines)

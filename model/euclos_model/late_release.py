@@ -18,7 +18,11 @@ the Gaussian tail of the code-0 margin below it, and the count of recorded sampl
 
 Run by signoff as a command bench (records/late_release.toml, one corner a run): the model's
 taps, transfer and tau from the block runs of euclos_model.agree, and the comparator's static
-loops at hysteresis codes 0-7 (euclos_model.loops) at the code-0 tap's level.
+loops at hysteresis codes 0-7 (euclos_model.loops) at the code-0 tap's level. As a check, the
+chain from its blocks (no mismatch) is released after the code-0 burst at hysteresis code 4 with
+its margin lowered by a source in series with the comparator's tap input, bisected to the margin
+at which SD clears just as the window opens: chain_shift_mv is how far that lies above the
+model's threshold (the squarer's recovery and the comparator's delay, which the model leaves out).
 """
 import math
 import sys
@@ -37,6 +41,11 @@ HYST_CODES = tuple(range(8))
 TYPICAL_LEVELS_MV = {0: 39.34, 1: 43.28, 2: 47.61}
 
 TARGET_PPM = 100.0
+
+# The check on the chain: its own release at one hysteresis code, bisected
+CHECK_HYST = 4
+CHECK_STEP_MV = 0.05
+BURST_START_NS = 200.0
 
 
 def burst_excess_mv(model, amp_mv, burst_ns=BURST_NS):
@@ -101,6 +110,83 @@ def thresholds(model, taps_mv, loops_by_code, levels_mv=TYPICAL_LEVELS_MV, facto
     return found
 
 
+def chain_release_deck(env, shift_mv, hyst=CHECK_HYST, amp_mv=None):
+    """The chain from its blocks at threshold code 0 with a source in series with the comparator's
+    tap input, so that the comparator sees the rest margin less shift_mv; one burst of amp_mv at
+    the pins (default: the release rows' code-0 burst). Prints the margin that the comparator
+    sees at rest and SD before the burst, at its end and when the window opens."""
+    vdd = float(env["SIGNOFF_VDD"])
+    amp_mv = BURST_FACTOR * TYPICAL_LEVELS_MV[0] if amp_mv is None else amp_mv
+    emf = amp_mv * 1e-3 * agree.EMF_PER_PIN
+    on, off = BURST_START_NS, BURST_START_NS + BURST_NS
+    opens = off + WINDOW_NS
+    lines = [agree.header(env, f"chain release, margin less {shift_mv:.3f} mV"),
+             "Vdd vdd 0 {vdd}", "Iref vdd iref 10u",
+             "Xbias vdd 0 iref nb ncgm vb strbot sq hold nh bias",
+             f"Venv env 0 PWL(0 0 {on:g}n 0 {on + 1:g}n 1 {off:g}n 1 {off + 1:g}n 0)",
+             f"Bp srcp 0 V = 0.9 + 0.5*{emf:.8g}*v(env)*sin(2*pi*500e6*time)",
+             f"Bn srcn 0 V = 0.9 - 0.5*{emf:.8g}*v(env)*sin(2*pi*500e6*time)",
+             "Rsp srcp inp 50", "Rsn srcn inn 50",
+             "Xsq vdd 0 inp inn vb sq zero squarer", "Xfilt vdd 0 sq filt nb filt gmc_filter",
+             f"Xstr vdd 0 zero strbot vth {agree.SEL} hold thr_string", *agree.code_pins(vdd, 0),
+             "Xbuf vdd 0 vth vthf nb hold tap_buffer",
+             f"Vshift vthc vthf {shift_mv:.4f}m", *agree.hyst_pins(vdd, hyst),
+             "Xcmp vdd 0 vthc filt hyst0 hyst1 hyst2 nh ncgm sd comparator",
+             "Xload sd 0 0 vdd vdd sdb sky130_fd_sc_hd__inv_2",
+             "* estimated inter-block wire loads, as in design/euclos.spice",
+             *[f"Cw_{net} {net} 0 5f" for net in ("sq", "zero", "filt", "vth", "vthf", "vb", "nb", "ncgm", "strbot")],
+             ".control", "set noaskquit", "save v(filt) v(vthc) v(sd)", f"tran 0.37n {opens + 10:g}n",
+             "let m = v(filt) - v(vthc)", f"meas tran mrest avg m from=100n to={on:g}n",
+             f"meas tran sd_pre max v(sd) from=10n to={on:g}n",
+             f"meas tran sd_burst find v(sd) at={off:g}n",
+             f"meas tran sd_window find v(sd) at={opens:g}n",
+             "print mrest sd_pre sd_burst sd_window", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def chain_release_threshold(env, folder, guess_margin_mv, model_threshold_mv, hyst=CHECK_HYST):
+    """The rest margin at which the chain, from its blocks and with no mismatch, clears SD just as
+    the window opens after the code-0 burst: the comparator's margin is lowered by a series source
+    and bisected to CHECK_STEP_MV, starting from the model's threshold. Returns (threshold, runs)."""
+    vdd = float(env["SIGNOFF_VDD"])
+    runs = []
+    nominal = [guess_margin_mv]
+
+    def late(margin_mv):
+        # The first run measures the chain's own rest margin; later shifts are taken from it.
+        shift = nominal[0] - margin_mv
+        values = spice.run(chain_release_deck(env, shift, hyst), folder, f"chain_release_{len(runs)}")
+        rest, pre, burst, window = spice.need(values, "mrest", "sd_pre", "sd_burst", "sd_window")
+        if pre > vdd / 2 or burst < vdd / 2:
+            raise spice.SimulationError(f"SD is not low at rest and set by the burst (margin {rest * 1e3:.3f} mV)")
+        nominal[0] = rest * 1e3 + shift
+        runs.append((rest * 1e3, window > vdd / 2))
+        return rest * 1e3, window > vdd / 2
+
+    low, high = model_threshold_mv, model_threshold_mv + 2.5
+    for _ in range(4):
+        low_seen, is_late = late(low)
+        if is_late:
+            break
+        low -= 2.0
+    else:
+        raise measure.MeasureError("the chain clears in time well below the model's threshold")
+    for _ in range(4):
+        high_seen, is_late = late(high)
+        if not is_late:
+            break
+        high += 2.5
+    else:
+        raise measure.MeasureError("the chain stays set well above the model's threshold")
+    while high_seen - low_seen > CHECK_STEP_MV:
+        seen, is_late = late((low_seen + high_seen) / 2)
+        if is_late:
+            low_seen = seen
+        else:
+            high_seen = seen
+    return (low_seen + high_seen) / 2, runs
+
+
 def build(env, folder):
     """The model at the corner (comparator thresholds at hysteresis code 0) and {code: (offset,
     loop)} at every hysteresis code, the loops at the code-0 tap's level."""
@@ -131,6 +217,13 @@ def main():
     env = spice.environment()
     folder = Path(env["SIGNOFF_DIR"])
     model, found = build(env, folder)
+    model_threshold = thresholds(model, model.taps_mv, {CHECK_HYST: found[CHECK_HYST]},
+                                 {0: TYPICAL_LEVELS_MV[0]})[CHECK_HYST, 0]
+    chain_threshold, runs = chain_release_threshold(env, folder, model.taps_mv[0] - model.rest_mv,
+                                                    model_threshold)
+    for margin_mv, is_late in runs:
+        print(f"# chain, hysteresis code {CHECK_HYST}: margin {margin_mv:.3f} mV, "
+              f"{'still set' if is_late else 'cleared'} {WINDOW_NS:g} ns after the burst")
     figures = {"tau_ns": model.tau_ns, "rest_mv": model.rest_mv, "scale_mv": model.scale_mv,
                "char_mv": model.char_mv, "nominal_margin_mv": model.taps_mv[0] - model.rest_mv}
     for code, level in TYPICAL_LEVELS_MV.items():
@@ -142,6 +235,8 @@ def main():
         figures[f"h{hyst}_lower_mv"] = offset - loop / 2
     for (hyst, code), value in sorted(thresholds(model, model.taps_mv, found).items()):
         figures[f"release_h{hyst}_c{code}_mv"] = value
+    figures[f"chain_release_h{CHECK_HYST}_mv"] = chain_threshold
+    figures["chain_shift_mv"] = chain_threshold - model_threshold
     print(f"# model (block runs) at {env['SIGNOFF_CORNER']}: rest {model.rest_mv:.3f} mV, Vc "
           f"{model.scale_mv:.1f} mV, Ax {model.char_mv:.2f} mV, tau {model.tau_ns:.2f} ns; loops at the "
           f"code-0 tap's level; bursts {BURST_NS:g} ns at {BURST_FACTOR} times {TYPICAL_LEVELS_MV} mV, "
