@@ -12,74 +12,77 @@ below the threshold, and the count is of the recorded samples below it. The targ
 100 ppm of parts late at each corner. The margin's sigma is the code-0 tap's at
 every threshold code; the comparator's own mismatch is not in it.
 
-Runs: make late-release on 52b3079, 2026-12-26; margins from records/margin.md.
+Runs: make late-release on f174659, 2026-12-26; margins from records/margin.md.
 
 ## Model at each corner
 
-| corner | tau (ns) | nominal margin (mV) | margin mean / sigma (mV) | lower threshold, hysteresis codes 0-7 (mV) |
-|---|---|---|---|---|
-| ss_hot | 28.96 | 13.82 | 14.16 / 4.33 (300 samples) | -0.70 / -1.60 / -2.62 / -3.42 / -4.38 / -5.38 / -6.28 / -7.10 |
-| ss_cold | 20.66 | 14.16 | 14.55 / 4.44 (300 samples) | -0.49 / -1.57 / -2.59 / -3.65 / -4.73 / -5.79 / -6.82 / -7.97 |
+| corner | tau (ns) | nominal margin (mV) | margin mean / sigma (mV) | lower threshold, hysteresis codes 0-7 (mV) | threshold at hysteresis code 4, model / chain (mV) | chain's shift (mV) |
+|---|---|---|---|---|---|---|
+| ss_hot | 28.96 | 13.82 | 14.16 / 4.33 (300 samples) | -0.70 / -1.60 / -2.62 / -3.42 / -4.38 / -5.38 / -6.28 / -7.10 | 4.39 / 5.54 | +1.15 |
+| ss_cold | 20.66 | 14.16 | 14.55 / 4.44 (300 samples) | -0.49 / -1.57 / -2.59 / -3.65 / -4.73 / -5.79 / -6.82 / -7.97 | 4.73 / 5.50 | +0.76 |
 
 ## Fraction late
 
-Met: the Gaussian tail is at most 100 ppm. The last two columns raise the threshold
-by 1 mV to show how fast the tail grows (the check below finds the model's thresholds low).
+Met: the Gaussian tail is at most 100 ppm. The last three columns add the chain's shift
+(above) to every threshold: the chain from its blocks with no mismatch, released after
+the code-0 burst at hysteresis code 4 with its margin set by a source in series with the
+comparator's tap input and bisected to 0.05 mV, needs that much more margin than the
+model. The shift is taken at that one code and corner and applied at every code.
 
-| corner | threshold code | hysteresis code | threshold (mV) | (mean - threshold) / sigma | Gaussian tail (ppm) | samples below | target | tail at +1 mV (ppm) | target at +1 mV |
-|---|---|---|---|---|---|---|---|---|---|
-| ss_hot | 0 | 0 | 0.70 | 3.11 | 935 | 0 of 300 | not met | 1995 | not met |
-| ss_hot | 0 | 1 | 1.60 | 2.90 | 1852 | 0 of 300 | not met | 3778 | not met |
-| ss_hot | 0 | 2 | 2.63 | 2.67 | 3841 | 1 of 300 | not met | 7453 | not met |
-| ss_hot | 0 | 3 | 3.43 | 2.48 | 6562 | 2 of 300 | not met | 12246 | not met |
-| ss_hot | 0 | 4 | 4.39 | 2.26 | 11938 | 4 of 300 | not met | 21279 | not met |
-| ss_hot | 0 | 5 | 5.38 | 2.03 | 21248 | 6 of 300 | not met | 36125 | not met |
-| ss_hot | 0 | 6 | 6.29 | 1.82 | 34409 | 9 of 300 | not met | 56084 | not met |
-| ss_hot | 0 | 7 | 7.11 | 1.63 | 51618 | 12 of 300 | not met | 81017 | not met |
-| ss_hot | 1 | 0 | -2.87 | 3.94 | 41 | 0 of 300 | met | 105 | not met |
-| ss_hot | 1 | 1 | -1.98 | 3.73 | 96 | 0 of 300 | met | 234 | not met |
-| ss_hot | 1 | 2 | -0.95 | 3.49 | 239 | 0 of 300 | not met | 554 | not met |
-| ss_hot | 1 | 3 | -0.15 | 3.31 | 471 | 0 of 300 | not met | 1049 | not met |
-| ss_hot | 1 | 4 | 0.81 | 3.09 | 1015 | 0 of 300 | not met | 2154 | not met |
-| ss_hot | 1 | 5 | 1.81 | 2.86 | 2150 | 0 of 300 | not met | 4343 | not met |
-| ss_hot | 1 | 6 | 2.71 | 2.65 | 4069 | 1 of 300 | not met | 7864 | not met |
-| ss_hot | 1 | 7 | 3.53 | 2.46 | 7024 | 2 of 300 | not met | 13043 | not met |
-| ss_hot | 2 | 0 | -7.21 | 4.94 | 0.40 | 0 of 300 | met | 1 | met |
-| ss_hot | 2 | 1 | -6.31 | 4.73 | 1 | 0 of 300 | met | 3 | met |
-| ss_hot | 2 | 2 | -5.28 | 4.49 | 4 | 0 of 300 | met | 10 | met |
-| ss_hot | 2 | 3 | -4.48 | 4.31 | 8 | 0 of 300 | met | 23 | met |
-| ss_hot | 2 | 4 | -3.52 | 4.09 | 22 | 0 of 300 | met | 58 | met |
-| ss_hot | 2 | 5 | -2.53 | 3.86 | 58 | 0 of 300 | met | 144 | not met |
-| ss_hot | 2 | 6 | -1.62 | 3.65 | 132 | 0 of 300 | not met | 317 | not met |
-| ss_hot | 2 | 7 | -0.80 | 3.46 | 273 | 0 of 300 | not met | 627 | not met |
-| ss_cold | 0 | 0 | 0.49 | 3.16 | 779 | 0 of 300 | not met | 1648 | not met |
-| ss_cold | 0 | 1 | 1.57 | 2.92 | 1743 | 0 of 300 | not met | 3506 | not met |
-| ss_cold | 0 | 2 | 2.59 | 2.69 | 3557 | 1 of 300 | not met | 6824 | not met |
-| ss_cold | 0 | 3 | 3.65 | 2.45 | 7108 | 2 of 300 | not met | 12982 | not met |
-| ss_cold | 0 | 4 | 4.73 | 2.21 | 13608 | 5 of 300 | not met | 23663 | not met |
-| ss_cold | 0 | 5 | 5.79 | 1.97 | 24411 | 8 of 300 | not met | 40482 | not met |
-| ss_cold | 0 | 6 | 6.82 | 1.74 | 40982 | 10 of 300 | not met | 64965 | not met |
-| ss_cold | 0 | 7 | 7.97 | 1.48 | 69377 | 18 of 300 | not met | 104661 | not met |
-| ss_cold | 1 | 0 | -3.19 | 3.99 | 33 | 0 of 300 | met | 83 | met |
-| ss_cold | 1 | 1 | -2.11 | 3.75 | 89 | 0 of 300 | met | 212 | not met |
-| ss_cold | 1 | 2 | -1.09 | 3.52 | 216 | 0 of 300 | not met | 492 | not met |
-| ss_cold | 1 | 3 | -0.03 | 3.28 | 519 | 0 of 300 | not met | 1125 | not met |
-| ss_cold | 1 | 4 | 1.05 | 3.04 | 1196 | 0 of 300 | not met | 2463 | not met |
-| ss_cold | 1 | 5 | 2.11 | 2.80 | 2567 | 0 of 300 | not met | 5034 | not met |
-| ss_cold | 1 | 6 | 3.14 | 2.57 | 5117 | 1 of 300 | not met | 9571 | not met |
-| ss_cold | 1 | 7 | 4.29 | 2.31 | 10476 | 5 of 300 | not met | 18588 | not met |
-| ss_cold | 2 | 0 | -7.64 | 4.99 | 0.30 | 0 of 300 | met | 0.93 | met |
-| ss_cold | 2 | 1 | -6.57 | 4.75 | 1 | 0 of 300 | met | 3 | met |
-| ss_cold | 2 | 2 | -5.55 | 4.52 | 3 | 0 of 300 | met | 9 | met |
-| ss_cold | 2 | 3 | -4.48 | 4.28 | 9 | 0 of 300 | met | 25 | met |
-| ss_cold | 2 | 4 | -3.40 | 4.04 | 27 | 0 of 300 | met | 68 | met |
-| ss_cold | 2 | 5 | -2.34 | 3.80 | 72 | 0 of 300 | met | 175 | not met |
-| ss_cold | 2 | 6 | -1.31 | 3.57 | 179 | 0 of 300 | not met | 412 | not met |
-| ss_cold | 2 | 7 | -0.16 | 3.31 | 465 | 0 of 300 | not met | 1016 | not met |
+| corner | threshold code | hysteresis code | threshold (mV) | (mean - threshold) / sigma | Gaussian tail (ppm) | samples below | target | with the shift: threshold (mV) | tail (ppm) | target |
+|---|---|---|---|---|---|---|---|---|---|---|
+| ss_hot | 0 | 0 | 0.70 | 3.11 | 935 | 0 of 300 | not met | 1.86 | 2230 | not met |
+| ss_hot | 0 | 1 | 1.60 | 2.90 | 1852 | 0 of 300 | not met | 2.75 | 4194 | not met |
+| ss_hot | 0 | 2 | 2.63 | 2.67 | 3841 | 1 of 300 | not met | 3.78 | 8210 | not met |
+| ss_hot | 0 | 3 | 3.43 | 2.48 | 6562 | 2 of 300 | not met | 4.58 | 13411 | not met |
+| ss_hot | 0 | 4 | 4.39 | 2.26 | 11938 | 4 of 300 | not met | 5.54 | 23141 | not met |
+| ss_hot | 0 | 5 | 5.38 | 2.03 | 21248 | 6 of 300 | not met | 6.54 | 39006 | not met |
+| ss_hot | 0 | 6 | 6.29 | 1.82 | 34409 | 9 of 300 | not met | 7.44 | 60174 | not met |
+| ss_hot | 0 | 7 | 7.11 | 1.63 | 51618 | 12 of 300 | not met | 8.26 | 86433 | not met |
+| ss_hot | 1 | 0 | -2.87 | 3.94 | 41 | 0 of 300 | met | -1.72 | 121 | not met |
+| ss_hot | 1 | 1 | -1.98 | 3.73 | 96 | 0 of 300 | met | -0.82 | 267 | not met |
+| ss_hot | 1 | 2 | -0.95 | 3.49 | 239 | 0 of 300 | not met | 0.20 | 627 | not met |
+| ss_hot | 1 | 3 | -0.15 | 3.31 | 471 | 0 of 300 | not met | 1.00 | 1180 | not met |
+| ss_hot | 1 | 4 | 0.81 | 3.09 | 1015 | 0 of 300 | not met | 1.96 | 2405 | not met |
+| ss_hot | 1 | 5 | 1.81 | 2.86 | 2150 | 0 of 300 | not met | 2.96 | 4813 | not met |
+| ss_hot | 1 | 6 | 2.71 | 2.65 | 4069 | 1 of 300 | not met | 3.86 | 8657 | not met |
+| ss_hot | 1 | 7 | 3.53 | 2.46 | 7024 | 2 of 300 | not met | 4.69 | 14273 | not met |
+| ss_hot | 2 | 0 | -7.21 | 4.94 | 0.40 | 0 of 300 | met | -6.05 | 1 | met |
+| ss_hot | 2 | 1 | -6.31 | 4.73 | 1 | 0 of 300 | met | -5.16 | 4 | met |
+| ss_hot | 2 | 2 | -5.28 | 4.49 | 4 | 0 of 300 | met | -4.13 | 12 | met |
+| ss_hot | 2 | 3 | -4.48 | 4.31 | 8 | 0 of 300 | met | -3.33 | 27 | met |
+| ss_hot | 2 | 4 | -3.52 | 4.09 | 22 | 0 of 300 | met | -2.37 | 67 | met |
+| ss_hot | 2 | 5 | -2.53 | 3.86 | 58 | 0 of 300 | met | -1.37 | 165 | not met |
+| ss_hot | 2 | 6 | -1.62 | 3.65 | 132 | 0 of 300 | not met | -0.47 | 361 | not met |
+| ss_hot | 2 | 7 | -0.80 | 3.46 | 273 | 0 of 300 | not met | 0.35 | 709 | not met |
+| ss_cold | 0 | 0 | 0.49 | 3.16 | 779 | 0 of 300 | not met | 1.25 | 1384 | not met |
+| ss_cold | 0 | 1 | 1.57 | 2.92 | 1743 | 0 of 300 | not met | 2.33 | 2980 | not met |
+| ss_cold | 0 | 2 | 2.59 | 2.69 | 3557 | 1 of 300 | not met | 3.35 | 5867 | not met |
+| ss_cold | 0 | 3 | 3.65 | 2.45 | 7108 | 2 of 300 | not met | 4.41 | 11293 | not met |
+| ss_cold | 0 | 4 | 4.73 | 2.21 | 13608 | 5 of 300 | not met | 5.50 | 20824 | not met |
+| ss_cold | 0 | 5 | 5.79 | 1.97 | 24411 | 8 of 300 | not met | 6.56 | 36028 | not met |
+| ss_cold | 0 | 6 | 6.82 | 1.74 | 40982 | 10 of 300 | not met | 7.58 | 58438 | not met |
+| ss_cold | 0 | 7 | 7.97 | 1.48 | 69377 | 18 of 300 | not met | 8.73 | 95255 | not met |
+| ss_cold | 1 | 0 | -3.19 | 3.99 | 33 | 0 of 300 | met | -2.43 | 67 | met |
+| ss_cold | 1 | 1 | -2.11 | 3.75 | 89 | 0 of 300 | met | -1.35 | 173 | not met |
+| ss_cold | 1 | 2 | -1.09 | 3.52 | 216 | 0 of 300 | not met | -0.33 | 406 | not met |
+| ss_cold | 1 | 3 | -0.03 | 3.28 | 519 | 0 of 300 | not met | 0.73 | 939 | not met |
+| ss_cold | 1 | 4 | 1.05 | 3.04 | 1196 | 0 of 300 | not met | 1.82 | 2082 | not met |
+| ss_cold | 1 | 5 | 2.11 | 2.80 | 2567 | 0 of 300 | not met | 2.87 | 4305 | not met |
+| ss_cold | 1 | 6 | 3.14 | 2.57 | 5117 | 1 of 300 | not met | 3.90 | 8278 | not met |
+| ss_cold | 1 | 7 | 4.29 | 2.31 | 10476 | 5 of 300 | not met | 5.05 | 16280 | not met |
+| ss_cold | 2 | 0 | -7.64 | 4.99 | 0.30 | 0 of 300 | met | -6.88 | 0.71 | met |
+| ss_cold | 2 | 1 | -6.57 | 4.75 | 1 | 0 of 300 | met | -5.81 | 2 | met |
+| ss_cold | 2 | 2 | -5.55 | 4.52 | 3 | 0 of 300 | met | -4.78 | 7 | met |
+| ss_cold | 2 | 3 | -4.48 | 4.28 | 9 | 0 of 300 | met | -3.72 | 20 | met |
+| ss_cold | 2 | 4 | -3.40 | 4.04 | 27 | 0 of 300 | met | -2.64 | 55 | met |
+| ss_cold | 2 | 5 | -2.34 | 3.80 | 72 | 0 of 300 | met | -1.58 | 142 | not met |
+| ss_cold | 2 | 6 | -1.31 | 3.57 | 179 | 0 of 300 | not met | -0.55 | 339 | not met |
+| ss_cold | 2 | 7 | -0.16 | 3.31 | 465 | 0 of 300 | not met | 0.60 | 847 | not met |
 
 ## Codes that meet 100 ppm at ss_hot and ss_cold
 
-Yes where the tail is met at every corner; the second entry is with the threshold 1 mV higher.
+Yes where the tail is met at every corner: the model's threshold / with the chain's shift.
 
 | threshold code | hyst 0 | hyst 1 | hyst 2 | hyst 3 | hyst 4 | hyst 5 | hyst 6 | hyst 7 |
 |---|---|---|---|---|---|---|---|---|
@@ -93,27 +96,27 @@ records/release_mc.md (threshold code 0) lists the samples that stayed set at ea
 code. With each sample's margin from the margin run (the same seeds), the true boundary lies
 between the largest margin that stayed set and the smallest that cleared in time. The model
 agrees when its threshold lies in that interval. The count is compared with the tail of the
-margin's distribution below the model's threshold, times the record's samples. Clear times
+margin's distribution below each threshold, times the record's samples. Clear times
 run from the burst's end: the model's for the sample with the smallest margin that stayed
 set, the record's latest. The model leaves out the comparator's own mismatch (each sample's
 lower threshold moves with it), the squarer's recovery after the burst and the comparator's
 delay.
 
-| corner | hysteresis code | stayed set (margin mV) | smallest margin cleared (mV) | model threshold (mV) | agrees | stayed set of 30, model's tail | model clear time (ns) | record, latest clear (ns) |
+| corner | hysteresis code | stayed set (margin mV) | smallest margin cleared (mV) | threshold (mV), model / with the shift | agrees | stayed set: record / model's tail / with the shift | model clear time (ns) | record, latest clear (ns) |
 |---|---|---|---|---|---|---|---|---|
-| ss_hot | 0 | none | 6.16 | 0.70 | yes | 0 of 30, 0.03 |  |  |
-| ss_hot | 1 | none | 6.16 | 1.60 | yes | 0 of 30, 0.06 |  |  |
-| ss_hot | 2 | none | 6.16 | 2.63 | yes | 0 of 30, 0.12 |  |  |
-| ss_hot | 3 | none | 6.16 | 3.43 | yes | 0 of 30, 0.20 |  |  |
-| ss_hot | 4 | 25 (6.16) | 7.82 | 4.39 | no | 1 of 30, 0.36 | 84 | 261 |
-| ss_hot | 5 | 3 (7.82), 25 (6.16) | 8.67 | 5.38 | no | 2 of 30, 0.64 | 107 | 395 |
-| ss_hot | 6 | 3 (7.82), 20 (8.67), 25 (6.16) | 10.18 | 6.29 | no | 3 of 30, 1.03 | never | after 650 |
-| ss_hot | 7 | 3 (7.82), 20 (8.67), 25 (6.16) | 10.18 | 7.11 | no | 3 of 30, 1.55 | never | after 650 |
-| ss_cold | 0 | none | 6.09 | 0.49 | yes | 0 of 30, 0.02 |  |  |
-| ss_cold | 1 | none | 6.09 | 1.57 | yes | 0 of 30, 0.05 |  |  |
-| ss_cold | 2 | none | 6.09 | 2.59 | yes | 0 of 30, 0.11 |  |  |
-| ss_cold | 3 | none | 6.09 | 3.65 | yes | 0 of 30, 0.21 |  |  |
-| ss_cold | 4 | 25 (6.09) | 8.84 | 4.73 | no | 1 of 30, 0.41 | 75 | 258 |
-| ss_cold | 5 | 25 (6.09) | 8.84 | 5.79 | no | 1 of 30, 0.73 | 106 | after 650 |
-| ss_cold | 6 | 3 (9.45), 20 (8.84), 25 (6.09) | 10.09 | 6.82 | no | 3 of 30, 1.23 | never | after 650 |
-| ss_cold | 7 | 3 (9.45), 20 (8.84), 25 (6.09) | 10.09 | 7.97 | no | 3 of 30, 2.08 | never | after 650 |
+| ss_hot | 0 | none | 6.16 | 0.70 / 1.86 | yes / yes | 0 of 30 / 0.03 / 0.07 |  |  |
+| ss_hot | 1 | none | 6.16 | 1.60 / 2.75 | yes / yes | 0 of 30 / 0.06 / 0.13 |  |  |
+| ss_hot | 2 | none | 6.16 | 2.63 / 3.78 | yes / yes | 0 of 30 / 0.12 / 0.25 |  |  |
+| ss_hot | 3 | none | 6.16 | 3.43 / 4.58 | yes / yes | 0 of 30 / 0.20 / 0.40 |  |  |
+| ss_hot | 4 | 25 (6.16) | 7.82 | 4.39 / 5.54 | no / no | 1 of 30 / 0.36 / 0.69 | 84 | 261 |
+| ss_hot | 5 | 3 (7.82), 25 (6.16) | 8.67 | 5.38 / 6.54 | no / no | 2 of 30 / 0.64 / 1.17 | 107 | 395 |
+| ss_hot | 6 | 3 (7.82), 20 (8.67), 25 (6.16) | 10.18 | 6.29 / 7.44 | no / no | 3 of 30 / 1.03 / 1.81 | never | after 650 |
+| ss_hot | 7 | 3 (7.82), 20 (8.67), 25 (6.16) | 10.18 | 7.11 / 8.26 | no / no | 3 of 30 / 1.55 / 2.59 | never | after 650 |
+| ss_cold | 0 | none | 6.09 | 0.49 / 1.25 | yes / yes | 0 of 30 / 0.02 / 0.04 |  |  |
+| ss_cold | 1 | none | 6.09 | 1.57 / 2.33 | yes / yes | 0 of 30 / 0.05 / 0.09 |  |  |
+| ss_cold | 2 | none | 6.09 | 2.59 / 3.35 | yes / yes | 0 of 30 / 0.11 / 0.18 |  |  |
+| ss_cold | 3 | none | 6.09 | 3.65 / 4.41 | yes / yes | 0 of 30 / 0.21 / 0.34 |  |  |
+| ss_cold | 4 | 25 (6.09) | 8.84 | 4.73 / 5.50 | no / no | 1 of 30 / 0.41 / 0.62 | 75 | 258 |
+| ss_cold | 5 | 25 (6.09) | 8.84 | 5.79 / 6.56 | no / yes | 1 of 30 / 0.73 / 1.08 | 106 | after 650 |
+| ss_cold | 6 | 3 (9.45), 20 (8.84), 25 (6.09) | 10.09 | 6.82 / 7.58 | no / no | 3 of 30 / 1.23 / 1.75 | never | after 650 |
+| ss_cold | 7 | 3 (9.45), 20 (8.84), 25 (6.09) | 10.09 | 7.97 / 8.73 | no / no | 3 of 30 / 2.08 / 2.86 | never | after 650 |
