@@ -202,13 +202,17 @@ margin-record: venv netlists
 
 # The late-release fraction per hysteresis and threshold code: the model's release thresholds at
 # ss_hot and ss_cold (records/late_release.toml) against the margins of `make margin-record`, run
-# first; records/late_release.py also checks them against records/release_mc.md.
+# first, and the comparator's own spread (cmp_offset, 30 samples); records/late_release.py also
+# checks them against records/release_mc.md.
 late-release: venv netlists
-	rm -rf build/records/late_release
+	rm -rf build/records/late_release build/records/late_release_cmp
 	-signoff sim records/late_release.toml late_release --corner $(MARGIN_CORNERS) -j $(RECORD_J) \
 	    --out build/records/late_release
+	-signoff sim $(CONFIG) cmp_offset --corner $(MARGIN_CORNERS) --samples 30 -j $(RECORD_J) \
+	    --out build/records/late_release_cmp
 	$(PY) records/late_release.py "make late-release on $(RUN_LABEL)" $(MARGIN_CORNERS) \
-	    build/records/late_release build/records/margin records/release_mc.md > build/records/late_release.md
+	    build/records/late_release build/records/margin records/release_mc.md \
+	    build/records/late_release_cmp > build/records/late_release.md
 	cp build/records/late_release.md records/late_release.md
 
 clean:

@@ -2,14 +2,17 @@
 """Types out records/late_release.md from a `make late-release` run (generated: rerun the target
 rather than editing the table).
 
-Usage: build/venv/bin/python records/late_release.py RUN_LABEL CORNERS LATE_DIR MARGIN_DIR RELEASE_MD
+Usage: build/venv/bin/python records/late_release.py RUN_LABEL CORNERS LATE_DIR MARGIN_DIR RELEASE_MD CMP_DIR
            > records/late_release.md
 
 LATE_DIR is the --out of `signoff sim records/late_release.toml late_release --corner CORNERS`,
 MARGIN_DIR the folder of `make margin-record` (one folder a corner), RELEASE_MD the committed
 release record (records/release_mc.md), whose samples that stayed set are checked against the
-model's thresholds with those samples' own margins. A corner without its figures fails.
+model's thresholds with those samples' own margins, and CMP_DIR the --out of `signoff sim
+signoff/euclos.toml cmp_offset --corner CORNERS --samples 30`, whose offset and loop give the
+spread of the comparator's own lower threshold. A corner without its figures fails.
 """
+import math
 import re
 import sys
 from pathlib import Path
@@ -58,13 +61,21 @@ def ppm(value):
     return f"{value * 1e6:.0f}" if value * 1e6 >= 1 else f"{value * 1e6:.2f}"
 
 
-def table(label, corners, late_dir, margin_dir, release_md):
+def comparator_sigma(cmp_dir, corner):
+    """(sigma of the comparator's lower threshold offset - loop / 2, samples) from cmp_offset."""
+    found, _ = margin.read_samples(cmp_dir, corner, "cmp_offset", ("offset_mv", "loop_mv"))
+    lowers = [offset - loop / 2 for offset, loop in found.values()]
+    return margin.summary(lowers)["sigma"], len(lowers)
+
+
+def table(label, corners, late_dir, margin_dir, release_md, cmp_dir):
     target = late_release.TARGET_PPM * 1e-6
     models = {corner: model_figures(late_dir, corner) for corner in corners}
-    margins, stats = {}, {}
+    margins, stats, spread = {}, {}, {}
     for corner in corners:
         margins[corner], blank = margin.read_samples(Path(margin_dir) / corner, corner)
         stats[corner] = margin.summary(margins[corner].values())
+        spread[corner] = comparator_sigma(cmp_dir, corner)
     record = release_record(release_md)
 
     lines = ["# Late release after a burst, by hysteresis and threshold code", "",
@@ -82,8 +93,8 @@ def table(label, corners, late_dir, margin_dir, release_md):
              "every threshold code; the comparator's own mismatch is not in it.", "",
              f"Runs: {label}; margins from records/margin.md.", "",
              "## Model at each corner", "",
-             f"| corner | tau (ns) | nominal margin (mV) | margin mean / sigma (mV) | lower threshold, hysteresis codes 0-7 (mV) | threshold at hysteresis code {late_release.CHECK_HYST}, model / chain (mV) | chain's shift (mV) |",
-             "|---|---|---|---|---|---|---|"]
+             f"| corner | tau (ns) | nominal margin (mV) | margin mean / sigma (mV) | lower threshold, hysteresis codes 0-7 (mV) | threshold at hysteresis code {late_release.CHECK_HYST}, model / chain (mV) | chain's shift (mV) | comparator's lower threshold, sigma (mV) |",
+             "|---|---|---|---|---|---|---|---|"]
     for corner in corners:
         m, s = models[corner], stats[corner]
         lower = " / ".join(f"{m[f'h{h}_lower_mv']:.2f}" for h in HYST_CODES)
@@ -91,16 +102,19 @@ def table(label, corners, late_dir, margin_dir, release_md):
         lines.append(f"| {corner} | {m['tau_ns']:.2f} | {m['nominal_margin_mv']:.2f} | "
                      f"{s['mean']:.2f} / {s['sigma']:.2f} ({s['n']} samples) | {lower} | "
                      f"{m[f'release_h{check}_c0_mv']:.2f} / {m[f'chain_release_h{check}_mv']:.2f} | "
-                     f"{m['chain_shift_mv']:+.2f} |")
+                     f"{m['chain_shift_mv']:+.2f} | {spread[corner][0]:.2f} ({spread[corner][1]} samples) |")
 
     lines += ["", "## Fraction late", "",
               f"Met: the Gaussian tail is at most {late_release.TARGET_PPM:g} ppm. The last three columns add the chain's shift",
               "(above) to every threshold: the chain from its blocks with no mismatch, released after",
               f"the code-0 burst at hysteresis code {late_release.CHECK_HYST} with its margin set by a source in series with the",
               "comparator's tap input and bisected to 0.05 mV, needs that much more margin than the",
-              "model. The shift is taken at that one code and corner and applied at every code.", "",
-              "| corner | threshold code | hysteresis code | threshold (mV) | (mean - threshold) / sigma | Gaussian tail (ppm) | samples below | target | with the shift: threshold (mV) | tail (ppm) | target |",
-              "|---|---|---|---|---|---|---|---|---|---|---|"]
+              "model. The shift is taken at that one code and corner and applied at every code. The last",
+              "two columns also widen the margin's sigma by the comparator's own (above, from cmp_offset:",
+              "threshold code 8, hysteresis code 4), root sum of squares, since its devices are apart from",
+              "those that set the margin.", "",
+              "| corner | threshold code | hysteresis code | threshold (mV) | (mean - threshold) / sigma | Gaussian tail (ppm) | samples below | target | with the shift: threshold (mV) | tail (ppm) | target | with the comparator too: tail (ppm) | target |",
+              "|---|---|---|---|---|---|---|---|---|---|---|---|---|"]
     allowed = {}
     for corner in corners:
         m, s = models[corner], stats[corner]
@@ -111,20 +125,24 @@ def table(label, corners, late_dir, margin_dir, release_md):
                 tail = late_release.gaussian_tail(s["mean"], s["sigma"], threshold)
                 shifted = threshold + m["chain_shift_mv"]
                 raised = late_release.gaussian_tail(s["mean"], s["sigma"], shifted)
+                wide = late_release.gaussian_tail(s["mean"], math.hypot(s["sigma"], spread[corner][0]), shifted)
+                met_wide = wide <= target
                 below = late_release.count_below(values, threshold)
                 met, met_raised = tail <= target, raised <= target
-                ok, ok_raised = allowed.get((k, h), (True, True))
-                allowed[k, h] = (ok and met, ok_raised and met_raised)
+                ok, ok_raised, ok_wide = allowed.get((k, h), (True, True, True))
+                allowed[k, h] = (ok and met, ok_raised and met_raised, ok_wide and met_wide)
                 lines.append(f"| {corner} | {k} | {h} | {threshold:.2f} | {(s['mean'] - threshold) / s['sigma']:.2f} | "
                              f"{ppm(tail)} | {below} of {len(values)} | {'met' if met else 'not met'} | "
-                             f"{shifted:.2f} | {ppm(raised)} | {'met' if met_raised else 'not met'} |")
+                             f"{shifted:.2f} | {ppm(raised)} | {'met' if met_raised else 'not met'} | "
+                             f"{ppm(wide)} | {'met' if met_wide else 'not met'} |")
 
     lines += ["", f"## Codes that meet {late_release.TARGET_PPM:g} ppm at {' and '.join(corners)}", "",
-              "Yes where the tail is met at every corner: the model's threshold / with the chain's shift.", "",
+              "Yes where the tail is met at every corner: the model's threshold / with the chain's shift /",
+              "with the shift and the comparator's sigma.", "",
               "| threshold code | " + " | ".join(f"hyst {h}" for h in HYST_CODES) + " |",
               "|---|" + "---|" * len(HYST_CODES)]
     for k in THR_CODES:
-        cells = [f"{'yes' if allowed[k, h][0] else 'no'} / {'yes' if allowed[k, h][1] else 'no'}" for h in HYST_CODES]
+        cells = [" / ".join("yes" if ok else "no" for ok in allowed[k, h]) for h in HYST_CODES]
         lines.append(f"| {k} | " + " | ".join(cells) + " |")
 
     lines += ["", "## Check against the release record", "",
@@ -173,10 +191,10 @@ def table(label, corners, late_dir, margin_dir, release_md):
 
 
 def main(argv):
-    if len(argv) != 6:
+    if len(argv) != 7:
         raise MeasureError(__doc__.split("\n\n")[1])
     label, corners = argv[1], argv[2].split(",")
-    sys.stdout.write(table(label, corners, argv[3], argv[4], argv[5]))
+    sys.stdout.write(table(label, corners, *argv[3:7]))
     return 0
 
 

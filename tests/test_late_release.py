@@ -157,3 +157,13 @@ def test_trips_recovered_from_a_record_and_a_missing_edge_fails():
         assert found[code] == pytest.approx(trips[code], abs=0.02)
     with pytest.raises(MeasureError):
         loops.trips(t, e, np.zeros_like(sd), 1.8, codes, 1.0)
+
+
+def test_read_samples_with_two_figures(tmp_path):
+    bench = tmp_path / "spec" / "cmp_offset"
+    run_log(bench / "ss_cold_sample_1", "offset_mv = 0.87\nloop_mv = 9.39\n")
+    run_log(bench / "ss_cold_sample_2", "offset_mv = 0.5\n")
+    run_log(bench / "ss_cold_sample_3", "offset_mv = nan\nloop_mv = 9.0\n")
+    found, blank = margin.read_samples(tmp_path, "ss_cold", "cmp_offset", ("offset_mv", "loop_mv"))
+    assert found == {1: (0.87, 9.39)}
+    assert blank == [2, 3]

@@ -6,14 +6,16 @@ from pathlib import Path
 from . import measure
 
 SAMPLE_DIR = re.compile(r"^(?P<corner>.+)_sample_(?P<sample>[0-9]+)$")
-MARGIN = re.compile(r"^\s*margin_mv\s*=\s*([-+0-9.eE]+)\s*$", re.M)
+FIGURE = r"^\s*{}\s*=\s*([-+0-9.eE]+)\s*$"
 QUANTILES = (0.001, 0.01, 0.05, 0.5, 0.95, 0.99)
 
 
-def read_samples(out_dir, corner, bench="rest_margin"):
-    """({sample: margin in mV}, [samples without a figure]) of one corner in a signoff run folder.
-    A run folder with no sample of the corner is an error."""
+def read_samples(out_dir, corner, bench="rest_margin", figures=("margin_mv",)):
+    """({sample: value in mV}, [samples without a figure]) of one corner in a signoff run folder:
+    the figure itself, or with several figures a tuple of them. A run folder with no sample of
+    the corner is an error."""
     bench_dir = Path(out_dir) / "spec" / bench
+    patterns = [re.compile(FIGURE.format(re.escape(name)), re.M) for name in figures]
     found, blank = {}, []
     if bench_dir.is_dir():
         for folder in sorted(bench_dir.iterdir()):
@@ -21,14 +23,16 @@ def read_samples(out_dir, corner, bench="rest_margin"):
             if not match or match["corner"] != corner:
                 continue
             log = folder / "run.log"
-            values = MARGIN.findall(log.read_text()) if log.is_file() else []
-            if len(values) != 1:
+            text = log.read_text() if log.is_file() else ""
+            values = [pattern.findall(text) for pattern in patterns]
+            try:
+                if any(len(value) != 1 for value in values):
+                    raise ValueError("not exactly one value")
+                numbers = tuple(measure._checked([float(value[0]) for value in values], "figure"))
+            except (ValueError, measure.MeasureError):
                 blank.append(int(match["sample"]))
                 continue
-            try:
-                found[int(match["sample"])] = float(values[0])
-            except ValueError:
-                blank.append(int(match["sample"]))
+            found[int(match["sample"])] = numbers[0] if len(numbers) == 1 else numbers
     if not found and not blank:
         raise measure.MeasureError(f"no {bench} sample of {corner} in {out_dir}")
     return found, sorted(blank)

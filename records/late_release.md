@@ -12,14 +12,14 @@ below the threshold, and the count is of the recorded samples below it. The targ
 100 ppm of parts late at each corner. The margin's sigma is the code-0 tap's at
 every threshold code; the comparator's own mismatch is not in it.
 
-Runs: make late-release on f174659, 2026-12-26; margins from records/margin.md.
+Runs: late_release by make late-release on f174659; cmp_offset by signoff sim signoff/euclos.toml cmp_offset --corner ss_hot,ss_cold --samples 30 -j 2 on c5a7718 (the same design), 2026-12-26; margins from records/margin.md.
 
 ## Model at each corner
 
-| corner | tau (ns) | nominal margin (mV) | margin mean / sigma (mV) | lower threshold, hysteresis codes 0-7 (mV) | threshold at hysteresis code 4, model / chain (mV) | chain's shift (mV) |
-|---|---|---|---|---|---|---|
-| ss_hot | 28.96 | 13.82 | 14.16 / 4.33 (300 samples) | -0.70 / -1.60 / -2.62 / -3.42 / -4.38 / -5.38 / -6.28 / -7.10 | 4.39 / 5.54 | +1.15 |
-| ss_cold | 20.66 | 14.16 | 14.55 / 4.44 (300 samples) | -0.49 / -1.57 / -2.59 / -3.65 / -4.73 / -5.79 / -6.82 / -7.97 | 4.73 / 5.50 | +0.76 |
+| corner | tau (ns) | nominal margin (mV) | margin mean / sigma (mV) | lower threshold, hysteresis codes 0-7 (mV) | threshold at hysteresis code 4, model / chain (mV) | chain's shift (mV) | comparator's lower threshold, sigma (mV) |
+|---|---|---|---|---|---|---|---|
+| ss_hot | 28.96 | 13.82 | 14.16 / 4.33 (300 samples) | -0.70 / -1.60 / -2.62 / -3.42 / -4.38 / -5.38 / -6.28 / -7.10 | 4.39 / 5.54 | +1.15 | 1.08 (30 samples) |
+| ss_cold | 20.66 | 14.16 | 14.55 / 4.44 (300 samples) | -0.49 / -1.57 / -2.59 / -3.65 / -4.73 / -5.79 / -6.82 / -7.97 | 4.73 / 5.50 | +0.76 | 1.15 (30 samples) |
 
 ## Fraction late
 
@@ -27,68 +27,72 @@ Met: the Gaussian tail is at most 100 ppm. The last three columns add the chain'
 (above) to every threshold: the chain from its blocks with no mismatch, released after
 the code-0 burst at hysteresis code 4 with its margin set by a source in series with the
 comparator's tap input and bisected to 0.05 mV, needs that much more margin than the
-model. The shift is taken at that one code and corner and applied at every code.
+model. The shift is taken at that one code and corner and applied at every code. The last
+two columns also widen the margin's sigma by the comparator's own (above, from cmp_offset:
+threshold code 8, hysteresis code 4), root sum of squares, since its devices are apart from
+those that set the margin.
 
-| corner | threshold code | hysteresis code | threshold (mV) | (mean - threshold) / sigma | Gaussian tail (ppm) | samples below | target | with the shift: threshold (mV) | tail (ppm) | target |
-|---|---|---|---|---|---|---|---|---|---|---|
-| ss_hot | 0 | 0 | 0.70 | 3.11 | 935 | 0 of 300 | not met | 1.86 | 2230 | not met |
-| ss_hot | 0 | 1 | 1.60 | 2.90 | 1852 | 0 of 300 | not met | 2.75 | 4194 | not met |
-| ss_hot | 0 | 2 | 2.63 | 2.67 | 3841 | 1 of 300 | not met | 3.78 | 8210 | not met |
-| ss_hot | 0 | 3 | 3.43 | 2.48 | 6562 | 2 of 300 | not met | 4.58 | 13411 | not met |
-| ss_hot | 0 | 4 | 4.39 | 2.26 | 11938 | 4 of 300 | not met | 5.54 | 23141 | not met |
-| ss_hot | 0 | 5 | 5.38 | 2.03 | 21248 | 6 of 300 | not met | 6.54 | 39006 | not met |
-| ss_hot | 0 | 6 | 6.29 | 1.82 | 34409 | 9 of 300 | not met | 7.44 | 60174 | not met |
-| ss_hot | 0 | 7 | 7.11 | 1.63 | 51618 | 12 of 300 | not met | 8.26 | 86433 | not met |
-| ss_hot | 1 | 0 | -2.87 | 3.94 | 41 | 0 of 300 | met | -1.72 | 121 | not met |
-| ss_hot | 1 | 1 | -1.98 | 3.73 | 96 | 0 of 300 | met | -0.82 | 267 | not met |
-| ss_hot | 1 | 2 | -0.95 | 3.49 | 239 | 0 of 300 | not met | 0.20 | 627 | not met |
-| ss_hot | 1 | 3 | -0.15 | 3.31 | 471 | 0 of 300 | not met | 1.00 | 1180 | not met |
-| ss_hot | 1 | 4 | 0.81 | 3.09 | 1015 | 0 of 300 | not met | 1.96 | 2405 | not met |
-| ss_hot | 1 | 5 | 1.81 | 2.86 | 2150 | 0 of 300 | not met | 2.96 | 4813 | not met |
-| ss_hot | 1 | 6 | 2.71 | 2.65 | 4069 | 1 of 300 | not met | 3.86 | 8657 | not met |
-| ss_hot | 1 | 7 | 3.53 | 2.46 | 7024 | 2 of 300 | not met | 4.69 | 14273 | not met |
-| ss_hot | 2 | 0 | -7.21 | 4.94 | 0.40 | 0 of 300 | met | -6.05 | 1 | met |
-| ss_hot | 2 | 1 | -6.31 | 4.73 | 1 | 0 of 300 | met | -5.16 | 4 | met |
-| ss_hot | 2 | 2 | -5.28 | 4.49 | 4 | 0 of 300 | met | -4.13 | 12 | met |
-| ss_hot | 2 | 3 | -4.48 | 4.31 | 8 | 0 of 300 | met | -3.33 | 27 | met |
-| ss_hot | 2 | 4 | -3.52 | 4.09 | 22 | 0 of 300 | met | -2.37 | 67 | met |
-| ss_hot | 2 | 5 | -2.53 | 3.86 | 58 | 0 of 300 | met | -1.37 | 165 | not met |
-| ss_hot | 2 | 6 | -1.62 | 3.65 | 132 | 0 of 300 | not met | -0.47 | 361 | not met |
-| ss_hot | 2 | 7 | -0.80 | 3.46 | 273 | 0 of 300 | not met | 0.35 | 709 | not met |
-| ss_cold | 0 | 0 | 0.49 | 3.16 | 779 | 0 of 300 | not met | 1.25 | 1384 | not met |
-| ss_cold | 0 | 1 | 1.57 | 2.92 | 1743 | 0 of 300 | not met | 2.33 | 2980 | not met |
-| ss_cold | 0 | 2 | 2.59 | 2.69 | 3557 | 1 of 300 | not met | 3.35 | 5867 | not met |
-| ss_cold | 0 | 3 | 3.65 | 2.45 | 7108 | 2 of 300 | not met | 4.41 | 11293 | not met |
-| ss_cold | 0 | 4 | 4.73 | 2.21 | 13608 | 5 of 300 | not met | 5.50 | 20824 | not met |
-| ss_cold | 0 | 5 | 5.79 | 1.97 | 24411 | 8 of 300 | not met | 6.56 | 36028 | not met |
-| ss_cold | 0 | 6 | 6.82 | 1.74 | 40982 | 10 of 300 | not met | 7.58 | 58438 | not met |
-| ss_cold | 0 | 7 | 7.97 | 1.48 | 69377 | 18 of 300 | not met | 8.73 | 95255 | not met |
-| ss_cold | 1 | 0 | -3.19 | 3.99 | 33 | 0 of 300 | met | -2.43 | 67 | met |
-| ss_cold | 1 | 1 | -2.11 | 3.75 | 89 | 0 of 300 | met | -1.35 | 173 | not met |
-| ss_cold | 1 | 2 | -1.09 | 3.52 | 216 | 0 of 300 | not met | -0.33 | 406 | not met |
-| ss_cold | 1 | 3 | -0.03 | 3.28 | 519 | 0 of 300 | not met | 0.73 | 939 | not met |
-| ss_cold | 1 | 4 | 1.05 | 3.04 | 1196 | 0 of 300 | not met | 1.82 | 2082 | not met |
-| ss_cold | 1 | 5 | 2.11 | 2.80 | 2567 | 0 of 300 | not met | 2.87 | 4305 | not met |
-| ss_cold | 1 | 6 | 3.14 | 2.57 | 5117 | 1 of 300 | not met | 3.90 | 8278 | not met |
-| ss_cold | 1 | 7 | 4.29 | 2.31 | 10476 | 5 of 300 | not met | 5.05 | 16280 | not met |
-| ss_cold | 2 | 0 | -7.64 | 4.99 | 0.30 | 0 of 300 | met | -6.88 | 0.71 | met |
-| ss_cold | 2 | 1 | -6.57 | 4.75 | 1 | 0 of 300 | met | -5.81 | 2 | met |
-| ss_cold | 2 | 2 | -5.55 | 4.52 | 3 | 0 of 300 | met | -4.78 | 7 | met |
-| ss_cold | 2 | 3 | -4.48 | 4.28 | 9 | 0 of 300 | met | -3.72 | 20 | met |
-| ss_cold | 2 | 4 | -3.40 | 4.04 | 27 | 0 of 300 | met | -2.64 | 55 | met |
-| ss_cold | 2 | 5 | -2.34 | 3.80 | 72 | 0 of 300 | met | -1.58 | 142 | not met |
-| ss_cold | 2 | 6 | -1.31 | 3.57 | 179 | 0 of 300 | not met | -0.55 | 339 | not met |
-| ss_cold | 2 | 7 | -0.16 | 3.31 | 465 | 0 of 300 | not met | 0.60 | 847 | not met |
+| corner | threshold code | hysteresis code | threshold (mV) | (mean - threshold) / sigma | Gaussian tail (ppm) | samples below | target | with the shift: threshold (mV) | tail (ppm) | target | with the comparator too: tail (ppm) | target |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| ss_hot | 0 | 0 | 0.70 | 3.11 | 935 | 0 of 300 | not met | 1.86 | 2230 | not met | 2898 | not met |
+| ss_hot | 0 | 1 | 1.60 | 2.90 | 1852 | 0 of 300 | not met | 2.75 | 4194 | not met | 5270 | not met |
+| ss_hot | 0 | 2 | 2.63 | 2.67 | 3841 | 1 of 300 | not met | 3.78 | 8210 | not met | 9955 | not met |
+| ss_hot | 0 | 3 | 3.43 | 2.48 | 6562 | 2 of 300 | not met | 4.58 | 13411 | not met | 15849 | not met |
+| ss_hot | 0 | 4 | 4.39 | 2.26 | 11938 | 4 of 300 | not met | 5.54 | 23141 | not met | 26587 | not met |
+| ss_hot | 0 | 5 | 5.38 | 2.03 | 21248 | 6 of 300 | not met | 6.54 | 39006 | not met | 43644 | not met |
+| ss_hot | 0 | 6 | 6.29 | 1.82 | 34409 | 9 of 300 | not met | 7.44 | 60174 | not met | 65895 | not met |
+| ss_hot | 0 | 7 | 7.11 | 1.63 | 51618 | 12 of 300 | not met | 8.26 | 86433 | not met | 93003 | not met |
+| ss_hot | 1 | 0 | -2.87 | 3.94 | 41 | 0 of 300 | met | -1.72 | 121 | not met | 185 | not met |
+| ss_hot | 1 | 1 | -1.98 | 3.73 | 96 | 0 of 300 | met | -0.82 | 267 | not met | 390 | not met |
+| ss_hot | 1 | 2 | -0.95 | 3.49 | 239 | 0 of 300 | not met | 0.20 | 627 | not met | 874 | not met |
+| ss_hot | 1 | 3 | -0.15 | 3.31 | 471 | 0 of 300 | not met | 1.00 | 1180 | not met | 1588 | not met |
+| ss_hot | 1 | 4 | 0.81 | 3.09 | 1015 | 0 of 300 | not met | 1.96 | 2405 | not met | 3114 | not met |
+| ss_hot | 1 | 5 | 1.81 | 2.86 | 2150 | 0 of 300 | not met | 2.96 | 4813 | not met | 6004 | not met |
+| ss_hot | 1 | 6 | 2.71 | 2.65 | 4069 | 1 of 300 | not met | 3.86 | 8657 | not met | 10468 | not met |
+| ss_hot | 1 | 7 | 3.53 | 2.46 | 7024 | 2 of 300 | not met | 4.69 | 14273 | not met | 16813 | not met |
+| ss_hot | 2 | 0 | -7.21 | 4.94 | 0.40 | 0 of 300 | met | -6.05 | 1 | met | 3 | met |
+| ss_hot | 2 | 1 | -6.31 | 4.73 | 1 | 0 of 300 | met | -5.16 | 4 | met | 7 | met |
+| ss_hot | 2 | 2 | -5.28 | 4.49 | 4 | 0 of 300 | met | -4.13 | 12 | met | 21 | met |
+| ss_hot | 2 | 3 | -4.48 | 4.31 | 8 | 0 of 300 | met | -3.33 | 27 | met | 44 | met |
+| ss_hot | 2 | 4 | -3.52 | 4.09 | 22 | 0 of 300 | met | -2.37 | 67 | met | 105 | not met |
+| ss_hot | 2 | 5 | -2.53 | 3.86 | 58 | 0 of 300 | met | -1.37 | 165 | not met | 248 | not met |
+| ss_hot | 2 | 6 | -1.62 | 3.65 | 132 | 0 of 300 | not met | -0.47 | 361 | not met | 518 | not met |
+| ss_hot | 2 | 7 | -0.80 | 3.46 | 273 | 0 of 300 | not met | 0.35 | 709 | not met | 981 | not met |
+| ss_cold | 0 | 0 | 0.49 | 3.16 | 779 | 0 of 300 | not met | 1.25 | 1384 | not met | 1883 | not met |
+| ss_cold | 0 | 1 | 1.57 | 2.92 | 1743 | 0 of 300 | not met | 2.33 | 2980 | not met | 3880 | not met |
+| ss_cold | 0 | 2 | 2.59 | 2.69 | 3557 | 1 of 300 | not met | 3.35 | 5867 | not met | 7348 | not met |
+| ss_cold | 0 | 3 | 3.65 | 2.45 | 7108 | 2 of 300 | not met | 4.41 | 11293 | not met | 13631 | not met |
+| ss_cold | 0 | 4 | 4.73 | 2.21 | 13608 | 5 of 300 | not met | 5.50 | 20824 | not met | 24297 | not met |
+| ss_cold | 0 | 5 | 5.79 | 1.97 | 24411 | 8 of 300 | not met | 6.56 | 36028 | not met | 40801 | not met |
+| ss_cold | 0 | 6 | 6.82 | 1.74 | 40982 | 10 of 300 | not met | 7.58 | 58438 | not met | 64498 | not met |
+| ss_cold | 0 | 7 | 7.97 | 1.48 | 69377 | 18 of 300 | not met | 8.73 | 95255 | not met | 102511 | not met |
+| ss_cold | 1 | 0 | -3.19 | 3.99 | 33 | 0 of 300 | met | -2.43 | 67 | met | 108 | not met |
+| ss_cold | 1 | 1 | -2.11 | 3.75 | 89 | 0 of 300 | met | -1.35 | 173 | not met | 266 | not met |
+| ss_cold | 1 | 2 | -1.09 | 3.52 | 216 | 0 of 300 | not met | -0.33 | 406 | not met | 594 | not met |
+| ss_cold | 1 | 3 | -0.03 | 3.28 | 519 | 0 of 300 | not met | 0.73 | 939 | not met | 1307 | not met |
+| ss_cold | 1 | 4 | 1.05 | 3.04 | 1196 | 0 of 300 | not met | 1.82 | 2082 | not met | 2767 | not met |
+| ss_cold | 1 | 5 | 2.11 | 2.80 | 2567 | 0 of 300 | not met | 2.87 | 4305 | not met | 5488 | not met |
+| ss_cold | 1 | 6 | 3.14 | 2.57 | 5117 | 1 of 300 | not met | 3.90 | 8278 | not met | 10168 | not met |
+| ss_cold | 1 | 7 | 4.29 | 2.31 | 10476 | 5 of 300 | not met | 5.05 | 16280 | not met | 19255 | not met |
+| ss_cold | 2 | 0 | -7.64 | 4.99 | 0.30 | 0 of 300 | met | -6.88 | 0.71 | met | 2 | met |
+| ss_cold | 2 | 1 | -6.57 | 4.75 | 1 | 0 of 300 | met | -5.81 | 2 | met | 5 | met |
+| ss_cold | 2 | 2 | -5.55 | 4.52 | 3 | 0 of 300 | met | -4.78 | 7 | met | 13 | met |
+| ss_cold | 2 | 3 | -4.48 | 4.28 | 9 | 0 of 300 | met | -3.72 | 20 | met | 35 | met |
+| ss_cold | 2 | 4 | -3.40 | 4.04 | 27 | 0 of 300 | met | -2.64 | 55 | met | 91 | met |
+| ss_cold | 2 | 5 | -2.34 | 3.80 | 72 | 0 of 300 | met | -1.58 | 142 | not met | 221 | not met |
+| ss_cold | 2 | 6 | -1.31 | 3.57 | 179 | 0 of 300 | not met | -0.55 | 339 | not met | 501 | not met |
+| ss_cold | 2 | 7 | -0.16 | 3.31 | 465 | 0 of 300 | not met | 0.60 | 847 | not met | 1186 | not met |
 
 ## Codes that meet 100 ppm at ss_hot and ss_cold
 
-Yes where the tail is met at every corner: the model's threshold / with the chain's shift.
+Yes where the tail is met at every corner: the model's threshold / with the chain's shift /
+with the shift and the comparator's sigma.
 
 | threshold code | hyst 0 | hyst 1 | hyst 2 | hyst 3 | hyst 4 | hyst 5 | hyst 6 | hyst 7 |
 |---|---|---|---|---|---|---|---|---|
-| 0 | no / no | no / no | no / no | no / no | no / no | no / no | no / no | no / no |
-| 1 | yes / no | yes / no | no / no | no / no | no / no | no / no | no / no | no / no |
-| 2 | yes / yes | yes / yes | yes / yes | yes / yes | yes / yes | yes / no | no / no | no / no |
+| 0 | no / no / no | no / no / no | no / no / no | no / no / no | no / no / no | no / no / no | no / no / no | no / no / no |
+| 1 | yes / no / no | yes / no / no | no / no / no | no / no / no | no / no / no | no / no / no | no / no / no | no / no / no |
+| 2 | yes / yes / yes | yes / yes / yes | yes / yes / yes | yes / yes / yes | yes / yes / no | yes / no / no | no / no / no | no / no / no |
 
 ## Check against the release record
 
