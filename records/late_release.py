@@ -90,7 +90,7 @@ def table(label, corners, late_dir, margin_dir, release_md, cmp_dir):
              "The fraction late is the Gaussian tail of the margin (mean and sigma of records/margin.md)",
              "below the threshold, and the count is of the recorded samples below it. The target is",
              f"{late_release.TARGET_PPM:g} ppm of parts late at each corner. The margin's sigma is the code-0 tap's at",
-             "every threshold code; the comparator's own mismatch is not in it.", "",
+             "every threshold code, and the comparator's own mismatch is not in it (see the last columns).", "",
              f"Runs: {label}; margins from records/margin.md.", "",
              "## Model at each corner", "",
              f"| corner | tau (ns) | nominal margin (mV) | margin mean / sigma (mV) | lower threshold, hysteresis codes 0-7 (mV) | threshold at hysteresis code {late_release.CHECK_HYST}, model / chain (mV) | chain's shift (mV) | comparator's lower threshold, sigma (mV) |",
@@ -105,8 +105,8 @@ def table(label, corners, late_dir, margin_dir, release_md, cmp_dir):
                      f"{m['chain_shift_mv']:+.2f} | {spread[corner][0]:.2f} ({spread[corner][1]} samples) |")
 
     lines += ["", "## Fraction late", "",
-              f"Met: the Gaussian tail is at most {late_release.TARGET_PPM:g} ppm. The last three columns add the chain's shift",
-              "(above) to every threshold: the chain from its blocks with no mismatch, released after",
+              f"Met: the Gaussian tail is at most {late_release.TARGET_PPM:g} ppm. The columns from \"with the shift\" on add the",
+              "chain's shift (above) to every threshold: the chain from its blocks with no mismatch, released after"
               f"the code-0 burst at hysteresis code {late_release.CHECK_HYST} with its margin set by a source in series with the",
               "comparator's tap input and bisected to 0.05 mV, needs that much more margin than the",
               "model. The shift is taken at that one code and corner and applied at every code. The last",

@@ -10,7 +10,7 @@ the code-0 rest margin, so that a deeper tap at threshold codes 1 and 2 lowers i
 The fraction late is the Gaussian tail of the margin (mean and sigma of records/margin.md)
 below the threshold, and the count is of the recorded samples below it. The target is
 100 ppm of parts late at each corner. The margin's sigma is the code-0 tap's at
-every threshold code; the comparator's own mismatch is not in it.
+every threshold code, and the comparator's own mismatch is not in it (see the last columns).
 
 Runs: late_release by make late-release on f174659; cmp_offset by signoff sim signoff/euclos.toml cmp_offset --corner ss_hot,ss_cold --samples 30 -j 2 on c5a7718 (the same design), 2026-12-26; margins from records/margin.md.
 
@@ -23,9 +23,8 @@ Runs: late_release by make late-release on f174659; cmp_offset by signoff sim si
 
 ## Fraction late
 
-Met: the Gaussian tail is at most 100 ppm. The last three columns add the chain's shift
-(above) to every threshold: the chain from its blocks with no mismatch, released after
-the code-0 burst at hysteresis code 4 with its margin set by a source in series with the
+Met: the Gaussian tail is at most 100 ppm. The columns from "with the shift" on add the
+chain's shift (above) to every threshold: the chain from its blocks with no mismatch, released afterthe code-0 burst at hysteresis code 4 with its margin set by a source in series with the
 comparator's tap input and bisected to 0.05 mV, needs that much more margin than the
 model. The shift is taken at that one code and corner and applied at every code. The last
 two columns also widen the margin's sigma by the comparator's own (above, from cmp_offset:
