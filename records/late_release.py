@@ -106,8 +106,8 @@ def table(label, corners, late_dir, margin_dir, release_md, cmp_dir):
 
     lines += ["", "## Fraction late", "",
               f"Met: the Gaussian tail is at most {late_release.TARGET_PPM:g} ppm. The columns from \"with the shift\" on add the",
-              "chain's shift (above) to every threshold: the chain from its blocks with no mismatch, released after"
-              f"the code-0 burst at hysteresis code {late_release.CHECK_HYST} with its margin set by a source in series with the",
+              "chain's shift (above) to every threshold: the chain from its blocks with no mismatch, released",
+              f"after the code-0 burst at hysteresis code {late_release.CHECK_HYST} with its margin set by a source in series with the",
               "comparator's tap input and bisected to 0.05 mV, needs that much more margin than the",
               "model. The shift is taken at that one code and corner and applied at every code. The last",
               "two columns also widen the margin's sigma by the comparator's own (above, from cmp_offset:",

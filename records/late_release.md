@@ -24,7 +24,8 @@ Runs: late_release by make late-release on f174659; cmp_offset by signoff sim si
 ## Fraction late
 
 Met: the Gaussian tail is at most 100 ppm. The columns from "with the shift" on add the
-chain's shift (above) to every threshold: the chain from its blocks with no mismatch, released afterthe code-0 burst at hysteresis code 4 with its margin set by a source in series with the
+chain's shift (above) to every threshold: the chain from its blocks with no mismatch, released
+after the code-0 burst at hysteresis code 4 with its margin set by a source in series with the
 comparator's tap input and bisected to 0.05 mV, needs that much more margin than the
 model. The shift is taken at that one code and corner and applied at every code. The last
 two columns also widen the margin's sigma by the comparator's own (above, from cmp_offset:
