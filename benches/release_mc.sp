@@ -3,11 +3,13 @@
 .param vdd=1.8
 .param mc_mm_switch=1
 
-* burst level: 1.5 times the typical code-0 assert level at the pins (39.34 mV from the levels
-* bench at tt on 5968b0c); emf_per_pin is the 50 ohm source's loss from the same run
+* burst level: twice the typical code-0 assert level at the pins (39.34 mV from the levels bench
+* at tt on 5968b0c); emf_per_pin is the 50 ohm source's loss from the same run. At 1.5 times it
+* a sample whose rest margin was +3.5 sigma (28.5 mV) was never set at ss_hot. The stronger burst
+* pulls filt deeper, so the release it tests is the harder one.
 .param a_c0_mv=39.34
 .param emf_per_pin=1.0401
-.param amp={1.5*a_c0_mv*1e-3*emf_per_pin}
+.param amp={2*a_c0_mv*1e-3*emf_per_pin}
 
 * The run starts from the operating point, which is the rest state (the power-on hold is
 * released there), so 200 ns of settle is enough. The window runs from 250 to 650 ns after the

@@ -17,7 +17,7 @@ Xstr vdd vss zero strbot vth sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 s
 + seln0 seln1 seln2 seln3 seln4 seln5 seln6 seln7 seln8 seln9 seln10 seln11 seln12 seln13 seln14 seln15 hold thr_string
 * The tap reaches the comparator through a half-size copy of the filter's follower, so the
 * follower's systematic offset and its settling reach both inputs alike.
-Xbuf vdd vss vth vthf nb hold tap_buffer
+Xbuf vdd vss vth vthf nb hold vthf tap_buffer
 Xcmp vdd vss vthf filt hyst0 hyst1 hyst2 nh ncgm sd comparator
 * Estimated wire loads between blocks (5 fF a net) until the blocks are drawn.
 Cw_sq sq vss 5f

@@ -7,7 +7,7 @@ G {}
 V {}
 S {}
 E {}
-B 4 -60 -10 60 130 {}
+B 4 -60 -10 60 150 {}
 T {tap_buffer} -55 -30 0 0 0.25 0.25 {}
 T {@name} -55 -50 0 0 0.2 0.2 {}
 B 5 -82.5 7.5 -77.5 12.5 {name=vdd dir=inout}
@@ -28,3 +28,6 @@ T {nb} -55 84 0 0 0.15 0.15 {}
 B 5 -82.5 107.5 -77.5 112.5 {name=hold dir=inout}
 L 7 -80 110 -60 110 {}
 T {hold} -55 104 0 0 0.15 0.15 {}
+B 5 -82.5 127.5 -77.5 132.5 {name=fb dir=inout}
+L 7 -80 130 -60 130 {}
+T {fb} -55 124 0 0 0.15 0.15 {}
