@@ -12,7 +12,7 @@ squarer's shared tail (sample 25, 10.9 and 8.7 ns late, the spec run on 3743bc1)
 burst at 1.5 times the typical code-0 level did not set sample 13 at ss_hot.
 
 Design: the tap buffer's input pair is 1.5 times the filter's width (W = 22.5, L = 4) at half its
-current, with the mirror and the 5 uA tail as before, and Co 0.60 pF through Rz (about 27 kohm)
+current, with the mirror and the 5 uA tail as before, and Co 0.60 pF through Rz (24.8 kohm at tt)
 for the buffer's phase margin. The buffer's random offset is 1.27 mV sigma over 30 samples at tt
 (`signoff sim signoff/euclos.toml tap_buffer_loop --corner tt --samples 30`, the filter's
 follower 1.32 mV in the same run), where the half-size cell gave about 1.8 mV in a block run
