@@ -4,7 +4,8 @@
 * at DC, so the operating point is the follower's own; Cbrk (1 F) drives fb from a test source
 * of -1 V AC. Then the loop gain is T = -v(filt)/v(fb) = v(filt), its phase starts at 0 deg,
 * and the phase margin is 180 deg + arg T at |T| = 1. At that point Re T = cos(arg T), so
-* pm_deg = acos(-Re T). If |T| never crosses 1, the first measure fails and so does pm_deg.
+* pm_deg = acos(-Re T), negative where Im T > 0 there (arg T below -180 deg). If |T| never
+* crosses 1, the first measure fails and so does pm_deg.
 * The filter input is the real squarer's sq at its no-signal level (inputs idle on 50 ohm),
 * with the bias block's Id into vb and its two Is sinks (dummy from sq, string from zero).
 * The threshold string is left out (is_str sinks straight from zero); the comparator's input
@@ -70,10 +71,12 @@ Cw15_7 vth15 0 5f
 .meas ac ugf when vdb(filt)=0
 .meas ac ugf_mhz param='ugf*1e-6'
 .meas ac re_t find vr(filt) when vdb(filt)=0
-.meas ac pm_deg param='acos(-re_t)*180/3.141592653589793'
+.meas ac im_t find vi(filt) when vdb(filt)=0
+.meas ac pm_deg param='-im_t/abs(im_t)*acos(-re_t)*180/3.141592653589793'
 .meas ac dc_gain_c15_db find vdb(filt15) at=1k
 .meas ac ugf_c15 when vdb(filt15)=0
 .meas ac ugf_c15_mhz param='ugf_c15*1e-6'
 .meas ac re_t_c15 find vr(filt15) when vdb(filt15)=0
-.meas ac pm_c15_deg param='acos(-re_t_c15)*180/3.141592653589793'
+.meas ac im_t_c15 find vi(filt15) when vdb(filt15)=0
+.meas ac pm_c15_deg param='-im_t_c15/abs(im_t_c15)*acos(-re_t_c15)*180/3.141592653589793'
 .end

@@ -5,7 +5,8 @@
 * (hysteresis code 4, SD into an inv_2). The comparator on vthf is the buffer's load.
 * The buffer's loop (vthf -> fb) is broken as filter_loop breaks the filter's: Lbrk (1 GH) closes
 * it at DC, Cbrk (1 F) drives fb from a -1 V AC source, so T = v(vthf), and the phase margin is
-* acos(-Re T) where |T| = 1. A loop that never crosses unity fails its measures.
+* acos(-Re T) where |T| = 1, negative where Im T > 0 there (arg T below -180 deg). A loop that
+* never crosses unity fails its measures.
 
 Vdd vdd 0 {vdd}
 
@@ -91,14 +92,17 @@ ac dec 50 1k 1G
 meas ac dc_gain_tap0_db find vdb(vthf0) at=1k
 meas ac ugf_tap0 when vdb(vthf0)=0
 meas ac re_tap0 find vr(vthf0) when vdb(vthf0)=0
+meas ac im_tap0 find vi(vthf0) when vdb(vthf0)=0
 meas ac dc_gain_tap15_db find vdb(vthf15) at=1k
 meas ac ugf_tap15 when vdb(vthf15)=0
 meas ac re_tap15 find vr(vthf15) when vdb(vthf15)=0
+meas ac im_tap15 find vi(vthf15) when vdb(vthf15)=0
 let ugf_tap0_mhz = ugf_tap0*1e-6
 let ugf_tap15_mhz = ugf_tap15*1e-6
-* acos(-re) written with atan (nutmeg has no acos): 2 atan(sqrt(1 - re^2)/(1 - re))
-let pm_tap0_deg = 2*atan(sqrt(1 - re_tap0^2)/(1 - re_tap0))*180/pi
-let pm_tap15_deg = 2*atan(sqrt(1 - re_tap15^2)/(1 - re_tap15))*180/pi
+
+* acos(-re) written with atan, as nutmeg has no acos: 2 atan(sqrt(1 - re^2)/(1 - re))
+let pm_tap0_deg = -im_tap0/abs(im_tap0)*2*atan(sqrt(1 - re_tap0^2)/(1 - re_tap0))*180/pi
+let pm_tap15_deg = -im_tap15/abs(im_tap15)*2*atan(sqrt(1 - re_tap15^2)/(1 - re_tap15))*180/pi
 print ugf_tap0_mhz pm_tap0_deg ugf_tap15_mhz pm_tap15_deg
 .endc
 .end
