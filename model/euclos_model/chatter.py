@@ -56,7 +56,7 @@ def noise_deck(env):
              "Vinp sp 0 DC 0.9 AC 1", "Vinn sn 0 0.9", "Rsp sp inp 50", "Rsn sn inn 50",
              "Xsq vdd 0 inp inn vb sq zero squarer", "Xfilt vdd 0 sq filt nb filt gmc_filter",
              f"Xstr vdd 0 zero strbot vth {agree.SEL} hold thr_string", *agree.code_pins(vdd, 8),
-             "Xbuf vdd 0 vth vthf nb hold tap_buffer",
+             "Xbuf vdd 0 vth vthf nb hold vthf tap_buffer",
              "Cw_sq sq 0 5f", "Cw_zero zero 0 5f", "Cw_filt filt 0 5f", "Cw_vthf vthf 0 5f",
              ".control", "set noaskquit",
              f"noise v(filt,vthf) vinp dec 20 {NOISE_BAND[0]} {NOISE_BAND[1]}",

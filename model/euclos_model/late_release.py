@@ -129,7 +129,7 @@ def chain_release_deck(env, shift_mv, hyst=CHECK_HYST, amp_mv=None):
              "Rsp srcp inp 50", "Rsn srcn inn 50",
              "Xsq vdd 0 inp inn vb sq zero squarer", "Xfilt vdd 0 sq filt nb filt gmc_filter",
              f"Xstr vdd 0 zero strbot vth {agree.SEL} hold thr_string", *agree.code_pins(vdd, 0),
-             "Xbuf vdd 0 vth vthf nb hold tap_buffer",
+             "Xbuf vdd 0 vth vthf nb hold vthf tap_buffer",
              f"Vshift vthc vthf {shift_mv:.4f}m", *agree.hyst_pins(vdd, hyst),
              "Xcmp vdd 0 vthc filt hyst0 hyst1 hyst2 nh ncgm sd comparator",
              "Xload sd 0 0 vdd vdd sdb sky130_fd_sc_hd__inv_2",
