@@ -437,3 +437,51 @@ signoff/euclos.toml BENCH --corner C` on the tree committed as 3743bc1.
     the follower on the older squarer no sample was late (item 41). Sample 13 at ss_hot (rest
     margin 28.5 mV) is not set by the burst at 1.5 times the typical code-0 level. Not fixed: the
     three rows are in `signoff/pending`.
+
+## The tap buffer's loop, the code-0 margin and chatter
+
+Runs: `signoff sim signoff/euclos.toml BENCH --corner C` on the trees named in each item; the
+late-release and margin records are `make late-release` and `make margin-record`.
+
+53. **The tap buffer's loop was under 60 deg with the comparator on its output.** tap_buffer_loop
+    on the half-size cell, with only the fb port added, read 58.1 deg at tap 0 and 53.4 deg at
+    tap 15 at ff_cold, and 56.1 deg at tap 15 at tt. The extracted comparator puts about 0.25 pF
+    on vthf, and at tap 15 it adds phase lag too. Co alone would cost deassert_max (item 50). Fix
+    (b5b7901): Co 0.60 pF through Rz (24.8 kohm at tt), whose zero sits near the unity-gain
+    frequency. The loop reads 67.3-86.1 deg over the four corners at both taps, and deassert_max
+    236.6 ns at ss_hot.
+54. **Area in the buffer pair's length or in its mirror cost phase margin or offset tracking.**
+    Sizing runs: a pair at L = 8 fell to 44 deg at ff_cold, tap 0, and a mirror at L = 6 put the
+    buffer's systematic offset 0.6 mV off the filter's at ss_cold. Fix: the area goes into the
+    pair's width alone (W = 22.5, L = 4), and the mirror stays the filter's at half width. The
+    random offset is 1.27 mV sigma at tt (30 samples, tap_buffer_loop), against about 1.8 mV for
+    the half-size pair.
+55. **filter_loop's code-15 copy found a second operating point.** With sq held at the tap through
+    a 1 GH inductor, the operating point had zero at 5 mV (DC gain -23 dB, no crossing). Fix: the
+    squarer rests, and a source drives the filter's input at tap 15 less 4 mV (filt 0.888 V at
+    tt, against the levels bench's 0.886 V code-15 point).
+56. **The release_mc burst did not set every sample at ss_hot.** Sample 13 (+3.5 sigma) was not set
+    at 1.5 times the typical code-0 level. Fix: a burst at twice that level (78.7 mV at the pins).
+    On b5b7901, 30 of 30 samples are set at ss_hot and at ss_cold and none is late; sample 25
+    clears 224.3 ns (ss_hot) and 218.0 ns (ss_cold) after the burst
+    (records/release_mismatch_c4/attempt_4.md).
+57. **Hysteresis codes 0 and 1 chatter in the model.** model_chatter at every hysteresis code (on
+    6228e4e and 7c826c2) gave 10,296-16,246 extra SD transitions in 1,000 crossings at code 0 and
+    2-112 at code 1 over the four corners, and none at codes 2 to 7. The code-0 loop (0.82-0.89 mV)
+    and the code-1 loop (2.73-3.03 mV) are too narrow for 0.43-0.53 mV rms of ripple. Fix: codes 0
+    and 1 are withdrawn from the allowed uses. The comparator's fixed loop is kept, because a wider
+    one would raise every release threshold. The rows chatter_hyst2 to chatter_hyst7 hold 0 at the
+    four corners.
+58. **Thirty samples could not bound the late-release rate.** rest_margin with 300 samples (on
+    52b3079, before the buffer's resize) gave a mean of 14.16 mV and a sigma of 4.33 mV at ss_hot,
+    14.55 and 4.44 mV at ss_cold. Against the release thresholds, no allowed hysteresis code keeps
+    late releases under 100 ppm at threshold codes 0 or 1, and at threshold code 2 codes 2 and 3
+    do (records/late_release.md). Not fixed in the circuit: the mean would need to reach 23.2 mV
+    or the sigma fall to 2.43 mV, and two thirds of the sigma is the squarer's input pair.
+59. **The model's release threshold read low.** The first-order model put the code-4 threshold at
+    4.39 mV (ss_hot) and 4.73 mV (ss_cold), yet sample 25 (6.16 and 6.09 mV) cleared 11 and 8 ns
+    late in the release record. The chain recovers more slowly than the filter alone (about 47 ns
+    against 29 ns at ss_hot), and the comparator is slow on that approach. Each part's comparator
+    also moves its own threshold (sigma 1.08-1.15 mV). Fix: the late-release bench bisects the
+    chain's own release with no mismatch (+1.15 mV at ss_hot, +0.76 mV at ss_cold over the model),
+    and the record adds that shift and the comparator's sigma.
