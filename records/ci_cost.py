@@ -1,0 +1,144 @@
+#!/usr/bin/env python3
+"""CI cost per bench (generated: rerun the generator rather than editing the table).
+
+Usage: python3 records/ci_cost.py RUN_LABEL OUT_DIR [OUT_DIR ...] > records/ci_cost.md
+
+Each OUT_DIR is the folder of one `signoff run` (build/signoff/euclos, build/signoff/comparator).
+Every run folder under its spec/ and faults/*/run/spec/ is one simulation: its wall time runs from
+run.log.cmd (command.log.cmd for a command bench), written as signoff starts it, to the last file
+written in the folder. Its CPU time is
+cpu_time.txt's (euclos_model/cpu.py), where the bench writes one. A missing configuration folder or
+report, a run folder without its command line or log, a gap in the samples of a corner, and a
+cpu_time.txt that does not read as `cpu_s = N` all fail: none is counted as zero.
+"""
+import json
+import re
+import sys
+from collections import defaultdict
+from pathlib import Path
+
+CPU_FILE = "cpu_time.txt"
+CPU_LINE = re.compile(r"^cpu_s = ([0-9]+(?:\.[0-9]+)?)$", re.M)
+SAMPLE = re.compile(r"^(?P<point>.+)_sample_(?P<sample>[0-9]+)$")
+
+
+class CostError(RuntimeError):
+    pass
+
+
+class Run:
+    def __init__(self, folder):
+        self.folder = folder
+        # a deck's log is run.log, a command bench's command.log
+        logs = [name for name in ("run.log", "command.log") if (folder / name).is_file()
+                and (folder / f"{name}.cmd").is_file()]
+        if not logs:
+            raise CostError(f"{folder}: no run.log or command.log beside its .cmd (a run that did not start "
+                            "or was cut short)")
+        start = (folder / f"{logs[0]}.cmd").stat().st_mtime
+        self.wall = max(path.stat().st_mtime for path in folder.iterdir() if path.is_file()) - start
+        self.cpu = cpu_of(folder)
+
+
+def cpu_of(folder):
+    """The run's CPU seconds from cpu_time.txt, or None where the bench writes none."""
+    path = folder / CPU_FILE
+    if not path.exists():
+        return None
+    match = CPU_LINE.search(path.read_text(errors="replace"))
+    if not match:
+        raise CostError(f"{path}: no line 'cpu_s = N'")
+    return float(match[1])
+
+
+def runs_of(bench_folder):
+    """The runs of one bench: every folder under it that holds files, checked for gaps in the
+    samples of each corner."""
+    runs = [Run(folder) for folder in sorted(bench_folder.iterdir()) if folder.is_dir()]
+    if not runs:
+        raise CostError(f"{bench_folder}: no run folders")
+    samples = defaultdict(set)
+    for run in runs:
+        match = SAMPLE.match(run.folder.name)
+        if match:
+            samples[match["point"]].add(int(match["sample"]))
+    for point, numbers in samples.items():
+        missing = sorted(set(range(1, max(numbers) + 1)) - numbers)
+        if missing:
+            raise CostError(f"{bench_folder}: {point} lacks samples {missing}")
+    return runs
+
+
+def benches_of(config_folder):
+    """{(bench, fault or ''): [runs]} of one signoff run's folder."""
+    if not (config_folder / "report.json").is_file():
+        raise CostError(f"{config_folder}: no report.json (the run is missing or did not finish)")
+    json.loads((config_folder / "report.json").read_text())
+    found = {}
+    spec = config_folder / "spec"
+    if spec.is_dir():
+        for bench in sorted(path for path in spec.iterdir() if path.is_dir()):
+            found[bench.name, ""] = runs_of(bench)
+    for fault in sorted((config_folder / "faults").glob("*/run/spec")):
+        for bench in sorted(path for path in fault.iterdir() if path.is_dir()):
+            found[bench.name, fault.parent.parent.name] = runs_of(bench)
+    if not found:
+        raise CostError(f"{config_folder}: no bench runs")
+    return found
+
+
+def minutes(seconds):
+    return f"{seconds / 60:.1f}"
+
+
+def rows(config_folders):
+    """One row a bench (and one a fault's rerun of it): its runs, CPU-measured runs, cost (CPU
+    seconds where measured, else wall seconds), wall seconds and longest run's wall seconds."""
+    out = []
+    for folder in config_folders:
+        for (bench, fault), runs in benches_of(Path(folder)).items():
+            out.append({"config": Path(folder).name, "bench": bench, "fault": fault, "runs": len(runs),
+                        "measured": sum(run.cpu is not None for run in runs),
+                        "cost": sum(run.wall if run.cpu is None else run.cpu for run in runs),
+                        "wall": sum(run.wall for run in runs), "longest": max(run.wall for run in runs)})
+    return out
+
+
+def table(label, found):
+    lines = ["# CI cost per bench", "",
+             f"From {label}, written by records/ci_cost.py.",
+             "",
+             "A run's CPU time is that of its simulator, read from /proc by the deck as it ends",
+             "(euclos_model/cpu.py), or for a command bench its own and its simulators'. A run that",
+             "writes none is costed by its wall time, from signoff's start of the run to the last file",
+             "that it wrote, which also holds its post script and any wait for a core. Not counted:",
+             "`make test`, the netlists, DRC, LVS and extraction, and the builds of the fault copies.",
+             "A fault's rerun of its row has a line of its own.", "",
+             "| configuration | bench | runs | runs with CPU time | cost (CPU-min) | wall (min) | longest run (min) |",
+             "|---|---|---|---|---|---|---|"]
+    for row in sorted(found, key=lambda row: -row["cost"]):
+        name = row["bench"] + (f" (fault {row['fault']})" if row["fault"] else "")
+        lines.append(f"| {row['config']} | {name} | {row['runs']} | {row['measured']} | {minutes(row['cost'])} "
+                     f"| {minutes(row['wall'])} | {minutes(row['longest'])} |")
+    runs = sum(row["runs"] for row in found)
+    measured = sum(row["measured"] for row in found)
+    lines += [f"| all | total | {runs} | {measured} | {minutes(sum(row['cost'] for row in found))} "
+              f"| {minutes(sum(row['wall'] for row in found))} | {minutes(max(row['longest'] for row in found))} |"]
+    if measured < runs:
+        lines += ["", f"{runs - measured} of {runs} runs wrote no CPU time and are costed by wall time."]
+    return "\n".join(lines) + "\n"
+
+
+def main(argv):
+    if len(argv) < 2:
+        raise CostError("usage: ci_cost.py RUN_LABEL OUT_DIR [OUT_DIR ...]")
+    sys.stdout.write(table(argv[0], rows(argv[1:])))
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main(sys.argv[1:]))
+    except (CostError, OSError, ValueError) as error:
+        print(f"ci_cost: {error}", file=sys.stderr)
+        sys.exit(1)
