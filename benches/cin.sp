@@ -44,5 +44,6 @@ meas ac rsq_kohm find zsq at=1e5
 let zrel = zsq/rsq_kohm
 let mhz = frequency*1e-6
 meas ac sq_pole_mhz find mhz when zrel=0.7071
+shell $ROOT/build/venv/bin/python -m euclos_model.cpu
 .endc
 .end

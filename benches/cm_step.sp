@@ -21,7 +21,9 @@ Rsn src inn 50
 Xdut vdd 0 inp inn iref thr0 thr1 thr2 thr3 hyst0 hyst1 hyst2 sd euclos
 Xload sd 0 0 vdd vdd sdb sky130_fd_sc_hd__inv_2
 
-.tran 0.5n 7u
+* Time step: up to 5 ns. There is no carrier here, and the steps' edges are breakpoints of the
+* PWL source, so truncation-error control follows the chain's response to them.
+.tran 0.5n 7u 0 5n
 .control
 run
 
@@ -30,5 +32,6 @@ let margin = (v(xdut.filt) - v(xdut.vthf)) * 1e3
 meas tran margin_rest_mv avg margin from=0.5u to=1u
 meas tran margin_low_mv min margin from=1u to=7u
 wrdata sd_wave.txt v(sd)
+shell $ROOT/build/venv/bin/python -m euclos_model.cpu
 .endc
 .end

@@ -17,6 +17,11 @@
 * at its trip for as long as the ramp stays near it (with the hysteresis pair's drains swapped,
 * a run without the halt had done 6 of the 24 ramps in 13 minutes at tt); halted at its first
 * fall, its loop reads about zero, and that run takes 2 minutes.
+* Codes 1-7 take the slow rate only within 0.5 mV of each trip that the code below foretells (its
+* trip moved out by half a 2 mV step), and 1 mV/us elsewhere, at least 2.5 us of slow ramp ahead
+* of each trip. A trip outside those stretches sends that code back to the whole slow ramp. At
+* ss_cold the 48 trips moved by 6 uV at most against the whole ramp (step_dev_mv 0.2110 against
+* 0.2097 mV on 1730f4a), in a quarter of the CPU time.
 .include ../build/xschem/bias.spice
 .param vdd=1.8
 Vdd vdd 0 {vdd}
@@ -61,6 +66,7 @@ if time[length(time) - 1] lt 142.999e-6
   stop when v(out) < v(hv)
   resume
 end
+delete all
 let e = v(cm) - v(ninn)
 meas tran tu_0_0 when v(out)=v(hv) rise=1
 meas tran td_0_0 when v(out)=v(hv) fall=1
@@ -68,19 +74,72 @@ meas tran up_0_0 find e at=tu_0_0
 meas tran dn_0_0 find e at=td_0_0
 print up_0_0
 print dn_0_0
+let up_trip = up_0_0
+let dn_trip = dn_0_0
+let up_x = up_trip + 0.001
+set up_x = "$&up_x"
+let dn_x = dn_trip - 0.001
+set dn_x = "$&dn_x"
+let e_0 = dn_x - 0.001
+set e_0 = "$&e_0"
+let e_1 = up_x - 0.0005
+set e_1 = "$&e_1"
+let e_2 = up_x + 0.0005
+set e_2 = "$&e_2"
+let e_3 = dn_x + 0.0005
+set e_3 = "$&e_3"
+let e_4 = dn_x - 0.0005
+set e_4 = "$&e_4"
+let t_1 = 3e-6 + (e_1 - e_0) / 1000
+set t_1 = "$&t_1"
+let t_2 = t_1 + 1e-05
+set t_2 = "$&t_2"
+let t_3 = t_2 + (e_2 - e_3) / 1000
+set t_3 = "$&t_3"
+let t_4 = t_3 + 1e-05
+set t_4 = "$&t_4"
+let t_5 = t_4 + (0.0045 - e_4) / 1000
+set t_5 = "$&t_5"
+let t_6 = t_5 + 0.009 / 1000
+set t_6 = "$&t_6"
+let t_1g = t_1 + 2.5e-06
+set t_1g = "$&t_1g"
+let t_3g = t_3 + 2.5e-06
+set t_3g = "$&t_3g"
+let t_6s = t_6 - 1e-9
+set t_6s = "$&t_6s"
 destroy all
 delete all
 alter vsel dc=0
 alter vh0 dc=1
 alter vh1 dc=0
 alter vh2 dc=0
-alter @ve[pwl] = [ 0 -0.0045 3e-6 -0.0045 93e-6 0.0045 183e-6 -0.0045 ]
+alter @ve[pwl] = [ 0 $e_0 3e-6 $e_0 $t_1 $e_1 $t_2 $e_2 $t_3 $e_3 $t_4 $e_4 $t_5 0.0045 $t_6 -0.0045 ]
 stop when v(out) > v(hv)
-tran 50n 183u 0 50n
-if time[length(time) - 1] lt 182.999e-6
+tran 50n $t_6 0 50n
+if time[length(time) - 1] lt $t_6s
   delete all
   stop when v(out) < v(hv)
   resume
+end
+delete all
+meas tran tu_0_1 when v(out)=v(hv) rise=1
+meas tran td_0_1 when v(out)=v(hv) fall=1
+let in_window = (tu_0_1 ge $t_1g) & (tu_0_1 le $t_2) & (td_0_1 ge $t_3g) & (td_0_1 le $t_4)
+if in_window
+  echo windowed ramp at common mode 0, code 1
+else
+  echo whole ramp at common mode 0, code 1: a trip fell outside its window
+  destroy all
+  alter @ve[pwl] = [ 0 -0.0045 3e-6 -0.0045 93e-6 0.0045 183e-6 -0.0045 ]
+  stop when v(out) > v(hv)
+  tran 50n 183u 0 50n
+  if time[length(time) - 1] lt 182.999e-6
+    delete all
+    stop when v(out) < v(hv)
+    resume
+  end
+  delete all
 end
 let e = v(cm) - v(ninn)
 meas tran tu_0_1 when v(out)=v(hv) rise=1
@@ -89,19 +148,72 @@ meas tran up_0_1 find e at=tu_0_1
 meas tran dn_0_1 find e at=td_0_1
 print up_0_1
 print dn_0_1
+let up_trip = up_0_1
+let dn_trip = dn_0_1
+let up_x = up_trip + 0.001
+set up_x = "$&up_x"
+let dn_x = dn_trip - 0.001
+set dn_x = "$&dn_x"
+let e_0 = dn_x - 0.001
+set e_0 = "$&e_0"
+let e_1 = up_x - 0.0005
+set e_1 = "$&e_1"
+let e_2 = up_x + 0.0005
+set e_2 = "$&e_2"
+let e_3 = dn_x + 0.0005
+set e_3 = "$&e_3"
+let e_4 = dn_x - 0.0005
+set e_4 = "$&e_4"
+let t_1 = 3e-6 + (e_1 - e_0) / 1000
+set t_1 = "$&t_1"
+let t_2 = t_1 + 1e-05
+set t_2 = "$&t_2"
+let t_3 = t_2 + (e_2 - e_3) / 1000
+set t_3 = "$&t_3"
+let t_4 = t_3 + 1e-05
+set t_4 = "$&t_4"
+let t_5 = t_4 + (0.0055 - e_4) / 1000
+set t_5 = "$&t_5"
+let t_6 = t_5 + 0.011 / 1000
+set t_6 = "$&t_6"
+let t_1g = t_1 + 2.5e-06
+set t_1g = "$&t_1g"
+let t_3g = t_3 + 2.5e-06
+set t_3g = "$&t_3g"
+let t_6s = t_6 - 1e-9
+set t_6s = "$&t_6s"
 destroy all
 delete all
 alter vsel dc=0
 alter vh0 dc=0
 alter vh1 dc=1
 alter vh2 dc=0
-alter @ve[pwl] = [ 0 -0.0055 3e-6 -0.0055 113e-6 0.0055 223e-6 -0.0055 ]
+alter @ve[pwl] = [ 0 $e_0 3e-6 $e_0 $t_1 $e_1 $t_2 $e_2 $t_3 $e_3 $t_4 $e_4 $t_5 0.0055 $t_6 -0.0055 ]
 stop when v(out) > v(hv)
-tran 50n 223u 0 50n
-if time[length(time) - 1] lt 222.999e-6
+tran 50n $t_6 0 50n
+if time[length(time) - 1] lt $t_6s
   delete all
   stop when v(out) < v(hv)
   resume
+end
+delete all
+meas tran tu_0_2 when v(out)=v(hv) rise=1
+meas tran td_0_2 when v(out)=v(hv) fall=1
+let in_window = (tu_0_2 ge $t_1g) & (tu_0_2 le $t_2) & (td_0_2 ge $t_3g) & (td_0_2 le $t_4)
+if in_window
+  echo windowed ramp at common mode 0, code 2
+else
+  echo whole ramp at common mode 0, code 2: a trip fell outside its window
+  destroy all
+  alter @ve[pwl] = [ 0 -0.0055 3e-6 -0.0055 113e-6 0.0055 223e-6 -0.0055 ]
+  stop when v(out) > v(hv)
+  tran 50n 223u 0 50n
+  if time[length(time) - 1] lt 222.999e-6
+    delete all
+    stop when v(out) < v(hv)
+    resume
+  end
+  delete all
 end
 let e = v(cm) - v(ninn)
 meas tran tu_0_2 when v(out)=v(hv) rise=1
@@ -110,19 +222,72 @@ meas tran up_0_2 find e at=tu_0_2
 meas tran dn_0_2 find e at=td_0_2
 print up_0_2
 print dn_0_2
+let up_trip = up_0_2
+let dn_trip = dn_0_2
+let up_x = up_trip + 0.001
+set up_x = "$&up_x"
+let dn_x = dn_trip - 0.001
+set dn_x = "$&dn_x"
+let e_0 = dn_x - 0.001
+set e_0 = "$&e_0"
+let e_1 = up_x - 0.0005
+set e_1 = "$&e_1"
+let e_2 = up_x + 0.0005
+set e_2 = "$&e_2"
+let e_3 = dn_x + 0.0005
+set e_3 = "$&e_3"
+let e_4 = dn_x - 0.0005
+set e_4 = "$&e_4"
+let t_1 = 3e-6 + (e_1 - e_0) / 1000
+set t_1 = "$&t_1"
+let t_2 = t_1 + 1e-05
+set t_2 = "$&t_2"
+let t_3 = t_2 + (e_2 - e_3) / 1000
+set t_3 = "$&t_3"
+let t_4 = t_3 + 1e-05
+set t_4 = "$&t_4"
+let t_5 = t_4 + (0.0065 - e_4) / 1000
+set t_5 = "$&t_5"
+let t_6 = t_5 + 0.013 / 1000
+set t_6 = "$&t_6"
+let t_1g = t_1 + 2.5e-06
+set t_1g = "$&t_1g"
+let t_3g = t_3 + 2.5e-06
+set t_3g = "$&t_3g"
+let t_6s = t_6 - 1e-9
+set t_6s = "$&t_6s"
 destroy all
 delete all
 alter vsel dc=0
 alter vh0 dc=1
 alter vh1 dc=1
 alter vh2 dc=0
-alter @ve[pwl] = [ 0 -0.0065 3e-6 -0.0065 133e-6 0.0065 263e-6 -0.0065 ]
+alter @ve[pwl] = [ 0 $e_0 3e-6 $e_0 $t_1 $e_1 $t_2 $e_2 $t_3 $e_3 $t_4 $e_4 $t_5 0.0065 $t_6 -0.0065 ]
 stop when v(out) > v(hv)
-tran 50n 263u 0 50n
-if time[length(time) - 1] lt 262.999e-6
+tran 50n $t_6 0 50n
+if time[length(time) - 1] lt $t_6s
   delete all
   stop when v(out) < v(hv)
   resume
+end
+delete all
+meas tran tu_0_3 when v(out)=v(hv) rise=1
+meas tran td_0_3 when v(out)=v(hv) fall=1
+let in_window = (tu_0_3 ge $t_1g) & (tu_0_3 le $t_2) & (td_0_3 ge $t_3g) & (td_0_3 le $t_4)
+if in_window
+  echo windowed ramp at common mode 0, code 3
+else
+  echo whole ramp at common mode 0, code 3: a trip fell outside its window
+  destroy all
+  alter @ve[pwl] = [ 0 -0.0065 3e-6 -0.0065 133e-6 0.0065 263e-6 -0.0065 ]
+  stop when v(out) > v(hv)
+  tran 50n 263u 0 50n
+  if time[length(time) - 1] lt 262.999e-6
+    delete all
+    stop when v(out) < v(hv)
+    resume
+  end
+  delete all
 end
 let e = v(cm) - v(ninn)
 meas tran tu_0_3 when v(out)=v(hv) rise=1
@@ -131,19 +296,72 @@ meas tran up_0_3 find e at=tu_0_3
 meas tran dn_0_3 find e at=td_0_3
 print up_0_3
 print dn_0_3
+let up_trip = up_0_3
+let dn_trip = dn_0_3
+let up_x = up_trip + 0.001
+set up_x = "$&up_x"
+let dn_x = dn_trip - 0.001
+set dn_x = "$&dn_x"
+let e_0 = dn_x - 0.001
+set e_0 = "$&e_0"
+let e_1 = up_x - 0.0005
+set e_1 = "$&e_1"
+let e_2 = up_x + 0.0005
+set e_2 = "$&e_2"
+let e_3 = dn_x + 0.0005
+set e_3 = "$&e_3"
+let e_4 = dn_x - 0.0005
+set e_4 = "$&e_4"
+let t_1 = 3e-6 + (e_1 - e_0) / 1000
+set t_1 = "$&t_1"
+let t_2 = t_1 + 1e-05
+set t_2 = "$&t_2"
+let t_3 = t_2 + (e_2 - e_3) / 1000
+set t_3 = "$&t_3"
+let t_4 = t_3 + 1e-05
+set t_4 = "$&t_4"
+let t_5 = t_4 + (0.0075 - e_4) / 1000
+set t_5 = "$&t_5"
+let t_6 = t_5 + 0.015 / 1000
+set t_6 = "$&t_6"
+let t_1g = t_1 + 2.5e-06
+set t_1g = "$&t_1g"
+let t_3g = t_3 + 2.5e-06
+set t_3g = "$&t_3g"
+let t_6s = t_6 - 1e-9
+set t_6s = "$&t_6s"
 destroy all
 delete all
 alter vsel dc=0
 alter vh0 dc=0
 alter vh1 dc=0
 alter vh2 dc=1
-alter @ve[pwl] = [ 0 -0.0075 3e-6 -0.0075 153e-6 0.0075 303e-6 -0.0075 ]
+alter @ve[pwl] = [ 0 $e_0 3e-6 $e_0 $t_1 $e_1 $t_2 $e_2 $t_3 $e_3 $t_4 $e_4 $t_5 0.0075 $t_6 -0.0075 ]
 stop when v(out) > v(hv)
-tran 50n 303u 0 50n
-if time[length(time) - 1] lt 302.999e-6
+tran 50n $t_6 0 50n
+if time[length(time) - 1] lt $t_6s
   delete all
   stop when v(out) < v(hv)
   resume
+end
+delete all
+meas tran tu_0_4 when v(out)=v(hv) rise=1
+meas tran td_0_4 when v(out)=v(hv) fall=1
+let in_window = (tu_0_4 ge $t_1g) & (tu_0_4 le $t_2) & (td_0_4 ge $t_3g) & (td_0_4 le $t_4)
+if in_window
+  echo windowed ramp at common mode 0, code 4
+else
+  echo whole ramp at common mode 0, code 4: a trip fell outside its window
+  destroy all
+  alter @ve[pwl] = [ 0 -0.0075 3e-6 -0.0075 153e-6 0.0075 303e-6 -0.0075 ]
+  stop when v(out) > v(hv)
+  tran 50n 303u 0 50n
+  if time[length(time) - 1] lt 302.999e-6
+    delete all
+    stop when v(out) < v(hv)
+    resume
+  end
+  delete all
 end
 let e = v(cm) - v(ninn)
 meas tran tu_0_4 when v(out)=v(hv) rise=1
@@ -152,19 +370,72 @@ meas tran up_0_4 find e at=tu_0_4
 meas tran dn_0_4 find e at=td_0_4
 print up_0_4
 print dn_0_4
+let up_trip = up_0_4
+let dn_trip = dn_0_4
+let up_x = up_trip + 0.001
+set up_x = "$&up_x"
+let dn_x = dn_trip - 0.001
+set dn_x = "$&dn_x"
+let e_0 = dn_x - 0.001
+set e_0 = "$&e_0"
+let e_1 = up_x - 0.0005
+set e_1 = "$&e_1"
+let e_2 = up_x + 0.0005
+set e_2 = "$&e_2"
+let e_3 = dn_x + 0.0005
+set e_3 = "$&e_3"
+let e_4 = dn_x - 0.0005
+set e_4 = "$&e_4"
+let t_1 = 3e-6 + (e_1 - e_0) / 1000
+set t_1 = "$&t_1"
+let t_2 = t_1 + 1e-05
+set t_2 = "$&t_2"
+let t_3 = t_2 + (e_2 - e_3) / 1000
+set t_3 = "$&t_3"
+let t_4 = t_3 + 1e-05
+set t_4 = "$&t_4"
+let t_5 = t_4 + (0.0085 - e_4) / 1000
+set t_5 = "$&t_5"
+let t_6 = t_5 + 0.017 / 1000
+set t_6 = "$&t_6"
+let t_1g = t_1 + 2.5e-06
+set t_1g = "$&t_1g"
+let t_3g = t_3 + 2.5e-06
+set t_3g = "$&t_3g"
+let t_6s = t_6 - 1e-9
+set t_6s = "$&t_6s"
 destroy all
 delete all
 alter vsel dc=0
 alter vh0 dc=1
 alter vh1 dc=0
 alter vh2 dc=1
-alter @ve[pwl] = [ 0 -0.0085 3e-6 -0.0085 173e-6 0.0085 343e-6 -0.0085 ]
+alter @ve[pwl] = [ 0 $e_0 3e-6 $e_0 $t_1 $e_1 $t_2 $e_2 $t_3 $e_3 $t_4 $e_4 $t_5 0.0085 $t_6 -0.0085 ]
 stop when v(out) > v(hv)
-tran 50n 343u 0 50n
-if time[length(time) - 1] lt 342.999e-6
+tran 50n $t_6 0 50n
+if time[length(time) - 1] lt $t_6s
   delete all
   stop when v(out) < v(hv)
   resume
+end
+delete all
+meas tran tu_0_5 when v(out)=v(hv) rise=1
+meas tran td_0_5 when v(out)=v(hv) fall=1
+let in_window = (tu_0_5 ge $t_1g) & (tu_0_5 le $t_2) & (td_0_5 ge $t_3g) & (td_0_5 le $t_4)
+if in_window
+  echo windowed ramp at common mode 0, code 5
+else
+  echo whole ramp at common mode 0, code 5: a trip fell outside its window
+  destroy all
+  alter @ve[pwl] = [ 0 -0.0085 3e-6 -0.0085 173e-6 0.0085 343e-6 -0.0085 ]
+  stop when v(out) > v(hv)
+  tran 50n 343u 0 50n
+  if time[length(time) - 1] lt 342.999e-6
+    delete all
+    stop when v(out) < v(hv)
+    resume
+  end
+  delete all
 end
 let e = v(cm) - v(ninn)
 meas tran tu_0_5 when v(out)=v(hv) rise=1
@@ -173,19 +444,72 @@ meas tran up_0_5 find e at=tu_0_5
 meas tran dn_0_5 find e at=td_0_5
 print up_0_5
 print dn_0_5
+let up_trip = up_0_5
+let dn_trip = dn_0_5
+let up_x = up_trip + 0.001
+set up_x = "$&up_x"
+let dn_x = dn_trip - 0.001
+set dn_x = "$&dn_x"
+let e_0 = dn_x - 0.001
+set e_0 = "$&e_0"
+let e_1 = up_x - 0.0005
+set e_1 = "$&e_1"
+let e_2 = up_x + 0.0005
+set e_2 = "$&e_2"
+let e_3 = dn_x + 0.0005
+set e_3 = "$&e_3"
+let e_4 = dn_x - 0.0005
+set e_4 = "$&e_4"
+let t_1 = 3e-6 + (e_1 - e_0) / 1000
+set t_1 = "$&t_1"
+let t_2 = t_1 + 1e-05
+set t_2 = "$&t_2"
+let t_3 = t_2 + (e_2 - e_3) / 1000
+set t_3 = "$&t_3"
+let t_4 = t_3 + 1e-05
+set t_4 = "$&t_4"
+let t_5 = t_4 + (0.0095 - e_4) / 1000
+set t_5 = "$&t_5"
+let t_6 = t_5 + 0.019 / 1000
+set t_6 = "$&t_6"
+let t_1g = t_1 + 2.5e-06
+set t_1g = "$&t_1g"
+let t_3g = t_3 + 2.5e-06
+set t_3g = "$&t_3g"
+let t_6s = t_6 - 1e-9
+set t_6s = "$&t_6s"
 destroy all
 delete all
 alter vsel dc=0
 alter vh0 dc=0
 alter vh1 dc=1
 alter vh2 dc=1
-alter @ve[pwl] = [ 0 -0.0095 3e-6 -0.0095 193e-6 0.0095 383e-6 -0.0095 ]
+alter @ve[pwl] = [ 0 $e_0 3e-6 $e_0 $t_1 $e_1 $t_2 $e_2 $t_3 $e_3 $t_4 $e_4 $t_5 0.0095 $t_6 -0.0095 ]
 stop when v(out) > v(hv)
-tran 50n 383u 0 50n
-if time[length(time) - 1] lt 382.999e-6
+tran 50n $t_6 0 50n
+if time[length(time) - 1] lt $t_6s
   delete all
   stop when v(out) < v(hv)
   resume
+end
+delete all
+meas tran tu_0_6 when v(out)=v(hv) rise=1
+meas tran td_0_6 when v(out)=v(hv) fall=1
+let in_window = (tu_0_6 ge $t_1g) & (tu_0_6 le $t_2) & (td_0_6 ge $t_3g) & (td_0_6 le $t_4)
+if in_window
+  echo windowed ramp at common mode 0, code 6
+else
+  echo whole ramp at common mode 0, code 6: a trip fell outside its window
+  destroy all
+  alter @ve[pwl] = [ 0 -0.0095 3e-6 -0.0095 193e-6 0.0095 383e-6 -0.0095 ]
+  stop when v(out) > v(hv)
+  tran 50n 383u 0 50n
+  if time[length(time) - 1] lt 382.999e-6
+    delete all
+    stop when v(out) < v(hv)
+    resume
+  end
+  delete all
 end
 let e = v(cm) - v(ninn)
 meas tran tu_0_6 when v(out)=v(hv) rise=1
@@ -194,19 +518,72 @@ meas tran up_0_6 find e at=tu_0_6
 meas tran dn_0_6 find e at=td_0_6
 print up_0_6
 print dn_0_6
+let up_trip = up_0_6
+let dn_trip = dn_0_6
+let up_x = up_trip + 0.001
+set up_x = "$&up_x"
+let dn_x = dn_trip - 0.001
+set dn_x = "$&dn_x"
+let e_0 = dn_x - 0.001
+set e_0 = "$&e_0"
+let e_1 = up_x - 0.0005
+set e_1 = "$&e_1"
+let e_2 = up_x + 0.0005
+set e_2 = "$&e_2"
+let e_3 = dn_x + 0.0005
+set e_3 = "$&e_3"
+let e_4 = dn_x - 0.0005
+set e_4 = "$&e_4"
+let t_1 = 3e-6 + (e_1 - e_0) / 1000
+set t_1 = "$&t_1"
+let t_2 = t_1 + 1e-05
+set t_2 = "$&t_2"
+let t_3 = t_2 + (e_2 - e_3) / 1000
+set t_3 = "$&t_3"
+let t_4 = t_3 + 1e-05
+set t_4 = "$&t_4"
+let t_5 = t_4 + (0.0105 - e_4) / 1000
+set t_5 = "$&t_5"
+let t_6 = t_5 + 0.021 / 1000
+set t_6 = "$&t_6"
+let t_1g = t_1 + 2.5e-06
+set t_1g = "$&t_1g"
+let t_3g = t_3 + 2.5e-06
+set t_3g = "$&t_3g"
+let t_6s = t_6 - 1e-9
+set t_6s = "$&t_6s"
 destroy all
 delete all
 alter vsel dc=0
 alter vh0 dc=1
 alter vh1 dc=1
 alter vh2 dc=1
-alter @ve[pwl] = [ 0 -0.0105 3e-6 -0.0105 213e-6 0.0105 423e-6 -0.0105 ]
+alter @ve[pwl] = [ 0 $e_0 3e-6 $e_0 $t_1 $e_1 $t_2 $e_2 $t_3 $e_3 $t_4 $e_4 $t_5 0.0105 $t_6 -0.0105 ]
 stop when v(out) > v(hv)
-tran 50n 423u 0 50n
-if time[length(time) - 1] lt 422.999e-6
+tran 50n $t_6 0 50n
+if time[length(time) - 1] lt $t_6s
   delete all
   stop when v(out) < v(hv)
   resume
+end
+delete all
+meas tran tu_0_7 when v(out)=v(hv) rise=1
+meas tran td_0_7 when v(out)=v(hv) fall=1
+let in_window = (tu_0_7 ge $t_1g) & (tu_0_7 le $t_2) & (td_0_7 ge $t_3g) & (td_0_7 le $t_4)
+if in_window
+  echo windowed ramp at common mode 0, code 7
+else
+  echo whole ramp at common mode 0, code 7: a trip fell outside its window
+  destroy all
+  alter @ve[pwl] = [ 0 -0.0105 3e-6 -0.0105 213e-6 0.0105 423e-6 -0.0105 ]
+  stop when v(out) > v(hv)
+  tran 50n 423u 0 50n
+  if time[length(time) - 1] lt 422.999e-6
+    delete all
+    stop when v(out) < v(hv)
+    resume
+  end
+  delete all
 end
 let e = v(cm) - v(ninn)
 meas tran tu_0_7 when v(out)=v(hv) rise=1
@@ -229,6 +606,7 @@ if time[length(time) - 1] lt 142.999e-6
   stop when v(out) < v(hv)
   resume
 end
+delete all
 let e = v(cm) - v(ninn)
 meas tran tu_1_0 when v(out)=v(hv) rise=1
 meas tran td_1_0 when v(out)=v(hv) fall=1
@@ -236,19 +614,72 @@ meas tran up_1_0 find e at=tu_1_0
 meas tran dn_1_0 find e at=td_1_0
 print up_1_0
 print dn_1_0
+let up_trip = up_1_0
+let dn_trip = dn_1_0
+let up_x = up_trip + 0.001
+set up_x = "$&up_x"
+let dn_x = dn_trip - 0.001
+set dn_x = "$&dn_x"
+let e_0 = dn_x - 0.001
+set e_0 = "$&e_0"
+let e_1 = up_x - 0.0005
+set e_1 = "$&e_1"
+let e_2 = up_x + 0.0005
+set e_2 = "$&e_2"
+let e_3 = dn_x + 0.0005
+set e_3 = "$&e_3"
+let e_4 = dn_x - 0.0005
+set e_4 = "$&e_4"
+let t_1 = 3e-6 + (e_1 - e_0) / 1000
+set t_1 = "$&t_1"
+let t_2 = t_1 + 1e-05
+set t_2 = "$&t_2"
+let t_3 = t_2 + (e_2 - e_3) / 1000
+set t_3 = "$&t_3"
+let t_4 = t_3 + 1e-05
+set t_4 = "$&t_4"
+let t_5 = t_4 + (0.0045 - e_4) / 1000
+set t_5 = "$&t_5"
+let t_6 = t_5 + 0.009 / 1000
+set t_6 = "$&t_6"
+let t_1g = t_1 + 2.5e-06
+set t_1g = "$&t_1g"
+let t_3g = t_3 + 2.5e-06
+set t_3g = "$&t_3g"
+let t_6s = t_6 - 1e-9
+set t_6s = "$&t_6s"
 destroy all
 delete all
 alter vsel dc=1
 alter vh0 dc=1
 alter vh1 dc=0
 alter vh2 dc=0
-alter @ve[pwl] = [ 0 -0.0045 3e-6 -0.0045 93e-6 0.0045 183e-6 -0.0045 ]
+alter @ve[pwl] = [ 0 $e_0 3e-6 $e_0 $t_1 $e_1 $t_2 $e_2 $t_3 $e_3 $t_4 $e_4 $t_5 0.0045 $t_6 -0.0045 ]
 stop when v(out) > v(hv)
-tran 50n 183u 0 50n
-if time[length(time) - 1] lt 182.999e-6
+tran 50n $t_6 0 50n
+if time[length(time) - 1] lt $t_6s
   delete all
   stop when v(out) < v(hv)
   resume
+end
+delete all
+meas tran tu_1_1 when v(out)=v(hv) rise=1
+meas tran td_1_1 when v(out)=v(hv) fall=1
+let in_window = (tu_1_1 ge $t_1g) & (tu_1_1 le $t_2) & (td_1_1 ge $t_3g) & (td_1_1 le $t_4)
+if in_window
+  echo windowed ramp at common mode 1, code 1
+else
+  echo whole ramp at common mode 1, code 1: a trip fell outside its window
+  destroy all
+  alter @ve[pwl] = [ 0 -0.0045 3e-6 -0.0045 93e-6 0.0045 183e-6 -0.0045 ]
+  stop when v(out) > v(hv)
+  tran 50n 183u 0 50n
+  if time[length(time) - 1] lt 182.999e-6
+    delete all
+    stop when v(out) < v(hv)
+    resume
+  end
+  delete all
 end
 let e = v(cm) - v(ninn)
 meas tran tu_1_1 when v(out)=v(hv) rise=1
@@ -257,19 +688,72 @@ meas tran up_1_1 find e at=tu_1_1
 meas tran dn_1_1 find e at=td_1_1
 print up_1_1
 print dn_1_1
+let up_trip = up_1_1
+let dn_trip = dn_1_1
+let up_x = up_trip + 0.001
+set up_x = "$&up_x"
+let dn_x = dn_trip - 0.001
+set dn_x = "$&dn_x"
+let e_0 = dn_x - 0.001
+set e_0 = "$&e_0"
+let e_1 = up_x - 0.0005
+set e_1 = "$&e_1"
+let e_2 = up_x + 0.0005
+set e_2 = "$&e_2"
+let e_3 = dn_x + 0.0005
+set e_3 = "$&e_3"
+let e_4 = dn_x - 0.0005
+set e_4 = "$&e_4"
+let t_1 = 3e-6 + (e_1 - e_0) / 1000
+set t_1 = "$&t_1"
+let t_2 = t_1 + 1e-05
+set t_2 = "$&t_2"
+let t_3 = t_2 + (e_2 - e_3) / 1000
+set t_3 = "$&t_3"
+let t_4 = t_3 + 1e-05
+set t_4 = "$&t_4"
+let t_5 = t_4 + (0.0055 - e_4) / 1000
+set t_5 = "$&t_5"
+let t_6 = t_5 + 0.011 / 1000
+set t_6 = "$&t_6"
+let t_1g = t_1 + 2.5e-06
+set t_1g = "$&t_1g"
+let t_3g = t_3 + 2.5e-06
+set t_3g = "$&t_3g"
+let t_6s = t_6 - 1e-9
+set t_6s = "$&t_6s"
 destroy all
 delete all
 alter vsel dc=1
 alter vh0 dc=0
 alter vh1 dc=1
 alter vh2 dc=0
-alter @ve[pwl] = [ 0 -0.0055 3e-6 -0.0055 113e-6 0.0055 223e-6 -0.0055 ]
+alter @ve[pwl] = [ 0 $e_0 3e-6 $e_0 $t_1 $e_1 $t_2 $e_2 $t_3 $e_3 $t_4 $e_4 $t_5 0.0055 $t_6 -0.0055 ]
 stop when v(out) > v(hv)
-tran 50n 223u 0 50n
-if time[length(time) - 1] lt 222.999e-6
+tran 50n $t_6 0 50n
+if time[length(time) - 1] lt $t_6s
   delete all
   stop when v(out) < v(hv)
   resume
+end
+delete all
+meas tran tu_1_2 when v(out)=v(hv) rise=1
+meas tran td_1_2 when v(out)=v(hv) fall=1
+let in_window = (tu_1_2 ge $t_1g) & (tu_1_2 le $t_2) & (td_1_2 ge $t_3g) & (td_1_2 le $t_4)
+if in_window
+  echo windowed ramp at common mode 1, code 2
+else
+  echo whole ramp at common mode 1, code 2: a trip fell outside its window
+  destroy all
+  alter @ve[pwl] = [ 0 -0.0055 3e-6 -0.0055 113e-6 0.0055 223e-6 -0.0055 ]
+  stop when v(out) > v(hv)
+  tran 50n 223u 0 50n
+  if time[length(time) - 1] lt 222.999e-6
+    delete all
+    stop when v(out) < v(hv)
+    resume
+  end
+  delete all
 end
 let e = v(cm) - v(ninn)
 meas tran tu_1_2 when v(out)=v(hv) rise=1
@@ -278,19 +762,72 @@ meas tran up_1_2 find e at=tu_1_2
 meas tran dn_1_2 find e at=td_1_2
 print up_1_2
 print dn_1_2
+let up_trip = up_1_2
+let dn_trip = dn_1_2
+let up_x = up_trip + 0.001
+set up_x = "$&up_x"
+let dn_x = dn_trip - 0.001
+set dn_x = "$&dn_x"
+let e_0 = dn_x - 0.001
+set e_0 = "$&e_0"
+let e_1 = up_x - 0.0005
+set e_1 = "$&e_1"
+let e_2 = up_x + 0.0005
+set e_2 = "$&e_2"
+let e_3 = dn_x + 0.0005
+set e_3 = "$&e_3"
+let e_4 = dn_x - 0.0005
+set e_4 = "$&e_4"
+let t_1 = 3e-6 + (e_1 - e_0) / 1000
+set t_1 = "$&t_1"
+let t_2 = t_1 + 1e-05
+set t_2 = "$&t_2"
+let t_3 = t_2 + (e_2 - e_3) / 1000
+set t_3 = "$&t_3"
+let t_4 = t_3 + 1e-05
+set t_4 = "$&t_4"
+let t_5 = t_4 + (0.0065 - e_4) / 1000
+set t_5 = "$&t_5"
+let t_6 = t_5 + 0.013 / 1000
+set t_6 = "$&t_6"
+let t_1g = t_1 + 2.5e-06
+set t_1g = "$&t_1g"
+let t_3g = t_3 + 2.5e-06
+set t_3g = "$&t_3g"
+let t_6s = t_6 - 1e-9
+set t_6s = "$&t_6s"
 destroy all
 delete all
 alter vsel dc=1
 alter vh0 dc=1
 alter vh1 dc=1
 alter vh2 dc=0
-alter @ve[pwl] = [ 0 -0.0065 3e-6 -0.0065 133e-6 0.0065 263e-6 -0.0065 ]
+alter @ve[pwl] = [ 0 $e_0 3e-6 $e_0 $t_1 $e_1 $t_2 $e_2 $t_3 $e_3 $t_4 $e_4 $t_5 0.0065 $t_6 -0.0065 ]
 stop when v(out) > v(hv)
-tran 50n 263u 0 50n
-if time[length(time) - 1] lt 262.999e-6
+tran 50n $t_6 0 50n
+if time[length(time) - 1] lt $t_6s
   delete all
   stop when v(out) < v(hv)
   resume
+end
+delete all
+meas tran tu_1_3 when v(out)=v(hv) rise=1
+meas tran td_1_3 when v(out)=v(hv) fall=1
+let in_window = (tu_1_3 ge $t_1g) & (tu_1_3 le $t_2) & (td_1_3 ge $t_3g) & (td_1_3 le $t_4)
+if in_window
+  echo windowed ramp at common mode 1, code 3
+else
+  echo whole ramp at common mode 1, code 3: a trip fell outside its window
+  destroy all
+  alter @ve[pwl] = [ 0 -0.0065 3e-6 -0.0065 133e-6 0.0065 263e-6 -0.0065 ]
+  stop when v(out) > v(hv)
+  tran 50n 263u 0 50n
+  if time[length(time) - 1] lt 262.999e-6
+    delete all
+    stop when v(out) < v(hv)
+    resume
+  end
+  delete all
 end
 let e = v(cm) - v(ninn)
 meas tran tu_1_3 when v(out)=v(hv) rise=1
@@ -299,19 +836,72 @@ meas tran up_1_3 find e at=tu_1_3
 meas tran dn_1_3 find e at=td_1_3
 print up_1_3
 print dn_1_3
+let up_trip = up_1_3
+let dn_trip = dn_1_3
+let up_x = up_trip + 0.001
+set up_x = "$&up_x"
+let dn_x = dn_trip - 0.001
+set dn_x = "$&dn_x"
+let e_0 = dn_x - 0.001
+set e_0 = "$&e_0"
+let e_1 = up_x - 0.0005
+set e_1 = "$&e_1"
+let e_2 = up_x + 0.0005
+set e_2 = "$&e_2"
+let e_3 = dn_x + 0.0005
+set e_3 = "$&e_3"
+let e_4 = dn_x - 0.0005
+set e_4 = "$&e_4"
+let t_1 = 3e-6 + (e_1 - e_0) / 1000
+set t_1 = "$&t_1"
+let t_2 = t_1 + 1e-05
+set t_2 = "$&t_2"
+let t_3 = t_2 + (e_2 - e_3) / 1000
+set t_3 = "$&t_3"
+let t_4 = t_3 + 1e-05
+set t_4 = "$&t_4"
+let t_5 = t_4 + (0.0075 - e_4) / 1000
+set t_5 = "$&t_5"
+let t_6 = t_5 + 0.015 / 1000
+set t_6 = "$&t_6"
+let t_1g = t_1 + 2.5e-06
+set t_1g = "$&t_1g"
+let t_3g = t_3 + 2.5e-06
+set t_3g = "$&t_3g"
+let t_6s = t_6 - 1e-9
+set t_6s = "$&t_6s"
 destroy all
 delete all
 alter vsel dc=1
 alter vh0 dc=0
 alter vh1 dc=0
 alter vh2 dc=1
-alter @ve[pwl] = [ 0 -0.0075 3e-6 -0.0075 153e-6 0.0075 303e-6 -0.0075 ]
+alter @ve[pwl] = [ 0 $e_0 3e-6 $e_0 $t_1 $e_1 $t_2 $e_2 $t_3 $e_3 $t_4 $e_4 $t_5 0.0075 $t_6 -0.0075 ]
 stop when v(out) > v(hv)
-tran 50n 303u 0 50n
-if time[length(time) - 1] lt 302.999e-6
+tran 50n $t_6 0 50n
+if time[length(time) - 1] lt $t_6s
   delete all
   stop when v(out) < v(hv)
   resume
+end
+delete all
+meas tran tu_1_4 when v(out)=v(hv) rise=1
+meas tran td_1_4 when v(out)=v(hv) fall=1
+let in_window = (tu_1_4 ge $t_1g) & (tu_1_4 le $t_2) & (td_1_4 ge $t_3g) & (td_1_4 le $t_4)
+if in_window
+  echo windowed ramp at common mode 1, code 4
+else
+  echo whole ramp at common mode 1, code 4: a trip fell outside its window
+  destroy all
+  alter @ve[pwl] = [ 0 -0.0075 3e-6 -0.0075 153e-6 0.0075 303e-6 -0.0075 ]
+  stop when v(out) > v(hv)
+  tran 50n 303u 0 50n
+  if time[length(time) - 1] lt 302.999e-6
+    delete all
+    stop when v(out) < v(hv)
+    resume
+  end
+  delete all
 end
 let e = v(cm) - v(ninn)
 meas tran tu_1_4 when v(out)=v(hv) rise=1
@@ -320,19 +910,72 @@ meas tran up_1_4 find e at=tu_1_4
 meas tran dn_1_4 find e at=td_1_4
 print up_1_4
 print dn_1_4
+let up_trip = up_1_4
+let dn_trip = dn_1_4
+let up_x = up_trip + 0.001
+set up_x = "$&up_x"
+let dn_x = dn_trip - 0.001
+set dn_x = "$&dn_x"
+let e_0 = dn_x - 0.001
+set e_0 = "$&e_0"
+let e_1 = up_x - 0.0005
+set e_1 = "$&e_1"
+let e_2 = up_x + 0.0005
+set e_2 = "$&e_2"
+let e_3 = dn_x + 0.0005
+set e_3 = "$&e_3"
+let e_4 = dn_x - 0.0005
+set e_4 = "$&e_4"
+let t_1 = 3e-6 + (e_1 - e_0) / 1000
+set t_1 = "$&t_1"
+let t_2 = t_1 + 1e-05
+set t_2 = "$&t_2"
+let t_3 = t_2 + (e_2 - e_3) / 1000
+set t_3 = "$&t_3"
+let t_4 = t_3 + 1e-05
+set t_4 = "$&t_4"
+let t_5 = t_4 + (0.0085 - e_4) / 1000
+set t_5 = "$&t_5"
+let t_6 = t_5 + 0.017 / 1000
+set t_6 = "$&t_6"
+let t_1g = t_1 + 2.5e-06
+set t_1g = "$&t_1g"
+let t_3g = t_3 + 2.5e-06
+set t_3g = "$&t_3g"
+let t_6s = t_6 - 1e-9
+set t_6s = "$&t_6s"
 destroy all
 delete all
 alter vsel dc=1
 alter vh0 dc=1
 alter vh1 dc=0
 alter vh2 dc=1
-alter @ve[pwl] = [ 0 -0.0085 3e-6 -0.0085 173e-6 0.0085 343e-6 -0.0085 ]
+alter @ve[pwl] = [ 0 $e_0 3e-6 $e_0 $t_1 $e_1 $t_2 $e_2 $t_3 $e_3 $t_4 $e_4 $t_5 0.0085 $t_6 -0.0085 ]
 stop when v(out) > v(hv)
-tran 50n 343u 0 50n
-if time[length(time) - 1] lt 342.999e-6
+tran 50n $t_6 0 50n
+if time[length(time) - 1] lt $t_6s
   delete all
   stop when v(out) < v(hv)
   resume
+end
+delete all
+meas tran tu_1_5 when v(out)=v(hv) rise=1
+meas tran td_1_5 when v(out)=v(hv) fall=1
+let in_window = (tu_1_5 ge $t_1g) & (tu_1_5 le $t_2) & (td_1_5 ge $t_3g) & (td_1_5 le $t_4)
+if in_window
+  echo windowed ramp at common mode 1, code 5
+else
+  echo whole ramp at common mode 1, code 5: a trip fell outside its window
+  destroy all
+  alter @ve[pwl] = [ 0 -0.0085 3e-6 -0.0085 173e-6 0.0085 343e-6 -0.0085 ]
+  stop when v(out) > v(hv)
+  tran 50n 343u 0 50n
+  if time[length(time) - 1] lt 342.999e-6
+    delete all
+    stop when v(out) < v(hv)
+    resume
+  end
+  delete all
 end
 let e = v(cm) - v(ninn)
 meas tran tu_1_5 when v(out)=v(hv) rise=1
@@ -341,19 +984,72 @@ meas tran up_1_5 find e at=tu_1_5
 meas tran dn_1_5 find e at=td_1_5
 print up_1_5
 print dn_1_5
+let up_trip = up_1_5
+let dn_trip = dn_1_5
+let up_x = up_trip + 0.001
+set up_x = "$&up_x"
+let dn_x = dn_trip - 0.001
+set dn_x = "$&dn_x"
+let e_0 = dn_x - 0.001
+set e_0 = "$&e_0"
+let e_1 = up_x - 0.0005
+set e_1 = "$&e_1"
+let e_2 = up_x + 0.0005
+set e_2 = "$&e_2"
+let e_3 = dn_x + 0.0005
+set e_3 = "$&e_3"
+let e_4 = dn_x - 0.0005
+set e_4 = "$&e_4"
+let t_1 = 3e-6 + (e_1 - e_0) / 1000
+set t_1 = "$&t_1"
+let t_2 = t_1 + 1e-05
+set t_2 = "$&t_2"
+let t_3 = t_2 + (e_2 - e_3) / 1000
+set t_3 = "$&t_3"
+let t_4 = t_3 + 1e-05
+set t_4 = "$&t_4"
+let t_5 = t_4 + (0.0095 - e_4) / 1000
+set t_5 = "$&t_5"
+let t_6 = t_5 + 0.019 / 1000
+set t_6 = "$&t_6"
+let t_1g = t_1 + 2.5e-06
+set t_1g = "$&t_1g"
+let t_3g = t_3 + 2.5e-06
+set t_3g = "$&t_3g"
+let t_6s = t_6 - 1e-9
+set t_6s = "$&t_6s"
 destroy all
 delete all
 alter vsel dc=1
 alter vh0 dc=0
 alter vh1 dc=1
 alter vh2 dc=1
-alter @ve[pwl] = [ 0 -0.0095 3e-6 -0.0095 193e-6 0.0095 383e-6 -0.0095 ]
+alter @ve[pwl] = [ 0 $e_0 3e-6 $e_0 $t_1 $e_1 $t_2 $e_2 $t_3 $e_3 $t_4 $e_4 $t_5 0.0095 $t_6 -0.0095 ]
 stop when v(out) > v(hv)
-tran 50n 383u 0 50n
-if time[length(time) - 1] lt 382.999e-6
+tran 50n $t_6 0 50n
+if time[length(time) - 1] lt $t_6s
   delete all
   stop when v(out) < v(hv)
   resume
+end
+delete all
+meas tran tu_1_6 when v(out)=v(hv) rise=1
+meas tran td_1_6 when v(out)=v(hv) fall=1
+let in_window = (tu_1_6 ge $t_1g) & (tu_1_6 le $t_2) & (td_1_6 ge $t_3g) & (td_1_6 le $t_4)
+if in_window
+  echo windowed ramp at common mode 1, code 6
+else
+  echo whole ramp at common mode 1, code 6: a trip fell outside its window
+  destroy all
+  alter @ve[pwl] = [ 0 -0.0095 3e-6 -0.0095 193e-6 0.0095 383e-6 -0.0095 ]
+  stop when v(out) > v(hv)
+  tran 50n 383u 0 50n
+  if time[length(time) - 1] lt 382.999e-6
+    delete all
+    stop when v(out) < v(hv)
+    resume
+  end
+  delete all
 end
 let e = v(cm) - v(ninn)
 meas tran tu_1_6 when v(out)=v(hv) rise=1
@@ -362,19 +1058,72 @@ meas tran up_1_6 find e at=tu_1_6
 meas tran dn_1_6 find e at=td_1_6
 print up_1_6
 print dn_1_6
+let up_trip = up_1_6
+let dn_trip = dn_1_6
+let up_x = up_trip + 0.001
+set up_x = "$&up_x"
+let dn_x = dn_trip - 0.001
+set dn_x = "$&dn_x"
+let e_0 = dn_x - 0.001
+set e_0 = "$&e_0"
+let e_1 = up_x - 0.0005
+set e_1 = "$&e_1"
+let e_2 = up_x + 0.0005
+set e_2 = "$&e_2"
+let e_3 = dn_x + 0.0005
+set e_3 = "$&e_3"
+let e_4 = dn_x - 0.0005
+set e_4 = "$&e_4"
+let t_1 = 3e-6 + (e_1 - e_0) / 1000
+set t_1 = "$&t_1"
+let t_2 = t_1 + 1e-05
+set t_2 = "$&t_2"
+let t_3 = t_2 + (e_2 - e_3) / 1000
+set t_3 = "$&t_3"
+let t_4 = t_3 + 1e-05
+set t_4 = "$&t_4"
+let t_5 = t_4 + (0.0105 - e_4) / 1000
+set t_5 = "$&t_5"
+let t_6 = t_5 + 0.021 / 1000
+set t_6 = "$&t_6"
+let t_1g = t_1 + 2.5e-06
+set t_1g = "$&t_1g"
+let t_3g = t_3 + 2.5e-06
+set t_3g = "$&t_3g"
+let t_6s = t_6 - 1e-9
+set t_6s = "$&t_6s"
 destroy all
 delete all
 alter vsel dc=1
 alter vh0 dc=1
 alter vh1 dc=1
 alter vh2 dc=1
-alter @ve[pwl] = [ 0 -0.0105 3e-6 -0.0105 213e-6 0.0105 423e-6 -0.0105 ]
+alter @ve[pwl] = [ 0 $e_0 3e-6 $e_0 $t_1 $e_1 $t_2 $e_2 $t_3 $e_3 $t_4 $e_4 $t_5 0.0105 $t_6 -0.0105 ]
 stop when v(out) > v(hv)
-tran 50n 423u 0 50n
-if time[length(time) - 1] lt 422.999e-6
+tran 50n $t_6 0 50n
+if time[length(time) - 1] lt $t_6s
   delete all
   stop when v(out) < v(hv)
   resume
+end
+delete all
+meas tran tu_1_7 when v(out)=v(hv) rise=1
+meas tran td_1_7 when v(out)=v(hv) fall=1
+let in_window = (tu_1_7 ge $t_1g) & (tu_1_7 le $t_2) & (td_1_7 ge $t_3g) & (td_1_7 le $t_4)
+if in_window
+  echo windowed ramp at common mode 1, code 7
+else
+  echo whole ramp at common mode 1, code 7: a trip fell outside its window
+  destroy all
+  alter @ve[pwl] = [ 0 -0.0105 3e-6 -0.0105 213e-6 0.0105 423e-6 -0.0105 ]
+  stop when v(out) > v(hv)
+  tran 50n 423u 0 50n
+  if time[length(time) - 1] lt 422.999e-6
+    delete all
+    stop when v(out) < v(hv)
+    resume
+  end
+  delete all
 end
 let e = v(cm) - v(ninn)
 meas tran tu_1_7 when v(out)=v(hv) rise=1
@@ -397,6 +1146,7 @@ if time[length(time) - 1] lt 142.999e-6
   stop when v(out) < v(hv)
   resume
 end
+delete all
 let e = v(cm) - v(ninn)
 meas tran tu_2_0 when v(out)=v(hv) rise=1
 meas tran td_2_0 when v(out)=v(hv) fall=1
@@ -404,19 +1154,72 @@ meas tran up_2_0 find e at=tu_2_0
 meas tran dn_2_0 find e at=td_2_0
 print up_2_0
 print dn_2_0
+let up_trip = up_2_0
+let dn_trip = dn_2_0
+let up_x = up_trip + 0.001
+set up_x = "$&up_x"
+let dn_x = dn_trip - 0.001
+set dn_x = "$&dn_x"
+let e_0 = dn_x - 0.001
+set e_0 = "$&e_0"
+let e_1 = up_x - 0.0005
+set e_1 = "$&e_1"
+let e_2 = up_x + 0.0005
+set e_2 = "$&e_2"
+let e_3 = dn_x + 0.0005
+set e_3 = "$&e_3"
+let e_4 = dn_x - 0.0005
+set e_4 = "$&e_4"
+let t_1 = 3e-6 + (e_1 - e_0) / 1000
+set t_1 = "$&t_1"
+let t_2 = t_1 + 1e-05
+set t_2 = "$&t_2"
+let t_3 = t_2 + (e_2 - e_3) / 1000
+set t_3 = "$&t_3"
+let t_4 = t_3 + 1e-05
+set t_4 = "$&t_4"
+let t_5 = t_4 + (0.0045 - e_4) / 1000
+set t_5 = "$&t_5"
+let t_6 = t_5 + 0.009 / 1000
+set t_6 = "$&t_6"
+let t_1g = t_1 + 2.5e-06
+set t_1g = "$&t_1g"
+let t_3g = t_3 + 2.5e-06
+set t_3g = "$&t_3g"
+let t_6s = t_6 - 1e-9
+set t_6s = "$&t_6s"
 destroy all
 delete all
 alter vsel dc=2
 alter vh0 dc=1
 alter vh1 dc=0
 alter vh2 dc=0
-alter @ve[pwl] = [ 0 -0.0045 3e-6 -0.0045 93e-6 0.0045 183e-6 -0.0045 ]
+alter @ve[pwl] = [ 0 $e_0 3e-6 $e_0 $t_1 $e_1 $t_2 $e_2 $t_3 $e_3 $t_4 $e_4 $t_5 0.0045 $t_6 -0.0045 ]
 stop when v(out) > v(hv)
-tran 50n 183u 0 50n
-if time[length(time) - 1] lt 182.999e-6
+tran 50n $t_6 0 50n
+if time[length(time) - 1] lt $t_6s
   delete all
   stop when v(out) < v(hv)
   resume
+end
+delete all
+meas tran tu_2_1 when v(out)=v(hv) rise=1
+meas tran td_2_1 when v(out)=v(hv) fall=1
+let in_window = (tu_2_1 ge $t_1g) & (tu_2_1 le $t_2) & (td_2_1 ge $t_3g) & (td_2_1 le $t_4)
+if in_window
+  echo windowed ramp at common mode 2, code 1
+else
+  echo whole ramp at common mode 2, code 1: a trip fell outside its window
+  destroy all
+  alter @ve[pwl] = [ 0 -0.0045 3e-6 -0.0045 93e-6 0.0045 183e-6 -0.0045 ]
+  stop when v(out) > v(hv)
+  tran 50n 183u 0 50n
+  if time[length(time) - 1] lt 182.999e-6
+    delete all
+    stop when v(out) < v(hv)
+    resume
+  end
+  delete all
 end
 let e = v(cm) - v(ninn)
 meas tran tu_2_1 when v(out)=v(hv) rise=1
@@ -425,19 +1228,72 @@ meas tran up_2_1 find e at=tu_2_1
 meas tran dn_2_1 find e at=td_2_1
 print up_2_1
 print dn_2_1
+let up_trip = up_2_1
+let dn_trip = dn_2_1
+let up_x = up_trip + 0.001
+set up_x = "$&up_x"
+let dn_x = dn_trip - 0.001
+set dn_x = "$&dn_x"
+let e_0 = dn_x - 0.001
+set e_0 = "$&e_0"
+let e_1 = up_x - 0.0005
+set e_1 = "$&e_1"
+let e_2 = up_x + 0.0005
+set e_2 = "$&e_2"
+let e_3 = dn_x + 0.0005
+set e_3 = "$&e_3"
+let e_4 = dn_x - 0.0005
+set e_4 = "$&e_4"
+let t_1 = 3e-6 + (e_1 - e_0) / 1000
+set t_1 = "$&t_1"
+let t_2 = t_1 + 1e-05
+set t_2 = "$&t_2"
+let t_3 = t_2 + (e_2 - e_3) / 1000
+set t_3 = "$&t_3"
+let t_4 = t_3 + 1e-05
+set t_4 = "$&t_4"
+let t_5 = t_4 + (0.0055 - e_4) / 1000
+set t_5 = "$&t_5"
+let t_6 = t_5 + 0.011 / 1000
+set t_6 = "$&t_6"
+let t_1g = t_1 + 2.5e-06
+set t_1g = "$&t_1g"
+let t_3g = t_3 + 2.5e-06
+set t_3g = "$&t_3g"
+let t_6s = t_6 - 1e-9
+set t_6s = "$&t_6s"
 destroy all
 delete all
 alter vsel dc=2
 alter vh0 dc=0
 alter vh1 dc=1
 alter vh2 dc=0
-alter @ve[pwl] = [ 0 -0.0055 3e-6 -0.0055 113e-6 0.0055 223e-6 -0.0055 ]
+alter @ve[pwl] = [ 0 $e_0 3e-6 $e_0 $t_1 $e_1 $t_2 $e_2 $t_3 $e_3 $t_4 $e_4 $t_5 0.0055 $t_6 -0.0055 ]
 stop when v(out) > v(hv)
-tran 50n 223u 0 50n
-if time[length(time) - 1] lt 222.999e-6
+tran 50n $t_6 0 50n
+if time[length(time) - 1] lt $t_6s
   delete all
   stop when v(out) < v(hv)
   resume
+end
+delete all
+meas tran tu_2_2 when v(out)=v(hv) rise=1
+meas tran td_2_2 when v(out)=v(hv) fall=1
+let in_window = (tu_2_2 ge $t_1g) & (tu_2_2 le $t_2) & (td_2_2 ge $t_3g) & (td_2_2 le $t_4)
+if in_window
+  echo windowed ramp at common mode 2, code 2
+else
+  echo whole ramp at common mode 2, code 2: a trip fell outside its window
+  destroy all
+  alter @ve[pwl] = [ 0 -0.0055 3e-6 -0.0055 113e-6 0.0055 223e-6 -0.0055 ]
+  stop when v(out) > v(hv)
+  tran 50n 223u 0 50n
+  if time[length(time) - 1] lt 222.999e-6
+    delete all
+    stop when v(out) < v(hv)
+    resume
+  end
+  delete all
 end
 let e = v(cm) - v(ninn)
 meas tran tu_2_2 when v(out)=v(hv) rise=1
@@ -446,19 +1302,72 @@ meas tran up_2_2 find e at=tu_2_2
 meas tran dn_2_2 find e at=td_2_2
 print up_2_2
 print dn_2_2
+let up_trip = up_2_2
+let dn_trip = dn_2_2
+let up_x = up_trip + 0.001
+set up_x = "$&up_x"
+let dn_x = dn_trip - 0.001
+set dn_x = "$&dn_x"
+let e_0 = dn_x - 0.001
+set e_0 = "$&e_0"
+let e_1 = up_x - 0.0005
+set e_1 = "$&e_1"
+let e_2 = up_x + 0.0005
+set e_2 = "$&e_2"
+let e_3 = dn_x + 0.0005
+set e_3 = "$&e_3"
+let e_4 = dn_x - 0.0005
+set e_4 = "$&e_4"
+let t_1 = 3e-6 + (e_1 - e_0) / 1000
+set t_1 = "$&t_1"
+let t_2 = t_1 + 1e-05
+set t_2 = "$&t_2"
+let t_3 = t_2 + (e_2 - e_3) / 1000
+set t_3 = "$&t_3"
+let t_4 = t_3 + 1e-05
+set t_4 = "$&t_4"
+let t_5 = t_4 + (0.0065 - e_4) / 1000
+set t_5 = "$&t_5"
+let t_6 = t_5 + 0.013 / 1000
+set t_6 = "$&t_6"
+let t_1g = t_1 + 2.5e-06
+set t_1g = "$&t_1g"
+let t_3g = t_3 + 2.5e-06
+set t_3g = "$&t_3g"
+let t_6s = t_6 - 1e-9
+set t_6s = "$&t_6s"
 destroy all
 delete all
 alter vsel dc=2
 alter vh0 dc=1
 alter vh1 dc=1
 alter vh2 dc=0
-alter @ve[pwl] = [ 0 -0.0065 3e-6 -0.0065 133e-6 0.0065 263e-6 -0.0065 ]
+alter @ve[pwl] = [ 0 $e_0 3e-6 $e_0 $t_1 $e_1 $t_2 $e_2 $t_3 $e_3 $t_4 $e_4 $t_5 0.0065 $t_6 -0.0065 ]
 stop when v(out) > v(hv)
-tran 50n 263u 0 50n
-if time[length(time) - 1] lt 262.999e-6
+tran 50n $t_6 0 50n
+if time[length(time) - 1] lt $t_6s
   delete all
   stop when v(out) < v(hv)
   resume
+end
+delete all
+meas tran tu_2_3 when v(out)=v(hv) rise=1
+meas tran td_2_3 when v(out)=v(hv) fall=1
+let in_window = (tu_2_3 ge $t_1g) & (tu_2_3 le $t_2) & (td_2_3 ge $t_3g) & (td_2_3 le $t_4)
+if in_window
+  echo windowed ramp at common mode 2, code 3
+else
+  echo whole ramp at common mode 2, code 3: a trip fell outside its window
+  destroy all
+  alter @ve[pwl] = [ 0 -0.0065 3e-6 -0.0065 133e-6 0.0065 263e-6 -0.0065 ]
+  stop when v(out) > v(hv)
+  tran 50n 263u 0 50n
+  if time[length(time) - 1] lt 262.999e-6
+    delete all
+    stop when v(out) < v(hv)
+    resume
+  end
+  delete all
 end
 let e = v(cm) - v(ninn)
 meas tran tu_2_3 when v(out)=v(hv) rise=1
@@ -467,19 +1376,72 @@ meas tran up_2_3 find e at=tu_2_3
 meas tran dn_2_3 find e at=td_2_3
 print up_2_3
 print dn_2_3
+let up_trip = up_2_3
+let dn_trip = dn_2_3
+let up_x = up_trip + 0.001
+set up_x = "$&up_x"
+let dn_x = dn_trip - 0.001
+set dn_x = "$&dn_x"
+let e_0 = dn_x - 0.001
+set e_0 = "$&e_0"
+let e_1 = up_x - 0.0005
+set e_1 = "$&e_1"
+let e_2 = up_x + 0.0005
+set e_2 = "$&e_2"
+let e_3 = dn_x + 0.0005
+set e_3 = "$&e_3"
+let e_4 = dn_x - 0.0005
+set e_4 = "$&e_4"
+let t_1 = 3e-6 + (e_1 - e_0) / 1000
+set t_1 = "$&t_1"
+let t_2 = t_1 + 1e-05
+set t_2 = "$&t_2"
+let t_3 = t_2 + (e_2 - e_3) / 1000
+set t_3 = "$&t_3"
+let t_4 = t_3 + 1e-05
+set t_4 = "$&t_4"
+let t_5 = t_4 + (0.0075 - e_4) / 1000
+set t_5 = "$&t_5"
+let t_6 = t_5 + 0.015 / 1000
+set t_6 = "$&t_6"
+let t_1g = t_1 + 2.5e-06
+set t_1g = "$&t_1g"
+let t_3g = t_3 + 2.5e-06
+set t_3g = "$&t_3g"
+let t_6s = t_6 - 1e-9
+set t_6s = "$&t_6s"
 destroy all
 delete all
 alter vsel dc=2
 alter vh0 dc=0
 alter vh1 dc=0
 alter vh2 dc=1
-alter @ve[pwl] = [ 0 -0.0075 3e-6 -0.0075 153e-6 0.0075 303e-6 -0.0075 ]
+alter @ve[pwl] = [ 0 $e_0 3e-6 $e_0 $t_1 $e_1 $t_2 $e_2 $t_3 $e_3 $t_4 $e_4 $t_5 0.0075 $t_6 -0.0075 ]
 stop when v(out) > v(hv)
-tran 50n 303u 0 50n
-if time[length(time) - 1] lt 302.999e-6
+tran 50n $t_6 0 50n
+if time[length(time) - 1] lt $t_6s
   delete all
   stop when v(out) < v(hv)
   resume
+end
+delete all
+meas tran tu_2_4 when v(out)=v(hv) rise=1
+meas tran td_2_4 when v(out)=v(hv) fall=1
+let in_window = (tu_2_4 ge $t_1g) & (tu_2_4 le $t_2) & (td_2_4 ge $t_3g) & (td_2_4 le $t_4)
+if in_window
+  echo windowed ramp at common mode 2, code 4
+else
+  echo whole ramp at common mode 2, code 4: a trip fell outside its window
+  destroy all
+  alter @ve[pwl] = [ 0 -0.0075 3e-6 -0.0075 153e-6 0.0075 303e-6 -0.0075 ]
+  stop when v(out) > v(hv)
+  tran 50n 303u 0 50n
+  if time[length(time) - 1] lt 302.999e-6
+    delete all
+    stop when v(out) < v(hv)
+    resume
+  end
+  delete all
 end
 let e = v(cm) - v(ninn)
 meas tran tu_2_4 when v(out)=v(hv) rise=1
@@ -488,19 +1450,72 @@ meas tran up_2_4 find e at=tu_2_4
 meas tran dn_2_4 find e at=td_2_4
 print up_2_4
 print dn_2_4
+let up_trip = up_2_4
+let dn_trip = dn_2_4
+let up_x = up_trip + 0.001
+set up_x = "$&up_x"
+let dn_x = dn_trip - 0.001
+set dn_x = "$&dn_x"
+let e_0 = dn_x - 0.001
+set e_0 = "$&e_0"
+let e_1 = up_x - 0.0005
+set e_1 = "$&e_1"
+let e_2 = up_x + 0.0005
+set e_2 = "$&e_2"
+let e_3 = dn_x + 0.0005
+set e_3 = "$&e_3"
+let e_4 = dn_x - 0.0005
+set e_4 = "$&e_4"
+let t_1 = 3e-6 + (e_1 - e_0) / 1000
+set t_1 = "$&t_1"
+let t_2 = t_1 + 1e-05
+set t_2 = "$&t_2"
+let t_3 = t_2 + (e_2 - e_3) / 1000
+set t_3 = "$&t_3"
+let t_4 = t_3 + 1e-05
+set t_4 = "$&t_4"
+let t_5 = t_4 + (0.0085 - e_4) / 1000
+set t_5 = "$&t_5"
+let t_6 = t_5 + 0.017 / 1000
+set t_6 = "$&t_6"
+let t_1g = t_1 + 2.5e-06
+set t_1g = "$&t_1g"
+let t_3g = t_3 + 2.5e-06
+set t_3g = "$&t_3g"
+let t_6s = t_6 - 1e-9
+set t_6s = "$&t_6s"
 destroy all
 delete all
 alter vsel dc=2
 alter vh0 dc=1
 alter vh1 dc=0
 alter vh2 dc=1
-alter @ve[pwl] = [ 0 -0.0085 3e-6 -0.0085 173e-6 0.0085 343e-6 -0.0085 ]
+alter @ve[pwl] = [ 0 $e_0 3e-6 $e_0 $t_1 $e_1 $t_2 $e_2 $t_3 $e_3 $t_4 $e_4 $t_5 0.0085 $t_6 -0.0085 ]
 stop when v(out) > v(hv)
-tran 50n 343u 0 50n
-if time[length(time) - 1] lt 342.999e-6
+tran 50n $t_6 0 50n
+if time[length(time) - 1] lt $t_6s
   delete all
   stop when v(out) < v(hv)
   resume
+end
+delete all
+meas tran tu_2_5 when v(out)=v(hv) rise=1
+meas tran td_2_5 when v(out)=v(hv) fall=1
+let in_window = (tu_2_5 ge $t_1g) & (tu_2_5 le $t_2) & (td_2_5 ge $t_3g) & (td_2_5 le $t_4)
+if in_window
+  echo windowed ramp at common mode 2, code 5
+else
+  echo whole ramp at common mode 2, code 5: a trip fell outside its window
+  destroy all
+  alter @ve[pwl] = [ 0 -0.0085 3e-6 -0.0085 173e-6 0.0085 343e-6 -0.0085 ]
+  stop when v(out) > v(hv)
+  tran 50n 343u 0 50n
+  if time[length(time) - 1] lt 342.999e-6
+    delete all
+    stop when v(out) < v(hv)
+    resume
+  end
+  delete all
 end
 let e = v(cm) - v(ninn)
 meas tran tu_2_5 when v(out)=v(hv) rise=1
@@ -509,19 +1524,72 @@ meas tran up_2_5 find e at=tu_2_5
 meas tran dn_2_5 find e at=td_2_5
 print up_2_5
 print dn_2_5
+let up_trip = up_2_5
+let dn_trip = dn_2_5
+let up_x = up_trip + 0.001
+set up_x = "$&up_x"
+let dn_x = dn_trip - 0.001
+set dn_x = "$&dn_x"
+let e_0 = dn_x - 0.001
+set e_0 = "$&e_0"
+let e_1 = up_x - 0.0005
+set e_1 = "$&e_1"
+let e_2 = up_x + 0.0005
+set e_2 = "$&e_2"
+let e_3 = dn_x + 0.0005
+set e_3 = "$&e_3"
+let e_4 = dn_x - 0.0005
+set e_4 = "$&e_4"
+let t_1 = 3e-6 + (e_1 - e_0) / 1000
+set t_1 = "$&t_1"
+let t_2 = t_1 + 1e-05
+set t_2 = "$&t_2"
+let t_3 = t_2 + (e_2 - e_3) / 1000
+set t_3 = "$&t_3"
+let t_4 = t_3 + 1e-05
+set t_4 = "$&t_4"
+let t_5 = t_4 + (0.0095 - e_4) / 1000
+set t_5 = "$&t_5"
+let t_6 = t_5 + 0.019 / 1000
+set t_6 = "$&t_6"
+let t_1g = t_1 + 2.5e-06
+set t_1g = "$&t_1g"
+let t_3g = t_3 + 2.5e-06
+set t_3g = "$&t_3g"
+let t_6s = t_6 - 1e-9
+set t_6s = "$&t_6s"
 destroy all
 delete all
 alter vsel dc=2
 alter vh0 dc=0
 alter vh1 dc=1
 alter vh2 dc=1
-alter @ve[pwl] = [ 0 -0.0095 3e-6 -0.0095 193e-6 0.0095 383e-6 -0.0095 ]
+alter @ve[pwl] = [ 0 $e_0 3e-6 $e_0 $t_1 $e_1 $t_2 $e_2 $t_3 $e_3 $t_4 $e_4 $t_5 0.0095 $t_6 -0.0095 ]
 stop when v(out) > v(hv)
-tran 50n 383u 0 50n
-if time[length(time) - 1] lt 382.999e-6
+tran 50n $t_6 0 50n
+if time[length(time) - 1] lt $t_6s
   delete all
   stop when v(out) < v(hv)
   resume
+end
+delete all
+meas tran tu_2_6 when v(out)=v(hv) rise=1
+meas tran td_2_6 when v(out)=v(hv) fall=1
+let in_window = (tu_2_6 ge $t_1g) & (tu_2_6 le $t_2) & (td_2_6 ge $t_3g) & (td_2_6 le $t_4)
+if in_window
+  echo windowed ramp at common mode 2, code 6
+else
+  echo whole ramp at common mode 2, code 6: a trip fell outside its window
+  destroy all
+  alter @ve[pwl] = [ 0 -0.0095 3e-6 -0.0095 193e-6 0.0095 383e-6 -0.0095 ]
+  stop when v(out) > v(hv)
+  tran 50n 383u 0 50n
+  if time[length(time) - 1] lt 382.999e-6
+    delete all
+    stop when v(out) < v(hv)
+    resume
+  end
+  delete all
 end
 let e = v(cm) - v(ninn)
 meas tran tu_2_6 when v(out)=v(hv) rise=1
@@ -530,19 +1598,72 @@ meas tran up_2_6 find e at=tu_2_6
 meas tran dn_2_6 find e at=td_2_6
 print up_2_6
 print dn_2_6
+let up_trip = up_2_6
+let dn_trip = dn_2_6
+let up_x = up_trip + 0.001
+set up_x = "$&up_x"
+let dn_x = dn_trip - 0.001
+set dn_x = "$&dn_x"
+let e_0 = dn_x - 0.001
+set e_0 = "$&e_0"
+let e_1 = up_x - 0.0005
+set e_1 = "$&e_1"
+let e_2 = up_x + 0.0005
+set e_2 = "$&e_2"
+let e_3 = dn_x + 0.0005
+set e_3 = "$&e_3"
+let e_4 = dn_x - 0.0005
+set e_4 = "$&e_4"
+let t_1 = 3e-6 + (e_1 - e_0) / 1000
+set t_1 = "$&t_1"
+let t_2 = t_1 + 1e-05
+set t_2 = "$&t_2"
+let t_3 = t_2 + (e_2 - e_3) / 1000
+set t_3 = "$&t_3"
+let t_4 = t_3 + 1e-05
+set t_4 = "$&t_4"
+let t_5 = t_4 + (0.0105 - e_4) / 1000
+set t_5 = "$&t_5"
+let t_6 = t_5 + 0.021 / 1000
+set t_6 = "$&t_6"
+let t_1g = t_1 + 2.5e-06
+set t_1g = "$&t_1g"
+let t_3g = t_3 + 2.5e-06
+set t_3g = "$&t_3g"
+let t_6s = t_6 - 1e-9
+set t_6s = "$&t_6s"
 destroy all
 delete all
 alter vsel dc=2
 alter vh0 dc=1
 alter vh1 dc=1
 alter vh2 dc=1
-alter @ve[pwl] = [ 0 -0.0105 3e-6 -0.0105 213e-6 0.0105 423e-6 -0.0105 ]
+alter @ve[pwl] = [ 0 $e_0 3e-6 $e_0 $t_1 $e_1 $t_2 $e_2 $t_3 $e_3 $t_4 $e_4 $t_5 0.0105 $t_6 -0.0105 ]
 stop when v(out) > v(hv)
-tran 50n 423u 0 50n
-if time[length(time) - 1] lt 422.999e-6
+tran 50n $t_6 0 50n
+if time[length(time) - 1] lt $t_6s
   delete all
   stop when v(out) < v(hv)
   resume
+end
+delete all
+meas tran tu_2_7 when v(out)=v(hv) rise=1
+meas tran td_2_7 when v(out)=v(hv) fall=1
+let in_window = (tu_2_7 ge $t_1g) & (tu_2_7 le $t_2) & (td_2_7 ge $t_3g) & (td_2_7 le $t_4)
+if in_window
+  echo windowed ramp at common mode 2, code 7
+else
+  echo whole ramp at common mode 2, code 7: a trip fell outside its window
+  destroy all
+  alter @ve[pwl] = [ 0 -0.0105 3e-6 -0.0105 213e-6 0.0105 423e-6 -0.0105 ]
+  stop when v(out) > v(hv)
+  tran 50n 423u 0 50n
+  if time[length(time) - 1] lt 422.999e-6
+    delete all
+    stop when v(out) < v(hv)
+    resume
+  end
+  delete all
 end
 let e = v(cm) - v(ninn)
 meas tran tu_2_7 when v(out)=v(hv) rise=1
@@ -553,5 +1674,6 @@ print up_2_7
 print dn_2_7
 destroy all
 delete all
+shell $ROOT/build/venv/bin/python -m euclos_model.cpu
 .endc
 .end

@@ -42,7 +42,14 @@ Xload sd 0 0 vdd vdd sdb sky130_fd_sc_hd__inv_2
 Ehalf hv 0 vdd 0 0.5
 .control
 save sd vthf filt hv
+stop when v(sd) > v(hv)
 tran 1n 8300n 0 2n
+if time[length(time) - 1] lt 8.299999e-06
+  delete all
+  stop when v(sd) < v(hv)
+  resume
+end
+delete all
 let e = v(vthf) - v(filt)
 meas tran tr_8_4 when v(sd)=v(hv) rise=1
 meas tran tf_8_4 when v(sd)=v(hv) fall=1
@@ -54,5 +61,6 @@ let offset_mv = mid_8_4_mv
 let loop_mv = loop_8_4_mv
 print offset_mv
 print loop_mv
+shell $ROOT/build/venv/bin/python -m euclos_model.cpu
 .endc
 .end

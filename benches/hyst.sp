@@ -50,7 +50,14 @@ alter vt3 dc=0
 alter vh0 dc=0
 alter vh1 dc=0
 alter vh2 dc=0
+stop when v(sd) > v(hv)
 tran 1n 8300n 0 2n
+if time[length(time) - 1] lt 8.299999e-06
+  delete all
+  stop when v(sd) < v(hv)
+  resume
+end
+delete all
 let e = v(vthf) - v(filt)
 meas tran tr_0_0 when v(sd)=v(hv) rise=1
 meas tran tf_0_0 when v(sd)=v(hv) fall=1
@@ -63,7 +70,14 @@ destroy all
 alter vh0 dc=1
 alter vh1 dc=0
 alter vh2 dc=0
+stop when v(sd) > v(hv)
 tran 1n 8300n 0 2n
+if time[length(time) - 1] lt 8.299999e-06
+  delete all
+  stop when v(sd) < v(hv)
+  resume
+end
+delete all
 let e = v(vthf) - v(filt)
 meas tran tr_0_1 when v(sd)=v(hv) rise=1
 meas tran tf_0_1 when v(sd)=v(hv) fall=1
@@ -76,7 +90,14 @@ destroy all
 alter vh0 dc=0
 alter vh1 dc=1
 alter vh2 dc=0
+stop when v(sd) > v(hv)
 tran 1n 8300n 0 2n
+if time[length(time) - 1] lt 8.299999e-06
+  delete all
+  stop when v(sd) < v(hv)
+  resume
+end
+delete all
 let e = v(vthf) - v(filt)
 meas tran tr_0_2 when v(sd)=v(hv) rise=1
 meas tran tf_0_2 when v(sd)=v(hv) fall=1
@@ -89,7 +110,14 @@ destroy all
 alter vh0 dc=1
 alter vh1 dc=1
 alter vh2 dc=0
+stop when v(sd) > v(hv)
 tran 1n 8300n 0 2n
+if time[length(time) - 1] lt 8.299999e-06
+  delete all
+  stop when v(sd) < v(hv)
+  resume
+end
+delete all
 let e = v(vthf) - v(filt)
 meas tran tr_0_3 when v(sd)=v(hv) rise=1
 meas tran tf_0_3 when v(sd)=v(hv) fall=1
@@ -102,7 +130,14 @@ destroy all
 alter vh0 dc=0
 alter vh1 dc=0
 alter vh2 dc=1
+stop when v(sd) > v(hv)
 tran 1n 8300n 0 2n
+if time[length(time) - 1] lt 8.299999e-06
+  delete all
+  stop when v(sd) < v(hv)
+  resume
+end
+delete all
 let e = v(vthf) - v(filt)
 meas tran tr_0_4 when v(sd)=v(hv) rise=1
 meas tran tf_0_4 when v(sd)=v(hv) fall=1
@@ -115,7 +150,14 @@ destroy all
 alter vh0 dc=1
 alter vh1 dc=0
 alter vh2 dc=1
+stop when v(sd) > v(hv)
 tran 1n 8300n 0 2n
+if time[length(time) - 1] lt 8.299999e-06
+  delete all
+  stop when v(sd) < v(hv)
+  resume
+end
+delete all
 let e = v(vthf) - v(filt)
 meas tran tr_0_5 when v(sd)=v(hv) rise=1
 meas tran tf_0_5 when v(sd)=v(hv) fall=1
@@ -128,7 +170,14 @@ destroy all
 alter vh0 dc=0
 alter vh1 dc=1
 alter vh2 dc=1
+stop when v(sd) > v(hv)
 tran 1n 8300n 0 2n
+if time[length(time) - 1] lt 8.299999e-06
+  delete all
+  stop when v(sd) < v(hv)
+  resume
+end
+delete all
 let e = v(vthf) - v(filt)
 meas tran tr_0_6 when v(sd)=v(hv) rise=1
 meas tran tf_0_6 when v(sd)=v(hv) fall=1
@@ -141,7 +190,14 @@ destroy all
 alter vh0 dc=1
 alter vh1 dc=1
 alter vh2 dc=1
+stop when v(sd) > v(hv)
 tran 1n 8300n 0 2n
+if time[length(time) - 1] lt 8.299999e-06
+  delete all
+  stop when v(sd) < v(hv)
+  resume
+end
+delete all
 let e = v(vthf) - v(filt)
 meas tran tr_0_7 when v(sd)=v(hv) rise=1
 meas tran tf_0_7 when v(sd)=v(hv) fall=1
@@ -158,7 +214,14 @@ alter vt3 dc=1
 alter vh0 dc=0
 alter vh1 dc=0
 alter vh2 dc=0
+stop when v(sd) > v(hv)
 tran 1n 8300n 0 2n
+if time[length(time) - 1] lt 8.299999e-06
+  delete all
+  stop when v(sd) < v(hv)
+  resume
+end
+delete all
 let e = v(vthf) - v(filt)
 meas tran tr_8_0 when v(sd)=v(hv) rise=1
 meas tran tf_8_0 when v(sd)=v(hv) fall=1
@@ -171,7 +234,14 @@ destroy all
 alter vh0 dc=1
 alter vh1 dc=0
 alter vh2 dc=0
+stop when v(sd) > v(hv)
 tran 1n 8300n 0 2n
+if time[length(time) - 1] lt 8.299999e-06
+  delete all
+  stop when v(sd) < v(hv)
+  resume
+end
+delete all
 let e = v(vthf) - v(filt)
 meas tran tr_8_1 when v(sd)=v(hv) rise=1
 meas tran tf_8_1 when v(sd)=v(hv) fall=1
@@ -184,7 +254,14 @@ destroy all
 alter vh0 dc=0
 alter vh1 dc=1
 alter vh2 dc=0
+stop when v(sd) > v(hv)
 tran 1n 8300n 0 2n
+if time[length(time) - 1] lt 8.299999e-06
+  delete all
+  stop when v(sd) < v(hv)
+  resume
+end
+delete all
 let e = v(vthf) - v(filt)
 meas tran tr_8_2 when v(sd)=v(hv) rise=1
 meas tran tf_8_2 when v(sd)=v(hv) fall=1
@@ -197,7 +274,14 @@ destroy all
 alter vh0 dc=1
 alter vh1 dc=1
 alter vh2 dc=0
+stop when v(sd) > v(hv)
 tran 1n 8300n 0 2n
+if time[length(time) - 1] lt 8.299999e-06
+  delete all
+  stop when v(sd) < v(hv)
+  resume
+end
+delete all
 let e = v(vthf) - v(filt)
 meas tran tr_8_3 when v(sd)=v(hv) rise=1
 meas tran tf_8_3 when v(sd)=v(hv) fall=1
@@ -210,7 +294,14 @@ destroy all
 alter vh0 dc=0
 alter vh1 dc=0
 alter vh2 dc=1
+stop when v(sd) > v(hv)
 tran 1n 8300n 0 2n
+if time[length(time) - 1] lt 8.299999e-06
+  delete all
+  stop when v(sd) < v(hv)
+  resume
+end
+delete all
 let e = v(vthf) - v(filt)
 meas tran tr_8_4 when v(sd)=v(hv) rise=1
 meas tran tf_8_4 when v(sd)=v(hv) fall=1
@@ -223,7 +314,14 @@ destroy all
 alter vh0 dc=1
 alter vh1 dc=0
 alter vh2 dc=1
+stop when v(sd) > v(hv)
 tran 1n 8300n 0 2n
+if time[length(time) - 1] lt 8.299999e-06
+  delete all
+  stop when v(sd) < v(hv)
+  resume
+end
+delete all
 let e = v(vthf) - v(filt)
 meas tran tr_8_5 when v(sd)=v(hv) rise=1
 meas tran tf_8_5 when v(sd)=v(hv) fall=1
@@ -236,7 +334,14 @@ destroy all
 alter vh0 dc=0
 alter vh1 dc=1
 alter vh2 dc=1
+stop when v(sd) > v(hv)
 tran 1n 8300n 0 2n
+if time[length(time) - 1] lt 8.299999e-06
+  delete all
+  stop when v(sd) < v(hv)
+  resume
+end
+delete all
 let e = v(vthf) - v(filt)
 meas tran tr_8_6 when v(sd)=v(hv) rise=1
 meas tran tf_8_6 when v(sd)=v(hv) fall=1
@@ -249,7 +354,14 @@ destroy all
 alter vh0 dc=1
 alter vh1 dc=1
 alter vh2 dc=1
+stop when v(sd) > v(hv)
 tran 1n 8300n 0 2n
+if time[length(time) - 1] lt 8.299999e-06
+  delete all
+  stop when v(sd) < v(hv)
+  resume
+end
+delete all
 let e = v(vthf) - v(filt)
 meas tran tr_8_7 when v(sd)=v(hv) rise=1
 meas tran tf_8_7 when v(sd)=v(hv) fall=1
@@ -266,7 +378,14 @@ alter vt3 dc=1
 alter vh0 dc=0
 alter vh1 dc=0
 alter vh2 dc=0
+stop when v(sd) > v(hv)
 tran 1n 8300n 0 2n
+if time[length(time) - 1] lt 8.299999e-06
+  delete all
+  stop when v(sd) < v(hv)
+  resume
+end
+delete all
 let e = v(vthf) - v(filt)
 meas tran tr_15_0 when v(sd)=v(hv) rise=1
 meas tran tf_15_0 when v(sd)=v(hv) fall=1
@@ -279,7 +398,14 @@ destroy all
 alter vh0 dc=1
 alter vh1 dc=0
 alter vh2 dc=0
+stop when v(sd) > v(hv)
 tran 1n 8300n 0 2n
+if time[length(time) - 1] lt 8.299999e-06
+  delete all
+  stop when v(sd) < v(hv)
+  resume
+end
+delete all
 let e = v(vthf) - v(filt)
 meas tran tr_15_1 when v(sd)=v(hv) rise=1
 meas tran tf_15_1 when v(sd)=v(hv) fall=1
@@ -292,7 +418,14 @@ destroy all
 alter vh0 dc=0
 alter vh1 dc=1
 alter vh2 dc=0
+stop when v(sd) > v(hv)
 tran 1n 8300n 0 2n
+if time[length(time) - 1] lt 8.299999e-06
+  delete all
+  stop when v(sd) < v(hv)
+  resume
+end
+delete all
 let e = v(vthf) - v(filt)
 meas tran tr_15_2 when v(sd)=v(hv) rise=1
 meas tran tf_15_2 when v(sd)=v(hv) fall=1
@@ -305,7 +438,14 @@ destroy all
 alter vh0 dc=1
 alter vh1 dc=1
 alter vh2 dc=0
+stop when v(sd) > v(hv)
 tran 1n 8300n 0 2n
+if time[length(time) - 1] lt 8.299999e-06
+  delete all
+  stop when v(sd) < v(hv)
+  resume
+end
+delete all
 let e = v(vthf) - v(filt)
 meas tran tr_15_3 when v(sd)=v(hv) rise=1
 meas tran tf_15_3 when v(sd)=v(hv) fall=1
@@ -318,7 +458,14 @@ destroy all
 alter vh0 dc=0
 alter vh1 dc=0
 alter vh2 dc=1
+stop when v(sd) > v(hv)
 tran 1n 8300n 0 2n
+if time[length(time) - 1] lt 8.299999e-06
+  delete all
+  stop when v(sd) < v(hv)
+  resume
+end
+delete all
 let e = v(vthf) - v(filt)
 meas tran tr_15_4 when v(sd)=v(hv) rise=1
 meas tran tf_15_4 when v(sd)=v(hv) fall=1
@@ -331,7 +478,14 @@ destroy all
 alter vh0 dc=1
 alter vh1 dc=0
 alter vh2 dc=1
+stop when v(sd) > v(hv)
 tran 1n 8300n 0 2n
+if time[length(time) - 1] lt 8.299999e-06
+  delete all
+  stop when v(sd) < v(hv)
+  resume
+end
+delete all
 let e = v(vthf) - v(filt)
 meas tran tr_15_5 when v(sd)=v(hv) rise=1
 meas tran tf_15_5 when v(sd)=v(hv) fall=1
@@ -344,7 +498,14 @@ destroy all
 alter vh0 dc=0
 alter vh1 dc=1
 alter vh2 dc=1
+stop when v(sd) > v(hv)
 tran 1n 8300n 0 2n
+if time[length(time) - 1] lt 8.299999e-06
+  delete all
+  stop when v(sd) < v(hv)
+  resume
+end
+delete all
 let e = v(vthf) - v(filt)
 meas tran tr_15_6 when v(sd)=v(hv) rise=1
 meas tran tf_15_6 when v(sd)=v(hv) fall=1
@@ -357,7 +518,14 @@ destroy all
 alter vh0 dc=1
 alter vh1 dc=1
 alter vh2 dc=1
+stop when v(sd) > v(hv)
 tran 1n 8300n 0 2n
+if time[length(time) - 1] lt 8.299999e-06
+  delete all
+  stop when v(sd) < v(hv)
+  resume
+end
+delete all
 let e = v(vthf) - v(filt)
 meas tran tr_15_7 when v(sd)=v(hv) rise=1
 meas tran tf_15_7 when v(sd)=v(hv) fall=1
@@ -367,5 +535,6 @@ let loop_15_7_mv = (up_15_7 - dn_15_7) * 1e3
 let mid_15_7_mv = (up_15_7 + dn_15_7) / 2 * 1e3
 print loop_15_7_mv
 destroy all
+shell $ROOT/build/venv/bin/python -m euclos_model.cpu
 .endc
 .end

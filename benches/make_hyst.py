@@ -16,6 +16,7 @@ HALF_SPAN_MV = 20.0
 T0_NS = 300.0                    # settle first
 T_HALF_NS = 2 * HALF_SPAN_MV / RATE_MV_PER_NS
 THR_CODES = (0, 8, 15)
+CPU_LINE = "shell $ROOT/build/venv/bin/python -m euclos_model.cpu"
 
 COMMON = """\
 .include ../design/euclos.spice
@@ -73,8 +74,17 @@ def common(thr, hyst, mismatch=False):
 
 
 def ramp_lines(tag):
+    """One down/up ramp. It halts at SD's first rise, then runs on to its first fall and ends
+    there: the rest of the ramp holds no trip."""
     stop = T0_NS + 2 * T_HALF_NS
-    return [f"tran 1n {stop:g}n 0 2n",
+    return ["stop when v(sd) > v(hv)",
+            f"tran 1n {stop:g}n 0 2n",
+            f"if time[length(time) - 1] lt {(stop - 0.001) * 1e-9:.9g}",
+            "  delete all",
+            "  stop when v(sd) < v(hv)",
+            "  resume",
+            "end",
+            "delete all",
             "let e = v(vthf) - v(filt)",
             f"meas tran tr_{tag} when v(sd)=v(hv) rise=1",
             f"meas tran tf_{tag} when v(sd)=v(hv) fall=1",
@@ -103,7 +113,7 @@ def hyst_deck():
             tag = f"{thr}_{hyst}"
             out += ramp_lines(tag)
             out += [f"print loop_{tag}_mv", "destroy all"]
-    out += [".endc", ".end"]
+    out += [CPU_LINE, ".endc", ".end"]
     return "\n".join(out) + "\n"
 
 
@@ -116,7 +126,7 @@ def offset_deck():
            ".control", "save sd vthf filt hv"]
     out += ramp_lines("8_4")
     out += ["let offset_mv = mid_8_4_mv", "let loop_mv = loop_8_4_mv", "print offset_mv", "print loop_mv",
-            ".endc", ".end"]
+            CPU_LINE, ".endc", ".end"]
     return "\n".join(out) + "\n"
 
 

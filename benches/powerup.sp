@@ -25,13 +25,15 @@ Rsp srcp inp 50
 Rsn srcn inn 50
 Xdut vdd 0 inp inn iref thr0 thr1 thr2 thr3 hyst0 hyst1 hyst2 sd euclos
 Xload sd 0 0 vdd vdd sdb sky130_fd_sc_hd__inv_2
-* Time step: tstep 0.37 ns sets the largest step (ngspice takes tmax = tstep) at 5.4 points a
-* carrier period, not a divisor of it, so that truncation-error control sees the sine and
-* refines the step in the bursts, and takes long steps between them. Against a fixed 20 ps
-* step at tt, SD rose and fell within 0.1 ns of the same times (docs/failures.md).
-.tran 0.37n 6.8u uic
+* Time step: up to 10 ns over the ramp and the idle 5 us, where truncation-error control alone
+* sets it. From 10 ns before the burst, Vtick puts a breakpoint every 0.37 ns (not a divisor of
+* the carrier period), so that no step can jump over the sine, as in powerup_slow.
+* The run ends 300 ns into the burst: nothing after SD's rise is read.
+Vtick tick 0 PWL(0 0 0.37n 0) r=0 td={t_on-10n}
+.tran 0.37n {t_on+0.3u} 0 10n uic
 .control
 run
 wrdata sd_wave.txt v(sd)
+shell $ROOT/build/venv/bin/python -m euclos_model.cpu
 .endc
 .end

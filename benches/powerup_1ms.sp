@@ -26,14 +26,16 @@ Rsp srcp inp 50
 Rsn srcn inn 50
 Xdut vdd 0 inp inn iref thr0 thr1 thr2 thr3 hyst0 hyst1 hyst2 sd euclos
 Xload sd 0 0 vdd vdd sdb sky130_fd_sc_hd__inv_2
-* Time step: up to 100 ns on the ramp, where nothing moves faster than the supply. From 10 ns
-* before the burst, Vtick puts a breakpoint every 0.37 ns (not a divisor of the carrier period),
-* so that no step can jump over the sine, as in powerup_slow, whose deck was checked against a
-* 0.37 ns limit over the whole run (docs/failures.md).
+* Time step: up to 1 us on the ramp, where nothing moves faster than the supply (1.8 mV a
+* step). From 10 ns before the burst, Vtick puts a breakpoint every 0.37 ns (not a divisor of
+* the carrier period), so that no step can jump over the sine, as in powerup_slow, whose deck
+* was checked against a 0.37 ns limit over the whole run (docs/failures.md).
+* The run ends 300 ns into the burst: nothing after SD's rise is read.
 Vtick tick 0 PWL(0 0 0.37n 0) r=0 td={t_on-10n}
-.tran 0.37n {t_off+0.3u} 0 100n uic
+.tran 0.37n {t_on+0.3u} 0 1u uic
 .control
 run
 wrdata sd_wave.txt v(sd)
+shell $ROOT/build/venv/bin/python -m euclos_model.cpu
 .endc
 .end

@@ -10,16 +10,19 @@
 .param a_c0_mv=39.34
 .param emf_per_pin=1.0401
 .param amp={1.5*a_c0_mv*1e-3*emf_per_pin}
-.param t1=3.0u t1e=3.3u t2=4.0u t2e=4.3u tend=5.0u
+* tb: start of the first burst. The quiet run puts it past its end.
+.param tb=1
+.param t1={tb} t1e={tb+0.3u} t2={tb+1.0u} t2e={tb+1.3u}
 Vdd vdd 0 {vdd}
 Iref vdd iref 10u
 Vthr0 thr0 0 0
 Vthr1 thr1 0 0
 Vthr2 thr2 0 0
 Vthr3 thr3 0 0
-* hysteresis code 4 until 3.7 us, then 7 (logic edges of 1 ns while no signal is present)
-Vhyst0 hyst0 0 PWL(0 0 3.7u 0 3.701u {vdd})
-Vhyst1 hyst1 0 PWL(0 0 3.7u 0 3.701u {vdd})
+* hysteresis code 4 until 0.7 us after the first burst's start, then 7 (logic edges of 1 ns while
+* no signal is present)
+Vhyst0 hyst0 0 PWL(0 0 {tb+0.7u} 0 {tb+0.701u} {vdd})
+Vhyst1 hyst1 0 PWL(0 0 {tb+0.7u} 0 {tb+0.701u} {vdd})
 Vhyst2 hyst2 0 {vdd}
 Venv env 0 PWL(0 0 {t1} 0 {t1+1n} 1 {t1e} 1 {t1e+1n} 0 {t2} 0 {t2+1n} 1 {t2e} 1 {t2e+1n} 0)
 Bp srcp 0 V = 0.9 + 0.5*amp*v(env)*sin(2*pi*500e6*time)
@@ -28,17 +31,29 @@ Rsp srcp inp 50
 Rsn srcn inn 50
 Xdut vdd 0 inp inn iref thr0 thr1 thr2 thr3 hyst0 hyst1 hyst2 sd euclos
 Xload sd 0 0 vdd vdd sdb sky130_fd_sc_hd__inv_2
-* Time step: tstep 0.37 ns sets the largest step (ngspice takes tmax = tstep) at 5.4 points a
-* carrier period, not a divisor of it, so that truncation-error control sees the sine and
-* refines the step in the bursts, and takes long steps between them. Against a fixed 20 ps
-* step at tt, SD rose and fell within 0.1 ns of the same times (docs/failures.md).
-.tran 0.37n 5.0u
 .control
-run
+* quiet: 3 us from the operating point with no input, 10 ns steps
+tran 10n 3u
 let dm = v(xdut.filt) - v(xdut.vthf)
 meas tran marg avg dm from=1u to=3u
 let margin_mv = marg * 1e3
 print margin_mv
 wrdata sd_wave.txt v(sd)
+
+* bursts: from the same operating point, written on after the quiet run (t + 3 us)
+* Both runs start from the rest state, so the second is the quiet run's continuation, without
+* the 3 us of 0.37 ns steps that the sine needs only in the bursts.
+* Time step: tstep 0.37 ns sets the largest step (ngspice takes tmax = tstep) at 5.4 points a
+* carrier period, not a divisor of it, so that truncation-error control sees the sine and
+* refines the step in the bursts. Against a fixed 20 ps step at tt, SD rose and fell within
+* 0.1 ns of the same times (docs/failures.md).
+alterparam tb=0
+reset
+tran 0.37n 2.0u
+let t_seq = time + 3u
+setscale t_seq
+set appendwrite
+wrdata sd_wave.txt v(sd)
+shell $ROOT/build/venv/bin/python -m euclos_model.cpu
 .endc
 .end

@@ -42,5 +42,6 @@ wrdata sd_wave.txt v(sd)
 * for the datasheet's burst plot (docs/datasheet.py): the replica level, the selected tap and the
 * filter output beside SD
 wrdata chain_wave.txt v(xdut.zero) v(xdut.vthf) v(xdut.filt) v(sd)
+shell $ROOT/build/venv/bin/python -m euclos_model.cpu
 .endc
 .end
