@@ -30,7 +30,7 @@ import math
 import sys
 from pathlib import Path
 
-from . import measure, spice
+from . import cpu, measure, spice
 from .model import Model, comparator_thresholds, err_db, fit_time_constant, fit_transfer, working_range
 
 FREQ = 500e6
@@ -40,10 +40,10 @@ WINDOW_NS = (500, 700)
 TAU_STEP_MV = 10.0
 CODE = 8
 HYST = 4
-BURST_START_NS = 300
+BURST_START_NS = 50        # the chain starts from its operating point: no settling is needed
 BURST_NS = 1500
 BISECT_DB = 0.05
-START_DB = 1.0          # the first bracket: the model's level +/- this, widened while it misses
+START_DB = 0.2          # the first bracket: the model's level +/- this, widened while it misses
 EMF_PER_PIN = 1.0401    # first guess only (README); each run measures its pin amplitude
 RAMP_MV = 12.0          # the comparator's ramp runs from -RAMP_MV to +RAMP_MV and back
 RAMP_MV_PER_US = 0.2
@@ -114,7 +114,8 @@ def transfer_deck(env):
              "Cw_sq sq 0 5f", "Cw_zero zero 0 5f", "Cw_filt filt 0 5f",
              ".control", "set noaskquit"]
     for i, amp in enumerate(TRANSFER_EMF_MV):
-        lines += [f"alterparam amp={amp * 1e-3:g}", "reset", f"tran 0.37n {T_END_NS}n",
+        # no carrier at zero amplitude: the rest state needs no 0.37 ns steps
+        lines += [f"alterparam amp={amp * 1e-3:g}", "reset", f"tran {'0.37n' if amp else '10n'} {T_END_NS}n",
                   "let din = v(inp) - v(inn)",
                   f"meas tran arms{i} rms din from={lo}n to={hi}n",
                   f"meas tran zero{i} avg v(zero) from={lo}n to={hi}n",
@@ -184,11 +185,14 @@ def chain_deck(env, root, emf_mv):
              "Rsp srcp inp 50", "Rsn srcn inn 50",
              "Xdut vdd 0 inp inn iref thr0 thr1 thr2 thr3 hyst0 hyst1 hyst2 sd euclos",
              "Xload sd 0 0 vdd vdd sdb sky130_fd_sc_hd__inv_2",
-             ".control", "set noaskquit", f"tran 0.37n {end}n",
+             ".control", "set noaskquit",
+             "* once SD is set and the pin amplitude read, the rest of the burst is not needed",
+             f"stop when v(sd) > {vdd / 2:g} when time > {on + 800}n",
+             f"tran 0.37n {end}n",
              "let din = v(inp) - v(inn)",
              f"meas tran arms rms din from={on + 500}n to={on + 800}n",
              f"meas tran sd_pre max v(sd) from=10n to={on}n",
-             f"meas tran sd_burst max v(sd) from={on}n to={end}n",
+             f"meas tran sd_burst max v(sd) from={on}n",
              "print arms", "print sd_pre", "print sd_burst", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -269,19 +273,24 @@ def sd_sets(env, root, folder, emf_mv, tag):
 
 def bisect_level(sets, start_mv, start_db=START_DB, tol_db=BISECT_DB, widen=4):
     """The amplitude at which sets(amplitude) turns true, to tol_db: a bracket around start_mv,
-    widened (at most `widen` times each way) until its low end stays low and its high end sets,
-    then halved in dB. sets returns (bool, anything); returns (low, high) of the last bracket."""
-    step = 10 ** (start_db / 20)
-    lo, hi = start_mv / step, start_mv * step
+    widened (at most `widen` times each way, each step twice the last in dB) until its low end
+    stays low and its high end sets, then halved in dB. sets returns (bool, anything); returns
+    (low, high) of the last bracket."""
+    first = 10 ** (start_db / 20)
+    lo, hi = start_mv / first, start_mv * first
+    step = first
     for _ in range(widen + 1):
         if sets(hi)[0]:
             break
+        step *= step
         lo, hi = hi, hi * step
     else:
         raise measure.MeasureError(f"no burst up to {hi:g} mV sets SD")
+    step = first
     for _ in range(widen + 1):
         if not sets(lo)[0]:
             break
+        step *= step
         hi, lo = lo, lo / step
     else:
         raise measure.MeasureError(f"a burst of {lo:g} mV still sets SD")
@@ -344,3 +353,5 @@ if __name__ == "__main__":
     except (measure.MeasureError, spice.SimulationError) as error:
         print(f"model_agree: {error}", file=sys.stderr)
         sys.exit(1)
+    finally:
+        cpu.record_command()

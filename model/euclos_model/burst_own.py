@@ -12,7 +12,7 @@ import re
 import sys
 from pathlib import Path
 
-from . import levels, measure, spice
+from . import cpu, levels, measure, spice
 from .agree import read_wave
 
 CODE = 8
@@ -160,3 +160,5 @@ if __name__ == "__main__":
     except (measure.MeasureError, spice.SimulationError, OSError) as error:
         print(f"sd_burst_own: {error}", file=sys.stderr)
         sys.exit(1)
+    finally:
+        cpu.record_command()

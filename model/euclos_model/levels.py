@@ -17,7 +17,7 @@ import math
 import sys
 from pathlib import Path
 
-from . import measure, spice
+from . import cpu, measure, spice
 
 AMPLITUDES_MV = [0, 14, 20, 27, 36, 48, 64, 85, 113, 150, 200, 265]
 FREQ = 500e6
@@ -54,8 +54,9 @@ def chain_deck(env, root, amplitudes_mv=AMPLITUDES_MV, codes=range(16)):
              ".control", "set noaskquit"]
     lo, hi = WINDOW_NS
     for i, amp in enumerate(amplitudes_mv):
+        # no carrier at zero amplitude: the rest state needs no 0.37 ns steps
         lines += [f"alterparam amp={amp * 1e-3:g}", "reset",
-                  f"tran 0.37n {T_END_NS}n",
+                  f"tran {'0.37n' if amp else '10n'} {T_END_NS}n",
                   "let din = v(inp) - v(inn)",
                   f"meas tran arms{i} rms din from={lo}n to={hi}n",
                   f"meas tran zero{i} avg v(xdut.zero) from={lo}n to={hi}n",
@@ -93,6 +94,8 @@ def threshold_deck(env, root, vth_volts, hyst=4, rate_mv_per_ns=0.005, span_mv=(
              f"Xcmp vdd 0 vthf filt hyst0 hyst1 hyst2 nh ncgm {CMP_EXTRA} sd comparator".replace("  ", " "),
              "Xload sd 0 0 vdd vdd sdb sky130_fd_sc_hd__inv_2",
              ".control", "set noaskquit",
+             "* nothing after SD's rise is read: the run halts there",
+             f"stop when v(sd) > {vdd / 2:g}",
              f"tran 1n {200 + t_ramp + 100:g}n 0 2n",
              f"meas tran trip when v(sd)={vdd / 2:g} rise=1",
              "meas tran vthtrip find v(vth) at=trip",
@@ -196,3 +199,5 @@ if __name__ == "__main__":
     except (measure.MeasureError, spice.SimulationError) as error:
         print(f"levels: {error}", file=sys.stderr)
         sys.exit(1)
+    finally:
+        cpu.record_command()
