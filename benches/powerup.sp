@@ -27,7 +27,10 @@ Xdut vdd 0 inp inn iref thr0 thr1 thr2 thr3 hyst0 hyst1 hyst2 sd euclos
 Xload sd 0 0 vdd vdd sdb sky130_fd_sc_hd__inv_2
 * Time step: up to 10 ns over the ramp and the idle 5 us, where truncation-error control alone
 * sets it. From 10 ns before the burst, Vtick puts a breakpoint every 0.37 ns (not a divisor of
-* the carrier period), so that no step can jump over the sine, as in powerup_slow.
+* the carrier period), so that no step can jump over the sine, as in powerup_slow. The steps
+* that the ticks leave are finer than the 0.37 ns limit that this deck used before: on sd_burst's
+* deck at ss_hot, ticks and a 0.12 ns limit both put SD's rise at 104.9 ns after the burst's
+* start, and a 0.37 ns limit at 103.5 ns (docs/failures.md).
 * The run ends 300 ns into the burst: nothing after SD's rise is read.
 Vtick tick 0 PWL(0 0 0.37n 0) r=0 td={t_on-10n}
 .tran 0.37n {t_on+0.3u} 0 10n uic
