@@ -1,7 +1,8 @@
 #!/usr/bin/env python3
 """CI cost per bench (generated: rerun the generator rather than editing the table).
 
-Usage: python3 records/ci_cost.py RUN_LABEL OUT_DIR [OUT_DIR ...] > records/ci_cost.md
+Usage: python3 records/ci_cost.py RUN_LABEL OUT_DIR [OUT_DIR ...] [--against LABEL OUT_DIR ...]
+           > records/ci_cost.md
 
 Each OUT_DIR is the folder of one `signoff run` (build/signoff/euclos, build/signoff/comparator).
 Every run folder under its spec/ and faults/*/run/spec/ is one simulation: its wall time runs from
@@ -9,7 +10,8 @@ run.log.cmd (command.log.cmd for a command bench), written as signoff starts it,
 written in the folder. Its CPU time is
 cpu_time.txt's (euclos_model/cpu.py), where the bench writes one. A missing configuration folder or
 report, a run folder without its command line or log, a gap in the samples of a corner, and a
-cpu_time.txt that does not read as `cpu_s = N` all fail: none is counted as zero.
+cpu_time.txt that does not read as `cpu_s = N` all fail: none is counted as zero. --against puts
+an earlier run's cost beside each bench.
 """
 import json
 import re
@@ -104,35 +106,66 @@ def rows(config_folders):
     return out
 
 
-def table(label, found):
+def key(row):
+    return row["config"], row["bench"], row["fault"]
+
+
+def table(label, found, against=None):
+    """The cost table of one run; against = (label, rows) of an earlier run adds its cost beside."""
+    earlier = {key(row): row for row in against[1]} if against else {}
     lines = ["# CI cost per bench", "",
-             f"From {label}, written by records/ci_cost.py.",
+             f"From {label}, written by records/ci_cost.py."
+             + (f" The earlier run beside it is {against[0]}." if against else ""),
              "",
              "A run's CPU time is that of its simulator, read from /proc by the deck as it ends",
              "(euclos_model/cpu.py), or for a command bench its own and its simulators'. A run that",
              "writes none is costed by its wall time, from signoff's start of the run to the last file",
              "that it wrote, which also holds its post script and any wait for a core. Not counted:",
              "`make test`, the netlists, DRC, LVS and extraction, and the builds of the fault copies.",
-             "A fault's rerun of its row has a line of its own.", "",
-             "| configuration | bench | runs | runs with CPU time | cost (CPU-min) | wall (min) | longest run (min) |",
-             "|---|---|---|---|---|---|---|"]
+             "A fault's rerun of its row has a line of its own.", ""]
+    head = ["configuration", "bench", "runs", "runs with CPU time", "cost (CPU-min)", "wall (min)",
+            "longest run (min)"] + (["earlier run's cost (CPU-min)"] if against else [])
+    lines += ["| " + " | ".join(head) + " |", "|---" * len(head) + "|"]
     for row in sorted(found, key=lambda row: -row["cost"]):
         name = row["bench"] + (f" (fault {row['fault']})" if row["fault"] else "")
-        lines.append(f"| {row['config']} | {name} | {row['runs']} | {row['measured']} | {minutes(row['cost'])} "
-                     f"| {minutes(row['wall'])} | {minutes(row['longest'])} |")
+        cells = [row["config"], name, str(row["runs"]), str(row["measured"]), minutes(row["cost"]),
+                 minutes(row["wall"]), minutes(row["longest"])]
+        if against:
+            cells.append(minutes(earlier[key(row)]["cost"]) if key(row) in earlier else "-")
+        lines.append("| " + " | ".join(cells) + " |")
+    for row in sorted(earlier.values(), key=lambda row: -row["cost"]):
+        if key(row) not in {key(one) for one in found}:
+            name = row["bench"] + (f" (fault {row['fault']})" if row["fault"] else "")
+            lines.append(f"| {row['config']} | {name} | - | - | - | - | - | {minutes(row['cost'])} |")
     runs = sum(row["runs"] for row in found)
     measured = sum(row["measured"] for row in found)
-    lines += [f"| all | total | {runs} | {measured} | {minutes(sum(row['cost'] for row in found))} "
-              f"| {minutes(sum(row['wall'] for row in found))} | {minutes(max(row['longest'] for row in found))} |"]
+    total = sum(row["cost"] for row in found)
+    cells = ["all", "total", str(runs), str(measured), minutes(total), minutes(sum(row["wall"] for row in found)),
+             minutes(max(row["longest"] for row in found))]
+    if against:
+        before = sum(row["cost"] for row in against[1])
+        cells.append(minutes(before))
+    lines.append("| " + " | ".join(cells) + " |")
     if measured < runs:
         lines += ["", f"{runs - measured} of {runs} runs wrote no CPU time and are costed by wall time."]
+    if against:
+        lines += ["", f"This run's cost is {100 * total / before:.0f} % of the earlier run's."]
     return "\n".join(lines) + "\n"
 
 
 def main(argv):
+    """RUN_LABEL OUT_DIR [OUT_DIR ...] [--against EARLIER_LABEL OUT_DIR [OUT_DIR ...]]"""
+    if "--against" in argv:
+        cut = argv.index("--against")
+        argv, earlier = argv[:cut], argv[cut + 1:]
+        if len(earlier) < 2:
+            raise CostError("--against needs a label and at least one folder")
+    else:
+        earlier = None
     if len(argv) < 2:
-        raise CostError("usage: ci_cost.py RUN_LABEL OUT_DIR [OUT_DIR ...]")
-    sys.stdout.write(table(argv[0], rows(argv[1:])))
+        raise CostError("usage: ci_cost.py RUN_LABEL OUT_DIR [OUT_DIR ...] [--against LABEL OUT_DIR ...]")
+    against = (earlier[0], rows(earlier[1:])) if earlier else None
+    sys.stdout.write(table(argv[0], rows(argv[1:]), against))
     return 0
 
 

@@ -128,3 +128,18 @@ def test_cpu_without_a_simulator_fails(tmp_path):
 def test_cpu_file_reads_back(tmp_path):
     cpu.write(tmp_path, 12.345, "ngspice")
     assert ci_cost.cpu_of(tmp_path) == pytest.approx(12.35)
+
+
+def test_an_earlier_run_beside_with_the_ratio(tmp_path):
+    before = config(tmp_path / "before")
+    run_folder(before / "spec" / "hyst" / "tt", wall=600)
+    run_folder(before / "spec" / "cin" / "tt", wall=60)
+    after = config(tmp_path / "after")
+    run_folder(after / "spec" / "hyst" / "tt", wall=200, cpu_s=180)
+    text = ci_cost.table("now", ci_cost.rows([after]), ("then", ci_cost.rows([before])))
+    assert "| euclos | hyst | 1 | 1 | 3.0 | 3.3 | 3.3 | 10.0 |" in text
+    assert "| euclos | cin | - | - | - | - | - | 1.0 |" in text
+    # 180 s against 660 s
+    assert "cost is 27 % of the earlier run's" in text
+    with pytest.raises(ci_cost.CostError):
+        ci_cost.main(["now", str(after), "--against", "then"])
