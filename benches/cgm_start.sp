@@ -24,6 +24,7 @@ Xload sd 0 0 vdd vdd sdb sky130_fd_sc_hd__inv_2
 * zero-current state of the beta multiplier: no gate drive on its nfets, pfet gates at vdd
 .ic v(xdut.xbias.ng)=0 v(xdut.xbias.ns)=0 v(xdut.xbias.pg)={vdd} v(xdut.ncgm)=0 v(xdut.xbias.su)=0
 .control
+save xdut.ncgm
 op
 let ncgm_op = v(xdut.ncgm)
 set opv = "$&ncgm_op"

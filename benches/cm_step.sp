@@ -25,6 +25,7 @@ Xload sd 0 0 vdd vdd sdb sky130_fd_sc_hd__inv_2
 * PWL source, so truncation-error control follows the chain's response to them.
 .tran 0.5n 7u 0 5n
 .control
+save sd xdut.filt xdut.vthf
 run
 
 * filt above the buffered code-0 tap: at rest, and its lowest over the steps

@@ -59,6 +59,7 @@ alter vh0 dc=0
 alter vh1 dc=0
 alter vh2 dc=0
 alter @ve[pwl] = [ 0 -0.0035 3e-6 -0.0035 73e-6 0.0035 143e-6 -0.0035 ]
+save out hv cm ninn
 stop when v(out) > v(hv)
 tran 50n 143u 0 50n
 if time[length(time) - 1] lt 142.999e-6
@@ -115,6 +116,7 @@ alter vh0 dc=1
 alter vh1 dc=0
 alter vh2 dc=0
 alter @ve[pwl] = [ 0 $e_0 3e-6 $e_0 $t_1 $e_1 $t_2 $e_2 $t_3 $e_3 $t_4 $e_4 $t_5 0.0045 $t_6 -0.0045 ]
+save out hv cm ninn
 stop when v(out) > v(hv)
 tran 50n $t_6 0 50n
 if time[length(time) - 1] lt $t_6s
@@ -132,6 +134,7 @@ else
   echo whole ramp at common mode 0, code 1: a trip fell outside its window
   destroy all
   alter @ve[pwl] = [ 0 -0.0045 3e-6 -0.0045 93e-6 0.0045 183e-6 -0.0045 ]
+  save out hv cm ninn
   stop when v(out) > v(hv)
   tran 50n 183u 0 50n
   if time[length(time) - 1] lt 182.999e-6
@@ -189,6 +192,7 @@ alter vh0 dc=0
 alter vh1 dc=1
 alter vh2 dc=0
 alter @ve[pwl] = [ 0 $e_0 3e-6 $e_0 $t_1 $e_1 $t_2 $e_2 $t_3 $e_3 $t_4 $e_4 $t_5 0.0055 $t_6 -0.0055 ]
+save out hv cm ninn
 stop when v(out) > v(hv)
 tran 50n $t_6 0 50n
 if time[length(time) - 1] lt $t_6s
@@ -206,6 +210,7 @@ else
   echo whole ramp at common mode 0, code 2: a trip fell outside its window
   destroy all
   alter @ve[pwl] = [ 0 -0.0055 3e-6 -0.0055 113e-6 0.0055 223e-6 -0.0055 ]
+  save out hv cm ninn
   stop when v(out) > v(hv)
   tran 50n 223u 0 50n
   if time[length(time) - 1] lt 222.999e-6
@@ -263,6 +268,7 @@ alter vh0 dc=1
 alter vh1 dc=1
 alter vh2 dc=0
 alter @ve[pwl] = [ 0 $e_0 3e-6 $e_0 $t_1 $e_1 $t_2 $e_2 $t_3 $e_3 $t_4 $e_4 $t_5 0.0065 $t_6 -0.0065 ]
+save out hv cm ninn
 stop when v(out) > v(hv)
 tran 50n $t_6 0 50n
 if time[length(time) - 1] lt $t_6s
@@ -280,6 +286,7 @@ else
   echo whole ramp at common mode 0, code 3: a trip fell outside its window
   destroy all
   alter @ve[pwl] = [ 0 -0.0065 3e-6 -0.0065 133e-6 0.0065 263e-6 -0.0065 ]
+  save out hv cm ninn
   stop when v(out) > v(hv)
   tran 50n 263u 0 50n
   if time[length(time) - 1] lt 262.999e-6
@@ -337,6 +344,7 @@ alter vh0 dc=0
 alter vh1 dc=0
 alter vh2 dc=1
 alter @ve[pwl] = [ 0 $e_0 3e-6 $e_0 $t_1 $e_1 $t_2 $e_2 $t_3 $e_3 $t_4 $e_4 $t_5 0.0075 $t_6 -0.0075 ]
+save out hv cm ninn
 stop when v(out) > v(hv)
 tran 50n $t_6 0 50n
 if time[length(time) - 1] lt $t_6s
@@ -354,6 +362,7 @@ else
   echo whole ramp at common mode 0, code 4: a trip fell outside its window
   destroy all
   alter @ve[pwl] = [ 0 -0.0075 3e-6 -0.0075 153e-6 0.0075 303e-6 -0.0075 ]
+  save out hv cm ninn
   stop when v(out) > v(hv)
   tran 50n 303u 0 50n
   if time[length(time) - 1] lt 302.999e-6
@@ -411,6 +420,7 @@ alter vh0 dc=1
 alter vh1 dc=0
 alter vh2 dc=1
 alter @ve[pwl] = [ 0 $e_0 3e-6 $e_0 $t_1 $e_1 $t_2 $e_2 $t_3 $e_3 $t_4 $e_4 $t_5 0.0085 $t_6 -0.0085 ]
+save out hv cm ninn
 stop when v(out) > v(hv)
 tran 50n $t_6 0 50n
 if time[length(time) - 1] lt $t_6s
@@ -428,6 +438,7 @@ else
   echo whole ramp at common mode 0, code 5: a trip fell outside its window
   destroy all
   alter @ve[pwl] = [ 0 -0.0085 3e-6 -0.0085 173e-6 0.0085 343e-6 -0.0085 ]
+  save out hv cm ninn
   stop when v(out) > v(hv)
   tran 50n 343u 0 50n
   if time[length(time) - 1] lt 342.999e-6
@@ -485,6 +496,7 @@ alter vh0 dc=0
 alter vh1 dc=1
 alter vh2 dc=1
 alter @ve[pwl] = [ 0 $e_0 3e-6 $e_0 $t_1 $e_1 $t_2 $e_2 $t_3 $e_3 $t_4 $e_4 $t_5 0.0095 $t_6 -0.0095 ]
+save out hv cm ninn
 stop when v(out) > v(hv)
 tran 50n $t_6 0 50n
 if time[length(time) - 1] lt $t_6s
@@ -502,6 +514,7 @@ else
   echo whole ramp at common mode 0, code 6: a trip fell outside its window
   destroy all
   alter @ve[pwl] = [ 0 -0.0095 3e-6 -0.0095 193e-6 0.0095 383e-6 -0.0095 ]
+  save out hv cm ninn
   stop when v(out) > v(hv)
   tran 50n 383u 0 50n
   if time[length(time) - 1] lt 382.999e-6
@@ -559,6 +572,7 @@ alter vh0 dc=1
 alter vh1 dc=1
 alter vh2 dc=1
 alter @ve[pwl] = [ 0 $e_0 3e-6 $e_0 $t_1 $e_1 $t_2 $e_2 $t_3 $e_3 $t_4 $e_4 $t_5 0.0105 $t_6 -0.0105 ]
+save out hv cm ninn
 stop when v(out) > v(hv)
 tran 50n $t_6 0 50n
 if time[length(time) - 1] lt $t_6s
@@ -576,6 +590,7 @@ else
   echo whole ramp at common mode 0, code 7: a trip fell outside its window
   destroy all
   alter @ve[pwl] = [ 0 -0.0105 3e-6 -0.0105 213e-6 0.0105 423e-6 -0.0105 ]
+  save out hv cm ninn
   stop when v(out) > v(hv)
   tran 50n 423u 0 50n
   if time[length(time) - 1] lt 422.999e-6
@@ -599,6 +614,7 @@ alter vh0 dc=0
 alter vh1 dc=0
 alter vh2 dc=0
 alter @ve[pwl] = [ 0 -0.0035 3e-6 -0.0035 73e-6 0.0035 143e-6 -0.0035 ]
+save out hv cm ninn
 stop when v(out) > v(hv)
 tran 50n 143u 0 50n
 if time[length(time) - 1] lt 142.999e-6
@@ -655,6 +671,7 @@ alter vh0 dc=1
 alter vh1 dc=0
 alter vh2 dc=0
 alter @ve[pwl] = [ 0 $e_0 3e-6 $e_0 $t_1 $e_1 $t_2 $e_2 $t_3 $e_3 $t_4 $e_4 $t_5 0.0045 $t_6 -0.0045 ]
+save out hv cm ninn
 stop when v(out) > v(hv)
 tran 50n $t_6 0 50n
 if time[length(time) - 1] lt $t_6s
@@ -672,6 +689,7 @@ else
   echo whole ramp at common mode 1, code 1: a trip fell outside its window
   destroy all
   alter @ve[pwl] = [ 0 -0.0045 3e-6 -0.0045 93e-6 0.0045 183e-6 -0.0045 ]
+  save out hv cm ninn
   stop when v(out) > v(hv)
   tran 50n 183u 0 50n
   if time[length(time) - 1] lt 182.999e-6
@@ -729,6 +747,7 @@ alter vh0 dc=0
 alter vh1 dc=1
 alter vh2 dc=0
 alter @ve[pwl] = [ 0 $e_0 3e-6 $e_0 $t_1 $e_1 $t_2 $e_2 $t_3 $e_3 $t_4 $e_4 $t_5 0.0055 $t_6 -0.0055 ]
+save out hv cm ninn
 stop when v(out) > v(hv)
 tran 50n $t_6 0 50n
 if time[length(time) - 1] lt $t_6s
@@ -746,6 +765,7 @@ else
   echo whole ramp at common mode 1, code 2: a trip fell outside its window
   destroy all
   alter @ve[pwl] = [ 0 -0.0055 3e-6 -0.0055 113e-6 0.0055 223e-6 -0.0055 ]
+  save out hv cm ninn
   stop when v(out) > v(hv)
   tran 50n 223u 0 50n
   if time[length(time) - 1] lt 222.999e-6
@@ -803,6 +823,7 @@ alter vh0 dc=1
 alter vh1 dc=1
 alter vh2 dc=0
 alter @ve[pwl] = [ 0 $e_0 3e-6 $e_0 $t_1 $e_1 $t_2 $e_2 $t_3 $e_3 $t_4 $e_4 $t_5 0.0065 $t_6 -0.0065 ]
+save out hv cm ninn
 stop when v(out) > v(hv)
 tran 50n $t_6 0 50n
 if time[length(time) - 1] lt $t_6s
@@ -820,6 +841,7 @@ else
   echo whole ramp at common mode 1, code 3: a trip fell outside its window
   destroy all
   alter @ve[pwl] = [ 0 -0.0065 3e-6 -0.0065 133e-6 0.0065 263e-6 -0.0065 ]
+  save out hv cm ninn
   stop when v(out) > v(hv)
   tran 50n 263u 0 50n
   if time[length(time) - 1] lt 262.999e-6
@@ -877,6 +899,7 @@ alter vh0 dc=0
 alter vh1 dc=0
 alter vh2 dc=1
 alter @ve[pwl] = [ 0 $e_0 3e-6 $e_0 $t_1 $e_1 $t_2 $e_2 $t_3 $e_3 $t_4 $e_4 $t_5 0.0075 $t_6 -0.0075 ]
+save out hv cm ninn
 stop when v(out) > v(hv)
 tran 50n $t_6 0 50n
 if time[length(time) - 1] lt $t_6s
@@ -894,6 +917,7 @@ else
   echo whole ramp at common mode 1, code 4: a trip fell outside its window
   destroy all
   alter @ve[pwl] = [ 0 -0.0075 3e-6 -0.0075 153e-6 0.0075 303e-6 -0.0075 ]
+  save out hv cm ninn
   stop when v(out) > v(hv)
   tran 50n 303u 0 50n
   if time[length(time) - 1] lt 302.999e-6
@@ -951,6 +975,7 @@ alter vh0 dc=1
 alter vh1 dc=0
 alter vh2 dc=1
 alter @ve[pwl] = [ 0 $e_0 3e-6 $e_0 $t_1 $e_1 $t_2 $e_2 $t_3 $e_3 $t_4 $e_4 $t_5 0.0085 $t_6 -0.0085 ]
+save out hv cm ninn
 stop when v(out) > v(hv)
 tran 50n $t_6 0 50n
 if time[length(time) - 1] lt $t_6s
@@ -968,6 +993,7 @@ else
   echo whole ramp at common mode 1, code 5: a trip fell outside its window
   destroy all
   alter @ve[pwl] = [ 0 -0.0085 3e-6 -0.0085 173e-6 0.0085 343e-6 -0.0085 ]
+  save out hv cm ninn
   stop when v(out) > v(hv)
   tran 50n 343u 0 50n
   if time[length(time) - 1] lt 342.999e-6
@@ -1025,6 +1051,7 @@ alter vh0 dc=0
 alter vh1 dc=1
 alter vh2 dc=1
 alter @ve[pwl] = [ 0 $e_0 3e-6 $e_0 $t_1 $e_1 $t_2 $e_2 $t_3 $e_3 $t_4 $e_4 $t_5 0.0095 $t_6 -0.0095 ]
+save out hv cm ninn
 stop when v(out) > v(hv)
 tran 50n $t_6 0 50n
 if time[length(time) - 1] lt $t_6s
@@ -1042,6 +1069,7 @@ else
   echo whole ramp at common mode 1, code 6: a trip fell outside its window
   destroy all
   alter @ve[pwl] = [ 0 -0.0095 3e-6 -0.0095 193e-6 0.0095 383e-6 -0.0095 ]
+  save out hv cm ninn
   stop when v(out) > v(hv)
   tran 50n 383u 0 50n
   if time[length(time) - 1] lt 382.999e-6
@@ -1099,6 +1127,7 @@ alter vh0 dc=1
 alter vh1 dc=1
 alter vh2 dc=1
 alter @ve[pwl] = [ 0 $e_0 3e-6 $e_0 $t_1 $e_1 $t_2 $e_2 $t_3 $e_3 $t_4 $e_4 $t_5 0.0105 $t_6 -0.0105 ]
+save out hv cm ninn
 stop when v(out) > v(hv)
 tran 50n $t_6 0 50n
 if time[length(time) - 1] lt $t_6s
@@ -1116,6 +1145,7 @@ else
   echo whole ramp at common mode 1, code 7: a trip fell outside its window
   destroy all
   alter @ve[pwl] = [ 0 -0.0105 3e-6 -0.0105 213e-6 0.0105 423e-6 -0.0105 ]
+  save out hv cm ninn
   stop when v(out) > v(hv)
   tran 50n 423u 0 50n
   if time[length(time) - 1] lt 422.999e-6
@@ -1139,6 +1169,7 @@ alter vh0 dc=0
 alter vh1 dc=0
 alter vh2 dc=0
 alter @ve[pwl] = [ 0 -0.0035 3e-6 -0.0035 73e-6 0.0035 143e-6 -0.0035 ]
+save out hv cm ninn
 stop when v(out) > v(hv)
 tran 50n 143u 0 50n
 if time[length(time) - 1] lt 142.999e-6
@@ -1195,6 +1226,7 @@ alter vh0 dc=1
 alter vh1 dc=0
 alter vh2 dc=0
 alter @ve[pwl] = [ 0 $e_0 3e-6 $e_0 $t_1 $e_1 $t_2 $e_2 $t_3 $e_3 $t_4 $e_4 $t_5 0.0045 $t_6 -0.0045 ]
+save out hv cm ninn
 stop when v(out) > v(hv)
 tran 50n $t_6 0 50n
 if time[length(time) - 1] lt $t_6s
@@ -1212,6 +1244,7 @@ else
   echo whole ramp at common mode 2, code 1: a trip fell outside its window
   destroy all
   alter @ve[pwl] = [ 0 -0.0045 3e-6 -0.0045 93e-6 0.0045 183e-6 -0.0045 ]
+  save out hv cm ninn
   stop when v(out) > v(hv)
   tran 50n 183u 0 50n
   if time[length(time) - 1] lt 182.999e-6
@@ -1269,6 +1302,7 @@ alter vh0 dc=0
 alter vh1 dc=1
 alter vh2 dc=0
 alter @ve[pwl] = [ 0 $e_0 3e-6 $e_0 $t_1 $e_1 $t_2 $e_2 $t_3 $e_3 $t_4 $e_4 $t_5 0.0055 $t_6 -0.0055 ]
+save out hv cm ninn
 stop when v(out) > v(hv)
 tran 50n $t_6 0 50n
 if time[length(time) - 1] lt $t_6s
@@ -1286,6 +1320,7 @@ else
   echo whole ramp at common mode 2, code 2: a trip fell outside its window
   destroy all
   alter @ve[pwl] = [ 0 -0.0055 3e-6 -0.0055 113e-6 0.0055 223e-6 -0.0055 ]
+  save out hv cm ninn
   stop when v(out) > v(hv)
   tran 50n 223u 0 50n
   if time[length(time) - 1] lt 222.999e-6
@@ -1343,6 +1378,7 @@ alter vh0 dc=1
 alter vh1 dc=1
 alter vh2 dc=0
 alter @ve[pwl] = [ 0 $e_0 3e-6 $e_0 $t_1 $e_1 $t_2 $e_2 $t_3 $e_3 $t_4 $e_4 $t_5 0.0065 $t_6 -0.0065 ]
+save out hv cm ninn
 stop when v(out) > v(hv)
 tran 50n $t_6 0 50n
 if time[length(time) - 1] lt $t_6s
@@ -1360,6 +1396,7 @@ else
   echo whole ramp at common mode 2, code 3: a trip fell outside its window
   destroy all
   alter @ve[pwl] = [ 0 -0.0065 3e-6 -0.0065 133e-6 0.0065 263e-6 -0.0065 ]
+  save out hv cm ninn
   stop when v(out) > v(hv)
   tran 50n 263u 0 50n
   if time[length(time) - 1] lt 262.999e-6
@@ -1417,6 +1454,7 @@ alter vh0 dc=0
 alter vh1 dc=0
 alter vh2 dc=1
 alter @ve[pwl] = [ 0 $e_0 3e-6 $e_0 $t_1 $e_1 $t_2 $e_2 $t_3 $e_3 $t_4 $e_4 $t_5 0.0075 $t_6 -0.0075 ]
+save out hv cm ninn
 stop when v(out) > v(hv)
 tran 50n $t_6 0 50n
 if time[length(time) - 1] lt $t_6s
@@ -1434,6 +1472,7 @@ else
   echo whole ramp at common mode 2, code 4: a trip fell outside its window
   destroy all
   alter @ve[pwl] = [ 0 -0.0075 3e-6 -0.0075 153e-6 0.0075 303e-6 -0.0075 ]
+  save out hv cm ninn
   stop when v(out) > v(hv)
   tran 50n 303u 0 50n
   if time[length(time) - 1] lt 302.999e-6
@@ -1491,6 +1530,7 @@ alter vh0 dc=1
 alter vh1 dc=0
 alter vh2 dc=1
 alter @ve[pwl] = [ 0 $e_0 3e-6 $e_0 $t_1 $e_1 $t_2 $e_2 $t_3 $e_3 $t_4 $e_4 $t_5 0.0085 $t_6 -0.0085 ]
+save out hv cm ninn
 stop when v(out) > v(hv)
 tran 50n $t_6 0 50n
 if time[length(time) - 1] lt $t_6s
@@ -1508,6 +1548,7 @@ else
   echo whole ramp at common mode 2, code 5: a trip fell outside its window
   destroy all
   alter @ve[pwl] = [ 0 -0.0085 3e-6 -0.0085 173e-6 0.0085 343e-6 -0.0085 ]
+  save out hv cm ninn
   stop when v(out) > v(hv)
   tran 50n 343u 0 50n
   if time[length(time) - 1] lt 342.999e-6
@@ -1565,6 +1606,7 @@ alter vh0 dc=0
 alter vh1 dc=1
 alter vh2 dc=1
 alter @ve[pwl] = [ 0 $e_0 3e-6 $e_0 $t_1 $e_1 $t_2 $e_2 $t_3 $e_3 $t_4 $e_4 $t_5 0.0095 $t_6 -0.0095 ]
+save out hv cm ninn
 stop when v(out) > v(hv)
 tran 50n $t_6 0 50n
 if time[length(time) - 1] lt $t_6s
@@ -1582,6 +1624,7 @@ else
   echo whole ramp at common mode 2, code 6: a trip fell outside its window
   destroy all
   alter @ve[pwl] = [ 0 -0.0095 3e-6 -0.0095 193e-6 0.0095 383e-6 -0.0095 ]
+  save out hv cm ninn
   stop when v(out) > v(hv)
   tran 50n 383u 0 50n
   if time[length(time) - 1] lt 382.999e-6
@@ -1639,6 +1682,7 @@ alter vh0 dc=1
 alter vh1 dc=1
 alter vh2 dc=1
 alter @ve[pwl] = [ 0 $e_0 3e-6 $e_0 $t_1 $e_1 $t_2 $e_2 $t_3 $e_3 $t_4 $e_4 $t_5 0.0105 $t_6 -0.0105 ]
+save out hv cm ninn
 stop when v(out) > v(hv)
 tran 50n $t_6 0 50n
 if time[length(time) - 1] lt $t_6s
@@ -1656,6 +1700,7 @@ else
   echo whole ramp at common mode 2, code 7: a trip fell outside its window
   destroy all
   alter @ve[pwl] = [ 0 -0.0105 3e-6 -0.0105 213e-6 0.0105 423e-6 -0.0105 ]
+  save out hv cm ninn
   stop when v(out) > v(hv)
   tran 50n 423u 0 50n
   if time[length(time) - 1] lt 422.999e-6

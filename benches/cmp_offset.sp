@@ -42,6 +42,7 @@ Xload sd 0 0 vdd vdd sdb sky130_fd_sc_hd__inv_2
 Ehalf hv 0 vdd 0 0.5
 .control
 save sd vthf filt hv
+save sd vthf filt hv
 stop when v(sd) > v(hv)
 tran 1n 8300n 0 2n
 if time[length(time) - 1] lt 8.299999e-06

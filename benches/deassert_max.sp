@@ -43,8 +43,4 @@ Xload sd 0 0 vdd vdd sdb sky130_fd_sc_hd__inv_2
 .meas tran t_assert_c15_ns param='(set_c15-t_on15)*1e9'
 .meas tran t_deassert_c15_ns param='(clear_c15-t_off15)*1e9'
 .meas tran t_deassert_ns param='max(t_deassert_c0_ns, t_deassert_c15_ns)'
-.control
-run
-shell $ROOT/build/venv/bin/python -m euclos_model.cpu
-.endc
 .end

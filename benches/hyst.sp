@@ -50,6 +50,7 @@ alter vt3 dc=0
 alter vh0 dc=0
 alter vh1 dc=0
 alter vh2 dc=0
+save sd vthf filt hv
 stop when v(sd) > v(hv)
 tran 1n 8300n 0 2n
 if time[length(time) - 1] lt 8.299999e-06
@@ -70,6 +71,7 @@ destroy all
 alter vh0 dc=1
 alter vh1 dc=0
 alter vh2 dc=0
+save sd vthf filt hv
 stop when v(sd) > v(hv)
 tran 1n 8300n 0 2n
 if time[length(time) - 1] lt 8.299999e-06
@@ -90,6 +92,7 @@ destroy all
 alter vh0 dc=0
 alter vh1 dc=1
 alter vh2 dc=0
+save sd vthf filt hv
 stop when v(sd) > v(hv)
 tran 1n 8300n 0 2n
 if time[length(time) - 1] lt 8.299999e-06
@@ -110,6 +113,7 @@ destroy all
 alter vh0 dc=1
 alter vh1 dc=1
 alter vh2 dc=0
+save sd vthf filt hv
 stop when v(sd) > v(hv)
 tran 1n 8300n 0 2n
 if time[length(time) - 1] lt 8.299999e-06
@@ -130,6 +134,7 @@ destroy all
 alter vh0 dc=0
 alter vh1 dc=0
 alter vh2 dc=1
+save sd vthf filt hv
 stop when v(sd) > v(hv)
 tran 1n 8300n 0 2n
 if time[length(time) - 1] lt 8.299999e-06
@@ -150,6 +155,7 @@ destroy all
 alter vh0 dc=1
 alter vh1 dc=0
 alter vh2 dc=1
+save sd vthf filt hv
 stop when v(sd) > v(hv)
 tran 1n 8300n 0 2n
 if time[length(time) - 1] lt 8.299999e-06
@@ -170,6 +176,7 @@ destroy all
 alter vh0 dc=0
 alter vh1 dc=1
 alter vh2 dc=1
+save sd vthf filt hv
 stop when v(sd) > v(hv)
 tran 1n 8300n 0 2n
 if time[length(time) - 1] lt 8.299999e-06
@@ -190,6 +197,7 @@ destroy all
 alter vh0 dc=1
 alter vh1 dc=1
 alter vh2 dc=1
+save sd vthf filt hv
 stop when v(sd) > v(hv)
 tran 1n 8300n 0 2n
 if time[length(time) - 1] lt 8.299999e-06
@@ -214,6 +222,7 @@ alter vt3 dc=1
 alter vh0 dc=0
 alter vh1 dc=0
 alter vh2 dc=0
+save sd vthf filt hv
 stop when v(sd) > v(hv)
 tran 1n 8300n 0 2n
 if time[length(time) - 1] lt 8.299999e-06
@@ -234,6 +243,7 @@ destroy all
 alter vh0 dc=1
 alter vh1 dc=0
 alter vh2 dc=0
+save sd vthf filt hv
 stop when v(sd) > v(hv)
 tran 1n 8300n 0 2n
 if time[length(time) - 1] lt 8.299999e-06
@@ -254,6 +264,7 @@ destroy all
 alter vh0 dc=0
 alter vh1 dc=1
 alter vh2 dc=0
+save sd vthf filt hv
 stop when v(sd) > v(hv)
 tran 1n 8300n 0 2n
 if time[length(time) - 1] lt 8.299999e-06
@@ -274,6 +285,7 @@ destroy all
 alter vh0 dc=1
 alter vh1 dc=1
 alter vh2 dc=0
+save sd vthf filt hv
 stop when v(sd) > v(hv)
 tran 1n 8300n 0 2n
 if time[length(time) - 1] lt 8.299999e-06
@@ -294,6 +306,7 @@ destroy all
 alter vh0 dc=0
 alter vh1 dc=0
 alter vh2 dc=1
+save sd vthf filt hv
 stop when v(sd) > v(hv)
 tran 1n 8300n 0 2n
 if time[length(time) - 1] lt 8.299999e-06
@@ -314,6 +327,7 @@ destroy all
 alter vh0 dc=1
 alter vh1 dc=0
 alter vh2 dc=1
+save sd vthf filt hv
 stop when v(sd) > v(hv)
 tran 1n 8300n 0 2n
 if time[length(time) - 1] lt 8.299999e-06
@@ -334,6 +348,7 @@ destroy all
 alter vh0 dc=0
 alter vh1 dc=1
 alter vh2 dc=1
+save sd vthf filt hv
 stop when v(sd) > v(hv)
 tran 1n 8300n 0 2n
 if time[length(time) - 1] lt 8.299999e-06
@@ -354,6 +369,7 @@ destroy all
 alter vh0 dc=1
 alter vh1 dc=1
 alter vh2 dc=1
+save sd vthf filt hv
 stop when v(sd) > v(hv)
 tran 1n 8300n 0 2n
 if time[length(time) - 1] lt 8.299999e-06
@@ -378,6 +394,7 @@ alter vt3 dc=1
 alter vh0 dc=0
 alter vh1 dc=0
 alter vh2 dc=0
+save sd vthf filt hv
 stop when v(sd) > v(hv)
 tran 1n 8300n 0 2n
 if time[length(time) - 1] lt 8.299999e-06
@@ -398,6 +415,7 @@ destroy all
 alter vh0 dc=1
 alter vh1 dc=0
 alter vh2 dc=0
+save sd vthf filt hv
 stop when v(sd) > v(hv)
 tran 1n 8300n 0 2n
 if time[length(time) - 1] lt 8.299999e-06
@@ -418,6 +436,7 @@ destroy all
 alter vh0 dc=0
 alter vh1 dc=1
 alter vh2 dc=0
+save sd vthf filt hv
 stop when v(sd) > v(hv)
 tran 1n 8300n 0 2n
 if time[length(time) - 1] lt 8.299999e-06
@@ -438,6 +457,7 @@ destroy all
 alter vh0 dc=1
 alter vh1 dc=1
 alter vh2 dc=0
+save sd vthf filt hv
 stop when v(sd) > v(hv)
 tran 1n 8300n 0 2n
 if time[length(time) - 1] lt 8.299999e-06
@@ -458,6 +478,7 @@ destroy all
 alter vh0 dc=0
 alter vh1 dc=0
 alter vh2 dc=1
+save sd vthf filt hv
 stop when v(sd) > v(hv)
 tran 1n 8300n 0 2n
 if time[length(time) - 1] lt 8.299999e-06
@@ -478,6 +499,7 @@ destroy all
 alter vh0 dc=1
 alter vh1 dc=0
 alter vh2 dc=1
+save sd vthf filt hv
 stop when v(sd) > v(hv)
 tran 1n 8300n 0 2n
 if time[length(time) - 1] lt 8.299999e-06
@@ -498,6 +520,7 @@ destroy all
 alter vh0 dc=0
 alter vh1 dc=1
 alter vh2 dc=1
+save sd vthf filt hv
 stop when v(sd) > v(hv)
 tran 1n 8300n 0 2n
 if time[length(time) - 1] lt 8.299999e-06
@@ -518,6 +541,7 @@ destroy all
 alter vh0 dc=1
 alter vh1 dc=1
 alter vh2 dc=1
+save sd vthf filt hv
 stop when v(sd) > v(hv)
 tran 1n 8300n 0 2n
 if time[length(time) - 1] lt 8.299999e-06

@@ -35,8 +35,4 @@ Xload sd 0 0 vdd vdd sdb sky130_fd_sc_hd__inv_2
 .meas tran idd_idle_ua param='-i_idle*1e6'
 .meas tran idd_burst_ua param='-i_burst*1e6'
 .meas tran idd_ua param='max(idd_idle_ua, idd_burst_ua)'
-.control
-run
-shell $ROOT/build/venv/bin/python -m euclos_model.cpu
-.endc
 .end

@@ -115,6 +115,7 @@ def full_ramp(cm, code):
     t_half = 2 * span * 1e3 / RATE_MV_PER_US          # us
     t1, t2 = SETTLE_US, SETTLE_US + t_half
     return [f"alter @ve[pwl] = [ 0 {-span:g} {t1:g}e-6 {-span:g} {t2:g}e-6 {span:g} {t2 + t_half:g}e-6 {-span:g} ]",
+            "save out hv cm ninn",
             "stop when v(out) > v(hv)",
             f"tran {TMAX_NS}n {t2 + t_half:g}u 0 {TMAX_NS}n",
             f"if time[length(time) - 1] lt {t2 + t_half - 0.001:g}e-6",
@@ -160,6 +161,7 @@ def windowed_ramp(cm, code):
     span = (code + BASE_CODE + MARGIN_MV) * 1e-3
     return ["alter @ve[pwl] = [ 0 $e_0 " + f"{SETTLE_US:g}e-6" + " $e_0 $t_1 $e_1 $t_2 $e_2 $t_3 $e_3 "
             f"$t_4 $e_4 $t_5 {span:g} $t_6 {-span:g} ]",
+            "save out hv cm ninn",
             "stop when v(out) > v(hv)",
             f"tran {TMAX_NS}n $t_6 0 {TMAX_NS}n",
             "if time[length(time) - 1] lt $t_6s",

@@ -77,7 +77,9 @@ def ramp_lines(tag):
     """One down/up ramp. It halts at SD's first rise, then runs on to its first fall and ends
     there: the rest of the ramp holds no trip."""
     stop = T0_NS + 2 * T_HALF_NS
-    return ["stop when v(sd) > v(hv)",
+    # delete all drops the save list with the stops, so each ramp names its vectors again
+    return ["save sd vthf filt hv",
+            "stop when v(sd) > v(hv)",
             f"tran 1n {stop:g}n 0 2n",
             f"if time[length(time) - 1] lt {(stop - 0.001) * 1e-9:.9g}",
             "  delete all",

@@ -35,6 +35,7 @@ Xload sd 0 0 vdd vdd sdb sky130_fd_sc_hd__inv_2
 Vtick tick 0 PWL(0 0 0.37n 0) r=0 td={t_on-10n}
 .tran 0.37n {t_on+0.3u} 0 10n uic
 .control
+save sd
 run
 wrdata sd_wave.txt v(sd)
 shell $ROOT/build/venv/bin/python -m euclos_model.cpu

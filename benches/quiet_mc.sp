@@ -33,6 +33,7 @@ Xdut vdd 0 inp inn iref thr0 thr1 thr2 thr3 hyst0 hyst1 hyst2 sd euclos
 Xload sd 0 0 vdd vdd sdb sky130_fd_sc_hd__inv_2
 .control
 * quiet: 3 us from the operating point with no input, 10 ns steps
+save sd xdut.filt xdut.vthf
 tran 10n 3u
 let dm = v(xdut.filt) - v(xdut.vthf)
 meas tran marg avg dm from=1u to=3u
@@ -49,6 +50,8 @@ wrdata sd_wave.txt v(sd)
 * 0.1 ns of the same times (docs/failures.md).
 alterparam tb=0
 reset
+* reset drops the save list
+save sd
 tran 0.37n 2.0u
 let t_seq = time + 3u
 setscale t_seq

@@ -33,6 +33,7 @@ Xdut vdd 0 inp inn iref thr0 thr1 thr2 thr3 hyst0 hyst1 hyst2 sd euclos
 Xload sd 0 0 vdd vdd sdb sky130_fd_sc_hd__inv_2
 .control
 * no input: 2.4 us from the operating point, steps at 1 us and 1.6 us, up to 5 ns a step
+save sd
 tran 5n 2.4u
 wrdata sd_wave.txt v(sd)
 
@@ -45,6 +46,8 @@ wrdata sd_wave.txt v(sd)
 alterparam tq=10
 alterparam tb=0
 reset
+* reset drops the save list
+save sd
 tran 0.37n 1.9u
 let t_seq = time + 2.4u
 setscale t_seq

@@ -25,6 +25,7 @@ Xload sd 0 0 vdd vdd sdb sky130_fd_sc_hd__inv_2
 * zero-current state of the Vgs/R cell: no gate drive on its nfets, pfet gates at vdd
 .ic v(xdut.xbias.nvr)=0 v(xdut.xbias.vx)=0 v(xdut.xbias.vp)={vdd} v(xdut.xbias.sv)=0
 .control
+save xdut.xbias.nvr
 op
 let nvr_op = v(xdut.xbias.nvr)
 set opv = "$&nvr_op"

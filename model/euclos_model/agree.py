@@ -115,7 +115,8 @@ def transfer_deck(env):
              ".control", "set noaskquit"]
     for i, amp in enumerate(TRANSFER_EMF_MV):
         # no carrier at zero amplitude: the rest state needs no 0.37 ns steps
-        lines += [f"alterparam amp={amp * 1e-3:g}", "reset", f"tran {'0.37n' if amp else '10n'} {T_END_NS}n",
+        lines += [f"alterparam amp={amp * 1e-3:g}", "reset", "save inp inn zero filt",
+                  f"tran {'0.37n' if amp else '10n'} {T_END_NS}n",
                   "let din = v(inp) - v(inn)",
                   f"meas tran arms{i} rms din from={lo}n to={hi}n",
                   f"meas tran zero{i} avg v(zero) from={lo}n to={hi}n",
@@ -140,7 +141,7 @@ def tau_deck(env, levels, wave):
              *fixture(levels),
              f"Vin fin 0 PWL(0 {start:.6f} 200n {start:.6f} 201n {stop:.6f})",
              "Xfilt vdd 0 fin filt nb filt gmc_filter", "Cw_filt filt 0 5f",
-             ".control", "set noaskquit", "tran 0.5n 900n 0 0.5n",
+             ".control", "set noaskquit", "save filt", "tran 0.5n 900n 0 0.5n",
              f"wrdata {wave} v(filt)", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -160,7 +161,7 @@ def comparator_deck(env, levels, cm_v, hyst=HYST):
              "Rinp cm inp 50k", "Rinn ninn inn 5k", "Cinp inp vdd 1p", "Cinn inn vdd 1.7p",
              "Xcmp vdd 0 inp inn hyst0 hyst1 hyst2 nh ncgm sd comparator",
              "Xload sd 0 0 vdd vdd sdb sky130_fd_sc_hd__inv_2",
-             ".control", "set noaskquit", f"tran 50n {t2:g}u 0 50n",
+             ".control", "set noaskquit", "save cm ninn sd", f"tran 50n {t2:g}u 0 50n",
              "let e = v(cm) - v(ninn)",
              f"meas tran tu when v(sd)={vdd / 2:g} rise=1",
              f"meas tran td when v(sd)={vdd / 2:g} fall=1",
@@ -188,6 +189,7 @@ def chain_deck(env, root, emf_mv):
              ".control", "set noaskquit",
              "* once SD is set and the pin amplitude read, the rest of the burst is not needed",
              f"stop when v(sd) > {vdd / 2:g} when time > {on + 800}n",
+             "save inp inn sd",
              f"tran 0.37n {end}n",
              "let din = v(inp) - v(inn)",
              f"meas tran arms rms din from={on + 500}n to={on + 800}n",

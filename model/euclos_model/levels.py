@@ -56,6 +56,7 @@ def chain_deck(env, root, amplitudes_mv=AMPLITUDES_MV, codes=range(16)):
     for i, amp in enumerate(amplitudes_mv):
         # no carrier at zero amplitude: the rest state needs no 0.37 ns steps
         lines += [f"alterparam amp={amp * 1e-3:g}", "reset",
+                  "save inp inn xdut.zero xdut.filt",
                   f"tran {'0.37n' if amp else '10n'} {T_END_NS}n",
                   "let din = v(inp) - v(inn)",
                   f"meas tran arms{i} rms din from={lo}n to={hi}n",
@@ -96,6 +97,7 @@ def threshold_deck(env, root, vth_volts, hyst=4, rate_mv_per_ns=0.005, span_mv=(
              ".control", "set noaskquit",
              "* nothing after SD's rise is read: the run halts there",
              f"stop when v(sd) > {vdd / 2:g}",
+             "save sd vth filt",
              f"tran 1n {200 + t_ramp + 100:g}n 0 2n",
              f"meas tran trip when v(sd)={vdd / 2:g} rise=1",
              "meas tran vthtrip find v(vth) at=trip",
