@@ -37,7 +37,6 @@ Xload sd 0 0 vdd vdd sdb sky130_fd_sc_hd__inv_2
 .tran 0.37n 1.7u
 .meas tran arms rms par('v(inp)-v(inn)') from=400n to=700n
 .control
-save sd inp inn xdut.zero xdut.vthf xdut.filt
 run
 wrdata sd_wave.txt v(sd)
 * for the datasheet's burst plot (docs/datasheet.py): the replica level, the selected tap and the
