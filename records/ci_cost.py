@@ -72,11 +72,14 @@ def runs_of(bench_folder):
 
 
 def benches_of(config_folder):
-    """{(bench, fault or ''): [runs]} of one signoff run's folder."""
+    """{(bench, fault or ''): [runs]} of one signoff run's folder, and under the key '' the name of
+    its configuration (from report.json)."""
     if not (config_folder / "report.json").is_file():
         raise CostError(f"{config_folder}: no report.json (the run is missing or did not finish)")
-    json.loads((config_folder / "report.json").read_text())
-    found = {}
+    report = json.loads((config_folder / "report.json").read_text())
+    if not isinstance(report, dict) or not report.get("name"):
+        raise CostError(f"{config_folder}: report.json names no configuration")
+    found = {"": report["name"]}
     spec = config_folder / "spec"
     if spec.is_dir():
         for bench in sorted(path for path in spec.iterdir() if path.is_dir()):
@@ -84,7 +87,7 @@ def benches_of(config_folder):
     for fault in sorted((config_folder / "faults").glob("*/run/spec")):
         for bench in sorted(path for path in fault.iterdir() if path.is_dir()):
             found[bench.name, fault.parent.parent.name] = runs_of(bench)
-    if not found:
+    if len(found) == 1:
         raise CostError(f"{config_folder}: no bench runs")
     return found
 
@@ -98,8 +101,10 @@ def rows(config_folders):
     seconds where measured, else wall seconds), wall seconds and longest run's wall seconds."""
     out = []
     for folder in config_folders:
-        for (bench, fault), runs in benches_of(Path(folder)).items():
-            out.append({"config": Path(folder).name, "bench": bench, "fault": fault, "runs": len(runs),
+        found = benches_of(Path(folder))
+        name = found.pop("")
+        for (bench, fault), runs in found.items():
+            out.append({"config": name, "bench": bench, "fault": fault, "runs": len(runs),
                         "measured": sum(run.cpu is not None for run in runs),
                         "cost": sum(run.wall if run.cpu is None else run.cpu for run in runs),
                         "wall": sum(run.wall for run in runs), "longest": max(run.wall for run in runs)})

@@ -29,7 +29,7 @@ def run_folder(folder, wall, cpu_s=None, cpu_text=None, log="run.log"):
 def config(tmp_path, name="euclos"):
     folder = tmp_path / name
     folder.mkdir(parents=True)
-    (folder / "report.json").write_text('{"verdict": "OPEN"}')
+    (folder / "report.json").write_text(f'{{"verdict": "OPEN", "name": "{name}"}}')
     return folder
 
 
@@ -93,6 +93,10 @@ def test_a_garbled_cpu_file_fails(tmp_path):
 def test_a_missing_configuration_fails(tmp_path):
     with pytest.raises(ci_cost.CostError):
         ci_cost.rows([tmp_path / "comparator"])
+    (tmp_path / "nameless").mkdir()
+    (tmp_path / "nameless" / "report.json").write_text("{}")
+    with pytest.raises(ci_cost.CostError, match="names no configuration"):
+        ci_cost.rows([tmp_path / "nameless"])
     folder = config(tmp_path, "comparator")
     with pytest.raises(ci_cost.CostError, match="no bench runs"):
         ci_cost.rows([folder])
