@@ -59,9 +59,11 @@ def test_burst_deck_replaces_only_the_level_ratio_include_and_supply():
     assert ".param a_c8_mv=95.5\n" in deck and ".param emf_per_pin=1.0123\n" in deck
     assert ".include h.spice\n" in deck
     assert "design/euclos.spice" not in deck and ".param vdd" not in deck
+    # the CPU record names $ROOT, which only signoff fills in: ngspice would stop on it
+    assert "$ROOT" in text and "$ROOT" not in deck
     # Everything else is the deck as it stands, line for line.
     kept = [line for line in text.splitlines()
-            if not line.startswith((".include", ".param vdd", ".param a_c8_mv", ".param emf_per_pin"))]
+            if not line.startswith((".include", ".param vdd", ".param a_c8_mv", ".param emf_per_pin", "shell "))]
     assert [line for line in deck.splitlines() if line in kept] == kept
 
 

@@ -69,6 +69,10 @@ def burst_deck(text, head, level_mv, emf_per_pin):
     found = {"include": 0, "vdd": 0, "level": 0, "ratio": 0}
     out = []
     for line in lines:
+        if re.match(r"^shell\s", line):
+            # the deck's own CPU record names $ROOT, which only signoff fills in; this command
+            # records its CPU time, its simulators' with it, as it exits
+            continue
         if re.match(r"^\.include\s+\S*design/euclos\.spice\s*$", line):
             found["include"] += 1
             out.append(head.rstrip("\n"))
