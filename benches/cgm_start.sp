@@ -28,8 +28,7 @@ save xdut.ncgm
 op
 let ncgm_op = v(xdut.ncgm)
 set opv = "$&ncgm_op"
-* up to 10 ns a step: truncation-error control follows the start-up
-tran 2n 5u 0 10n
+tran 2n 5u
 meas tran ncgm_2us find v(xdut.ncgm) at=2u
 meas tran ncgm_end find v(xdut.ncgm) at=5u
 let cgm_err_2us_mv = abs(ncgm_2us - $opv) * 1e3

@@ -29,8 +29,7 @@ save xdut.xbias.nvr
 op
 let nvr_op = v(xdut.xbias.nvr)
 set opv = "$&nvr_op"
-* up to 10 ns a step: truncation-error control follows the start-up
-tran 2n 5u 0 10n
+tran 2n 5u
 meas tran nvr_2us find v(xdut.xbias.nvr) at=2u
 meas tran nvr_end find v(xdut.xbias.nvr) at=5u
 let vr_err_2us_mv = abs(nvr_2us - $opv) * 1e3
