@@ -155,6 +155,10 @@ def table(label, found, against=None):
         lines += ["", f"{runs - measured} of {runs} runs wrote no CPU time and are costed by wall time."]
     if against:
         lines += ["", f"This run's cost is {100 * total / before:.0f} % of the earlier run's."]
+        wall = sum(row["runs"] - row["measured"] for row in against[1])
+        if wall:
+            lines.append(f"{wall} runs of the earlier run are costed by wall time, which also holds their "
+                         "waits for a core: the ratio is a bound, not a measure.")
     return "\n".join(lines) + "\n"
 
 
