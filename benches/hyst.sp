@@ -50,7 +50,15 @@ alter vt3 dc=0
 alter vh0 dc=0
 alter vh1 dc=0
 alter vh2 dc=0
+save sd vthf filt hv
+stop when v(sd) > v(hv)
 tran 1n 8300n 0 2n
+if time[length(time) - 1] lt 8.299999e-06
+  delete all
+  stop when v(sd) < v(hv)
+  resume
+end
+delete all
 let e = v(vthf) - v(filt)
 meas tran tr_0_0 when v(sd)=v(hv) rise=1
 meas tran tf_0_0 when v(sd)=v(hv) fall=1
@@ -63,7 +71,15 @@ destroy all
 alter vh0 dc=1
 alter vh1 dc=0
 alter vh2 dc=0
+save sd vthf filt hv
+stop when v(sd) > v(hv)
 tran 1n 8300n 0 2n
+if time[length(time) - 1] lt 8.299999e-06
+  delete all
+  stop when v(sd) < v(hv)
+  resume
+end
+delete all
 let e = v(vthf) - v(filt)
 meas tran tr_0_1 when v(sd)=v(hv) rise=1
 meas tran tf_0_1 when v(sd)=v(hv) fall=1
@@ -76,7 +92,15 @@ destroy all
 alter vh0 dc=0
 alter vh1 dc=1
 alter vh2 dc=0
+save sd vthf filt hv
+stop when v(sd) > v(hv)
 tran 1n 8300n 0 2n
+if time[length(time) - 1] lt 8.299999e-06
+  delete all
+  stop when v(sd) < v(hv)
+  resume
+end
+delete all
 let e = v(vthf) - v(filt)
 meas tran tr_0_2 when v(sd)=v(hv) rise=1
 meas tran tf_0_2 when v(sd)=v(hv) fall=1
@@ -89,7 +113,15 @@ destroy all
 alter vh0 dc=1
 alter vh1 dc=1
 alter vh2 dc=0
+save sd vthf filt hv
+stop when v(sd) > v(hv)
 tran 1n 8300n 0 2n
+if time[length(time) - 1] lt 8.299999e-06
+  delete all
+  stop when v(sd) < v(hv)
+  resume
+end
+delete all
 let e = v(vthf) - v(filt)
 meas tran tr_0_3 when v(sd)=v(hv) rise=1
 meas tran tf_0_3 when v(sd)=v(hv) fall=1
@@ -102,7 +134,15 @@ destroy all
 alter vh0 dc=0
 alter vh1 dc=0
 alter vh2 dc=1
+save sd vthf filt hv
+stop when v(sd) > v(hv)
 tran 1n 8300n 0 2n
+if time[length(time) - 1] lt 8.299999e-06
+  delete all
+  stop when v(sd) < v(hv)
+  resume
+end
+delete all
 let e = v(vthf) - v(filt)
 meas tran tr_0_4 when v(sd)=v(hv) rise=1
 meas tran tf_0_4 when v(sd)=v(hv) fall=1
@@ -115,7 +155,15 @@ destroy all
 alter vh0 dc=1
 alter vh1 dc=0
 alter vh2 dc=1
+save sd vthf filt hv
+stop when v(sd) > v(hv)
 tran 1n 8300n 0 2n
+if time[length(time) - 1] lt 8.299999e-06
+  delete all
+  stop when v(sd) < v(hv)
+  resume
+end
+delete all
 let e = v(vthf) - v(filt)
 meas tran tr_0_5 when v(sd)=v(hv) rise=1
 meas tran tf_0_5 when v(sd)=v(hv) fall=1
@@ -128,7 +176,15 @@ destroy all
 alter vh0 dc=0
 alter vh1 dc=1
 alter vh2 dc=1
+save sd vthf filt hv
+stop when v(sd) > v(hv)
 tran 1n 8300n 0 2n
+if time[length(time) - 1] lt 8.299999e-06
+  delete all
+  stop when v(sd) < v(hv)
+  resume
+end
+delete all
 let e = v(vthf) - v(filt)
 meas tran tr_0_6 when v(sd)=v(hv) rise=1
 meas tran tf_0_6 when v(sd)=v(hv) fall=1
@@ -141,7 +197,15 @@ destroy all
 alter vh0 dc=1
 alter vh1 dc=1
 alter vh2 dc=1
+save sd vthf filt hv
+stop when v(sd) > v(hv)
 tran 1n 8300n 0 2n
+if time[length(time) - 1] lt 8.299999e-06
+  delete all
+  stop when v(sd) < v(hv)
+  resume
+end
+delete all
 let e = v(vthf) - v(filt)
 meas tran tr_0_7 when v(sd)=v(hv) rise=1
 meas tran tf_0_7 when v(sd)=v(hv) fall=1
@@ -158,7 +222,15 @@ alter vt3 dc=1
 alter vh0 dc=0
 alter vh1 dc=0
 alter vh2 dc=0
+save sd vthf filt hv
+stop when v(sd) > v(hv)
 tran 1n 8300n 0 2n
+if time[length(time) - 1] lt 8.299999e-06
+  delete all
+  stop when v(sd) < v(hv)
+  resume
+end
+delete all
 let e = v(vthf) - v(filt)
 meas tran tr_8_0 when v(sd)=v(hv) rise=1
 meas tran tf_8_0 when v(sd)=v(hv) fall=1
@@ -171,7 +243,15 @@ destroy all
 alter vh0 dc=1
 alter vh1 dc=0
 alter vh2 dc=0
+save sd vthf filt hv
+stop when v(sd) > v(hv)
 tran 1n 8300n 0 2n
+if time[length(time) - 1] lt 8.299999e-06
+  delete all
+  stop when v(sd) < v(hv)
+  resume
+end
+delete all
 let e = v(vthf) - v(filt)
 meas tran tr_8_1 when v(sd)=v(hv) rise=1
 meas tran tf_8_1 when v(sd)=v(hv) fall=1
@@ -184,7 +264,15 @@ destroy all
 alter vh0 dc=0
 alter vh1 dc=1
 alter vh2 dc=0
+save sd vthf filt hv
+stop when v(sd) > v(hv)
 tran 1n 8300n 0 2n
+if time[length(time) - 1] lt 8.299999e-06
+  delete all
+  stop when v(sd) < v(hv)
+  resume
+end
+delete all
 let e = v(vthf) - v(filt)
 meas tran tr_8_2 when v(sd)=v(hv) rise=1
 meas tran tf_8_2 when v(sd)=v(hv) fall=1
@@ -197,7 +285,15 @@ destroy all
 alter vh0 dc=1
 alter vh1 dc=1
 alter vh2 dc=0
+save sd vthf filt hv
+stop when v(sd) > v(hv)
 tran 1n 8300n 0 2n
+if time[length(time) - 1] lt 8.299999e-06
+  delete all
+  stop when v(sd) < v(hv)
+  resume
+end
+delete all
 let e = v(vthf) - v(filt)
 meas tran tr_8_3 when v(sd)=v(hv) rise=1
 meas tran tf_8_3 when v(sd)=v(hv) fall=1
@@ -210,7 +306,15 @@ destroy all
 alter vh0 dc=0
 alter vh1 dc=0
 alter vh2 dc=1
+save sd vthf filt hv
+stop when v(sd) > v(hv)
 tran 1n 8300n 0 2n
+if time[length(time) - 1] lt 8.299999e-06
+  delete all
+  stop when v(sd) < v(hv)
+  resume
+end
+delete all
 let e = v(vthf) - v(filt)
 meas tran tr_8_4 when v(sd)=v(hv) rise=1
 meas tran tf_8_4 when v(sd)=v(hv) fall=1
@@ -223,7 +327,15 @@ destroy all
 alter vh0 dc=1
 alter vh1 dc=0
 alter vh2 dc=1
+save sd vthf filt hv
+stop when v(sd) > v(hv)
 tran 1n 8300n 0 2n
+if time[length(time) - 1] lt 8.299999e-06
+  delete all
+  stop when v(sd) < v(hv)
+  resume
+end
+delete all
 let e = v(vthf) - v(filt)
 meas tran tr_8_5 when v(sd)=v(hv) rise=1
 meas tran tf_8_5 when v(sd)=v(hv) fall=1
@@ -236,7 +348,15 @@ destroy all
 alter vh0 dc=0
 alter vh1 dc=1
 alter vh2 dc=1
+save sd vthf filt hv
+stop when v(sd) > v(hv)
 tran 1n 8300n 0 2n
+if time[length(time) - 1] lt 8.299999e-06
+  delete all
+  stop when v(sd) < v(hv)
+  resume
+end
+delete all
 let e = v(vthf) - v(filt)
 meas tran tr_8_6 when v(sd)=v(hv) rise=1
 meas tran tf_8_6 when v(sd)=v(hv) fall=1
@@ -249,7 +369,15 @@ destroy all
 alter vh0 dc=1
 alter vh1 dc=1
 alter vh2 dc=1
+save sd vthf filt hv
+stop when v(sd) > v(hv)
 tran 1n 8300n 0 2n
+if time[length(time) - 1] lt 8.299999e-06
+  delete all
+  stop when v(sd) < v(hv)
+  resume
+end
+delete all
 let e = v(vthf) - v(filt)
 meas tran tr_8_7 when v(sd)=v(hv) rise=1
 meas tran tf_8_7 when v(sd)=v(hv) fall=1
@@ -266,7 +394,15 @@ alter vt3 dc=1
 alter vh0 dc=0
 alter vh1 dc=0
 alter vh2 dc=0
+save sd vthf filt hv
+stop when v(sd) > v(hv)
 tran 1n 8300n 0 2n
+if time[length(time) - 1] lt 8.299999e-06
+  delete all
+  stop when v(sd) < v(hv)
+  resume
+end
+delete all
 let e = v(vthf) - v(filt)
 meas tran tr_15_0 when v(sd)=v(hv) rise=1
 meas tran tf_15_0 when v(sd)=v(hv) fall=1
@@ -279,7 +415,15 @@ destroy all
 alter vh0 dc=1
 alter vh1 dc=0
 alter vh2 dc=0
+save sd vthf filt hv
+stop when v(sd) > v(hv)
 tran 1n 8300n 0 2n
+if time[length(time) - 1] lt 8.299999e-06
+  delete all
+  stop when v(sd) < v(hv)
+  resume
+end
+delete all
 let e = v(vthf) - v(filt)
 meas tran tr_15_1 when v(sd)=v(hv) rise=1
 meas tran tf_15_1 when v(sd)=v(hv) fall=1
@@ -292,7 +436,15 @@ destroy all
 alter vh0 dc=0
 alter vh1 dc=1
 alter vh2 dc=0
+save sd vthf filt hv
+stop when v(sd) > v(hv)
 tran 1n 8300n 0 2n
+if time[length(time) - 1] lt 8.299999e-06
+  delete all
+  stop when v(sd) < v(hv)
+  resume
+end
+delete all
 let e = v(vthf) - v(filt)
 meas tran tr_15_2 when v(sd)=v(hv) rise=1
 meas tran tf_15_2 when v(sd)=v(hv) fall=1
@@ -305,7 +457,15 @@ destroy all
 alter vh0 dc=1
 alter vh1 dc=1
 alter vh2 dc=0
+save sd vthf filt hv
+stop when v(sd) > v(hv)
 tran 1n 8300n 0 2n
+if time[length(time) - 1] lt 8.299999e-06
+  delete all
+  stop when v(sd) < v(hv)
+  resume
+end
+delete all
 let e = v(vthf) - v(filt)
 meas tran tr_15_3 when v(sd)=v(hv) rise=1
 meas tran tf_15_3 when v(sd)=v(hv) fall=1
@@ -318,7 +478,15 @@ destroy all
 alter vh0 dc=0
 alter vh1 dc=0
 alter vh2 dc=1
+save sd vthf filt hv
+stop when v(sd) > v(hv)
 tran 1n 8300n 0 2n
+if time[length(time) - 1] lt 8.299999e-06
+  delete all
+  stop when v(sd) < v(hv)
+  resume
+end
+delete all
 let e = v(vthf) - v(filt)
 meas tran tr_15_4 when v(sd)=v(hv) rise=1
 meas tran tf_15_4 when v(sd)=v(hv) fall=1
@@ -331,7 +499,15 @@ destroy all
 alter vh0 dc=1
 alter vh1 dc=0
 alter vh2 dc=1
+save sd vthf filt hv
+stop when v(sd) > v(hv)
 tran 1n 8300n 0 2n
+if time[length(time) - 1] lt 8.299999e-06
+  delete all
+  stop when v(sd) < v(hv)
+  resume
+end
+delete all
 let e = v(vthf) - v(filt)
 meas tran tr_15_5 when v(sd)=v(hv) rise=1
 meas tran tf_15_5 when v(sd)=v(hv) fall=1
@@ -344,7 +520,15 @@ destroy all
 alter vh0 dc=0
 alter vh1 dc=1
 alter vh2 dc=1
+save sd vthf filt hv
+stop when v(sd) > v(hv)
 tran 1n 8300n 0 2n
+if time[length(time) - 1] lt 8.299999e-06
+  delete all
+  stop when v(sd) < v(hv)
+  resume
+end
+delete all
 let e = v(vthf) - v(filt)
 meas tran tr_15_6 when v(sd)=v(hv) rise=1
 meas tran tf_15_6 when v(sd)=v(hv) fall=1
@@ -357,7 +541,15 @@ destroy all
 alter vh0 dc=1
 alter vh1 dc=1
 alter vh2 dc=1
+save sd vthf filt hv
+stop when v(sd) > v(hv)
 tran 1n 8300n 0 2n
+if time[length(time) - 1] lt 8.299999e-06
+  delete all
+  stop when v(sd) < v(hv)
+  resume
+end
+delete all
 let e = v(vthf) - v(filt)
 meas tran tr_15_7 when v(sd)=v(hv) rise=1
 meas tran tf_15_7 when v(sd)=v(hv) fall=1
@@ -367,5 +559,6 @@ let loop_15_7_mv = (up_15_7 - dn_15_7) * 1e3
 let mid_15_7_mv = (up_15_7 + dn_15_7) / 2 * 1e3
 print loop_15_7_mv
 destroy all
+shell $ROOT/build/venv/bin/python -m euclos_model.cpu
 .endc
 .end

@@ -12,7 +12,7 @@ import re
 import sys
 from pathlib import Path
 
-from . import levels, measure, spice
+from . import cpu, levels, measure, spice
 from .agree import read_wave
 
 CODE = 8
@@ -69,6 +69,10 @@ def burst_deck(text, head, level_mv, emf_per_pin):
     found = {"include": 0, "vdd": 0, "level": 0, "ratio": 0}
     out = []
     for line in lines:
+        if re.match(r"^shell\s", line):
+            # the deck's own CPU record names $ROOT, which only signoff fills in; this command
+            # records its CPU time, its simulators' with it, as it exits
+            continue
         if re.match(r"^\.include\s+\S*design/euclos\.spice\s*$", line):
             found["include"] += 1
             out.append(head.rstrip("\n"))
@@ -160,3 +164,5 @@ if __name__ == "__main__":
     except (measure.MeasureError, spice.SimulationError, OSError) as error:
         print(f"sd_burst_own: {error}", file=sys.stderr)
         sys.exit(1)
+    finally:
+        cpu.record_command()

@@ -1,0 +1,186 @@
+#!/usr/bin/env python3
+"""CI cost per bench (generated: rerun the generator rather than editing the table).
+
+Usage: python3 records/ci_cost.py RUN_LABEL OUT_DIR [OUT_DIR ...] [--against LABEL OUT_DIR ...]
+           > records/ci_cost.md
+
+Each OUT_DIR is the folder of one `signoff run` (build/signoff/euclos, build/signoff/comparator).
+Every run folder under its spec/ and faults/*/run/spec/ is one simulation: its wall time runs from
+run.log.cmd (command.log.cmd for a command bench), written as signoff starts it, to the last file
+written in the folder. Its CPU time is
+cpu_time.txt's (euclos_model/cpu.py), where the bench writes one. A missing configuration folder or
+report, a run folder without its command line or log, a gap in the samples of a corner, and a
+cpu_time.txt that does not read as `cpu_s = N` all fail: none is counted as zero. --against puts
+an earlier run's cost beside each bench.
+"""
+import json
+import re
+import sys
+from collections import defaultdict
+from pathlib import Path
+
+CPU_FILE = "cpu_time.txt"
+CPU_LINE = re.compile(r"^cpu_s = ([0-9]+(?:\.[0-9]+)?)$", re.M)
+SAMPLE = re.compile(r"^(?P<point>.+)_sample_(?P<sample>[0-9]+)$")
+
+
+class CostError(RuntimeError):
+    pass
+
+
+class Run:
+    def __init__(self, folder):
+        self.folder = folder
+        # a deck's log is run.log, a command bench's command.log
+        logs = [name for name in ("run.log", "command.log") if (folder / name).is_file()
+                and (folder / f"{name}.cmd").is_file()]
+        if not logs:
+            raise CostError(f"{folder}: no run.log or command.log beside its .cmd (a run that did not start "
+                            "or was cut short)")
+        start = (folder / f"{logs[0]}.cmd").stat().st_mtime
+        self.wall = max(path.stat().st_mtime for path in folder.iterdir() if path.is_file()) - start
+        self.cpu = cpu_of(folder)
+
+
+def cpu_of(folder):
+    """The run's CPU seconds from cpu_time.txt, or None where the bench writes none."""
+    path = folder / CPU_FILE
+    if not path.exists():
+        return None
+    match = CPU_LINE.search(path.read_text(errors="replace"))
+    if not match:
+        raise CostError(f"{path}: no line 'cpu_s = N'")
+    return float(match[1])
+
+
+def runs_of(bench_folder):
+    """The runs of one bench: every folder under it that holds files, checked for gaps in the
+    samples of each corner."""
+    runs = [Run(folder) for folder in sorted(bench_folder.iterdir()) if folder.is_dir()]
+    if not runs:
+        raise CostError(f"{bench_folder}: no run folders")
+    samples = defaultdict(set)
+    for run in runs:
+        match = SAMPLE.match(run.folder.name)
+        if match:
+            samples[match["point"]].add(int(match["sample"]))
+    for point, numbers in samples.items():
+        missing = sorted(set(range(1, max(numbers) + 1)) - numbers)
+        if missing:
+            raise CostError(f"{bench_folder}: {point} lacks samples {missing}")
+    return runs
+
+
+def benches_of(config_folder):
+    """{(bench, fault or ''): [runs]} of one signoff run's folder, and under the key '' the name of
+    its configuration (from report.json)."""
+    if not (config_folder / "report.json").is_file():
+        raise CostError(f"{config_folder}: no report.json (the run is missing or did not finish)")
+    report = json.loads((config_folder / "report.json").read_text())
+    if not isinstance(report, dict) or not report.get("name"):
+        raise CostError(f"{config_folder}: report.json names no configuration")
+    found = {"": report["name"]}
+    spec = config_folder / "spec"
+    if spec.is_dir():
+        for bench in sorted(path for path in spec.iterdir() if path.is_dir()):
+            found[bench.name, ""] = runs_of(bench)
+    for fault in sorted((config_folder / "faults").glob("*/run/spec")):
+        for bench in sorted(path for path in fault.iterdir() if path.is_dir()):
+            found[bench.name, fault.parent.parent.name] = runs_of(bench)
+    if len(found) == 1:
+        raise CostError(f"{config_folder}: no bench runs")
+    return found
+
+
+def minutes(seconds):
+    return f"{seconds / 60:.1f}"
+
+
+def rows(config_folders):
+    """One row a bench (and one a fault's rerun of it): its runs, CPU-measured runs, cost (CPU
+    seconds where measured, else wall seconds), wall seconds and longest run's wall seconds."""
+    out = []
+    for folder in config_folders:
+        found = benches_of(Path(folder))
+        name = found.pop("")
+        for (bench, fault), runs in found.items():
+            out.append({"config": name, "bench": bench, "fault": fault, "runs": len(runs),
+                        "measured": sum(run.cpu is not None for run in runs),
+                        "cost": sum(run.wall if run.cpu is None else run.cpu for run in runs),
+                        "wall": sum(run.wall for run in runs), "longest": max(run.wall for run in runs)})
+    return out
+
+
+def key(row):
+    return row["config"], row["bench"], row["fault"]
+
+
+def table(label, found, against=None):
+    """The cost table of one run; against = (label, rows) of an earlier run adds its cost beside."""
+    earlier = {key(row): row for row in against[1]} if against else {}
+    lines = ["# CI cost per bench", "",
+             f"From {label}, written by records/ci_cost.py."
+             + (f" The earlier run beside it is {against[0]}." if against else ""),
+             "",
+             "A run's CPU time is that of its simulator, read from /proc by the deck as it ends",
+             "(euclos_model/cpu.py), or for a command bench its own and its simulators'. A run that",
+             "writes none is costed by its wall time, from signoff's start of the run to the last file",
+             "that it wrote, which also holds its post script and any wait for a core. Not counted:",
+             "`make test`, the netlists, DRC, LVS and extraction, and the builds of the fault copies.",
+             "A fault's rerun of its row has a line of its own.", ""]
+    head = ["configuration", "bench", "runs", "runs with CPU time", "cost (CPU-min)", "wall (min)",
+            "longest run (min)"] + (["earlier run's cost (CPU-min)"] if against else [])
+    lines += ["| " + " | ".join(head) + " |", "|---" * len(head) + "|"]
+    for row in sorted(found, key=lambda row: -row["cost"]):
+        name = row["bench"] + (f" (fault {row['fault']})" if row["fault"] else "")
+        cells = [row["config"], name, str(row["runs"]), str(row["measured"]), minutes(row["cost"]),
+                 minutes(row["wall"]), minutes(row["longest"])]
+        if against:
+            cells.append(minutes(earlier[key(row)]["cost"]) if key(row) in earlier else "-")
+        lines.append("| " + " | ".join(cells) + " |")
+    for row in sorted(earlier.values(), key=lambda row: -row["cost"]):
+        if key(row) not in {key(one) for one in found}:
+            name = row["bench"] + (f" (fault {row['fault']})" if row["fault"] else "")
+            lines.append(f"| {row['config']} | {name} | - | - | - | - | - | {minutes(row['cost'])} |")
+    runs = sum(row["runs"] for row in found)
+    measured = sum(row["measured"] for row in found)
+    total = sum(row["cost"] for row in found)
+    cells = ["all", "total", str(runs), str(measured), minutes(total), minutes(sum(row["wall"] for row in found)),
+             minutes(max(row["longest"] for row in found))]
+    if against:
+        before = sum(row["cost"] for row in against[1])
+        cells.append(minutes(before))
+    lines.append("| " + " | ".join(cells) + " |")
+    if measured < runs:
+        lines += ["", f"{runs - measured} of {runs} runs wrote no CPU time and are costed by wall time."]
+    if against:
+        lines += ["", f"This run's cost is {100 * total / before:.0f} % of the earlier run's."]
+        wall = sum(row["runs"] - row["measured"] for row in against[1])
+        if wall:
+            lines.append(f"{wall} runs of the earlier run are costed by wall time, which also holds their "
+                         "waits for a core: the ratio is a bound, not a measure.")
+    return "\n".join(lines) + "\n"
+
+
+def main(argv):
+    """RUN_LABEL OUT_DIR [OUT_DIR ...] [--against EARLIER_LABEL OUT_DIR [OUT_DIR ...]]"""
+    if "--against" in argv:
+        cut = argv.index("--against")
+        argv, earlier = argv[:cut], argv[cut + 1:]
+        if len(earlier) < 2:
+            raise CostError("--against needs a label and at least one folder")
+    else:
+        earlier = None
+    if len(argv) < 2:
+        raise CostError("usage: ci_cost.py RUN_LABEL OUT_DIR [OUT_DIR ...] [--against LABEL OUT_DIR ...]")
+    against = (earlier[0], rows(earlier[1:])) if earlier else None
+    sys.stdout.write(table(argv[0], rows(argv[1:]), against))
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main(sys.argv[1:]))
+    except (CostError, OSError, ValueError) as error:
+        print(f"ci_cost: {error}", file=sys.stderr)
+        sys.exit(1)
