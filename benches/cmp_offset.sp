@@ -35,7 +35,7 @@ Vtri tri 0 PWL(0 20m 300n 20m 4300n -20m 8300n 20m)
 Bfin fdrv 0 V = v(vthf) + v(tri)
 Rfin fdrv fin 10k
 Xfilt vdd 0 fin filt nb filt gmc_filter
-Xbuf vdd 0 vth vthf nb hold tap_buffer
+Xbuf vdd 0 vth vthf nb hold vthf tap_buffer
 Xcmp vdd 0 vthf filt hyst0 hyst1 hyst2 nh ncgm sd comparator
 Xload sd 0 0 vdd vdd sdb sky130_fd_sc_hd__inv_2
 * half the supply: the logic threshold at which SD is read

@@ -80,7 +80,7 @@ def taps_deck(env):
              "Xbias vdd 0 iref nb ncgm vb strbot sq hold nh bias", *QUIET_INPUTS,
              "Xsq vdd 0 inp inn vb sq zero squarer",
              f"Xstr vdd 0 zero strbot vth {SEL} hold thr_string", *code_pins(vdd, 0),
-             "Xbuf vdd 0 vth vthf nb hold tap_buffer",
+             "Xbuf vdd 0 vth vthf nb hold vthf tap_buffer",
              ".control", "set noaskquit"]
     for code in range(16):
         for k in {code, code - 1} - {-1}:

@@ -91,7 +91,7 @@ def threshold_deck(env, root, vth_volts, hyst=4, rate_mv_per_ns=0.005, span_mv=(
              + " ".join(f"seln{k}" for k in range(16)) + " thr_decoder",
              "Xstr vdd 0 zero strbot vth " + " ".join(f"sel{k}" for k in range(16)) + " "
              + " ".join(f"seln{k}" for k in range(16)) + " hold thr_string",
-             "Xbuf vdd 0 vth vthf nb hold tap_buffer",
+             "Xbuf vdd 0 vth vthf nb hold vthf tap_buffer",
              f"Xcmp vdd 0 vthf filt hyst0 hyst1 hyst2 nh ncgm {CMP_EXTRA} sd comparator".replace("  ", " "),
              "Xload sd 0 0 vdd vdd sdb sky130_fd_sc_hd__inv_2",
              ".control", "set noaskquit",
