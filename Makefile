@@ -184,8 +184,9 @@ release-sweep: venv netlists
 	    build/records/release_sweep > build/records/release_sweep.md
 	cp build/records/release_sweep.md records/release_sweep.md
 
-# The code-0 rest margin (rest_margin, the bench of the CI rows rest_margin_*) with 300 samples at
-# ss_hot and ss_cold, each signoff call timed for the record's CPU cost (records/margin.py).
+# The code-0 rest margin (rest_margin in records/margin.toml) with 300 samples at ss_hot and
+# ss_cold, each signoff call timed for the record's CPU cost (records/margin.py). The CI rows
+# rest_margin_* read the same margin from release_mc's rest window.
 MARGIN_CORNERS := ss_hot,ss_cold
 MARGIN_SAMPLES := 300
 margin-record: venv netlists
@@ -193,7 +194,7 @@ margin-record: venv netlists
 	mkdir -p build/records/margin
 	for corner in $$(echo $(MARGIN_CORNERS) | tr , ' '); do \
 	    /usr/bin/time -f '%U %S %e' -o build/records/margin/$$corner.time \
-	        signoff sim $(CONFIG) rest_margin --corner $$corner --samples $(MARGIN_SAMPLES) \
+	        signoff sim records/margin.toml rest_margin --corner $$corner --samples $(MARGIN_SAMPLES) \
 	        -j $(RECORD_J) --out build/records/margin/$$corner || true; \
 	done
 	$(PY) records/margin.py "make margin-record on $(RUN_LABEL)" $(MARGIN_CORNERS) $(MARGIN_SAMPLES) \

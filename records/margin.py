@@ -36,7 +36,7 @@ def table(label, corners, samples, out_dir):
              "than editing. The margin is filt - vthf with no input at threshold code 0 and hysteresis",
              "code 4 (benches/rest_margin.sp): the whole chain, comparator extracted, from its operating",
              "point, one mismatch sample a run with signoff's fixed seeds 1 to N. The CI rows",
-             "rest_margin_mean and rest_margin_sigma read the first 30 of the same seeds. Sigma is",
+             "rest_margin_mean and rest_margin_sigma read the first 30 of the same seeds (from release_mc's rest window). Sigma is",
              "taken with n - 1; the quantiles interpolate between order statistics. The design is the",
              "one at the run's commit: a change to a block on the margin's path (squarer, filter, tap",
              "buffer, string, bias) calls for a rerun.", "",
