@@ -35,4 +35,19 @@ Xload sd 0 0 vdd vdd sdb sky130_fd_sc_hd__inv_2
 .meas tran idd_idle_ua param='-i_idle*1e6'
 .meas tran idd_burst_ua param='-i_burst*1e6'
 .meas tran idd_ua param='max(idd_idle_ua, idd_burst_ua)'
+
+* operating point at rest, threshold code 8 (datasheet and design notes; no row)
+.meas tran op_zero_v avg v(xdut.zero) from=300n to=600n
+.meas tran op_vth_v avg v(xdut.vth) from=300n to=600n
+.meas tran op_vthf_v avg v(xdut.vthf) from=300n to=600n
+.meas tran op_filt_v avg v(xdut.filt) from=300n to=600n
+.meas tran op_vb_v avg v(xdut.vb) from=300n to=600n
+.meas tran op_nb_v avg v(xdut.nb) from=300n to=600n
+.meas tran op_ncgm_v avg v(xdut.ncgm) from=300n to=600n
+.meas tran op_nh_v avg v(xdut.nh) from=300n to=600n
+.meas tran op_cgm_ng_v avg v(xdut.xbias.ng) from=300n to=600n
+.meas tran op_cgm_ns_mv avg par('v(xdut.xbias.ns)*1e3') from=300n to=600n
+.meas tran op_vr_nvr_v avg v(xdut.xbias.nvr) from=300n to=600n
+.meas tran op_vr_vx_v avg v(xdut.xbias.vx) from=300n to=600n
+.meas tran op_hold_mv avg par('v(xdut.hold)*1e3') from=300n to=600n
 .end
