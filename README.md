@@ -28,7 +28,7 @@ behavioural model, fitted to each corner's block runs, agrees with the transisto
            └─ vg ┤  tail │ Cf to vdd    │ vthf │ hysteresis pair + DAC   │◄── hyst[2:0]
  zero ◄─ RL'/4 ─ M4a..M4h (on s)──────┘  ┌───►│ (constant-gm tail)      │
    │  diode zero → sq beyond the code-15 drop│   └─────────────────────────┘
-   └─ string R0..R15 ─ 16 taps ─ TG ─ vth ─► tap buffer (half a filter follower) ─┘
+   └─ string R0..R15 ─ 16 taps ─ TG ─ vth ─► tap buffer (a filter follower's copy) ─┘
                                    ├─ Cv to vdd
                                    └─ to vss while `hold` (power-on hold; vthf too)
  thr[3:0] ─► thr_decoder (4→16, sky130_fd_sc_hd) ─► tap gates
@@ -49,8 +49,8 @@ current, so `sq` and `zero` stay together. A signal takes its rectified current 
 before. A diode from `zero` to `sq` conducts only beyond the code-15 drop and limits how far `sq`
 falls on a strong signal, so SD clears in time after one.
 
-The tap buffer is half of the filter's follower at the same current density, so the follower's
-systematic offset (up to +2.9 mV at ss_cold) reaches both comparator inputs. During power-up the
+The tap buffer copies the filter's follower at half its current, so the follower's systematic
+offset (up to about 3 mV over the corners) reaches both comparator inputs. During power-up the
 bias block ties `vth` and `vthf` to vss while the supply is below its detector's trip
 (1.19-1.48 V), while either start-up detector is high, and for a 2-5 us timer after.
 
@@ -59,6 +59,83 @@ current is a copy of the constant-gm cell's (it goes as n·UT/R), and the taps' 
 Vgs over a resistor (Vgs/RV), so the resistors cancel in the level and it goes as
 sqrt(Vgs·n·UT). The hysteresis DAC takes a copy of Vgs/RV too, so the step goes as Vgs·R/RV and
 follows the taps (records/hyst_kit_widths.md).
+
+## Block design
+
+### Top level
+
+`design/euclos.spice` connects the leaf cells. The inter-block nets carry estimated wire loads
+(5 fF a net) until their blocks are drawn.
+
+| port | direction | function |
+|---|---|---|
+| vdd, vss | supply | 1.62 to 1.98 V |
+| inp, inn | input | the post-amplifier's linear output, AC-coupled inside (up to 240 mV peak differential) |
+| iref | input | 10 uA reference current into the IP |
+| thr0-thr3 | input | threshold code, static CMOS levels (0 is the lowest assert level) |
+| hyst0-hyst2 | input | hysteresis code, static CMOS levels (2 mV of loop a code) |
+| sd | output | signal detect, CMOS, drives one logic gate |
+
+### Bias block
+
+`design/bias.spice` takes the 10 uA reference into ten unit nfet diodes (`nb`, 1 uA a unit) and
+makes every current of the chain from three cells, each with its own start-up:
+
+- A constant-gm cell, a weak-inversion beta multiplier of nfet_01v8_lvt (K = 8) at the preamp
+  pair's current density. Its current goes as n·UT·ln(K)/R, so the preamp's gm is ln(K)/R times
+  the pair's size. Four copies of it feed the squarer's tail diode (`vb`), so the squarer's
+  conversion goes as (RL/R)/(n·UT) and the resistors cancel. A cascoded copy sets the preamp's
+  tail gate `ncgm`.
+- A self-biased Vgs/R cell: an nfet's Vgs across RV sets Is. Cascoded copies sink 4·Is from the
+  bottom of the threshold string and Is from `sq` (the dummy that keeps both squarer branches
+  at the same current). The taps go as Vgs·Rtap/RV, so the resistors cancel and the taps fall
+  with temperature as Vgs does, against the conversion's 1/T. The assert level then goes as
+  sqrt(Vgs·n·UT).
+- A copy of the Vgs/R current into two unit diodes gives `nh`, the hysteresis DAC's gate, so the
+  step 2·Iu/gm goes as Vgs·R/RV and follows the taps.
+
+Each cell's start-up is a detector node pulled up by 1 uA from the reference mirror and pulled
+down by copies of the running cell; while the cell carries no current the detector turns on a
+switch that starts it. The power-on hold (`hold`) is high while the supply is below a two-diode
+detector's trip, while either start-up detector is high, and for a timer's run after (1/4 uA into
+0.6 pF).
+
+| port | function |
+|---|---|
+| iref | reference current in (the nb diode's drain) |
+| nb | unit nfet mirror gate: filter and tap buffer tails |
+| ncgm | preamp tail-unit gate (constant-gm) |
+| id_sq | 4·I_c sourced into the squarer's tail diode (`vb` at the top level) |
+| is_str, is_dum | 4·Is sunk from the string's bottom, Is from `sq` |
+| nh | hysteresis DAC unit gate |
+| hold | power-on hold, high ties `vth` and `vthf` to vss |
+
+The idd bench prints the chain's operating point at rest at tt, threshold code 8 (README figures
+from the run named under Results): `zero`, `vth`, `vthf`, `filt`, `vb`, `nb`, `ncgm`, `nh`, the
+constant-gm cell's gate and source (ng, ns = I_c·R) and the Vgs/R cell's nvr and vx.
+
+### Tap buffer
+
+The selected tap `vth` reaches the comparator through `design/tap_buffer.spice`, a five-transistor
+OTA wired as a unity-gain follower, so both comparator inputs pass through the same kind of
+follower: `filt` through the filter and `vthf` through this cell. A follower has a systematic
+offset that moves with out − dg over the corners. The buffer's mirror is the filter's at half
+width and half current, so `dg` is the filter's and the two offsets stay within 0.2 mV of each
+other at every corner. Its input pair is 1.5 times the filter's width at half the current, which
+puts its random offset at 1.27 mV sigma at tt (30 samples, tap_buffer_loop).
+
+Co (0.60 pF) returns to vdd, so `vthf` takes a supply step as `filt` does. It connects to the
+output through Rz (24.8 kohm at tt), whose zero near the unity-gain frequency holds the loop's
+phase margin with the extracted comparator's input on the output. The tap_buffer_loop bench
+breaks the loop at `fb` and prints the margin at taps 0 and 15.
+
+| port | function |
+|---|---|
+| in | the selected tap `vth` |
+| out | `vthf`, to the comparator |
+| fb | inverting input, tied to out at the top level |
+| nb | tail gate (five 1 uA units) |
+| hold | power-on hold: high ties out to vss |
 
 ## Results
 
