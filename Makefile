@@ -4,7 +4,7 @@
 #   make flow      the decoder through the stock OpenROAD flow (flow/logic_flow.sh; build/flow)
 #   make layout    the drawn comparator: build/layout/comparator.gds (make layout-png: its PNG in docs/)
 #   make signoff   signoff run on the configuration (minutes; only SIGNOFF PASS is signed off)
-#   make crossings, make mismatch-record, make zero-sigma, make model-hist, make slow-ramps,
+#   make crossings (the shortest benches and the power-on hold's at the crossings), make mismatch-record, make zero-sigma, make model-hist, make slow-ramps,
 #   make release-record, make release-sweep, make margin-record, make late-release: the recorded
 #                  runs outside CI; each writes
 #                  its committed table in records/ (see records/*.py)
@@ -90,7 +90,8 @@ CROSSINGS := tt,ff_hot_lv,ss_cold_hv,ff_cold_rhigh,ss_hot_rlow
 # rows stated at tt alone are judged there too); a bench that failed to measure leaves its values
 # out of values.csv, and crossings.py then fails.
 crossings: venv netlists
-	-signoff sim records/crossings.toml filter_loop cgm_start levels sd_burst hyst --corner $(CROSSINGS) \
+	-signoff sim records/crossings.toml filter_loop tap_buffer_loop cgm_start vr_start levels sd_burst hyst \
+	    powerup powerup_slow powerup_1ms --corner $(CROSSINGS) \
 	    -j $(RECORD_J) --out build/records/crossings
 	-signoff sim records/crossings_comparator.toml cmp_hyst --corner $(CROSSINGS) \
 	    -j $(RECORD_J) --out build/records/crossings_comparator
