@@ -4,10 +4,9 @@
 #   make flow      the decoder through the stock OpenROAD flow (flow/logic_flow.sh; build/flow)
 #   make layout    the drawn comparator: build/layout/comparator.gds (make layout-png: its PNG in docs/)
 #   make signoff   signoff run on the configuration (minutes; only SIGNOFF PASS is signed off)
-#   make crossings (the shortest benches and the power-on hold's at the crossings), make mismatch-record, make zero-sigma, make model-hist, make slow-ramps,
+#   make crossings, make mismatch-record, make zero-sigma, make model-hist, make slow-ramps,
 #   make release-record, make release-sweep, make margin-record, make late-release: the recorded
-#                  runs outside CI; each writes
-#                  its committed table in records/ (see records/*.py)
+#                  runs outside CI; each writes its committed table in records/ (see records/*.py)
 SHELL := bash
 export TMPDIR := /tmp
 export TERM := xterm
