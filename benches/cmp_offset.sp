@@ -44,7 +44,7 @@ Ehalf hv 0 vdd 0 0.5
 save sd vthf filt hv
 save sd vthf filt hv
 stop when v(sd) > v(hv)
-tran 1n 8300n 0 2n
+tran 1n 8300n 0 4n
 if time[length(time) - 1] lt 8.299999e-06
   delete all
   stop when v(sd) < v(hv)

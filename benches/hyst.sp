@@ -52,7 +52,7 @@ alter vh1 dc=0
 alter vh2 dc=0
 save sd vthf filt hv
 stop when v(sd) > v(hv)
-tran 1n 8300n 0 2n
+tran 1n 8300n 0 4n
 if time[length(time) - 1] lt 8.299999e-06
   delete all
   stop when v(sd) < v(hv)
@@ -73,7 +73,7 @@ alter vh1 dc=0
 alter vh2 dc=0
 save sd vthf filt hv
 stop when v(sd) > v(hv)
-tran 1n 8300n 0 2n
+tran 1n 8300n 0 4n
 if time[length(time) - 1] lt 8.299999e-06
   delete all
   stop when v(sd) < v(hv)
@@ -94,7 +94,7 @@ alter vh1 dc=1
 alter vh2 dc=0
 save sd vthf filt hv
 stop when v(sd) > v(hv)
-tran 1n 8300n 0 2n
+tran 1n 8300n 0 4n
 if time[length(time) - 1] lt 8.299999e-06
   delete all
   stop when v(sd) < v(hv)
@@ -115,7 +115,7 @@ alter vh1 dc=1
 alter vh2 dc=0
 save sd vthf filt hv
 stop when v(sd) > v(hv)
-tran 1n 8300n 0 2n
+tran 1n 8300n 0 4n
 if time[length(time) - 1] lt 8.299999e-06
   delete all
   stop when v(sd) < v(hv)
@@ -136,7 +136,7 @@ alter vh1 dc=0
 alter vh2 dc=1
 save sd vthf filt hv
 stop when v(sd) > v(hv)
-tran 1n 8300n 0 2n
+tran 1n 8300n 0 4n
 if time[length(time) - 1] lt 8.299999e-06
   delete all
   stop when v(sd) < v(hv)
@@ -157,7 +157,7 @@ alter vh1 dc=0
 alter vh2 dc=1
 save sd vthf filt hv
 stop when v(sd) > v(hv)
-tran 1n 8300n 0 2n
+tran 1n 8300n 0 4n
 if time[length(time) - 1] lt 8.299999e-06
   delete all
   stop when v(sd) < v(hv)
@@ -178,7 +178,7 @@ alter vh1 dc=1
 alter vh2 dc=1
 save sd vthf filt hv
 stop when v(sd) > v(hv)
-tran 1n 8300n 0 2n
+tran 1n 8300n 0 4n
 if time[length(time) - 1] lt 8.299999e-06
   delete all
   stop when v(sd) < v(hv)
@@ -199,7 +199,7 @@ alter vh1 dc=1
 alter vh2 dc=1
 save sd vthf filt hv
 stop when v(sd) > v(hv)
-tran 1n 8300n 0 2n
+tran 1n 8300n 0 4n
 if time[length(time) - 1] lt 8.299999e-06
   delete all
   stop when v(sd) < v(hv)
@@ -224,7 +224,7 @@ alter vh1 dc=0
 alter vh2 dc=0
 save sd vthf filt hv
 stop when v(sd) > v(hv)
-tran 1n 8300n 0 2n
+tran 1n 8300n 0 4n
 if time[length(time) - 1] lt 8.299999e-06
   delete all
   stop when v(sd) < v(hv)
@@ -245,7 +245,7 @@ alter vh1 dc=0
 alter vh2 dc=0
 save sd vthf filt hv
 stop when v(sd) > v(hv)
-tran 1n 8300n 0 2n
+tran 1n 8300n 0 4n
 if time[length(time) - 1] lt 8.299999e-06
   delete all
   stop when v(sd) < v(hv)
@@ -266,7 +266,7 @@ alter vh1 dc=1
 alter vh2 dc=0
 save sd vthf filt hv
 stop when v(sd) > v(hv)
-tran 1n 8300n 0 2n
+tran 1n 8300n 0 4n
 if time[length(time) - 1] lt 8.299999e-06
   delete all
   stop when v(sd) < v(hv)
@@ -287,7 +287,7 @@ alter vh1 dc=1
 alter vh2 dc=0
 save sd vthf filt hv
 stop when v(sd) > v(hv)
-tran 1n 8300n 0 2n
+tran 1n 8300n 0 4n
 if time[length(time) - 1] lt 8.299999e-06
   delete all
   stop when v(sd) < v(hv)
@@ -308,7 +308,7 @@ alter vh1 dc=0
 alter vh2 dc=1
 save sd vthf filt hv
 stop when v(sd) > v(hv)
-tran 1n 8300n 0 2n
+tran 1n 8300n 0 4n
 if time[length(time) - 1] lt 8.299999e-06
   delete all
   stop when v(sd) < v(hv)
@@ -329,7 +329,7 @@ alter vh1 dc=0
 alter vh2 dc=1
 save sd vthf filt hv
 stop when v(sd) > v(hv)
-tran 1n 8300n 0 2n
+tran 1n 8300n 0 4n
 if time[length(time) - 1] lt 8.299999e-06
   delete all
   stop when v(sd) < v(hv)
@@ -350,7 +350,7 @@ alter vh1 dc=1
 alter vh2 dc=1
 save sd vthf filt hv
 stop when v(sd) > v(hv)
-tran 1n 8300n 0 2n
+tran 1n 8300n 0 4n
 if time[length(time) - 1] lt 8.299999e-06
   delete all
   stop when v(sd) < v(hv)
@@ -371,7 +371,7 @@ alter vh1 dc=1
 alter vh2 dc=1
 save sd vthf filt hv
 stop when v(sd) > v(hv)
-tran 1n 8300n 0 2n
+tran 1n 8300n 0 4n
 if time[length(time) - 1] lt 8.299999e-06
   delete all
   stop when v(sd) < v(hv)
@@ -396,7 +396,7 @@ alter vh1 dc=0
 alter vh2 dc=0
 save sd vthf filt hv
 stop when v(sd) > v(hv)
-tran 1n 8300n 0 2n
+tran 1n 8300n 0 4n
 if time[length(time) - 1] lt 8.299999e-06
   delete all
   stop when v(sd) < v(hv)
@@ -417,7 +417,7 @@ alter vh1 dc=0
 alter vh2 dc=0
 save sd vthf filt hv
 stop when v(sd) > v(hv)
-tran 1n 8300n 0 2n
+tran 1n 8300n 0 4n
 if time[length(time) - 1] lt 8.299999e-06
   delete all
   stop when v(sd) < v(hv)
@@ -438,7 +438,7 @@ alter vh1 dc=1
 alter vh2 dc=0
 save sd vthf filt hv
 stop when v(sd) > v(hv)
-tran 1n 8300n 0 2n
+tran 1n 8300n 0 4n
 if time[length(time) - 1] lt 8.299999e-06
   delete all
   stop when v(sd) < v(hv)
@@ -459,7 +459,7 @@ alter vh1 dc=1
 alter vh2 dc=0
 save sd vthf filt hv
 stop when v(sd) > v(hv)
-tran 1n 8300n 0 2n
+tran 1n 8300n 0 4n
 if time[length(time) - 1] lt 8.299999e-06
   delete all
   stop when v(sd) < v(hv)
@@ -480,7 +480,7 @@ alter vh1 dc=0
 alter vh2 dc=1
 save sd vthf filt hv
 stop when v(sd) > v(hv)
-tran 1n 8300n 0 2n
+tran 1n 8300n 0 4n
 if time[length(time) - 1] lt 8.299999e-06
   delete all
   stop when v(sd) < v(hv)
@@ -501,7 +501,7 @@ alter vh1 dc=0
 alter vh2 dc=1
 save sd vthf filt hv
 stop when v(sd) > v(hv)
-tran 1n 8300n 0 2n
+tran 1n 8300n 0 4n
 if time[length(time) - 1] lt 8.299999e-06
   delete all
   stop when v(sd) < v(hv)
@@ -522,7 +522,7 @@ alter vh1 dc=1
 alter vh2 dc=1
 save sd vthf filt hv
 stop when v(sd) > v(hv)
-tran 1n 8300n 0 2n
+tran 1n 8300n 0 4n
 if time[length(time) - 1] lt 8.299999e-06
   delete all
   stop when v(sd) < v(hv)
@@ -543,7 +543,7 @@ alter vh1 dc=1
 alter vh2 dc=1
 save sd vthf filt hv
 stop when v(sd) > v(hv)
-tran 1n 8300n 0 2n
+tran 1n 8300n 0 4n
 if time[length(time) - 1] lt 8.299999e-06
   delete all
   stop when v(sd) < v(hv)

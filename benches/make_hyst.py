@@ -14,6 +14,9 @@ from pathlib import Path
 RATE_MV_PER_NS = 0.01
 HALF_SPAN_MV = 20.0
 T0_NS = 300.0                    # settle first
+# Largest step 4 ns (0.04 mV of ramp): at ss_hot every one of the 24 loops came within 0.1 mV of a
+# 2 ns run, the 2 ns run's own scatter from code to code, for half the CPU time (docs/failures.md).
+MAX_STEP_NS = 4
 T_HALF_NS = 2 * HALF_SPAN_MV / RATE_MV_PER_NS
 THR_CODES = (0, 8, 15)
 CPU_LINE = "shell $ROOT/build/venv/bin/python -m euclos_model.cpu"
@@ -80,7 +83,7 @@ def ramp_lines(tag):
     # delete all drops the save list with the stops, so each ramp names its vectors again
     return ["save sd vthf filt hv",
             "stop when v(sd) > v(hv)",
-            f"tran 1n {stop:g}n 0 2n",
+            f"tran 1n {stop:g}n 0 {MAX_STEP_NS}n",
             f"if time[length(time) - 1] lt {(stop - 0.001) * 1e-9:.9g}",
             "  delete all",
             "  stop when v(sd) < v(hv)",

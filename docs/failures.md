@@ -485,3 +485,37 @@ late-release and margin records are `make late-release` and `make margin-record`
     also moves its own threshold (sigma 1.08-1.15 mV). Fix: the late-release bench bisects the
     chain's own release with no mismatch (+1.15 mV at ss_hot, +0.76 mV at ss_cold over the model),
     and the record adds that shift and the comparator's sigma.
+
+## CI's cost
+
+Runs: `signoff run` and `signoff sim` on the commits named, on an 8-core machine shared with
+other runs.
+
+60. **Shorter hysteresis ramps moved the loop they measure.** hyst at tt ran with each code's ramp
+    turned 4 mV past the trips of the code below, in place of the whole ±20 mV triangle, and with a
+    10 ns step. Loops came out up to 0.176 mV narrower (threshold code 0, hysteresis code 3: 7.625
+    against 7.802 mV on 1730f4a), and loop centres moved by up to 0.085 mV. At 0.01 mV/ns the
+    comparator still carries the 20 mV overdrive it started from, so the span is part of what the
+    bench measures. Fix: the ramps keep their span and end at SD's first fall.
+61. **A 0.37 ns step limit reads SD's edges 1.4-1.6 ns off at ss_hot.** On sd_burst's deck at
+    ss_hot, SD was set 103.46 ns after the burst's start with a 0.37 ns limit, 104.90 ns with a
+    breakpoint every 0.37 ns, and 104.91 ns with a 0.12 ns limit; it cleared 94.42, 92.78 and
+    92.79 ns after the burst's end. The decks' note (within 0.1 ns of a 20 ps step) had been
+    checked at tt only. Fix: powerup takes the breakpoints, as powerup_slow and powerup_1ms do, and
+    startup_assert at ss_hot is 104.74 ns against 103.05 ns before. sd_burst and the other burst
+    decks keep the 0.37 ns limit, whose error is about 1 % of the 150 ns and 250 ns limits.
+62. **The levels transfer is not settled 300 ns into each burst.** With a second window at ss_hot,
+    the drop averaged over 300-500 ns differs from the 500-700 ns one by up to 0.37 mV (327.10
+    against 327.47 mV at the 200 mV point). Kept: the transfer runs stay 700 ns long.
+63. **Saving only the vectors it reads broke sd_burst's measure of the input amplitude.** ngspice
+    stopped with `no such vector as 'v(pa_00)'` at every corner: `par('v(inp)-v(inn)')` in a .meas
+    line becomes a node of ngspice's own, which a save list leaves out. Fix: sd_burst saves every
+    vector again (7607d56), rerun at the four corners with 1730f4a's figures.
+64. **sd_burst_own stopped on the CPU record line of sd_burst's deck.** ngspice reported `ROOT: no
+    such variable`, because sd_burst_own types the deck out itself and only signoff fills in
+    `$ROOT`. Fix: burst_own leaves `shell` lines out, and its test checks that no `$ROOT` is left
+    (f641587).
+65. **The hysteresis ramps' 2 ns step was twice the resolution they need.** hyst at ss_hot with a
+    4 ns largest step in place of 2 ns: every one of the 24 loops within 0.096 mV of the 2 ns run,
+    whose loops scatter by as much from code to code (step_min_mv 1.763 and 1.824, step_max_mv
+    1.971 and 1.911 mV), for 376 against 698 CPU-seconds. Fix: hyst and cmp_offset take 4 ns.
