@@ -382,8 +382,10 @@ def main(argv):
          "3-bit code (2 mV a step at the comparator's input). Squarer, gm-C filter, threshold string",
          "with tap decoder and tap buffer, bias block, and a three-stage comparator with internal",
          "hysteresis.",
-         "Hysteresis code 0 keeps a fixed half step of loop, so the comparator regenerates at every",
-         "code. During power-up SD is held low while the supply is below the bias block's trip",
+         "Hysteresis codes 0 and 1 are not for use: their loops (about 0.9 and 2.9 mV at the",
+         "comparator's input) are too narrow for the filter's output noise, and the behavioural model",
+         "makes SD chatter on slow crossings there (see the model's section). Codes 2 to 7 make no extra",
+         "transition at any corner. During power-up SD is held low while the supply is below the bias block's trip",
          "(1.19-1.48 V over the corners, crossings and mismatch), while either of its start-up",
          "detectors is high, and for 2-5 us after: the bias block ties the selected tap and the tap",
          "buffer's output to vss while the string's current and the squarer's bias settle.", "",
@@ -447,8 +449,9 @@ def main(argv):
           "model_agree fits the model to each corner's block runs (taps at DC, the squarer into its",
           "filter load, the filter's step response, the comparator's static loop) and bisects the",
           "whole chain's code-8 burst to 0.05 dB; model_chatter ramps the model 1,000 times at each of",
-          "threshold codes 0, 8 and 15 at hysteresis code 2 with a ripple from the filter's .noise",
-          "spectrum, so its noise and sigma figures are **estimates**.", "",
+          "threshold codes 0, 8 and 15 at every hysteresis code with a ripple from the filter's .noise",
+          "spectrum, so its noise and sigma figures are **estimates**. The table's transitions are at",
+          "hysteresis code 2; the next table gives every code.", "",
           "| corner | err (dB, model over chain) | model assert code 0 / 8 / 15 (mV) | chain code 8 (mV) | tau (ns) | gain (1/V) | extra SD transitions (codes 0 / 8 / 15) | ripple, estimate (mV rms) |",
           "|---|---|---|---|---|---|---|---|"]
     for c in CORNERS:
@@ -460,6 +463,16 @@ def main(argv):
                  f"{g(agree, 'chain_assert_c8_mv'):.2f} | {g(agree, 'model_tau_ns'):.2f} | "
                  f"{g(agree, 'model_gain_per_v'):.2f} | {g(chat, 'extra_c0'):.0f} / {g(chat, 'extra_c8'):.0f} / "
                  f"{g(chat, 'extra_c15'):.0f} | {g(chat, 'noise_est_mv'):.2f} |")
+    L += ["", "Extra SD transitions in 1,000 slow noisy crossings, the worst of threshold codes 0, 8 and 15",
+          "(model; codes 0 and 1 are not for use):", "",
+          "| hysteresis code | " + " | ".join(CORNERS) + " |", "|---|" + "---|" * len(CORNERS)]
+    for h in range(8):
+        name = "extra_transitions" if h == 2 else f"extra_transitions_h{h}"
+        row = []
+        for c in CORNERS:
+            chat = printed(chain_run / "spec" / "model_chatter" / c / "command.log")
+            row.append(f"{need(chat, name, f'the model at {c}'):.0f}")
+        L.append(f"| {h} | " + " | ".join(row) + " |")
     L += ["", "The model's assert and deassert histograms from those ramps: records/model_hist.md and",
           "records/model_hist.png (`make model-hist`).", ""]
     L += ["", "## SD burst (chain, comparator extracted; chain run, sd_burst at tt)", "",
@@ -486,10 +499,15 @@ def main(argv):
                 cells.append("not recorded")
             else:
                 worst = max(byc["ss_hot"], byc["ss_cold"])
-                cells.append("allowed" if worst == 0 else f"no ({worst} of 30)")
+                if h < 2:
+                    cells.append("not for use (chatter)")
+                else:
+                    cells.append("allowed" if worst == 0 else f"no ({worst} of 30)")
         L.append(f"| {thr} | " + " | ".join(cells) + " |")
     L += ["", "Threshold codes above those in the table are not in the record: their release under",
-          "mismatch was recorded at no hysteresis code.", "",
+          "mismatch was recorded at no hysteresis code. None of 30 samples late bounds the share of late",
+          "parts only near a few per cent: records/late_release.md gives that share for each code pair",
+          "from the rest margin's 300-sample records at ss_hot and ss_cold, against 100 ppm.", "",
           "## Area", "",
           f"The comparator is drawn: {area:.0f} um2 (the comparator run's figure; layout below). The",
           "other blocks are not drawn; their areas are **estimates**: the transistor and resistor",
