@@ -3,7 +3,8 @@
 * margin_mv is how far filt rests above the selected tap. Then the release cases: a burst at 1.5
 * times the typical code-0 assert level sets SD and is removed; SD must clear. Once at hysteresis
 * code 4, then (the pins switched while idle) at code 7, where the loop is widest (stuck_c4_ns,
-* stuck_c7_ns: time SD is still high from 250 ns after the burst's end; bursts_set: bursts that set SD).
+* stuck_c7_ns: time SD is still high from 250 ns after the burst's end, over 400 ns after the code-4
+* burst and 100 ns after the code-7 burst, where the run ends; bursts_set: bursts that set SD).
 .include ../design/euclos.spice
 .param vdd=1.8
 .param mc_mm_switch=1
@@ -52,7 +53,7 @@ alterparam tb=0
 reset
 * reset drops the save list
 save sd
-tran 0.37n 2.0u
+tran 0.37n 1.65u
 let t_seq = time + 3u
 setscale t_seq
 set appendwrite

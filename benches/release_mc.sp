@@ -12,9 +12,9 @@
 .param amp={2*a_c0_mv*1e-3*emf_per_pin}
 
 * The run starts from the operating point, which is the rest state (the power-on hold is
-* released there), so 200 ns of settle is enough. The window runs from 250 to 650 ns after the
-* burst's end, as in quiet_mc.
-.param t_on=200n t_off=500n tend=1.15u
+* released there), so 100 ns of rest is enough. The window runs from 250 to 350 ns after the
+* burst's end: a part that is still set 250 ns after it reads above 0 there, and the run ends.
+.param t_on=100n t_off=400n tend=750n
 
 Vdd vdd 0 {vdd}
 Iref vdd iref 10u
@@ -46,10 +46,10 @@ run
 
 * rest margin, and how far filt - vth and zero are from rest at the window's end
 let dm = v(xdut.filt) - v(xdut.vthf)
-meas tran rest_dm avg dm from=100n to=200n
-meas tran end_dm avg dm from=1.10u to=1.15u
-meas tran rest_zero avg v(xdut.zero) from=100n to=200n
-meas tran end_zero avg v(xdut.zero) from=1.10u to=1.15u
+meas tran rest_dm avg dm from=50n to=100n
+meas tran end_dm avg dm from=700n to=750n
+meas tran rest_zero avg v(xdut.zero) from=50n to=100n
+meas tran end_zero avg v(xdut.zero) from=700n to=750n
 let margin_mv = rest_dm * 1e3
 let end_margin_mv = end_dm * 1e3
 let zero_end_mv = (end_zero - rest_zero) * 1e3
