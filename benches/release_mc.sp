@@ -56,5 +56,6 @@ let zero_end_mv = (end_zero - rest_zero) * 1e3
 print margin_mv end_margin_mv zero_end_mv
 
 wrdata sd_wave.txt v(sd)
+shell $ROOT/build/venv/bin/python -m euclos_model.cpu
 .endc
 .end

@@ -104,5 +104,6 @@ let ugf_tap15_mhz = ugf_tap15*1e-6
 let pm_tap0_deg = -im_tap0/abs(im_tap0)*2*atan(sqrt(1 - re_tap0^2)/(1 - re_tap0))*180/pi
 let pm_tap15_deg = -im_tap15/abs(im_tap15)*2*atan(sqrt(1 - re_tap15^2)/(1 - re_tap15))*180/pi
 print ugf_tap0_mhz pm_tap0_deg ugf_tap15_mhz pm_tap15_deg
+shell $ROOT/build/venv/bin/python -m euclos_model.cpu
 .endc
 .end

@@ -31,7 +31,7 @@ from pathlib import Path
 import numpy as np
 from scipy.signal import lfilter
 
-from . import agree, loops, measure, spice
+from . import agree, cpu, loops, measure, spice
 from .model import Model
 
 HYST = 2
@@ -193,3 +193,5 @@ if __name__ == "__main__":
     except (measure.MeasureError, spice.SimulationError) as error:
         print(f"model_chatter: {error}", file=sys.stderr)
         sys.exit(1)
+    finally:
+        cpu.record_command()
