@@ -3,16 +3,18 @@ Design review
 
 This table holds every finding of the design reviews of EUCLOS: the review of the architecture
 plan (D1-D10), the second review of the plan (R1-R3), the review of the first landing and of the
-plan of the corner, layout and model steps (L1-L14), and the review of the specification as built
-and of the plan beyond it (B1-B13). Each row gives the failing case, its severity, the fix (or the
-reason for none) and the test or run that covers it.
+plan of the corner, layout and model steps (L1-L14), the review of the specification as built
+and of the plan beyond it (B1-B13), and the review of the repairs as built (F1-F6). Each row
+gives the failing case, its severity, the fix (or the reason for none) and the test or run that
+covers it.
 
 Severity is *high* where the case breaks SD (a false, stuck or missing edge) or a row of the
 specification, *medium* where it takes away a margin or a check, and *low* where it is a matter of
 record. The runs are named as in the README: the *spec run* is ``signoff run
 signoff/euclos.toml`` and the *comparator run* ``signoff run signoff/comparator.toml``, both from
-``make signoff-all`` on the commit that the README names. A record is the committed table in
-``records/`` that its make target writes, and "item N" is an entry of ``docs/failures.md``.
+``make signoff-all`` or ``bash .ci/run`` (which runs both) on the commit that the README names.
+A record is the committed table in ``records/`` that its make target writes, and "item N" is an
+entry of ``docs/failures.md``.
 
 .. list-table::
    :header-rows: 1
@@ -292,5 +294,6 @@ signoff/euclos.toml`` and the *comparator run* ``signoff run signoff/comparator.
      - A hysteresis mode in dB could leave SD set for good (release at tap 0, a 4-bit wrap).
      - high
      - Not in this step: the step that adds the mode in dB keeps the release tap at 1 or above,
-       holds the comparator's loop at its half unit in the mode, and adds release rows in it.
+       holds the comparator's loop in the mode at the lowest hysteresis code that the model
+       shows free of chatter (code 2, F1), and adds release rows in it.
      - The step that adds the received-power monitor and the hysteresis mode in dB.
