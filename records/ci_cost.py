@@ -2,6 +2,7 @@
 """CI cost per bench (generated: rerun the generator rather than editing the table).
 
 Usage: python3 records/ci_cost.py RUN_LABEL OUT_DIR [OUT_DIR ...] [--against LABEL OUT_DIR ...]
+           [--sampled JSON] [--against-sampled LABEL JSON] [--time-log LOG] [--against-time-log LOG]
            > records/ci_cost.md
 
 Each OUT_DIR is the folder of one `signoff run` (build/signoff/euclos, build/signoff/comparator).
@@ -12,7 +13,14 @@ cpu_time.txt's (euclos_model/cpu.py), where the bench writes one. A missing conf
 report, a run folder without its command line or log, a gap in the samples of a corner, and a
 cpu_time.txt that does not read as `cpu_s = N` all fail: none is counted as zero. --against puts
 an earlier run's cost beside each bench.
+
+--sampled and --against-sampled read the JSON of records/cpu_sample.py, which sampled every
+process's CPU time from /proc during a run: each process is put to the bench whose run folder its
+command line or working folder names, and the rest (make test, the builds, signoff's own work and
+the command benches' Python) is counted apart. --time-log and --against-time-log read the whole
+run's user and system time from /usr/bin/time -v's report in a CI log.
 """
+import argparse
 import json
 import re
 import sys
@@ -22,6 +30,8 @@ from pathlib import Path
 CPU_FILE = "cpu_time.txt"
 CPU_LINE = re.compile(r"^cpu_s = ([0-9]+(?:\.[0-9]+)?)$", re.M)
 SAMPLE = re.compile(r"^(?P<point>.+)_sample_(?P<sample>[0-9]+)$")
+RUN_FOLDER = re.compile(r"/build/signoff/(?P<config>[^/\s]+)/(?:faults/(?P<fault>[^/\s]+)/run/)?spec/(?P<bench>[^/\s]+)/")
+TIME_LINE = re.compile(r"^\s*(User|System) time \(seconds\): ([0-9.]+)\s*$", re.M)
 
 
 class CostError(RuntimeError):
@@ -92,6 +102,38 @@ def benches_of(config_folder):
     return found
 
 
+def sampled(path):
+    """{(configuration folder, bench, fault): CPU seconds} from a records/cpu_sample.py JSON, and
+    the seconds of the processes under no bench's run folder."""
+    try:
+        processes = json.loads(Path(path).read_text())
+    except (OSError, ValueError) as error:
+        raise CostError(f"{path}: not a sample file ({error})") from error
+    if not isinstance(processes, dict) or not processes:
+        raise CostError(f"{path}: no processes sampled")
+    cost, other = defaultdict(float), 0.0
+    for record in processes.values():
+        try:
+            seconds = float(record["cpu"])
+            text = f"{record['cmd']} {record['cwd']}/"
+        except (KeyError, TypeError, ValueError) as error:
+            raise CostError(f"{path}: garbled process record {record}") from error
+        match = RUN_FOLDER.search(text)
+        if match:
+            cost[match["config"], match["bench"], match["fault"] or ""] += seconds
+        else:
+            other += seconds
+    return dict(cost), other
+
+
+def time_log(path):
+    """The user plus system CPU seconds that /usr/bin/time -v reported in a log."""
+    found = dict(TIME_LINE.findall(Path(path).read_text(errors="replace")))
+    if set(found) != {"User", "System"}:
+        raise CostError(f"{path}: no /usr/bin/time -v report (user and system time)")
+    return float(found["User"]) + float(found["System"])
+
+
 def minutes(seconds):
     return f"{seconds / 60:.1f}"
 
@@ -104,7 +146,8 @@ def rows(config_folders):
         found = benches_of(Path(folder))
         name = found.pop("")
         for (bench, fault), runs in found.items():
-            out.append({"config": name, "bench": bench, "fault": fault, "runs": len(runs),
+            out.append({"config": name, "folder": Path(folder).name, "bench": bench, "fault": fault,
+                        "runs": len(runs),
                         "measured": sum(run.cpu is not None for run in runs),
                         "cost": sum(run.wall if run.cpu is None else run.cpu for run in runs),
                         "wall": sum(run.wall for run in runs), "longest": max(run.wall for run in runs)})
@@ -115,8 +158,11 @@ def key(row):
     return row["config"], row["bench"], row["fault"]
 
 
-def table(label, found, against=None):
-    """The cost table of one run; against = (label, rows) of an earlier run adds its cost beside."""
+def table(label, found, against=None, samples=None, earlier_samples=None, totals=None):
+    """The cost table of one run; against = (label, rows) of an earlier run adds its cost beside;
+    samples and earlier_samples = (label, (cost, other)) of records/cpu_sample.py add the sampled
+    CPU time of this run and an earlier one; totals = (this run's seconds, earlier run's seconds or
+    None) from /usr/bin/time."""
     earlier = {key(row): row for row in against[1]} if against else {}
     lines = ["# CI cost per bench", "",
              f"From {label}, written by records/ci_cost.py."
@@ -129,7 +175,8 @@ def table(label, found, against=None):
              "`make test`, the netlists, DRC, LVS and extraction, and the builds of the fault copies.",
              "A fault's rerun of its row has a line of its own.", ""]
     head = ["configuration", "bench", "runs", "runs with CPU time", "cost (CPU-min)", "wall (min)",
-            "longest run (min)"] + (["earlier run's cost (CPU-min)"] if against else [])
+            "longest run (min)"] + (["earlier run's cost (CPU-min)"] if against else []) \
+        + (["sampled (CPU-min)"] if samples else []) + (["earlier run, sampled (CPU-min)"] if earlier_samples else [])
     lines += ["| " + " | ".join(head) + " |", "|---" * len(head) + "|"]
     for row in sorted(found, key=lambda row: -row["cost"]):
         name = row["bench"] + (f" (fault {row['fault']})" if row["fault"] else "")
@@ -137,11 +184,16 @@ def table(label, found, against=None):
                  minutes(row["wall"]), minutes(row["longest"])]
         if against:
             cells.append(minutes(earlier[key(row)]["cost"]) if key(row) in earlier else "-")
+        place = (row["folder"], row["bench"], row["fault"])
+        for given in (samples, earlier_samples):
+            if given:
+                cells.append(minutes(given[1][0][place]) if place in given[1][0] else "-")
         lines.append("| " + " | ".join(cells) + " |")
     for row in sorted(earlier.values(), key=lambda row: -row["cost"]):
         if key(row) not in {key(one) for one in found}:
             name = row["bench"] + (f" (fault {row['fault']})" if row["fault"] else "")
-            lines.append(f"| {row['config']} | {name} | - | - | - | - | - | {minutes(row['cost'])} |")
+            lines.append(f"| {row['config']} | {name} | - | - | - | - | - | {minutes(row['cost'])} |"
+                         + " - |" * (bool(samples) + bool(earlier_samples)))
     runs = sum(row["runs"] for row in found)
     measured = sum(row["measured"] for row in found)
     total = sum(row["cost"] for row in found)
@@ -150,7 +202,27 @@ def table(label, found, against=None):
     if against:
         before = sum(row["cost"] for row in against[1])
         cells.append(minutes(before))
+    found_places = {(row["folder"], row["bench"], row["fault"]) for row in found}
+    for given in (samples, earlier_samples):
+        if given:
+            cells.append(minutes(sum(given[1][0].values())))
     lines.append("| " + " | ".join(cells) + " |")
+    if earlier_samples:
+        missing = sorted(set(earlier_samples[1][0]) - found_places)
+        if missing:
+            lines += ["", "Benches of the earlier run that this run has not: " + ", ".join(
+                f"{bench} ({minutes(earlier_samples[1][0][(folder, bench, fault)])} CPU-min)"
+                for folder, bench, fault in missing) + "."]
+    for given, which in ((samples, "This run"), (earlier_samples, "The earlier run")):
+        if given:
+            lines += ["", f"{which}'s CPU time was sampled from /proc by records/cpu_sample.py ({given[0]}): "
+                      f"{minutes(sum(given[1][0].values()))} CPU-minutes under the benches' run folders and "
+                      f"{minutes(given[1][1])} elsewhere (make test, the builds, DRC, LVS, extraction, signoff "
+                      "and the command benches' Python)."]
+    if totals:
+        lines += ["", f"Whole run, user and system time from /usr/bin/time: {minutes(totals[0])} CPU-minutes"
+                  + (f", against {minutes(totals[1])} for the earlier run ({100 * totals[0] / totals[1]:.0f} %)."
+                     if totals[1] else ".")]
     if measured < runs:
         lines += ["", f"{runs - measured} of {runs} runs wrote no CPU time and are costed by wall time."]
     if against:
@@ -163,18 +235,33 @@ def table(label, found, against=None):
 
 
 def main(argv):
-    """RUN_LABEL OUT_DIR [OUT_DIR ...] [--against EARLIER_LABEL OUT_DIR [OUT_DIR ...]]"""
-    if "--against" in argv:
-        cut = argv.index("--against")
-        argv, earlier = argv[:cut], argv[cut + 1:]
-        if len(earlier) < 2:
-            raise CostError("--against needs a label and at least one folder")
-    else:
-        earlier = None
-    if len(argv) < 2:
-        raise CostError("usage: ci_cost.py RUN_LABEL OUT_DIR [OUT_DIR ...] [--against LABEL OUT_DIR ...]")
-    against = (earlier[0], rows(earlier[1:])) if earlier else None
-    sys.stdout.write(table(argv[0], rows(argv[1:]), against))
+    """RUN_LABEL OUT_DIR [OUT_DIR ...] [--against EARLIER_LABEL OUT_DIR [OUT_DIR ...]] [--sampled JSON]
+    [--against-sampled LABEL JSON] [--time-log LOG] [--against-time-log LOG]"""
+    parser = argparse.ArgumentParser(prog="ci_cost.py", add_help=False)
+    parser.add_argument("label")
+    parser.add_argument("folders", nargs="+")
+    parser.add_argument("--against", nargs="+")
+    parser.add_argument("--sampled")
+    parser.add_argument("--against-sampled", nargs=2)
+    parser.add_argument("--time-log")
+    parser.add_argument("--against-time-log")
+    try:
+        args = parser.parse_args(argv)
+    except SystemExit as error:
+        raise CostError("usage: ci_cost.py RUN_LABEL OUT_DIR [OUT_DIR ...] [--against LABEL OUT_DIR ...] "
+                        "[--sampled JSON] [--against-sampled LABEL JSON] [--time-log LOG] "
+                        "[--against-time-log LOG]") from error
+    if args.against is not None and len(args.against) < 2:
+        raise CostError("--against needs a label and at least one folder")
+    if args.against_time_log and not args.time_log:
+        raise CostError("--against-time-log needs --time-log")
+    against = (args.against[0], rows(args.against[1:])) if args.against else None
+    samples = (args.label, sampled(args.sampled)) if args.sampled else None
+    earlier = (args.against_sampled[0], sampled(args.against_sampled[1])) if args.against_sampled else None
+    totals = None
+    if args.time_log:
+        totals = (time_log(args.time_log), time_log(args.against_time_log) if args.against_time_log else None)
+    sys.stdout.write(table(args.label, rows(args.folders), against, samples, earlier, totals))
     return 0
 
 

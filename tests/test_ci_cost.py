@@ -1,5 +1,6 @@
 """CI cost record and the runs' CPU time."""
 import importlib.util
+import json
 import os
 from pathlib import Path
 
@@ -147,3 +148,70 @@ def test_an_earlier_run_beside_with_the_ratio(tmp_path):
     assert "cost is 27 % of the earlier run's" in text
     with pytest.raises(ci_cost.CostError):
         ci_cost.main(["now", str(after), "--against", "then"])
+
+
+def sample_file(tmp_path, records):
+    path = tmp_path / "sampled.json"
+    path.write_text(json.dumps({f"{i}:1": record for i, record in enumerate(records)}))
+    return path
+
+
+def test_sampled_puts_each_process_to_its_bench(tmp_path):
+    root = "/x/build/signoff"
+    path = sample_file(tmp_path, [
+        {"cmd": f"ngspice -b {root}/euclos/spec/hyst/tt/run.sp", "cwd": f"{root}/euclos/spec/hyst/tt", "cpu": 120.0},
+        {"cmd": f"ngspice -b {root}/euclos/spec/hyst/ss_hot/run.sp", "cwd": "/x", "cpu": 60.0},
+        {"cmd": "ngspice -b levels_chain.sp", "cwd": f"{root}/euclos/spec/levels/tt", "cpu": 30.0},
+        {"cmd": "ngspice -b run.sp", "cwd": f"{root}/euclos/faults/cf/run/spec/filter_loop/tt", "cpu": 3.0},
+        {"cmd": "make test", "cwd": "/x", "cpu": 7.5}])
+    cost, other = ci_cost.sampled(path)
+    assert cost == {("euclos", "hyst", ""): 180.0, ("euclos", "levels", ""): 30.0,
+                    ("euclos", "filter_loop", "cf"): 3.0}
+    assert other == 7.5
+
+
+def test_sampled_fails_on_a_garbled_or_empty_file(tmp_path):
+    with pytest.raises(ci_cost.CostError):
+        ci_cost.sampled(sample_file(tmp_path, [{"cmd": "ngspice", "cpu": "many"}]))
+    (tmp_path / "empty.json").write_text("{}")
+    with pytest.raises(ci_cost.CostError):
+        ci_cost.sampled(tmp_path / "empty.json")
+    (tmp_path / "cut.json").write_text('{"1:1": {"cmd"')
+    with pytest.raises(ci_cost.CostError):
+        ci_cost.sampled(tmp_path / "cut.json")
+
+
+def test_time_log_adds_user_and_system_and_fails_without_them(tmp_path):
+    log = tmp_path / "ci.log"
+    log.write_text("CI took 10 s\n\tUser time (seconds): 600.50\n\tSystem time (seconds): 30.25\n")
+    assert ci_cost.time_log(log) == pytest.approx(630.75)
+    log.write_text("\tUser time (seconds): 600.50\n")
+    with pytest.raises(ci_cost.CostError):
+        ci_cost.time_log(log)
+
+
+def test_table_sets_sampled_costs_and_totals_beside(tmp_path, capsys):
+    folder = config(tmp_path / "build" / "signoff")
+    run_folder(folder / "spec" / "hyst" / "tt", 100, cpu_s=90)
+    run_folder(folder / "spec" / "idd" / "tt", 20)
+    now = sample_file(tmp_path, [{"cmd": "ngspice", "cwd": f"{folder}/spec/hyst/tt", "cpu": 89.0}])
+    earlier_dir = tmp_path / "earlier"
+    earlier_dir.mkdir()
+    before = sample_file(earlier_dir, [{"cmd": "ngspice", "cwd": "/y/build/signoff/euclos/spec/hyst/tt", "cpu": 300.0},
+                                       {"cmd": "ngspice", "cwd": "/y/build/signoff/euclos/spec/old/tt", "cpu": 60.0}])
+    log, earlier_log = tmp_path / "now.log", tmp_path / "before.log"
+    log.write_text("User time (seconds): 100\nSystem time (seconds): 20\n")
+    earlier_log.write_text("User time (seconds): 400\nSystem time (seconds): 80\n")
+    assert ci_cost.main(["now", str(folder), "--sampled", str(now), "--against-sampled", "before", str(before),
+                         "--time-log", str(log), "--against-time-log", str(earlier_log)]) == 0
+    text = capsys.readouterr().out
+    assert "| euclos | hyst | 1 | 1 | 1.5 | 1.7 | 1.7 | 1.5 | 5.0 |" in text
+    assert "old (1.0 CPU-min)" in text
+    assert "2.0 CPU-minutes, against 8.0 for the earlier run (25 %)" in text
+
+
+def test_main_fails_on_a_lone_earlier_time_log(tmp_path):
+    folder = config(tmp_path)
+    run_folder(folder / "spec" / "idd" / "tt", 20)
+    with pytest.raises(ci_cost.CostError):
+        ci_cost.main(["now", str(folder), "--against-time-log", "x.log"])
