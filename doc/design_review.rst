@@ -297,3 +297,64 @@ entry of ``docs/failures.md``.
        holds the comparator's loop in the mode at the lowest hysteresis code that the model
        shows free of chatter (code 2, F1), and adds release rows in it.
      - The step that adds the received-power monitor and the hysteresis mode in dB.
+   * - F1
+     - Hysteresis codes 0 and 1 chatter on slow noisy crossings in the model: 10,296-16,246
+       extra SD transitions in 1,000 crossings at code 0 and 2-112 at code 1 over the four
+       corners (loops 0.82-0.89 and 2.73-3.03 mV against 0.43-0.53 mV rms of ripple, an estimate
+       from .noise).
+     - high
+     - Codes 0 and 1 are taken out of the datasheet's allowed uses. The comparator's fixed loop is
+       kept, because a wider one raises every release threshold (item 57). model_chatter runs
+       every hysteresis code.
+     - chatter_hyst2 to chatter_hyst7, 0 extra transitions at the four corners, and the stretch
+       rows chatter_hyst0, chatter_hyst1 and no_chatter_hyst2 (model_chatter, spec run).
+   * - F2
+     - The tap buffer had no stability row. Its loop, broken at its inverting input with the
+       extracted comparator on ``vthf``, read 58.1 deg at tap 0 and 53.4 deg at tap 15 at ff_cold.
+     - medium
+     - Co 0.60 pF through Rz (24.8 kohm at tt), the pair 1.5 times the filter's width at half its
+       current, the mirror kept (items 53-55). Rows tap_buffer_phase_margin_tap0 and _tap15 and
+       filter_phase_margin_c15, each at least 60 deg at every corner; deassert_max, sd_burst,
+       supply_step, cm_step and startup rechecked.
+     - tap_buffer_loop and filter_loop at the four corners; deassert_max (spec run).
+   * - F3
+     - The hysteresis mode in dB as first planned misses its own row at threshold code 4 (3.04-3.07
+       dB against 2.5 plus or minus 0.5 dB with N = 3), because the taps are cut for the code-4
+       upper threshold.
+     - medium
+     - Not in this step: in the mode every tap sits deeper by the difference between the code-4
+       upper threshold and that of the code the mode holds (code 2, F1), for example a short
+       segment at the string's top that the mV mode bypasses, with the taps refitted.
+     - The step that adds the received-power monitor and the hysteresis mode in dB (row
+       db_hysteresis at the four corners).
+   * - F4
+     - CI's cost: on 1730f4a one CI run took 156 CPU-minutes on one machine and 498 on another,
+       with four single hyst runs of about 19 minutes, before the next steps add theirs.
+     - medium
+     - Each run writes its CPU time (euclos_model/cpu.py). The benches give the same figures for
+       less CPU: bursts run from the operating point, the power-up benches take long steps on the
+       ramp, the hysteresis ramps end at their last trip with a 4 ns step (item 65), the release
+       windows end 100 ns after they open, cmp_hyst ramps slowly only near the trips, model_agree
+       brackets 0.2 dB about the model's level, and decks save only what they read (items 60-65).
+     - records/ci_cost.md (records/ci_cost.py, from the CI runs named there); the cost table at
+       the end of ``bash .ci/run``.
+   * - F5
+     - The hysteresis codes allowed at threshold code 0 rested on 0 late in 30 samples, which
+       cannot bound a late-release rate near 1 %.
+     - high
+     - Not fixed in the circuit: the rest margin is set by the squarer pair's area, which the input
+       load bounds. The margin's mean and sigma at ss_hot and ss_cold are stretch rows, the
+       300-sample records give its distribution, and the late-release fraction of every code pair
+       is computed against 100 ppm (items 58, 59).
+     - rest_margin_mean and rest_margin_sigma (release_mc's rest window, spec run);
+       records/margin.md (make margin-record); records/late_release.md (make late-release).
+   * - F6
+     - At the fast, hot, low-supply crossing the lowest assert level put 13.99 mV on the filter,
+       under the specification's 15 mV.
+     - medium
+     - Not mended: the followers' systematic offset at that crossing puts ``filt`` above ``zero``
+       at rest, and the tap buffer carries the same offset onto ``vthf``, so the drop below
+       ``zero`` at the assert point falls by it. The case stands in ``signoff/pending`` with its
+       attempt.
+     - records/crossings.md (make crossings on this step's design);
+       records/filter_at_lowest_crossing/.
