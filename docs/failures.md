@@ -519,3 +519,9 @@ other runs.
     4 ns largest step in place of 2 ns: every one of the 24 loops within 0.096 mV of the 2 ns run,
     whose loops scatter by as much from code to code (step_min_mv 1.763 and 1.824, step_max_mv
     1.971 and 1.911 mV), for 376 against 698 CPU-seconds. Fix: hyst and cmp_offset take 4 ns.
+66. **The lowest assert level puts under 15 mV on the filter at the fast, hot, low-supply
+    crossing.** The levels bench at ff_hot_lv gave 13.99 mV on 1730f4a and 14.26 mV on this step's
+    design (make crossings). filt rests 3.33 mV above zero there (the follower's systematic offset),
+    and the tap buffer moves vthf up by as much, so the drop below zero at the assert point falls
+    by the offset. Not fixed: the case stands in `signoff/pending`
+    (records/filter_at_lowest_crossing/analysis.md).
