@@ -297,32 +297,44 @@ reaches both comparator inputs and is left out.
 
 ### Recorded runs (outside CI)
 
-Each record names its run. The release record and the slow ramps ran on this step's design; the
-others ran on the design of commit 6100dc1, before it, and are not rerun.
+Each record names its run and the design it ran on. The records below the crossings ran on
+earlier designs and are not rerun.
 
+- `records/crossings.md` (`make crossings` on this step's design): the chain's shortest benches,
+  the tap buffer's loop and the power-on hold's benches at four crossings of process, supply,
+  temperature and passives beyond the four signed-off corners. Every row is met there but
+  filter_at_lowest at ff_hot_lv (14.26 mV against 15), which stands in `signoff/pending`
+  (records/filter_at_lowest_crossing/analysis.md).
+- `records/margin.md` (`make margin-record`): the code-0 rest margin over 300 mismatch samples at
+  ss_hot (mean 14.16 mV, sigma 4.33 mV) and ss_cold (14.55 and 4.44 mV), on 52b3079, before the
+  tap buffer's resize. The margin's first 30 samples at ss_hot on this step's design give a mean
+  of 14.59 mV and a sigma of 4.49 mV (release_mc, 30 samples).
+- `records/late_release.md` (`make late-release`, after the margin record): the share of parts
+  whose SD is still set 250 ns after a burst, for hysteresis codes 0-7 at threshold codes 0, 1 and
+  2 at ss_hot and ss_cold, from the margin's distribution and the model's release threshold at each
+  code, with the chain's own shift and the comparator's spread. Against 100 ppm, no allowed
+  hysteresis code qualifies at threshold codes 0 and 1; at threshold code 2, codes 2 and 3 qualify
+  at both corners.
+- `records/release_mismatch_c4/attempt_4.md`: the code-4 release at ss_hot and ss_cold with the
+  wider tap buffer pair and the burst at twice the code-0 level, 30 samples each: none late, the
+  latest release 224.3 ns (ss_hot) and 218.0 ns (ss_cold), on b5b7901.
+- `records/ci_cost.md` (`records/ci_cost.py`): the CPU time of each bench in the CI run named
+  there, beside 1730f4a's.
 - `records/release_mc.md` (`make release-record`): the release after a burst at 1.5 times the
   threshold code's typical level under 30 mismatch samples, hysteresis codes 7 down to 0 in one
-  transient, at ss_hot and ss_cold, on 2c960bc (the spec run's design). Threshold code 0 only was run
-  (82 CPU-minutes; codes 1 and 2 would take about 160 more): no sample stayed set at hysteresis
-  codes 0-3 at either corner, sample 25 cleared 11 ns (ss_hot) and 8 ns (ss_cold) late at code
-  4, and 3 of 30 stayed set at codes 6 and 7 at both corners (12 of 30 at code 7 at ss_cold
-  before the tap buffer, on 4bec939). The datasheet allows hysteresis codes 0-3 at threshold
-  code 0.
+  transient, at ss_hot and ss_cold, threshold code 0, on 2c960bc (before the tap buffer's resize):
+  no sample stayed set at hysteresis codes 0-3 at either corner, sample 25 cleared 11 ns (ss_hot)
+  and 8 ns (ss_cold) late at code 4, and 3 of 30 stayed set at codes 6 and 7.
 - `records/release_sweep.md` (`make release-sweep` on 2c960bc): release time against burst
   amplitude, 40-240 mV at threshold codes 0 and 15, tt and ss_hot: at most 190.9 ns (tt) and
-  236.0 ns (ss_hot), at 240 mV and threshold code 0; the datasheet plots it.
-- `records/slow_ramps.md` (`make slow-ramps`): the whole chain, comparator extracted, on slow
-  amplitude ramps up through the assert level and down through the deassert level, at ss_hot and
-  ff_cold, threshold codes 8 and 0, hysteresis codes 0-2 (D9), on 2c960bc: one rise and one fall
-  in all 12 runs, with the comparator's kickback landing on the tap buffer's output.
+  236.0 ns (ss_hot), at 240 mV and threshold code 0.
+- `records/slow_ramps.md` (`make slow-ramps` on 2c960bc): the whole chain, comparator extracted,
+  on slow amplitude ramps through the assert and deassert levels at ss_hot and ff_cold, threshold
+  codes 8 and 0, hysteresis codes 0-2 (D9): one rise and one fall in all 12 runs.
 - `records/hyst_kit_widths.md`: cmp_hyst and hyst at ss_hot and ff_cold with the bias resistors at
   the generic width, at 1.41 um, and with the DAC on the Vgs/R copy (B9).
 - `records/model_hist.md` and `records/model_hist.png` (`make model-hist`, 6100dc1): the
   behavioural model's assert and deassert levels from slow ramps at the four corners.
-- `records/crossings.md` (`make crossings`, 6100dc1): the chain's shortest benches at four
-  crossings of process, supply, temperature and passives beyond the four signed-off corners. The
-  power-on hold's benches ran at the same crossings on its own design (dc7c499, docs/failures.md
-  item 42). The crossings were not rerun on this step's design.
 - `records/mismatch.md` (`make mismatch-record`, 6100dc1): the code-0 and code-8 assert levels
   over the 30 fixed mismatch seeds (D3): sigma 5.21 mV (1.18 dB) at code 0 and 4.37 mV (0.45 dB)
   at code 8.
@@ -373,8 +385,10 @@ and the SKY130 kit under `$PDK_ROOT`, and the `signoff` command.
   `make layout-png` redraws `docs/comparator_layout.png` from it.
 - `make signoff`: `signoff run` on the chain's configuration.
 - `make crossings`, `make mismatch-record`, `make zero-sigma`, `make model-hist`,
-  `make slow-ramps`, `make release-record`, `make release-sweep`: the recorded runs; each
-  rewrites its committed table in `records/` and names the commit it ran on.
+  `make slow-ramps`, `make release-record`, `make release-sweep`, `make margin-record`,
+  `make late-release`: the recorded runs; each rewrites its committed table in `records/` and
+  names the commit it ran on. `make margin-record` takes about 46 CPU-minutes (600 runs) and
+  `make late-release`, which needs it first, about 45 (records/margin.md, records/late_release.md).
 - `make flow`: the decoder's gate netlist through the kit's stock OpenROAD flow (sky130hd), its
   run folder under `build/flow` (`flow/logic_flow.sh`; about 45 s).
 - `make signoff-all` then `make datasheet`: both configurations' sign-off runs, then
