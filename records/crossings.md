@@ -6,46 +6,57 @@ signed-off ones, with the comparator extracted: ff_hot_lv (ff, 1.62 V, 125 C, re
 1.98 V, -40 C, res/cap high), ff_cold_rhigh (ff, 1.98 V, -40 C, res/cap high) and ss_hot_rlow
 (ss, 1.62 V, 125 C, res/cap low), beside tt from the same run.
 
-Run: make crossings on 6100dc1 with signoff/pending and signoff/euclos.toml's out_of_reach list edited (no design or bench change; committed as 5e3f970), 2026-12-25.
+Run: make crossings on bdb0c89, 2026-12-26.
 
 ## records/crossings.toml
 
 | row | limit | tt | ff_cold_rhigh | ff_hot_lv | ss_cold_hv | ss_hot_rlow |
 |---|---|---|---|---|---|---|
-| hyst_mean_step_min | >= 1.4 mV | 1.953 (met) | 2.045 (met) | 1.841 (met) | 2.087 (met) | 1.863 (met) |
-| hyst_mean_step_max | <= 2.6 mV | 2.006 (met) | 2.105 (met) | 1.888 (met) | 2.154 (met) | 1.914 (met) |
-| cgm_startup_settled | <= 2 mV | 0.0001 (met) | 0.0002 (met) | 0.0005 (met) | 0.0001 (met) | 0.0002 (met) |
-| cgm_startup_time | <= 5 mV | 0.235 (met) | 0.3267 (met) | 0.1653 (met) | 0.3366 (met) | 0.1574 (met) |
-| sd_assert | <= 150 ns | 72.53 (met) | 65.69 (met) | 90.43 (met) | 64.53 (met) | 92.02 (met) |
-| sd_deassert | <= 250 ns | 74.09 (met) | 86.64 (met) | 59.77 (met) | 88.81 (met) | 62.5 (met) |
+| powerup_slow_quiet | <= 0 | 0 (met) | 0 (met) | 0 (met) | 0 (met) | 0 (met) |
+| powerup_slow_assert | <= 150 ns | 74.25 (met) | 65.28 (met) | 90.24 (met) | 64.93 (met) | 92.74 (met) |
+| powerup_1ms_quiet | <= 0 | 0 (met) | 0 (met) | 0 (met) | 0 (met) | 0 (met) |
+| powerup_1ms_assert | <= 150 ns | 74.3 (met) | 65.32 (met) | 90.27 (met) | 64.96 (met) | 92.73 (met) |
+| hyst_mean_step_min | >= 1.4 mV | 1.969 (met) | 2.055 (met) | 1.776 (met) | 2.14 (met) | 1.839 (met) |
+| hyst_mean_step_max | <= 2.6 mV | 2.016 (met) | 2.11 (met) | 1.811 (met) | 2.196 (met) | 1.879 (met) |
+| filter_phase_margin_c15 | >= 60 deg | 75.13 (met) | 75.81 (met) | 74.84 (met) | 77.48 (met) | 76.61 (met) |
+| tap_buffer_phase_margin_tap0 | >= 60 deg | 79.68 (met) | 75.39 (met) | 76.7 (met) | 71.27 (met) | 77.24 (met) |
+| tap_buffer_phase_margin_tap15 | >= 60 deg | 71.52 (met) | 71.27 (met) | 67.93 (met) | 72.39 (met) | 68.39 (met) |
+| cgm_startup_settled | <= 2 mV | 0.021 (met) | 0.0059 (met) | 0.0075 (met) | 0.0071 (met) | 0.0158 (met) |
+| cgm_startup_time | <= 5 mV | 0.4479 (met) | 1.882 (met) | 0.4317 (met) | 1.512 (met) | 0.3389 (met) |
+| vr_startup_settled | <= 2 mV | 0.0002 (met) | 0.0001 (met) | 0.0007 (met) | 0.0001 (met) | 0.0003 (met) |
+| vr_startup_time | <= 5 mV | 0.1337 (met) | 0.0279 (met) | 0.4745 (met) | 0.0362 (met) | 0.4064 (met) |
+| sd_assert | <= 150 ns | 74.34 (met) | 65.38 (met) | 89.84 (met) | 65.02 (met) | 90.93 (met) |
+| sd_deassert | <= 250 ns | 77.35 (met) | 83.56 (met) | 66.62 (met) | 85.88 (met) | 70.5 (met) |
 | sd_edges | >= 2 and <= 2 | 2 (met) | 2 (met) | 2 (met) | 2 (met) | 2 (met) |
-| filter_at_lowest | >= 15 mV | 19.29 (met) | 20.28 (met) | 17.76 (met) | 20.26 (met) | 17.96 (met) |
-| square_law_range | <= 1 dB | 0.2897 (met) | 0.2511 (met) | 0.2091 (met) | 0.2767 (met) | 0.2419 (met) |
-| hyst_step_min | >= 1.4 mV | 1.93 (met) | 2.001 (met) | 1.819 (met) | 2.069 (met) | 1.856 (met) |
-| hyst_step_max | <= 2.6 mV | 2.032 (met) | 2.134 (met) | 1.916 (met) | 2.19 (met) | 1.938 (met) |
-| filter_phase_margin | >= 60 deg | 67.51 (met) | 66.96 (met) | 66.35 (met) | 68.82 (met) | 67.73 (met) |
+| filter_at_lowest | >= 15 mV | 19.2 (met) | 20.96 (met) | 14.26 (missed) | 22.49 (met) | 16.17 (met) |
+| square_law_range | <= 1 dB | 0.2665 (met) | 0.2022 (met) | 0.4806 (met) | 0.1852 (met) | 0.2496 (met) |
+| hyst_step_min | >= 1.4 mV | 1.905 (met) | 1.964 (met) | 1.718 (met) | 2.045 (met) | 1.782 (met) |
+| hyst_step_max | <= 2.6 mV | 2.116 (met) | 2.204 (met) | 1.839 (met) | 2.302 (met) | 1.952 (met) |
+| filter_phase_margin | >= 60 deg | 67.1 (met) | 66.52 (met) | 66.1 (met) | 68.46 (met) | 67.47 (met) |
+| startup_quiet | <= 0 | 0 (met) | 0 (met) | 0 (met) | 0 (met) | 0 (met) |
+| startup_assert | <= 150 ns | 74.15 (met) | 65.15 (met) | 90.23 (met) | 64.82 (met) | 92.67 (met) |
 
 Assert level over its value at tt in the same run (drift goals, at most 1.3335 either way):
 
 | code | tt | ff_cold_rhigh | ff_hot_lv | ss_cold_hv | ss_hot_rlow |
 |---|---|---|---|---|---|
-| 0 | 1.0000 (met) | 0.8489 (met) | 1.2573 (met) | 0.8255 (met) | 1.2213 (met) |
-| 8 | 1.0000 (met) | 0.8597 (met) | 1.1830 (met) | 0.8589 (met) | 1.1833 (met) |
-| 15 | 1.0000 (met) | 0.8649 (met) | 1.1763 (met) | 0.8669 (met) | 1.1812 (met) |
+| 0 | 1.0000 (met) | 0.8866 (met) | 1.1425 (met) | 0.8995 (met) | 1.1529 (met) |
+| 8 | 1.0000 (met) | 0.8903 (met) | 1.1430 (met) | 0.8985 (met) | 1.1657 (met) |
+| 15 | 1.0000 (met) | 0.8827 (met) | 1.1688 (met) | 0.8887 (met) | 1.1450 (met) |
 
 Levels bench figures (not rows): zero, the code-15 point and each pair's headroom:
 
 | figure | tt | ff_cold_rhigh | ff_hot_lv | ss_cold_hv | ss_hot_rlow |
 |---|---|---|---|---|---|
-| zero_v | 1.222 | 1.446 | 0.9309 | 1.461 | 0.9483 |
-| code15_point_v | 0.8693 | 1.075 | 0.6055 | 1.095 | 0.6219 |
-| headroom_filter_low_mv | 262.5 | 468.9 | 47.01 | 447.5 | 21.9 |
-| headroom_filter_high_mv | 326.8 | 289.6 | 576.2 | 158.2 | 443.1 |
-| headroom_cmp_low_mv | 435.7 | 626.6 | 239.3 | 602.5 | 211.2 |
-| headroom_cmp_high_mv | 312.5 | 301 | 501.6 | 175.8 | 379.4 |
+| zero_v | 1.201 | 1.466 | 0.8505 | 1.483 | 0.8744 |
+| code15_point_v | 0.8863 | 1.135 | 0.5637 | 1.154 | 0.5851 |
+| headroom_filter_low_mv | 279.2 | 527.8 | 8.522 | 506.3 | -10.21 |
+| headroom_filter_high_mv | 348.1 | 269.3 | 657.3 | 136 | 517.5 |
+| headroom_cmp_low_mv | 452.2 | 685.9 | 197.2 | 662 | 174.6 |
+| headroom_cmp_high_mv | 332.2 | 281.9 | 574.5 | 156.6 | 447.7 |
 
 ## records/crossings_comparator.toml
 
 | row | limit | tt | ff_cold_rhigh | ff_hot_lv | ss_cold_hv | ss_hot_rlow |
 |---|---|---|---|---|---|---|
-| cmp_step_dev | <= 0.6 mV | 0.0472 (met) | 0.1243 (met) | 0.1451 (met) | 0.1598 (met) | 0.1316 (met) |
+| cmp_step_dev | <= 0.6 mV | 0.0449 (met) | 0.1141 (met) | 0.2208 (met) | 0.1939 (met) | 0.1579 (met) |
