@@ -343,19 +343,22 @@ earlier designs and are not rerun.
 
 ### Known margins
 
-- Release at threshold code 0 under mismatch: the zero level's sigma (4.74 mV margin sigma over
-  the 30 samples at tt, spec run) is a third of the code-0 rest margin (16.05 mV mean). At
-  hysteresis code 4 all 30 samples clear within 250 ns at tt, and one sample (25) clears 10.9 ns
-  (ss_hot) and 8.7 ns (ss_cold) late; at code 7, 3 of 30 stay set at tt (out of reach after four
-  attempts). All are in `signoff/pending`; the datasheet gives the hysteresis codes allowed at the
-  lowest threshold codes.
+- Release at the lowest threshold codes under mismatch: the zero level's sigma (about 4.5 mV of
+  rest margin sigma at every corner) is a third of the code-0 rest margin (about 14.6 mV mean at
+  ss_hot and ss_cold). Every release row is met in 30 samples at tt, ss_hot and ss_cold, but 30
+  samples bound a late-release share only near a few per cent: records/late_release.md puts the
+  share at hysteresis code 4, threshold code 0, near 2 % at ss_hot. The datasheet gives the share
+  of each code pair against 100 ppm.
+- Hysteresis codes 0 and 1 are not for use: the model makes SD chatter on slow noisy crossings at
+  both (docs/failures.md item 57).
 - Supply current: 155.9 uA at tt against 160 uA; the four-copy replica costs ~50 uA of it and the
   tap buffer 5 uA.
-- Headroom at ss_hot: the filter's tail is 6 mV into triode at the code-15 point (0.590 V),
-  because `zero` sits 60 mV lower there with the squarer's shared tail; the square-law error there
-  is 0.32 dB and filter_at_lowest 15.89 mV against 15 (spec run). The crossings were not rerun on
-  this design.
-- Release after the largest input: 236.0 ns at ss_hot against 250 ns (deassert_max).
+- Headroom at the hot corners: the filter's tail is near triode at the code-15 point when `zero`
+  sits low (ss_hot, and 10 mV into it at the ss_hot_rlow crossing). The square-law error stays
+  under 0.5 dB there.
+- The lowest assert level puts 14.26 mV on the filter at the ff_hot_lv crossing, under 15 mV
+  (`signoff/pending`, records/filter_at_lowest_crossing/analysis.md).
+- Release after the largest input: deassert_max is the closest row to its limit at ss_hot.
 - Power-up: the hold's supply trip is 1.44 V at ss_cold on the 1 ms ramp (1.455 V mean, sigma
   8.7 mV, at most 1.476 V over 30 mismatch samples on the 50 us ramp), 0.14 V below the lowest
   supply (runs on dc7c499's design). At the lowest supplies of a ramp (below ~0.55 V at ss_hot,
@@ -363,11 +366,10 @@ earlier designs and are not rerun.
   most 0.52 V at ss_hot); it never crosses half the final supply, which the power-up rows count.
   The trip was simulated with iref ramping with vdd; with iref present before the supply it sits
   somewhat higher (not simulated).
-- The tap buffer's output carries 0.42 pF to vdd where `vth` had 1 pF before the buffer: the
-  comparator's kickback lands on the buffer's output, which restores it within about half the
-  filter's time constant. The slow-ramp record on 2c960bc gave one rise and one fall in all 12
-  runs (D9).
-- Hysteresis code 0 has only the fixed half unit's loop, about half a step.
+- The comparator's kickback lands on the tap buffer's output (Co 0.60 pF through Rz), which
+  restores it within about half the filter's time constant. The slow-ramp record on 2c960bc, with
+  the half-size buffer, gave one rise and one fall in all 12 runs (D9); it was not rerun with the
+  resized buffer.
 
 ## Commands
 
