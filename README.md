@@ -346,9 +346,9 @@ earlier designs and are not rerun.
 - Release at the lowest threshold codes under mismatch: the zero level's sigma (about 4.5 mV of
   rest margin sigma at every corner) is a third of the code-0 rest margin (about 14.6 mV mean at
   ss_hot and ss_cold). Every release row is met in 30 samples at tt, ss_hot and ss_cold, but 30
-  samples bound a late-release share only near a few per cent: records/late_release.md puts the
-  share at hysteresis code 4, threshold code 0, near 2 % at ss_hot. The datasheet gives the share
-  of each code pair against 100 ppm.
+  samples bound a late-release share only near a few per cent. records/late_release.md gives the
+  share of each code pair against 100 ppm: at hysteresis code 4, threshold code 0, it is 1.2 to
+  2.7 % at ss_hot, by what it counts.
 - Hysteresis codes 0 and 1 are not for use: the model makes SD chatter on slow noisy crossings at
   both (docs/failures.md item 57).
 - Supply current: 155.9 uA at tt against 160 uA; the four-copy replica costs ~50 uA of it and the
