@@ -166,7 +166,8 @@ def table(label, found, against=None, samples=None, earlier_samples=None, totals
     earlier = {key(row): row for row in against[1]} if against else {}
     lines = ["# CI cost per bench", "",
              f"From {label}, written by records/ci_cost.py."
-             + (f" The earlier run beside it is {against[0]}." if against else ""),
+             + (f" The earlier run beside it is {against[0]}." if against else "")
+             + (f" The earlier run sampled beside it is {earlier_samples[0]}." if earlier_samples else ""),
              "",
              "A run's CPU time is that of its simulator, read from /proc by the deck as it ends",
              "(euclos_model/cpu.py), or for a command bench its own and its simulators'. A run that",
@@ -215,7 +216,7 @@ def table(label, found, against=None, samples=None, earlier_samples=None, totals
                 for folder, bench, fault in missing) + "."]
     for given, which in ((samples, "This run"), (earlier_samples, "The earlier run")):
         if given:
-            lines += ["", f"{which}'s CPU time was sampled from /proc by records/cpu_sample.py ({given[0]}): "
+            lines += ["", f"{which}'s CPU time sampled from /proc: "
                       f"{minutes(sum(given[1][0].values()))} CPU-minutes under the benches' run folders and "
                       f"{minutes(given[1][1])} elsewhere (make test, the builds, DRC, LVS, extraction, signoff "
                       "and the command benches' Python)."]
