@@ -6,7 +6,7 @@ transistors with the comparator's netlist extracted from its layout and the othe
 from their schematics (junction areas, estimated wire loads); **comparator extracted** is the
 comparator alone with the bias block as its fixture; a model figure says so.
 
-Runs: `signoff run signoff/euclos.toml` (OPEN) and `signoff run signoff/comparator.toml` (PASS): signoff runs on 3743bc1, 2026-12-26. Corners: tt, 1.80 V, 27 C; ss, 1.62 V, 125 C, R and C high; ss, 1.62 V, -40 C, R and C high; ff, 1.98 V, -40 C, R and C low.
+Runs: `signoff run signoff/euclos.toml` (PASS) and `signoff run signoff/comparator.toml` (PASS): signoff runs of the CI run on 853103e, 2026-12-26. Corners: tt, 1.80 V, 27 C; ss, 1.62 V, 125 C, R and C high; ss, 1.62 V, -40 C, R and C high; ff, 1.98 V, -40 C, R and C low.
 
 ## What it is
 
@@ -16,8 +16,10 @@ linear signal at the first gain stage exceeds an assert level set by a 4-bit cod
 3-bit code (2 mV a step at the comparator's input). Squarer, gm-C filter, threshold string
 with tap decoder and tap buffer, bias block, and a three-stage comparator with internal
 hysteresis.
-Hysteresis code 0 keeps a fixed half step of loop, so the comparator regenerates at every
-code. During power-up SD is held low while the supply is below the bias block's trip
+Hysteresis codes 0 and 1 are not for use: their loops (about 0.9 and 2.9 mV at the
+comparator's input) are too narrow for the filter's output noise, and the behavioural model
+makes SD chatter on slow crossings there (see the model's section). Codes 2 to 7 make no extra
+transition at any corner. During power-up SD is held low while the supply is below the bias block's trip
 (1.19-1.48 V over the corners, crossings and mismatch), while either of its start-up
 detectors is high, and for 2-5 us after: the bias block ties the selected tap and the tap
 buffer's output to vss while the string's current and the squarer's bias settle.
@@ -59,79 +61,92 @@ extracted netlist). Rows in `signoff/pending` carry their reason there.
 
 | row | what | limit | worst | where | source; run | status |
 |---|---|---|---|---|---|---|
-| sd_assert_typ | SD set after the burst starts, typical | at most 150 ns | 75.458 ns | tt | chain, comparator extracted; chain run | met |
-| sd_deassert_typ | SD cleared after the burst stops, typical | at most 250 ns | 79.054 ns | tt | chain, comparator extracted; chain run | met |
+| sd_assert_typ | SD set after the burst starts, typical | at most 150 ns | 74.337 ns | tt | chain, comparator extracted; chain run | met |
+| sd_deassert_typ | SD cleared after the burst stops, typical | at most 250 ns | 77.351 ns | tt | chain, comparator extracted; chain run | met |
 | sd_edges_typ | SD transitions in the burst bench (exactly one rise and one fall), typical | at least 2, at most 2 | 2 | tt | chain, comparator extracted; chain run | met |
-| sd_assert | SD set after the burst starts, every corner, comparator extracted once drawn | at most 150 ns | 103.46 ns | ss_hot | chain, comparator extracted; chain run | met |
-| sd_deassert | SD cleared after the burst stops, every corner, comparator extracted once drawn | at most 250 ns | 94.423 ns | ss_hot | chain, comparator extracted; chain run | met |
+| sd_assert | SD set after the burst starts, every corner, comparator extracted once drawn | at most 150 ns | 101.94 ns | ss_hot | chain, comparator extracted; chain run | met |
+| sd_deassert | SD cleared after the burst stops, every corner, comparator extracted once drawn | at most 250 ns | 92.033 ns | ss_cold | chain, comparator extracted; chain run | met |
 | sd_edges | SD transitions in the burst bench (exactly one rise and one fall), every corner | at least 2, at most 2 | 2 | tt | chain, comparator extracted; chain run | met |
-| assert_span | assert level, code 15 over code 0 | at least 12 dB | 12.454 dB | tt | chain, comparator extracted; chain run | met |
+| assert_span | assert level, code 15 over code 0 | at least 12 dB | 12.44 dB | tt | chain, comparator extracted; chain run | met |
 | assert_monotonic | assert level rises at every threshold code step (1 = yes) | at least 1 | 1 | tt | chain, comparator extracted; chain run | met |
-| assert_lowest | assert level at threshold code 0, peak differential | at most 40 mV | 39.333 mV | tt | chain, comparator extracted; chain run | met |
-| assert_highest | assert level at threshold code 15, peak differential | at least 160 mV | 165 mV | tt | chain, comparator extracted; chain run | met |
-| filter_at_lowest | filter output below the zero level at the lowest assert level | at least 15 mV | 15.888 mV | ss_hot | chain, comparator extracted; chain run | met |
-| square_law_range | squarer transfer at the highest assert level against the square law through the lowest, input-referred | at most 1 dB | 0.32327 dB | ss_hot | chain, comparator extracted; chain run | met |
-| assert_c8_typ | assert level at threshold code 8, typical (reference for the drift goals) | no limit | 84.482 mV | tt | chain, comparator extracted; chain run | measured (stretch) |
-| assert_c0_top | assert level at code 0, highest over the corners | at most 500 mV | 43.135 mV | ss_hot | chain, comparator extracted; chain run | met (stretch) |
-| assert_c0_bottom | assert level at code 0, lowest over the corners | at least 10 mV | 35.429 mV | ss_cold | chain, comparator extracted; chain run | met (stretch) |
-| assert_c8_top | assert level at code 8, highest over the corners | at most 500 mV | 93.017 mV | ss_hot | chain, comparator extracted; chain run | met (stretch) |
-| assert_c8_bottom | assert level at code 8, lowest over the corners | at least 10 mV | 74.921 mV | ss_cold | chain, comparator extracted; chain run | met (stretch) |
-| assert_c15_top | assert level at code 15, highest over the corners | at most 500 mV | 180.61 mV | ss_hot | chain, comparator extracted; chain run | met (stretch) |
-| assert_c15_bottom | assert level at code 15, lowest over the corners | at least 10 mV | 143.87 mV | ss_cold | chain, comparator extracted; chain run | met (stretch) |
-| hyst_step_min | smallest widening of the loop per hysteresis code step | at least 1.4 mV | 1.808 mV | ss_hot | chain, comparator extracted; chain run | met |
-| hyst_step_max | largest widening of the loop per hysteresis code step | at most 2.6 mV | 2.209 mV | ss_cold | chain, comparator extracted; chain run | met |
-| offset_sigma | comparator input offset, sigma over 30 fixed-seed mismatch samples, hysteresis code 4 | at most 2 mV | 0.98521 mV | tt, sigma of 30 samples | chain, comparator extracted; chain run | met |
+| assert_lowest | assert level at threshold code 0, peak differential | at most 40 mV | 39.404 mV | tt | chain, comparator extracted; chain run | met |
+| assert_highest | assert level at threshold code 15, peak differential | at least 160 mV | 165.02 mV | tt | chain, comparator extracted; chain run | met |
+| filter_at_lowest | filter output below the zero level at the lowest assert level | at least 15 mV | 16.025 mV | ss_hot | chain, comparator extracted; chain run | met |
+| square_law_range | squarer transfer at the highest assert level against the square law through the lowest, input-referred | at most 1 dB | 0.32397 dB | ss_hot | chain, comparator extracted; chain run | met |
+| assert_c8_typ | assert level at threshold code 8, typical (reference for the drift goals) | no limit | 84.516 mV | tt | chain, comparator extracted; chain run | measured (stretch) |
+| assert_c0_top | assert level at code 0, highest over the corners | at most 500 mV | 43.3 mV | ss_hot | chain, comparator extracted; chain run | met (stretch) |
+| assert_c0_bottom | assert level at code 0, lowest over the corners | at least 10 mV | 35.407 mV | ss_cold | chain, comparator extracted; chain run | met (stretch) |
+| assert_c8_top | assert level at code 8, highest over the corners | at most 500 mV | 93.098 mV | ss_hot | chain, comparator extracted; chain run | met (stretch) |
+| assert_c8_bottom | assert level at code 8, lowest over the corners | at least 10 mV | 74.91 mV | ss_cold | chain, comparator extracted; chain run | met (stretch) |
+| assert_c15_top | assert level at code 15, highest over the corners | at most 500 mV | 180.66 mV | ss_hot | chain, comparator extracted; chain run | met (stretch) |
+| assert_c15_bottom | assert level at code 15, lowest over the corners | at least 10 mV | 143.86 mV | ss_cold | chain, comparator extracted; chain run | met (stretch) |
+| hyst_step_min | smallest widening of the loop per hysteresis code step | at least 1.4 mV | 1.824 mV | ss_hot | chain, comparator extracted; chain run | met |
+| hyst_step_max | largest widening of the loop per hysteresis code step | at most 2.6 mV | 2.249 mV | ss_cold | chain, comparator extracted; chain run | met |
+| offset_sigma | comparator input offset, sigma over 30 fixed-seed mismatch samples, hysteresis code 4 | at most 2 mV | 0.90173 mV | tt, sigma of 30 samples | chain, comparator extracted; chain run | met |
 | quiet_mismatch | time SD is high with no input at threshold code 0, in each of 30 fixed-seed mismatch samples | at most 0 ns | 0 ns | tt sample 1 | chain, comparator extracted; chain run | met |
-| quiet_margin | filter output above the selected tap with no input at code 0, mean less 3 sigma | at least 0 mV | 1.8268 mV | tt, 3sigma of 30 samples | chain, comparator extracted; chain run | met (stretch) |
-| supply_current | supply current with the reference current, hysteresis code 7 | at most 160 uA | 155.86 uA | tt | chain, comparator extracted; chain run | met |
+| quiet_margin | filter output above the selected tap with no input at code 0, mean less 3 sigma | at least 0 mV | 1.8356 mV | tt, 3sigma of 30 samples | chain, comparator extracted; chain run | met (stretch) |
+| supply_current | supply current with the reference current, hysteresis code 7 | at most 160 uA | 155.89 uA | tt | chain, comparator extracted; chain run | met |
 | filter_phase_margin | phase margin of the gm-C filter's unity-gain loop | at least 60 deg | 64.072 deg | ff_cold | schematic (bias, squarer, filter); chain run | met |
 | startup_quiet | SD rises during and after a supply ramp with no input (count) | at most 0 | 0 | tt | chain, comparator extracted; chain run | met |
-| startup_assert | after the supply ramp, SD set after the burst starts | at most 150 ns | 103.05 ns | ss_hot | chain, comparator extracted; chain run | met |
-| model_agreement | model assert level against the whole transistor chain, code 8 and hysteresis code 4 | at most 0.5 dB | 0.071493 dB | ss_hot | model against the chain, comparator extracted; chain run | met |
+| startup_assert | after the supply ramp, SD set after the burst starts | at most 150 ns | 103.23 ns | ss_hot | chain, comparator extracted; chain run | met |
+| model_agreement | model assert level against the whole transistor chain, code 8 and hysteresis code 4 | at most 0.5 dB | 0.071794 dB | ss_hot | model against the chain, comparator extracted; chain run | met |
 | no_chatter_hyst2 | extra SD transitions in 1,000 noisy ramp crossings at hysteresis code 2 (model) | at most 0 | 0 | tt | model; chain run | met (stretch) |
-| step_spacing | largest departure of a threshold step from the mean step | at most 0.2 dB | 0.00098748 dB | tt | chain, comparator extracted; chain run | met (stretch) |
+| step_spacing | largest departure of a threshold step from the mean step | at most 0.2 dB | 0.0027442 dB | tt | chain, comparator extracted; chain run | met (stretch) |
 | logic_bench | failures of the logic's self-checking bench and reset test | at most 0 | 0 | tt | decoder RTL and gates, Icarus; chain run | met |
 | logic_routed | routing and DRC violations after the stock OpenROAD flow | at most 0 | 0 | tt | decoder through the OpenROAD flow; chain run | met |
 | logic_slack_slow | worst slack at the slow corner with a 5% derate | at least 0 ns | 1.0067 ns | tt | decoder through the OpenROAD flow; chain run | met |
 | logic_slack_fast | worst slack at the fast corner with a 5% derate | at least 0 ns | 0.6863 ns | tt | decoder through the OpenROAD flow; chain run | met |
-| sd_assert_own | SD set after the start of a burst at 1.5 times the corner's own code-8 level, hysteresis code 4 | at most 150 ns | 94.29 ns | ss_hot | chain, comparator extracted; chain run | met |
-| sd_deassert_own | SD cleared after the end of the same burst | at most 250 ns | 101.49 ns | ss_hot | chain, comparator extracted; chain run | met |
+| sd_assert_own | SD set after the start of a burst at 1.5 times the corner's own code-8 level, hysteresis code 4 | at most 150 ns | 92.598 ns | ss_hot | chain, comparator extracted; chain run | met |
+| sd_deassert_own | SD cleared after the end of the same burst | at most 250 ns | 99.01 ns | ss_hot | chain, comparator extracted; chain run | met |
 | release_mismatch_c4 | SD still high 250 ns after a code-0 burst is removed, hysteresis code 4, each of 30 mismatch samples | at most 0 ns | 0 ns | tt sample 1 | chain, comparator extracted; chain run | met |
-| release_mismatch_c7 | SD still high 250 ns after a code-0 burst is removed, hysteresis code 7, each of 30 mismatch samples | at most 0 ns | 450 ns | tt sample 25 | chain, comparator extracted; chain run | missed |
+| release_mismatch_c7 | SD still high 250 ns after a code-0 burst is removed, hysteresis code 7, each of 30 mismatch samples | at most 0 ns | 0 ns | tt sample 1 | chain, comparator extracted; chain run | met |
 | release_set_c4 | the code-0 burst at hysteresis code 4 sets SD (so that its release is tested), each sample | at least 1 | 1 | tt sample 1 | chain, comparator extracted; chain run | met |
 | release_set_c7 | the code-0 burst at hysteresis code 7 sets SD (so that its release is tested), each sample | at least 1 | 1 | tt sample 1 | chain, comparator extracted; chain run | met |
-| release_mismatch_c4_hot | SD still high 250 ns after a code-0 burst is removed, hysteresis code 4, each of 30 mismatch samples at ss_hot | at most 0 ns | 10.93 ns | ss_hot sample 25 | chain, comparator extracted; chain run | missed |
-| release_set_c4_hot | the code-0 burst of release_mc sets SD, each sample at ss_hot | at least 1 | 0 | ss_hot sample 13 | chain, comparator extracted; chain run | missed |
-| release_mismatch_c4_cold | SD still high 250 ns after a code-0 burst is removed, hysteresis code 4, each of 30 mismatch samples at ss_cold | at most 0 ns | 8.705 ns | ss_cold sample 25 | chain, comparator extracted; chain run | missed |
+| release_mismatch_c4_hot | SD still high 250 ns after a code-0 burst is removed, hysteresis code 4, each of 30 mismatch samples at ss_hot | at most 0 ns | 0 ns | ss_hot sample 1 | chain, comparator extracted; chain run | met |
+| release_set_c4_hot | the code-0 burst of release_mc sets SD, each sample at ss_hot | at least 1 | 1 | ss_hot sample 1 | chain, comparator extracted; chain run | met |
+| release_mismatch_c4_cold | SD still high 250 ns after a code-0 burst is removed, hysteresis code 4, each of 30 mismatch samples at ss_cold | at most 0 ns | 0 ns | ss_cold sample 1 | chain, comparator extracted; chain run | met |
 | release_set_c4_cold | the code-0 burst of release_mc sets SD, each sample at ss_cold | at least 1 | 1 | ss_cold sample 1 | chain, comparator extracted; chain run | met |
+| rest_margin_mean | code-0 rest margin filt - vthf with no input, mean of 30 mismatch samples | at least 23.2 mV | 14.592 mV | ss_hot, mean of 30 samples | chain, comparator extracted; chain run | missed (stretch) |
+| rest_margin_sigma | code-0 rest margin filt - vthf with no input, sigma of 30 mismatch samples | at most 2.43 mV | 4.72 mV | ss_cold, sigma of 30 samples | chain, comparator extracted; chain run | missed (stretch) |
 | supply_step_quiet | SD rises on 100 mV supply steps in 10 ns with no input (count) | at most 0 | 0 | tt | chain, comparator extracted; chain run | met |
 | supply_step_set | the burst during the supply steps sets SD | at least 1 | 1 | tt | chain, comparator extracted; chain run | met |
 | supply_step_hold | time SD is low during supply steps while a burst at 1.5 times the code-0 level lasts | at most 0 ns | 0 ns | tt | chain, comparator extracted; chain run | met |
 | powerup_slow_quiet | SD rises during and after a 50 us supply ramp with no input (count) | at most 0 | 0 | tt | chain, comparator extracted; chain run | met |
-| powerup_slow_assert | after the 50 us supply ramp, SD set after the burst starts | at most 150 ns | 104.85 ns | ss_hot | chain, comparator extracted; chain run | met |
+| powerup_slow_assert | after the 50 us supply ramp, SD set after the burst starts | at most 150 ns | 103.34 ns | ss_hot | chain, comparator extracted; chain run | met |
 | powerup_1ms_quiet | SD rises during and after a 1 ms supply ramp with no input (count) | at most 0 | 0 | tt | chain, comparator extracted; chain run | met |
-| powerup_1ms_assert | after the 1 ms supply ramp, SD set after the burst starts | at most 150 ns | 104.87 ns | ss_hot | chain, comparator extracted; chain run | met |
+| powerup_1ms_assert | after the 1 ms supply ramp, SD set after the burst starts | at most 150 ns | 103.36 ns | ss_hot | chain, comparator extracted; chain run | met |
 | cm_step_quiet | SD rises on input common-mode steps of +20 and -20 mV in 10 ns and +10 mV in 1 ns, no signal, threshold code 0, hysteresis code 4 (count) | at most 0 | 0 | tt | chain, comparator extracted; chain run | met |
-| deassert_max | SD cleared after a 240 mV burst is removed, the later of threshold codes 0 and 15, hysteresis code 4 | at most 250 ns | 236.04 ns | ss_hot | chain, comparator extracted; chain run | met |
-| hyst_mean_step_min | smallest mean widening of the loop per code step, code 0 to code 7, over threshold codes 0, 8 and 15 | at least 1.4 mV | 1.851 mV | ss_hot | chain, comparator extracted; chain run | met |
-| hyst_mean_step_max | largest mean widening of the loop per code step, code 0 to code 7, over threshold codes 0, 8 and 15 | at most 2.6 mV | 2.192 mV | ss_cold | chain, comparator extracted; chain run | met |
-| cgm_startup_settled | preamp tail gate 5 us after the constant-gm cell is released from zero current, vdd and iref steady | at most 2 mV | 0.207 mV | ss_hot | chain, comparator extracted; chain run | met |
-| cgm_startup_time | preamp tail gate 2 us after the constant-gm cell is released from zero current: within 5 mV of its operating point | at most 5 mV | 1.4968 mV | ss_cold | chain, comparator extracted; chain run | met |
+| deassert_max | SD cleared after a 240 mV burst is removed, the later of threshold codes 0 and 15, hysteresis code 4 | at most 250 ns | 236.56 ns | ss_hot | chain, comparator extracted; chain run | met |
+| hyst_mean_step_min | smallest mean widening of the loop per code step, code 0 to code 7, over threshold codes 0, 8 and 15 | at least 1.4 mV | 1.849 mV | ss_hot | chain, comparator extracted; chain run | met |
+| hyst_mean_step_max | largest mean widening of the loop per code step, code 0 to code 7, over threshold codes 0, 8 and 15 | at most 2.6 mV | 2.203 mV | ss_cold | chain, comparator extracted; chain run | met |
+| filter_phase_margin_c15 | phase margin of the gm-C filter's unity-gain loop with filt at the code-15 assert point | at least 60 deg | 73.039 deg | ff_cold | schematic (bias, squarer, filter); chain run | met |
+| tap_buffer_phase_margin_tap0 | phase margin of the tap buffer's unity-gain loop at threshold code 0, the comparator on its output | at least 60 deg | 69.356 deg | ff_cold | chain, comparator extracted; chain run | met |
+| tap_buffer_phase_margin_tap15 | phase margin of the tap buffer's unity-gain loop at threshold code 15, the comparator on its output | at least 60 deg | 67.274 deg | ff_cold | chain, comparator extracted; chain run | met |
+| cgm_startup_settled | preamp tail gate 5 us after the constant-gm cell is released from zero current, vdd and iref steady | at most 2 mV | 0.2063 mV | ss_hot | chain, comparator extracted; chain run | met |
+| cgm_startup_time | preamp tail gate 2 us after the constant-gm cell is released from zero current: within 5 mV of its operating point | at most 5 mV | 1.4764 mV | ss_cold | chain, comparator extracted; chain run | met |
 | vr_startup_settled | Is sink gate 5 us after the Vgs/R cell is released from zero current, vdd and iref steady | at most 2 mV | 0.0031 mV | ss_hot | chain, comparator extracted; chain run | met |
-| vr_startup_time | Is sink gate 2 us after the Vgs/R cell is released from zero current: within 5 mV of its operating point | at most 5 mV | 0.3488 mV | ss_cold | chain, comparator extracted; chain run | met |
-| cmp_step_dev | largest departure of any hysteresis code step (code 0 to 7) from 2 mV, at the comparator's input, static loop, comparator alone and extracted | at most 0.6 mV | 0.2097 mV | ss_cold | comparator extracted (alone, bias block as fixture); comparator run | met |
+| vr_startup_time | Is sink gate 2 us after the Vgs/R cell is released from zero current: within 5 mV of its operating point | at most 5 mV | 0.3486 mV | ss_cold | chain, comparator extracted; chain run | met |
+| chatter_hyst0 | extra SD transitions in 1,000 noisy ramp crossings at hysteresis code 0 (model; code not allowed) | at most 0 | 19670 | ss_hot | model; chain run | missed (stretch) |
+| chatter_hyst1 | extra SD transitions in 1,000 noisy ramp crossings at hysteresis code 1 (model; code not allowed) | at most 0 | 240 | ss_hot | model; chain run | missed (stretch) |
+| chatter_hyst2 | extra SD transitions in 1,000 noisy ramp crossings at hysteresis code 2 (model) | at most 0 | 0 | tt | model; chain run | met |
+| chatter_hyst3 | extra SD transitions in 1,000 noisy ramp crossings at hysteresis code 3 (model) | at most 0 | 0 | tt | model; chain run | met |
+| chatter_hyst4 | extra SD transitions in 1,000 noisy ramp crossings at hysteresis code 4 (model) | at most 0 | 0 | tt | model; chain run | met |
+| chatter_hyst5 | extra SD transitions in 1,000 noisy ramp crossings at hysteresis code 5 (model) | at most 0 | 0 | tt | model; chain run | met |
+| chatter_hyst6 | extra SD transitions in 1,000 noisy ramp crossings at hysteresis code 6 (model) | at most 0 | 0 | tt | model; chain run | met |
+| chatter_hyst7 | extra SD transitions in 1,000 noisy ramp crossings at hysteresis code 7 (model) | at most 0 | 0 | tt | model; chain run | met |
+| cmp_step_dev | largest departure of any hysteresis code step (code 0 to 7) from 2 mV, at the comparator's input, static loop, comparator alone and extracted | at most 0.6 mV | 0.211 mV | ss_cold | comparator extracted (alone, bias block as fixture); comparator run | met |
 
 Drift goals (chain, comparator extracted; chain run): the assert level at codes 0, 8 and
 15 at each corner over its value at tt, the worst either way.
 
 | goal | figure | status |
 |---|---|---|
-| assert_c0_drift_up | 1.0967 (at most 1.3335) | pass |
-| assert_c0_drift_down | 1.1102 (at most 1.3335) | pass |
-| assert_c8_drift_up | 1.101 (at most 1.3335) | pass |
-| assert_c8_drift_down | 1.1276 (at most 1.3335) | pass |
-| assert_c15_drift_up | 1.0946 (at most 1.3335) | pass |
-| assert_c15_drift_down | 1.1469 (at most 1.3335) | pass |
+| assert_c0_drift_up | 1.0989 (at most 1.3335) | pass |
+| assert_c0_drift_down | 1.1129 (at most 1.3335) | pass |
+| assert_c8_drift_up | 1.1015 (at most 1.3335) | pass |
+| assert_c8_drift_down | 1.1282 (at most 1.3335) | pass |
+| assert_c15_drift_up | 1.0948 (at most 1.3335) | pass |
+| assert_c15_drift_down | 1.1471 (at most 1.3335) | pass |
 
 ## Assert level against threshold code (chain, comparator extracted; chain run)
 
@@ -141,22 +156,22 @@ Hysteresis code 4, no mismatch; peak differential at the pins, mV.
 
 | code | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
-| 0 | 39.33 | 43.14 | 35.43 | 36.83 |
-| 1 | 43.27 | 47.31 | 38.78 | 40.56 |
-| 2 | 47.61 | 52.03 | 42.56 | 44.69 |
-| 3 | 52.38 | 57.17 | 46.79 | 49.20 |
-| 4 | 57.64 | 62.80 | 51.33 | 54.16 |
-| 5 | 63.42 | 69.11 | 56.40 | 59.64 |
-| 6 | 69.78 | 76.00 | 62.03 | 65.65 |
-| 7 | 76.78 | 83.71 | 68.14 | 72.26 |
-| 8 | 84.48 | 93.02 | 74.92 | 79.55 |
-| 9 | 92.96 | 103.29 | 82.41 | 87.57 |
-| 10 | 102.29 | 114.25 | 90.64 | 96.41 |
-| 11 | 112.55 | 124.81 | 99.70 | 106.11 |
-| 12 | 123.84 | 136.24 | 109.65 | 116.83 |
-| 13 | 136.27 | 149.04 | 120.70 | 128.66 |
-| 14 | 149.95 | 164.73 | 132.24 | 140.99 |
-| 15 | 165.00 | 180.61 | 143.87 | 155.21 |
+| 0 | 39.40 | 43.30 | 35.41 | 36.84 |
+| 1 | 43.34 | 47.46 | 38.76 | 40.56 |
+| 2 | 47.67 | 52.17 | 42.54 | 44.69 |
+| 3 | 52.44 | 57.30 | 46.77 | 49.20 |
+| 4 | 57.69 | 62.92 | 51.31 | 54.16 |
+| 5 | 63.46 | 69.21 | 56.38 | 59.64 |
+| 6 | 69.82 | 76.09 | 62.01 | 65.65 |
+| 7 | 76.82 | 83.81 | 68.13 | 72.26 |
+| 8 | 84.52 | 93.10 | 74.91 | 79.55 |
+| 9 | 92.99 | 103.36 | 82.40 | 87.57 |
+| 10 | 102.31 | 114.30 | 90.63 | 96.41 |
+| 11 | 112.57 | 124.86 | 99.69 | 106.12 |
+| 12 | 123.87 | 136.29 | 109.64 | 116.83 |
+| 13 | 136.29 | 149.10 | 120.69 | 128.66 |
+| 14 | 149.97 | 164.78 | 132.23 | 140.99 |
+| 15 | 165.02 | 180.66 | 143.86 | 155.19 |
 
 ### At hysteresis codes 0, 4 and 7
 
@@ -165,10 +180,10 @@ and the hysteresis code moves the assert level, most at low threshold codes.
 
 | corner | upper threshold, hyst 0 / 4 / 7 (mV) | code 0 (mV) | code 8 (mV) | code 15 (mV) |
 |---|---|---|---|---|
-| tt | 0.06 / 3.80 / 6.73 | 35.25 / 39.33 / 42.27 | 82.63 / 84.48 / 85.91 | 163.85 / 165.00 / 165.90 |
-| ss_hot | -1.70 / 1.94 / 4.71 | 38.41 / 43.14 / 46.34 | 90.62 / 93.02 / 94.81 | 179.31 / 180.61 / 181.59 |
-| ss_cold | 2.98 / 7.16 / 10.35 | 31.07 / 35.43 / 38.32 | 72.96 / 74.92 / 76.38 | 142.81 / 143.87 / 144.70 |
-| ff_cold | 0.81 / 4.74 / 7.69 | 32.98 / 36.83 / 39.47 | 77.81 / 79.55 / 80.83 | 154.09 / 155.21 / 156.04 |
+| tt | 0.05 / 3.87 / 6.74 | 35.23 / 39.40 / 42.28 | 82.62 / 84.52 / 85.91 | 163.85 / 165.02 / 165.91 |
+| ss_hot | -1.58 / 2.08 / 4.85 | 38.58 / 43.30 / 46.50 | 90.70 / 93.10 / 94.89 | 179.36 / 180.66 / 181.65 |
+| ss_cold | 2.95 / 7.14 / 10.33 | 31.03 / 35.41 / 38.30 | 72.95 / 74.91 / 76.37 | 142.79 / 143.86 / 144.69 |
+| ff_cold | 0.81 / 4.75 / 7.70 | 32.97 / 36.84 / 39.48 | 77.80 / 79.55 / 80.84 | 154.07 / 155.19 / 156.03 |
 
 Each level cell is hysteresis code 0 / 4 / 7.
 
@@ -183,12 +198,12 @@ common modes.
 | code | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
 | 0 | 0.91 | 0.86 | 0.90 | 0.92 |
-| 1 | 2.89 | 2.73 | 3.05 | 2.99 |
-| 2 | 4.87 | 4.60 | 5.21 | 5.05 |
-| 3 | 6.86 | 6.47 | 7.36 | 7.12 |
-| 4 | 8.85 | 8.33 | 9.52 | 9.19 |
+| 1 | 2.89 | 2.73 | 3.06 | 2.99 |
+| 2 | 4.86 | 4.60 | 5.21 | 5.05 |
+| 3 | 6.86 | 6.47 | 7.37 | 7.12 |
+| 4 | 8.84 | 8.33 | 9.53 | 9.19 |
 | 5 | 10.83 | 10.21 | 11.69 | 11.27 |
-| 6 | 12.82 | 12.08 | 13.86 | 13.35 |
+| 6 | 12.83 | 12.08 | 13.86 | 13.35 |
 | 7 | 14.82 | 13.96 | 16.04 | 15.43 |
 
 ## The behavioural model (model from block runs; chain run)
@@ -196,15 +211,30 @@ common modes.
 model_agree fits the model to each corner's block runs (taps at DC, the squarer into its
 filter load, the filter's step response, the comparator's static loop) and bisects the
 whole chain's code-8 burst to 0.05 dB; model_chatter ramps the model 1,000 times at each of
-threshold codes 0, 8 and 15 at hysteresis code 2 with a ripple from the filter's .noise
-spectrum, so its noise and sigma figures are **estimates**.
+threshold codes 0, 8 and 15 at every hysteresis code with a ripple from the filter's .noise
+spectrum, so its noise and sigma figures are **estimates**. The table's transitions are at
+hysteresis code 2; the next table gives every code.
 
 | corner | err (dB, model over chain) | model assert code 0 / 8 / 15 (mV) | chain code 8 (mV) | tau (ns) | gain (1/V) | extra SD transitions (codes 0 / 8 / 15) | ripple, estimate (mV rms) |
 |---|---|---|---|---|---|---|---|
-| tt | +0.016 | 39.96 / 84.62 / 160.37 | 84.46 | 21.81 | 12.14 | 0 / 0 / 0 | 0.49 |
-| ss_hot | +0.071 | 43.80 / 92.56 / 175.48 | 91.80 | 28.96 | 9.23 | 0 / 0 / 0 | 0.53 |
-| ss_cold | -0.003 | 36.02 / 74.97 / 141.59 | 74.99 | 20.66 | 14.54 | 0 / 0 / 0 | 0.43 |
-| ff_cold | +0.026 | 37.65 / 79.84 / 151.26 | 79.61 | 15.93 | 14.39 | 0 / 0 / 0 | 0.47 |
+| tt | +0.010 | 39.96 / 84.63 / 160.39 | 84.53 | 21.81 | 12.14 | 0 / 0 / 0 | 0.51 |
+| ss_hot | +0.072 | 43.93 / 92.63 / 175.55 | 91.87 | 28.96 | 9.23 | 0 / 0 / 0 | 0.55 |
+| ss_cold | +0.016 | 36.00 / 74.96 / 141.59 | 74.82 | 20.66 | 14.54 | 0 / 0 / 0 | 0.46 |
+| ff_cold | +0.026 | 37.64 / 79.84 / 151.26 | 79.60 | 15.93 | 14.39 | 0 / 0 / 0 | 0.47 |
+
+Extra SD transitions in 1,000 slow noisy crossings, the worst of threshold codes 0, 8 and 15
+(model; codes 0 and 1 are not for use):
+
+| hysteresis code | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|
+| 0 | 15606 | 19670 | 14230 | 17704 |
+| 1 | 48 | 240 | 0 | 2 |
+| 2 | 0 | 0 | 0 | 0 |
+| 3 | 0 | 0 | 0 | 0 |
+| 4 | 0 | 0 | 0 | 0 |
+| 5 | 0 | 0 | 0 | 0 |
+| 6 | 0 | 0 | 0 | 0 |
+| 7 | 0 | 0 | 0 | 0 |
 
 The model's assert and deassert histograms from those ramps: records/model_hist.md and
 records/model_hist.png (`make model-hist`).
@@ -234,10 +264,12 @@ at a threshold code only where no sample of the 30 stayed set, at ss_hot and at 
 
 | threshold code | hyst 0 | hyst 1 | hyst 2 | hyst 3 | hyst 4 | hyst 5 | hyst 6 | hyst 7 |
 |---|---|---|---|---|---|---|---|---|
-| 0 | allowed | allowed | allowed | allowed | no (1 of 30) | no (2 of 30) | no (3 of 30) | no (3 of 30) |
+| 0 | not for use (chatter) | not for use (chatter) | allowed | allowed | no (1 of 30) | no (2 of 30) | no (3 of 30) | no (3 of 30) |
 
 Threshold codes above those in the table are not in the record: their release under
-mismatch was recorded at no hysteresis code.
+mismatch was recorded at no hysteresis code. None of 30 samples late bounds the share of late
+parts only near a few per cent: records/late_release.md gives that share for each code pair
+from the rest margin's 300-sample records at ss_hot and ss_cold, against 100 ppm.
 
 ## Area
 
