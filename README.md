@@ -149,26 +149,26 @@ The source column says what each figure was simulated on:
 - **Icarus**: the decoder's logic bench.
 
 Runs:
-- **spec run**: `signoff run signoff/euclos.toml -j 8` (`make signoff-all RECORD_J=8`) on commit
-  3743bc1 (the commits after it change comments, documents, `signoff/pending` and the
-  datasheet's generator only): every row at the four corners and with the configuration's 30
-  fixed mismatch seeds, and the four planted faults of the chain. Corners: tt; ss_hot at 1.62 V
-  and 125 C; ss_cold at 1.62 V and -40 C; ff_cold at 1.98 V and -40 C; resistors and capacitors
-  high at ss and low at ff. It ended SIGNOFF OPEN: all that failed is in `signoff/pending`. The
-  model's rows (model_agree, model_chatter at the four corners) and the decoder's (logic_sim,
-  logic_flow) are in it.
+- **spec run**: the chain's `signoff run signoff/euclos.toml` inside the CI run, `bash .ci/run`
+  on a clean clone of commit 853103e (CI=true, an empty HOME, `../shared` beside it; the commits
+  after it change documents, records and the cost record's generator only): every row at the four
+  corners and with the configuration's 30 fixed mismatch seeds, and the four planted faults of the
+  chain. Corners: tt; ss_hot at 1.62 V and 125 C; ss_cold at 1.62 V and -40 C; ff_cold at 1.98 V
+  and -40 C; resistors and capacitors high at ss and low at ff. It ended SIGNOFF PASS. The model's
+  rows (model_agree, model_chatter at the four corners) and the decoder's (logic_sim, logic_flow)
+  are in it.
   - The start-up fault (the start-up switch's source left open) was caught by
-    cgm_startup_settled: 585.7 mV at ss_cold against 2 mV at most (475-586 mV at the four
+    cgm_startup_settled: 586.2 mV at ss_cold against 2 mV at most (475-586 mV at the four
     corners).
-  - The filter fault (Cf drawn at a quarter) by filter_phase_margin: 51.1 deg at ff_cold against
+  - The filter fault (Cf drawn at a quarter) by filter_phase_margin: 51.06 deg at ff_cold against
     60 at least (51.1-57.2 deg at the four corners).
-  - The replica fault (the four RL' copies drawn 1 % long) by assert_lowest: 44.62 mV at tt
+  - The replica fault (the four RL' copies drawn 1 % long) by assert_lowest: 44.67 mV at tt
     against 40.
   - The logic fault (the threshold code's two low bits crossed in the decoder) by logic_bench:
     288 failed checks.
-- **comparator run**: `signoff run signoff/comparator.toml -j 8` in the same `make signoff-all`:
-  DRC, LVS, extraction, the static hysteresis loop at the four corners, and the two planted
-  comparator faults. It ended SIGNOFF PASS.
+- **comparator run**: `signoff run signoff/comparator.toml` in the same CI run: DRC, LVS,
+  extraction, the static hysteresis loop at the four corners, and the two planted comparator
+  faults. It ended SIGNOFF PASS.
   - The hysteresis fault (the feedback pair's drains swapped, in the layout script and the
     schematic alike) was caught by cmp_step_dev: 2.00-2.16 mV at the four corners against 0.6.
   - The layout fault (the via from each pair row's B-side drain strap to the d2 column left out)
@@ -178,37 +178,36 @@ Runs:
   tree: model_agree at tt moved the model's tau from 25.40 to 8.11 ns while the assert levels
   held (err 0.016 dB): the model's tau is the circuit's. In the spec run signoff caught the same
   fault by filter_phase_margin.
-- **CI run**: `bash .ci/run` on a clean clone, described under "Commands".
 
 ### Main function and the specification's rows
 
 | figure | limit | tt | worst over corners (where) | source, run | status |
 |---|---|---|---|---|---|
-| SD set after burst start (sd_burst) | ≤ 150 ns | 75.5 ns | 103.5 ns (ss_hot) | chain, comparator extracted; spec run | met |
-| SD cleared after burst end | ≤ 250 ns | 79.1 ns | 94.4 ns (ss_hot) | chain, comparator extracted; spec run | met |
+| SD set after burst start (sd_burst) | ≤ 150 ns | 74.3 ns | 101.9 ns (ss_hot) | chain, comparator extracted; spec run | met |
+| SD cleared after burst end | ≤ 250 ns | 77.4 ns | 92.0 ns (ss_cold) | chain, comparator extracted; spec run | met |
 | SD edges in the burst bench | exactly 2 | 2 | 2 at every corner | chain, comparator extracted; spec run | met |
-| assert level, code 0 | ≤ 40 mV (tt) | 39.33 mV | | chain, comparator extracted; spec run | met |
-| assert level, code 8 | (reference) | 84.48 mV | | chain, comparator extracted; spec run | |
-| assert level, code 15 | ≥ 160 mV (tt) | 165.00 mV | | chain, comparator extracted; spec run | met |
-| span, code 15 over code 0 | ≥ 12 dB (tt) | 12.45 dB | | chain, comparator extracted; spec run | met |
+| assert level, code 0 | ≤ 40 mV (tt) | 39.40 mV | | chain, comparator extracted; spec run | met |
+| assert level, code 8 | (reference) | 84.52 mV | | chain, comparator extracted; spec run | |
+| assert level, code 15 | ≥ 160 mV (tt) | 165.02 mV | | chain, comparator extracted; spec run | met |
+| span, code 15 over code 0 | ≥ 12 dB (tt) | 12.44 dB | | chain, comparator extracted; spec run | met |
 | monotonic over the 16 codes | yes (tt) | yes | | chain, comparator extracted; spec run | met |
-| largest step departure from the mean (stretch) | ≤ 0.2 dB (tt) | 0.0010 dB | | chain, comparator extracted; spec run | met |
-| filter drop at the lowest assert level | ≥ 15 mV | 19.13 mV | 15.89 mV (ss_hot) | chain, comparator extracted; spec run | met |
+| largest step departure from the mean (stretch) | ≤ 0.2 dB (tt) | 0.0027 dB | | chain, comparator extracted; spec run | met |
+| filter drop at the lowest assert level | ≥ 15 mV | 19.20 mV | 16.02 mV (ss_hot) | chain, comparator extracted; spec run | met |
 | square-law error at code 15 | ≤ 1.0 dB | 0.27 dB | 0.32 dB (ss_hot) | chain, comparator extracted; spec run | met |
-| assert-level drift, code 0 / 8 / 15, up | ≤ 1.3335 | | 1.097 / 1.101 / 1.095 (ss_hot) | chain, comparator extracted; spec run | met |
-| assert-level drift, code 0 / 8 / 15, down | ≤ 1.3335 | | 1.110 / 1.128 / 1.147 (ss_cold) | chain, comparator extracted; spec run | met |
-| hysteresis step in the chain, smallest | ≥ 1.4 mV | 1.94 mV | 1.81 mV (ss_hot) | chain, comparator extracted; spec run | met |
-| hysteresis step in the chain, largest | ≤ 2.6 mV | 2.05 mV | 2.21 mV (ss_cold) | chain, comparator extracted; spec run | met |
+| assert-level drift, code 0 / 8 / 15, up | ≤ 1.3335 | | 1.099 / 1.102 / 1.095 (ss_hot) | chain, comparator extracted; spec run | met |
+| assert-level drift, code 0 / 8 / 15, down | ≤ 1.3335 | | 1.113 / 1.128 / 1.147 (ss_cold) | chain, comparator extracted; spec run | met |
+| hysteresis step in the chain, smallest | ≥ 1.4 mV | 1.91 mV | 1.82 mV (ss_hot) | chain, comparator extracted; spec run | met |
+| hysteresis step in the chain, largest | ≤ 2.6 mV | 2.12 mV | 2.25 mV (ss_cold) | chain, comparator extracted; spec run | met |
 | hysteresis step, largest departure from 2 mV, static loop, codes 0-7 | ≤ 0.6 mV | 0.04 mV | 0.21 mV (ss_cold) | comparator extracted; comparator run | met |
-| comparator offset sigma (30 samples, tt, code 4) | ≤ 2 mV | 0.99 mV | | chain, comparator extracted; spec run | met |
+| comparator offset sigma (30 samples, tt, code 4) | ≤ 2 mV | 0.90 mV | | chain, comparator extracted; spec run | met |
 | SD high with no input, code 0, each of 30 samples | 0 ns | 0 | | chain, comparator extracted; spec run | met |
-| margin above the tap, mean less 3 sigma (stretch) | ≥ 0 mV | 1.83 mV | | chain, comparator extracted; spec run | met |
+| margin above the tap, mean less 3 sigma (stretch) | ≥ 0 mV | 1.84 mV | | chain, comparator extracted; spec run | met |
 | supply current, hysteresis code 7, with iref | ≤ 160 uA | 155.9 uA | | chain, comparator extracted; spec run | met |
 | filter loop phase margin | ≥ 60 deg | 67.1 deg | 64.1 deg (ff_cold) | bias, squarer and filter (schematics); spec run | met |
 | false SD over power-up (1 us ramp) | 0 | 0 | 0 at every corner | chain, comparator extracted; spec run | met |
-| SD set after burst start, after power-up | ≤ 150 ns | 75.3 ns | 103.1 ns (ss_hot) | chain, comparator extracted; spec run | met |
+| SD set after burst start, after power-up | ≤ 150 ns | 74.2 ns | 103.2 ns (ss_hot) | chain, comparator extracted; spec run | met |
 | comparator DRC / LVS / extraction | clean / match / done | | | comparator layout; comparator run | met |
-| model agreement: the model's code-8 assert level (hysteresis code 4) against the chain's, \|20 log10(model / chain)\| | ≤ 0.5 dB | 0.016 dB | 0.071 dB (ss_hot) | model from block runs against the chain, comparator extracted; spec run | met |
+| model agreement: the model's code-8 assert level (hysteresis code 4) against the chain's, \|20 log10(model / chain)\| | ≤ 0.5 dB | 0.010 dB | 0.072 dB (ss_hot) | model from block runs against the chain, comparator extracted; spec run | met |
 | model: extra SD transitions in 1,000 slow ramp crossings, hysteresis code 2, ripple from .noise at the comparator's input (estimate) (stretch) | 0 | 0 | 0 at every corner and at threshold codes 0, 8 and 15 | model; spec run | met |
 | decoder: logic bench failures | 0 | 0 | | Icarus; spec run | met |
 | decoder: routing and DRC violations; worst slack slow / fast, 5 % derate | 0; ≥ 0 ns | 0; 1.007 / 0.686 ns | | decoder through the stock OpenROAD flow; spec run | met |
@@ -220,29 +219,39 @@ blocks are not drawn.
 
 ### The project's own rows
 
-All from the spec run, chain with the comparator extracted.
+All from the spec run, chain with the comparator extracted, unless marked model.
 
 | figure | limit | tt | worst over corners | status |
 |---|---|---|---|---|
 | SD still set 250 ns after the code-0 burst ends, hysteresis code 4, 30 samples at tt | 0 ns | 0 in 30 of 30 | | met |
-| the same at hysteresis code 7 | 0 ns | 450 ns in 1 of 30, 40.5 and 23.1 ns in 2 | | missed (pending: out of reach, four attempts) |
-| the same at hysteresis code 4, 30 samples at ss_hot (release_mc) | 0 ns | | 10.9 ns in 1 of 30 | missed (pending) |
-| the same at ss_cold | 0 ns | | 8.7 ns in 1 of 30 | missed (pending) |
-| the release_mc burst sets SD, each sample at ss_hot / ss_cold | 1 | | 29 of 30 / 30 of 30 | missed at ss_hot (pending) |
-| SD set after a burst at 1.5 times the corner's own code-8 level (sd_burst_own) | ≤ 150 ns | 75.5 ns | 94.3 ns (ss_hot) | met |
-| SD cleared after the same burst ends | ≤ 250 ns | 79.1 ns | 101.5 ns (ss_hot) | met |
+| the same at hysteresis code 7 | 0 ns | 0 in 30 of 30 | | met |
+| the same after a burst at twice the code-0 level, hysteresis code 4, 30 samples at ss_hot / ss_cold (release_mc) | 0 ns | | 0 in 30 of 30 at both | met |
+| the release_mc burst sets SD, each sample at ss_hot / ss_cold | 1 | | 30 of 30 at both | met |
+| code-0 rest margin, mean of 30 samples at ss_hot / ss_cold (stretch) | ≥ 23.2 mV | | 14.59 / 14.82 mV | missed (stretch) |
+| the same, sigma (stretch) | ≤ 2.43 mV | | 4.49 / 4.72 mV | missed (stretch) |
+| SD set after a burst at 1.5 times the corner's own code-8 level (sd_burst_own) | ≤ 150 ns | 74.3 ns | 92.6 ns (ss_hot) | met |
+| SD cleared after the same burst ends | ≤ 250 ns | 77.4 ns | 99.0 ns (ss_hot) | met |
 | SD rises on input common-mode steps, +20 and -20 mV in 10 ns, +10 mV in 1 ns, code 0 (cm_step) | 0 | 0 | 0 at every corner | met |
-| SD cleared after a 240 mV burst, the later of codes 0 and 15 (deassert_max) | ≤ 250 ns | 190.9 ns | 236.0 ns (ss_hot) | met |
+| SD cleared after a 240 mV burst, the later of codes 0 and 15 (deassert_max) | ≤ 250 ns | 190.0 ns | 236.6 ns (ss_hot) | met |
 | false SD on 100 mV supply steps in 10 ns, no input, the input common mode following vdd | 0 | 0 | 0 at every corner | met |
 | SD lost on the same steps during a burst | 0 ns | 0 | 0 at every corner | met |
-| false SD over a 50 us supply ramp / SD set after the burst that follows | 0 / ≤ 150 ns | 0 / 75.4 ns | 0 / 104.9 ns (ss_hot) | met |
-| false SD over a 1 ms supply ramp / SD set after the burst that follows | 0 / ≤ 150 ns | 0 / 75.4 ns | 0 / 104.9 ns (ss_hot) | met |
+| false SD over a 50 us supply ramp / SD set after the burst that follows | 0 / ≤ 150 ns | 0 / 74.3 ns | 0 / 103.3 ns (ss_hot) | met |
+| false SD over a 1 ms supply ramp / SD set after the burst that follows | 0 / ≤ 150 ns | 0 / 74.3 ns | 0 / 103.4 ns (ss_hot) | met |
 | hysteresis mean step, code 0 to 7, smallest over threshold codes 0, 8, 15 | ≥ 1.4 mV | | 1.85 mV (ss_hot) | met |
-| the same, largest | ≤ 2.6 mV | | 2.19 mV (ss_cold) | met |
+| the same, largest | ≤ 2.6 mV | | 2.20 mV (ss_cold) | met |
+| tap buffer loop phase margin, tap 0 / tap 15, extracted comparator on its output (tap_buffer_loop) | ≥ 60 deg | 79.7 / 71.5 deg | 69.4 / 67.3 deg (ff_cold) | met |
+| filter loop phase margin with filt at the code-15 assert point | ≥ 60 deg | 75.1 deg | 73.0 deg (ff_cold) | met |
 | constant-gm cell released from zero current: tail gate 5 us after | ≤ 2 mV | | 0.21 mV (ss_hot) | met |
-| the same 2 us after | ≤ 5 mV | | 1.50 mV (ss_cold) | met |
+| the same 2 us after | ≤ 5 mV | | 1.48 mV (ss_cold) | met |
 | Vgs/R cell released from zero current: sink gate 5 us after | ≤ 2 mV | | 0.003 mV (ss_hot) | met |
 | the same 2 us after | ≤ 5 mV | | 0.35 mV (ss_cold) | met |
+| model: extra SD transitions in 1,000 slow noisy crossings, hysteresis codes 2 to 7, each a row | 0 | 0 | 0 at every corner | met |
+| model: the same at hysteresis code 0 (stretch; code not for use) | 0 | 15,606 | 19,670 (ss_hot) | missed (stretch) |
+| model: the same at hysteresis code 1 (stretch; code not for use) | 0 | 48 | 240 (ss_hot) | missed (stretch) |
+
+The model's ripple (the noise of `filt` against `vthf` from .noise, an estimate) is 0.46-0.55 mV
+rms over the four corners, against loops of 0.87-0.99 mV at hysteresis code 0 and 2.71-3.06 mV at
+code 1.
 
 ### Levels and headroom (spec run's levels bench; figures not locked)
 
