@@ -263,16 +263,17 @@ tap buffer, so it holds the buffer's offset as well as the comparator's.
 
 | corner | zero (V) | code-0 point (V) | code-15 point (V) | filter tail at code 15 (mV) | filter input device at zero + 50 mV (mV) | preamp tail at code 15 (mV) | preamp input device at zero + 50 mV (mV) | assert code 0 / 8 / 15 (mV) | upper threshold at vth, hysteresis code 4 (mV) | filter drop at code 0 (mV) |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt | 1.201 | 1.181 | 0.886 | 279 | 348 | 452 | 332 | 39.33 / 84.48 / 165.00 | 3.80 | 19.13 |
-| ss_hot | 0.875 | 0.859 | 0.590 | -6 | 517 | 200 | 467 | 43.14 / 93.02 / 180.61 | 1.94 | 15.89 |
-| ss_cold | 1.164 | 1.142 | 0.867 | 221 | 97 | 378 | 121 | 35.43 / 74.92 / 143.87 | 7.16 | 21.46 |
-| ff_cold | 1.461 | 1.440 | 1.128 | 521 | 274 | 667 | 272 | 36.83 / 79.55 / 155.21 | 4.74 | 20.92 |
+| tt | 1.201 | 1.181 | 0.886 | 279 | 348 | 452 | 332 | 39.40 / 84.52 / 165.02 | 3.87 | 19.20 |
+| ss_hot | 0.875 | 0.859 | 0.590 | -6 | 517 | 200 | 467 | 43.30 / 93.10 / 180.66 | 2.08 | 16.02 |
+| ss_cold | 1.164 | 1.142 | 0.867 | 221 | 97 | 378 | 121 | 35.41 / 74.91 / 143.86 | 7.14 | 21.44 |
+| ff_cold | 1.461 | 1.440 | 1.128 | 521 | 274 | 667 | 272 | 36.84 / 79.55 / 155.19 | 4.75 | 20.93 |
 
 The hysteresis loop is centred on the tap, so the hysteresis code moves the assert level at low
-threshold codes: at tt the code-0 assert level is 35.25 mV at hysteresis code 0, 39.33 at code 4
-and 42.27 at code 7 (the datasheet gives them at every corner).
+threshold codes: at tt the code-0 assert level is 35.23 mV at hysteresis code 0, 39.40 at code 4
+and 42.28 at code 7 (the datasheet gives them at every corner).
 
-Squarer transfer at tt, the same run: the settled drop of `filt` below `zero` is 4.68 mV at
+Squarer transfer at tt, from the spec run on 3743bc1 (the squarer and filter are unchanged
+since): the settled drop of `filt` below `zero` is 4.68 mV at
 19.2 mV peak differential at the pins, 14.84 at 34.6, 26.25 at 46.2, 81.64 at 81.7, 249.6 at
 144.2, 420.1 at 195.6 and 512.8 at 258.7 mV (the diode from `zero` to `sq` limits it there). The
 code-0 tap is 15.33 mV below `zero` and the code-15 tap 310.4 mV below it.
@@ -281,7 +282,7 @@ The sd_burst, idd and powerup benches drive 1.5 times the code-8 assert level of
 at tt on commit 5968b0c (84.48 mV at the pins); quiet_mc, supply_step and release_mc drive 1.5
 times its code-0 level (39.34 mV). The source's EMF is the pin amplitude times 1.0401 (the 50 ohm
 source against the input's 0.42 pF and 1.34 kohm a phase). The spec run's levels are within
-0.02 % of those.
+0.2 % of those. release_mc drives twice the code-0 level.
 
 ### Behavioural model (spec run's model_agree; figures from the model unless marked chain)
 
@@ -295,12 +296,12 @@ the bisected whole-chain burst (comparator extracted, SD into an inv_2).
 
 | corner | model assert code 0 / 8 / 15 (mV) | chain, code 8 (mV) | err (dB, model over chain) | tau (ns) | conversion gain (1/V) | upper threshold / offset, hysteresis code 4 (mV) |
 |---|---|---|---|---|---|---|
-| tt | 39.96 / 84.62 / 160.37 | 84.46 | +0.016 | 21.81 | 12.14 | 4.17 / -0.23 |
-| ss_hot | 43.80 / 92.56 / 175.48 | 91.80 | +0.071 | 28.96 | 9.23 | 3.88 / -0.27 |
-| ss_cold | 36.02 / 74.97 / 141.59 | 74.99 | -0.003 | 20.66 | 14.54 | 4.71 / -0.03 |
-| ff_cold | 37.65 / 79.84 / 151.26 | 79.61 | +0.026 | 15.93 | 14.39 | 4.36 / -0.21 |
+| tt | 39.96 / 84.63 / 160.39 | 84.53 | +0.010 | 21.81 | 12.14 | 4.17 / -0.23 |
+| ss_hot | 43.93 / 92.63 / 175.55 | 91.87 | +0.072 | 28.96 | 9.23 | 3.88 / -0.27 |
+| ss_cold | 36.00 / 74.96 / 141.59 | 74.82 | +0.016 | 20.66 | 14.54 | 4.71 / -0.03 |
+| ff_cold | 37.64 / 79.84 / 151.26 | 79.60 | +0.026 | 15.93 | 14.39 | 4.36 / -0.21 |
 
-The model's ripple is the noise of `filt` against `vthf` from .noise (0.43-0.53 mV rms over the
+The model's ripple is the noise of `filt` against `vthf` from .noise (0.46-0.55 mV rms over the
 four corners, an estimate): noise that the squarer's shared tail puts on `sq` and `zero` alike
 reaches both comparator inputs and is left out.
 
@@ -406,18 +407,19 @@ and the SKY130 kit under `$PDK_ROOT`, and the `signoff` command.
   `docs/datasheet.md` and its plots from them and from a cin run of its own (`docs/datasheet.py`).
 
 `bash .ci/run` is what CI runs. It installs what is missing, runs `make test`, prints
-`signoff/pending`, and runs `signoff run` on each configuration in `signoff/`. The CI run on a
-clean clone of commit 979f232 (CI=true, an empty HOME, `../shared` beside it) took 1427 s (23.8
-minutes) and 156 CPU-minutes on this 8-core machine, against the 30 minutes aimed at; it ended
-SIGNOFF PASS for the comparator and SIGNOFF OPEN for the chain (only rows listed in
-`signoff/pending` open), exit 0. The commits after it change comments and documents, and re-base
-the Cf fault patch onto the filter's new comment lines (the same slip: filter_loop at ff_cold
-51.06 deg on a patched copy). Its CPU
-time is a little over the 150 CPU-minutes under which the project keeps CI, so that a 2-core
-machine stays well within CI's 120-minute limit: such a machine would take about 80 minutes (an
-estimate from the CPU time, not run). The largest
-shares are quiet_mc and hyst (about 23 CPU-minutes each), model_agree (14), release_mc (12),
-levels (10) and powerup_1ms (8).
+`signoff/pending`, runs `signoff run` on each configuration in `signoff/`, and ends with the cost
+of each bench (`records/ci_cost.py`) and the CPU time of the whole run. Each deck and command
+bench writes its simulators' CPU time into its run folder (`euclos_model/cpu.py`); filter_loop,
+idd, deassert_max and the logic benches write none and are costed by wall time.
+
+The CI run on a clean clone of commit 853103e (CI=true, an empty HOME, `../shared` beside it)
+took 33.8 minutes and 162.5 CPU-minutes on this 8-core machine, which other runs shared for its
+first 15 minutes, and ended SIGNOFF PASS for both configurations, exit 0. The CI run of 1730f4a,
+run the same way on the same machine, took 63.5 minutes and 340.6 CPU-minutes, so this step's
+benches cost 48 % of that (records/ci_cost.md, bench by bench). The longest single run is hyst at
+ff_cold, 6.6 CPU-minutes (8.8 minutes of wall time on the shared machine), against about 15
+CPU-minutes for each hyst run of 1730f4a. A 2-core machine would take about 80 minutes (an
+estimate from the CPU time, not run).
 
 ## Sign-off
 
