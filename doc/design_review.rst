@@ -298,16 +298,17 @@ entry of ``docs/failures.md``.
        shows free of chatter (code 2, F1), and adds release rows in it.
      - The step that adds the received-power monitor and the hysteresis mode in dB.
    * - F1
-     - Hysteresis codes 0 and 1 chatter on slow noisy crossings in the model: 10,296-16,246
-       extra SD transitions in 1,000 crossings at code 0 and 2-112 at code 1 over the four
-       corners (loops 0.82-0.89 and 2.73-3.03 mV against 0.43-0.53 mV rms of ripple, an estimate
-       from .noise).
+     - Hysteresis codes 0 and 1 chatter on slow noisy crossings in the model: 15,214 extra SD
+       transitions in 1,000 crossings at code 0, ss_hot, threshold code 0, because the code-0
+       loop (0.86-0.92 mV) is under twice the ripple's rms (0.43-0.53 mV, an estimate from
+       .noise); 104 at code 1.
      - high
      - Codes 0 and 1 are taken out of the datasheet's allowed uses. The comparator's fixed loop is
        kept, because a wider one raises every release threshold (item 57). model_chatter runs
        every hysteresis code.
-     - chatter_hyst2 to chatter_hyst7, 0 extra transitions at the four corners, and the stretch
-       rows chatter_hyst0, chatter_hyst1 and no_chatter_hyst2 (model_chatter, spec run).
+     - chatter_hyst2 to chatter_hyst7, 0 extra transitions at the four corners; the stretch rows
+       chatter_hyst0 and chatter_hyst1 print 14,230-19,670 and 0-240 (model_chatter, spec run on
+       853103e).
    * - F2
      - The tap buffer had no stability row. Its loop, broken at its inverting input with the
        extracted comparator on ``vthf``, read 58.1 deg at tap 0 and 53.4 deg at tap 15 at ff_cold.
@@ -316,7 +317,8 @@ entry of ``docs/failures.md``.
        current, the mirror kept (items 53-55). Rows tap_buffer_phase_margin_tap0 and _tap15 and
        filter_phase_margin_c15, each at least 60 deg at every corner; deassert_max, sd_burst,
        supply_step, cm_step and startup rechecked.
-     - tap_buffer_loop and filter_loop at the four corners; deassert_max (spec run).
+     - tap_buffer_loop: 69.4-86.1 deg at tap 0 and 67.3-76.3 deg at tap 15; filter_loop at the
+       code-15 point 73.0-78.7 deg; deassert_max 236.6 ns at worst (spec run on 853103e).
    * - F3
      - The hysteresis mode in dB as first planned misses its own row at threshold code 4 (3.04-3.07
        dB against 2.5 plus or minus 0.5 dB with N = 3), because the taps are cut for the code-4
@@ -336,8 +338,9 @@ entry of ``docs/failures.md``.
        ramp, the hysteresis ramps end at their last trip with a 4 ns step (item 65), the release
        windows end 100 ns after they open, cmp_hyst ramps slowly only near the trips, model_agree
        brackets 0.2 dB about the model's level, and decks save only what they read (items 60-65).
-     - records/ci_cost.md (records/ci_cost.py, from the CI runs named there); the cost table at
-       the end of ``bash .ci/run``.
+     - records/ci_cost.md: the CI run on 853103e took 162.5 CPU-minutes against 340.6 for
+       1730f4a's on the same machine (48 %); its longest run is hyst at ff_cold, 6.6 CPU-minutes.
+       The cost table prints at the end of ``bash .ci/run``.
    * - F5
      - The hysteresis codes allowed at threshold code 0 rested on 0 late in 30 samples, which
        cannot bound a late-release rate near 1 %.
@@ -346,15 +349,16 @@ entry of ``docs/failures.md``.
        load bounds. The margin's mean and sigma at ss_hot and ss_cold are stretch rows, the
        300-sample records give its distribution, and the late-release fraction of every code pair
        is computed against 100 ppm (items 58, 59).
-     - rest_margin_mean and rest_margin_sigma (release_mc's rest window, spec run);
-       records/margin.md (make margin-record); records/late_release.md (make late-release).
+     - rest_margin_mean and rest_margin_sigma (release_mc's rest window, spec run on 853103e:
+       14.59 / 4.49 mV at ss_hot, 14.82 / 4.72 mV at ss_cold); records/margin.md (300 samples);
+       records/late_release.md (make late-release).
    * - F6
      - At the fast, hot, low-supply crossing the lowest assert level put 13.99 mV on the filter,
-       under the specification's 15 mV.
+       under the specification's 15 mV (14.26 mV on this step's design).
      - medium
      - Not mended: the followers' systematic offset at that crossing puts ``filt`` above ``zero``
        at rest, and the tap buffer carries the same offset onto ``vthf``, so the drop below
        ``zero`` at the assert point falls by it. The case stands in ``signoff/pending`` with its
        attempt.
-     - records/crossings.md (make crossings on this step's design);
-       records/filter_at_lowest_crossing/.
+     - records/crossings.md (make crossings on bdb0c89, this step's design);
+       records/filter_at_lowest_crossing/analysis.md; item 66.

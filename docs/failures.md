@@ -470,8 +470,9 @@ late-release and margin records are `make late-release` and `make margin-record`
     2-112 at code 1 over the four corners, and none at codes 2 to 7. The code-0 loop (0.82-0.89 mV)
     and the code-1 loop (2.73-3.03 mV) are too narrow for 0.43-0.53 mV rms of ripple. Fix: codes 0
     and 1 are withdrawn from the allowed uses. The comparator's fixed loop is kept, because a wider
-    one would raise every release threshold. The rows chatter_hyst2 to chatter_hyst7 hold 0 at the
-    four corners.
+    one would raise every release threshold. With the resized tap buffer (the CI run on 853103e)
+    the ripple is 0.46-0.55 mV rms and codes 0 and 1 give 14,230-19,670 and 0-240 extra
+    transitions; chatter_hyst2 to chatter_hyst7 hold 0 at the four corners.
 58. **Thirty samples could not bound the late-release rate.** rest_margin with 300 samples (on
     52b3079, before the buffer's resize) gave a mean of 14.16 mV and a sigma of 4.33 mV at ss_hot,
     14.55 and 4.44 mV at ss_cold. Against the release thresholds, no allowed hysteresis code keeps
