@@ -315,16 +315,17 @@ earlier designs and are not rerun.
   temperature and passives beyond the four signed-off corners. Every row is met there but
   filter_at_lowest at ff_hot_lv (14.26 mV against 15), which stands in `signoff/pending`
   (records/filter_at_lowest_crossing/analysis.md).
-- `records/margin.md` (`make margin-record`): the code-0 rest margin over 300 mismatch samples at
-  ss_hot (mean 14.16 mV, sigma 4.33 mV) and ss_cold (14.55 and 4.44 mV), on 52b3079, before the
-  tap buffer's resize. The margin's first 30 samples at ss_hot on this step's design give a mean
-  of 14.59 mV and a sigma of 4.49 mV (release_mc, 30 samples).
-- `records/late_release.md` (`make late-release`, after the margin record): the share of parts
-  whose SD is still set 250 ns after a burst, for hysteresis codes 0-7 at threshold codes 0, 1 and
-  2 at ss_hot and ss_cold, from the margin's distribution and the model's release threshold at each
-  code, with the chain's own shift and the comparator's spread. Against 100 ppm, no allowed
-  hysteresis code qualifies at threshold codes 0 and 1; at threshold code 2, codes 2 and 3 qualify
-  at both corners.
+- `records/margin.md` (`make margin-record` on 06349a2, this step's design): the code-0 rest
+  margin over 300 mismatch samples at ss_hot (mean 14.31 mV, sigma 4.04 mV) and ss_cold (14.57
+  and 4.17 mV).
+- `records/late_release.md` (`make late-release` on 06349a2, after the margin record): the share
+  of parts whose SD is still set 250 ns after a burst, for hysteresis codes 0-7 at threshold codes
+  0, 1 and 2 at ss_hot and ss_cold, from the margin's distribution and the model's release
+  threshold at each code, with the chain's own shift and the comparator's spread. Against 100 ppm,
+  no allowed hysteresis code qualifies at threshold codes 0 and 1 once the shift and the
+  comparator's spread are counted; at threshold code 2, codes 2 to 5 qualify at both corners. Its
+  check against the release record pairs this design's margins with a record taken before the tap
+  buffer's resize.
 - `records/release_mismatch_c4/attempt_4.md`: the code-4 release at ss_hot and ss_cold with the
   wider tap buffer pair and the burst at twice the code-0 level, 30 samples each: none late, the
   latest release 224.3 ns (ss_hot) and 218.0 ns (ss_cold), on b5b7901.
@@ -357,8 +358,8 @@ earlier designs and are not rerun.
   rest margin sigma at every corner) is a third of the code-0 rest margin (about 14.6 mV mean at
   ss_hot and ss_cold). Every release row is met in 30 samples at tt, ss_hot and ss_cold, but 30
   samples bound a late-release share only near a few per cent. records/late_release.md gives the
-  share of each code pair against 100 ppm: at hysteresis code 4, threshold code 0, it is 1.2 to
-  2.7 % at ss_hot, by what it counts.
+  share of each code pair against 100 ppm: at hysteresis code 4, threshold code 0, it is
+  0.7 to 1.7 % at ss_hot, by what it counts.
 - Hysteresis codes 0 and 1 are not for use: the model makes SD chatter on slow noisy crossings at
   both (docs/failures.md item 57).
 - Supply current: 155.9 uA at tt against 160 uA; the four-copy replica costs ~50 uA of it and the

@@ -474,11 +474,12 @@ late-release and margin records are `make late-release` and `make margin-record`
     the ripple is 0.46-0.55 mV rms and codes 0 and 1 give 14,230-19,670 and 0-240 extra
     transitions; chatter_hyst2 to chatter_hyst7 hold 0 at the four corners.
 58. **Thirty samples could not bound the late-release rate.** rest_margin with 300 samples (on
-    52b3079, before the buffer's resize) gave a mean of 14.16 mV and a sigma of 4.33 mV at ss_hot,
-    14.55 and 4.44 mV at ss_cold. Against the release thresholds, no allowed hysteresis code keeps
-    late releases under 100 ppm at threshold codes 0 or 1, and at threshold code 2 codes 2 and 3
-    do (records/late_release.md). Not fixed in the circuit: the mean would need to reach 23.2 mV
-    or the sigma fall to 2.43 mV, and two thirds of the sigma is the squarer's input pair.
+    06349a2) gave a mean of 14.31 mV and a sigma of 4.04 mV at ss_hot, 14.57 and 4.17 mV at
+    ss_cold. Against the release thresholds, with the chain's shift and the comparator's spread
+    counted, no allowed hysteresis code keeps late releases under 100 ppm at threshold codes 0 or
+    1, and at threshold code 2 codes 2 to 5 do (records/late_release.md). Not fixed in the circuit:
+    the mean would need to reach about 23 mV or the sigma fall to about 2.4 mV, and two thirds of
+    the sigma is the squarer's input pair.
 59. **The model's release threshold read low.** The first-order model put the code-4 threshold at
     4.39 mV (ss_hot) and 4.73 mV (ss_cold), yet sample 25 (6.16 and 6.09 mV) cleared 11 and 8 ns
     late in the release record. The chain recovers more slowly than the filter alone (about 47 ns

@@ -12,14 +12,14 @@ below the threshold, and the count is of the recorded samples below it. The targ
 100 ppm of parts late at each corner. The margin's sigma is the code-0 tap's at
 every threshold code, and the comparator's own mismatch is not in it (see the last columns).
 
-Runs: late_release by make late-release on f174659; cmp_offset by signoff sim signoff/euclos.toml cmp_offset --corner ss_hot,ss_cold --samples 30 -j 2 on c5a7718 (the same design), 2026-12-26; margins from records/margin.md.
+Runs: make late-release on 06349a2, 2026-12-26; margins from records/margin.md.
 
 ## Model at each corner
 
 | corner | tau (ns) | nominal margin (mV) | margin mean / sigma (mV) | lower threshold, hysteresis codes 0-7 (mV) | threshold at hysteresis code 4, model / chain (mV) | chain's shift (mV) | comparator's lower threshold, sigma (mV) |
 |---|---|---|---|---|---|---|---|
-| ss_hot | 28.96 | 13.82 | 14.16 / 4.33 (300 samples) | -0.70 / -1.60 / -2.62 / -3.42 / -4.38 / -5.38 / -6.28 / -7.10 | 4.39 / 5.54 | +1.15 | 1.08 (30 samples) |
-| ss_cold | 20.66 | 14.16 | 14.55 / 4.44 (300 samples) | -0.49 / -1.57 / -2.59 / -3.65 / -4.73 / -5.79 / -6.82 / -7.97 | 4.73 / 5.50 | +0.76 | 1.15 (30 samples) |
+| ss_hot | 28.96 | 13.93 | 14.31 / 4.04 (300 samples) | -0.70 / -1.58 / -2.55 / -3.42 / -4.38 / -5.37 / -6.28 / -7.11 | 4.39 / 5.50 | +1.11 | 1.05 (30 samples) |
+| ss_cold | 20.66 | 14.14 | 14.57 / 4.17 (300 samples) | -0.49 / -1.57 / -2.59 / -3.65 / -4.76 / -5.80 / -6.82 / -7.97 | 4.76 / 5.52 | +0.76 | 1.16 (30 samples) |
 
 ## Fraction late
 
@@ -34,54 +34,54 @@ those that set the margin.
 
 | corner | threshold code | hysteresis code | threshold (mV) | (mean - threshold) / sigma | Gaussian tail (ppm) | samples below | target | with the shift: threshold (mV) | tail (ppm) | target | with the comparator too: tail (ppm) | target |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| ss_hot | 0 | 0 | 0.70 | 3.11 | 935 | 0 of 300 | not met | 1.86 | 2230 | not met | 2898 | not met |
-| ss_hot | 0 | 1 | 1.60 | 2.90 | 1852 | 0 of 300 | not met | 2.75 | 4194 | not met | 5270 | not met |
-| ss_hot | 0 | 2 | 2.63 | 2.67 | 3841 | 1 of 300 | not met | 3.78 | 8210 | not met | 9955 | not met |
-| ss_hot | 0 | 3 | 3.43 | 2.48 | 6562 | 2 of 300 | not met | 4.58 | 13411 | not met | 15849 | not met |
-| ss_hot | 0 | 4 | 4.39 | 2.26 | 11938 | 4 of 300 | not met | 5.54 | 23141 | not met | 26587 | not met |
-| ss_hot | 0 | 5 | 5.38 | 2.03 | 21248 | 6 of 300 | not met | 6.54 | 39006 | not met | 43644 | not met |
-| ss_hot | 0 | 6 | 6.29 | 1.82 | 34409 | 9 of 300 | not met | 7.44 | 60174 | not met | 65895 | not met |
-| ss_hot | 0 | 7 | 7.11 | 1.63 | 51618 | 12 of 300 | not met | 8.26 | 86433 | not met | 93003 | not met |
-| ss_hot | 1 | 0 | -2.87 | 3.94 | 41 | 0 of 300 | met | -1.72 | 121 | not met | 185 | not met |
-| ss_hot | 1 | 1 | -1.98 | 3.73 | 96 | 0 of 300 | met | -0.82 | 267 | not met | 390 | not met |
-| ss_hot | 1 | 2 | -0.95 | 3.49 | 239 | 0 of 300 | not met | 0.20 | 627 | not met | 874 | not met |
-| ss_hot | 1 | 3 | -0.15 | 3.31 | 471 | 0 of 300 | not met | 1.00 | 1180 | not met | 1588 | not met |
-| ss_hot | 1 | 4 | 0.81 | 3.09 | 1015 | 0 of 300 | not met | 1.96 | 2405 | not met | 3114 | not met |
-| ss_hot | 1 | 5 | 1.81 | 2.86 | 2150 | 0 of 300 | not met | 2.96 | 4813 | not met | 6004 | not met |
-| ss_hot | 1 | 6 | 2.71 | 2.65 | 4069 | 1 of 300 | not met | 3.86 | 8657 | not met | 10468 | not met |
-| ss_hot | 1 | 7 | 3.53 | 2.46 | 7024 | 2 of 300 | not met | 4.69 | 14273 | not met | 16813 | not met |
-| ss_hot | 2 | 0 | -7.21 | 4.94 | 0.40 | 0 of 300 | met | -6.05 | 1 | met | 3 | met |
-| ss_hot | 2 | 1 | -6.31 | 4.73 | 1 | 0 of 300 | met | -5.16 | 4 | met | 7 | met |
-| ss_hot | 2 | 2 | -5.28 | 4.49 | 4 | 0 of 300 | met | -4.13 | 12 | met | 21 | met |
-| ss_hot | 2 | 3 | -4.48 | 4.31 | 8 | 0 of 300 | met | -3.33 | 27 | met | 44 | met |
-| ss_hot | 2 | 4 | -3.52 | 4.09 | 22 | 0 of 300 | met | -2.37 | 67 | met | 105 | not met |
-| ss_hot | 2 | 5 | -2.53 | 3.86 | 58 | 0 of 300 | met | -1.37 | 165 | not met | 248 | not met |
-| ss_hot | 2 | 6 | -1.62 | 3.65 | 132 | 0 of 300 | not met | -0.47 | 361 | not met | 518 | not met |
-| ss_hot | 2 | 7 | -0.80 | 3.46 | 273 | 0 of 300 | not met | 0.35 | 709 | not met | 981 | not met |
-| ss_cold | 0 | 0 | 0.49 | 3.16 | 779 | 0 of 300 | not met | 1.25 | 1384 | not met | 1883 | not met |
-| ss_cold | 0 | 1 | 1.57 | 2.92 | 1743 | 0 of 300 | not met | 2.33 | 2980 | not met | 3880 | not met |
-| ss_cold | 0 | 2 | 2.59 | 2.69 | 3557 | 1 of 300 | not met | 3.35 | 5867 | not met | 7348 | not met |
-| ss_cold | 0 | 3 | 3.65 | 2.45 | 7108 | 2 of 300 | not met | 4.41 | 11293 | not met | 13631 | not met |
-| ss_cold | 0 | 4 | 4.73 | 2.21 | 13608 | 5 of 300 | not met | 5.50 | 20824 | not met | 24297 | not met |
-| ss_cold | 0 | 5 | 5.79 | 1.97 | 24411 | 8 of 300 | not met | 6.56 | 36028 | not met | 40801 | not met |
-| ss_cold | 0 | 6 | 6.82 | 1.74 | 40982 | 10 of 300 | not met | 7.58 | 58438 | not met | 64498 | not met |
-| ss_cold | 0 | 7 | 7.97 | 1.48 | 69377 | 18 of 300 | not met | 8.73 | 95255 | not met | 102511 | not met |
-| ss_cold | 1 | 0 | -3.19 | 3.99 | 33 | 0 of 300 | met | -2.43 | 67 | met | 108 | not met |
-| ss_cold | 1 | 1 | -2.11 | 3.75 | 89 | 0 of 300 | met | -1.35 | 173 | not met | 266 | not met |
-| ss_cold | 1 | 2 | -1.09 | 3.52 | 216 | 0 of 300 | not met | -0.33 | 406 | not met | 594 | not met |
-| ss_cold | 1 | 3 | -0.03 | 3.28 | 519 | 0 of 300 | not met | 0.73 | 939 | not met | 1307 | not met |
-| ss_cold | 1 | 4 | 1.05 | 3.04 | 1196 | 0 of 300 | not met | 1.82 | 2082 | not met | 2767 | not met |
-| ss_cold | 1 | 5 | 2.11 | 2.80 | 2567 | 0 of 300 | not met | 2.87 | 4305 | not met | 5488 | not met |
-| ss_cold | 1 | 6 | 3.14 | 2.57 | 5117 | 1 of 300 | not met | 3.90 | 8278 | not met | 10168 | not met |
-| ss_cold | 1 | 7 | 4.29 | 2.31 | 10476 | 5 of 300 | not met | 5.05 | 16280 | not met | 19255 | not met |
-| ss_cold | 2 | 0 | -7.64 | 4.99 | 0.30 | 0 of 300 | met | -6.88 | 0.71 | met | 2 | met |
-| ss_cold | 2 | 1 | -6.57 | 4.75 | 1 | 0 of 300 | met | -5.81 | 2 | met | 5 | met |
-| ss_cold | 2 | 2 | -5.55 | 4.52 | 3 | 0 of 300 | met | -4.78 | 7 | met | 13 | met |
-| ss_cold | 2 | 3 | -4.48 | 4.28 | 9 | 0 of 300 | met | -3.72 | 20 | met | 35 | met |
-| ss_cold | 2 | 4 | -3.40 | 4.04 | 27 | 0 of 300 | met | -2.64 | 55 | met | 91 | met |
-| ss_cold | 2 | 5 | -2.34 | 3.80 | 72 | 0 of 300 | met | -1.58 | 142 | not met | 221 | not met |
-| ss_cold | 2 | 6 | -1.31 | 3.57 | 179 | 0 of 300 | not met | -0.55 | 339 | not met | 501 | not met |
-| ss_cold | 2 | 7 | -0.16 | 3.31 | 465 | 0 of 300 | not met | 0.60 | 847 | not met | 1186 | not met |
+| ss_hot | 0 | 0 | 0.70 | 3.37 | 379 | 0 of 300 | not met | 1.82 | 995 | not met | 1385 | not met |
+| ss_hot | 0 | 1 | 1.58 | 3.15 | 817 | 0 of 300 | not met | 2.70 | 2026 | not met | 2707 | not met |
+| ss_hot | 0 | 2 | 2.56 | 2.91 | 1818 | 1 of 300 | not met | 3.67 | 4238 | not met | 5424 | not met |
+| ss_hot | 0 | 3 | 3.43 | 2.69 | 3541 | 1 of 300 | not met | 4.54 | 7817 | not met | 9658 | not met |
+| ss_hot | 0 | 4 | 4.39 | 2.45 | 7048 | 1 of 300 | not met | 5.50 | 14659 | not met | 17477 | not met |
+| ss_hot | 0 | 5 | 5.37 | 2.21 | 13503 | 3 of 300 | not met | 6.49 | 26445 | not met | 30508 | not met |
+| ss_hot | 0 | 6 | 6.28 | 1.99 | 23512 | 8 of 300 | not met | 7.40 | 43591 | not met | 48934 | not met |
+| ss_hot | 0 | 7 | 7.12 | 1.78 | 37593 | 11 of 300 | not met | 8.23 | 66330 | not met | 72808 | not met |
+| ss_hot | 1 | 0 | -2.87 | 4.25 | 11 | 0 of 300 | met | -1.76 | 35 | met | 59 | met |
+| ss_hot | 1 | 1 | -2.00 | 4.04 | 27 | 0 of 300 | met | -0.88 | 85 | met | 137 | not met |
+| ss_hot | 1 | 2 | -1.02 | 3.79 | 74 | 0 of 300 | met | 0.09 | 217 | not met | 331 | not met |
+| ss_hot | 1 | 3 | -0.15 | 3.58 | 172 | 0 of 300 | not met | 0.96 | 478 | not met | 695 | not met |
+| ss_hot | 1 | 4 | 0.81 | 3.34 | 418 | 0 of 300 | not met | 1.92 | 1088 | not met | 1507 | not met |
+| ss_hot | 1 | 5 | 1.79 | 3.10 | 976 | 0 of 300 | not met | 2.91 | 2388 | not met | 3160 | not met |
+| ss_hot | 1 | 6 | 2.70 | 2.87 | 2039 | 1 of 300 | not met | 3.82 | 4710 | not met | 5991 | not met |
+| ss_hot | 1 | 7 | 3.54 | 2.67 | 3846 | 1 of 300 | not met | 4.65 | 8432 | not met | 10373 | not met |
+| ss_hot | 2 | 0 | -7.21 | 5.33 | 0.05 | 0 of 300 | met | -6.10 | 0.22 | met | 0.51 | met |
+| ss_hot | 2 | 1 | -6.33 | 5.11 | 0.16 | 0 of 300 | met | -5.22 | 0.67 | met | 1 | met |
+| ss_hot | 2 | 2 | -5.35 | 4.87 | 0.57 | 0 of 300 | met | -4.24 | 2 | met | 4 | met |
+| ss_hot | 2 | 3 | -4.48 | 4.65 | 2 | 0 of 300 | met | -3.37 | 6 | met | 11 | met |
+| ss_hot | 2 | 4 | -3.52 | 4.41 | 5 | 0 of 300 | met | -2.41 | 18 | met | 31 | met |
+| ss_hot | 2 | 5 | -2.54 | 4.17 | 15 | 0 of 300 | met | -1.43 | 49 | met | 82 | met |
+| ss_hot | 2 | 6 | -1.63 | 3.95 | 40 | 0 of 300 | met | -0.52 | 122 | not met | 192 | not met |
+| ss_hot | 2 | 7 | -0.79 | 3.74 | 93 | 0 of 300 | met | 0.32 | 267 | not met | 403 | not met |
+| ss_cold | 0 | 0 | 0.49 | 3.38 | 368 | 0 of 300 | not met | 1.25 | 704 | not met | 1050 | not met |
+| ss_cold | 0 | 1 | 1.57 | 3.12 | 912 | 0 of 300 | not met | 2.33 | 1668 | not met | 2350 | not met |
+| ss_cold | 0 | 2 | 2.59 | 2.87 | 2036 | 1 of 300 | not met | 3.35 | 3573 | not met | 4786 | not met |
+| ss_cold | 0 | 3 | 3.65 | 2.62 | 4433 | 1 of 300 | not met | 4.41 | 7454 | not met | 9515 | not met |
+| ss_cold | 0 | 4 | 4.76 | 2.35 | 9359 | 2 of 300 | not met | 5.52 | 15060 | not met | 18369 | not met |
+| ss_cold | 0 | 5 | 5.80 | 2.10 | 17712 | 6 of 300 | not met | 6.56 | 27374 | not met | 32146 | not met |
+| ss_cold | 0 | 6 | 6.82 | 1.86 | 31572 | 10 of 300 | not met | 7.58 | 46910 | not met | 53276 | not met |
+| ss_cold | 0 | 7 | 7.97 | 1.58 | 56798 | 14 of 300 | not met | 8.73 | 80811 | not met | 88813 | not met |
+| ss_cold | 1 | 0 | -3.19 | 4.26 | 10 | 0 of 300 | met | -2.43 | 23 | met | 43 | met |
+| ss_cold | 1 | 1 | -2.11 | 4.00 | 32 | 0 of 300 | met | -1.35 | 67 | met | 118 | not met |
+| ss_cold | 1 | 2 | -1.09 | 3.76 | 87 | 0 of 300 | met | -0.33 | 177 | not met | 290 | not met |
+| ss_cold | 1 | 3 | -0.03 | 3.50 | 233 | 0 of 300 | not met | 0.73 | 455 | not met | 699 | not met |
+| ss_cold | 1 | 4 | 1.08 | 3.23 | 611 | 0 of 300 | not met | 1.84 | 1141 | not met | 1648 | not met |
+| ss_cold | 1 | 5 | 2.12 | 2.99 | 1414 | 0 of 300 | not met | 2.88 | 2529 | not met | 3466 | not met |
+| ss_cold | 1 | 6 | 3.14 | 2.74 | 3066 | 1 of 300 | not met | 3.90 | 5263 | not met | 6873 | not met |
+| ss_cold | 1 | 7 | 4.29 | 2.46 | 6857 | 2 of 300 | not met | 5.05 | 11242 | not met | 13973 | not met |
+| ss_cold | 2 | 0 | -7.64 | 5.33 | 0.05 | 0 of 300 | met | -6.88 | 0.14 | met | 0.36 | met |
+| ss_cold | 2 | 1 | -6.57 | 5.07 | 0.20 | 0 of 300 | met | -5.80 | 0.52 | met | 1 | met |
+| ss_cold | 2 | 2 | -5.54 | 4.82 | 0.71 | 0 of 300 | met | -4.78 | 2 | met | 4 | met |
+| ss_cold | 2 | 3 | -4.48 | 4.57 | 2 | 0 of 300 | met | -3.72 | 6 | met | 12 | met |
+| ss_cold | 2 | 4 | -3.37 | 4.30 | 9 | 0 of 300 | met | -2.61 | 19 | met | 36 | met |
+| ss_cold | 2 | 5 | -2.34 | 4.05 | 25 | 0 of 300 | met | -1.57 | 54 | met | 96 | met |
+| ss_cold | 2 | 6 | -1.31 | 3.81 | 70 | 0 of 300 | met | -0.55 | 144 | not met | 240 | not met |
+| ss_cold | 2 | 7 | -0.16 | 3.53 | 206 | 0 of 300 | not met | 0.60 | 405 | not met | 628 | not met |
 
 ## Codes that meet 100 ppm at ss_hot and ss_cold
 
@@ -91,8 +91,8 @@ with the shift and the comparator's sigma.
 | threshold code | hyst 0 | hyst 1 | hyst 2 | hyst 3 | hyst 4 | hyst 5 | hyst 6 | hyst 7 |
 |---|---|---|---|---|---|---|---|---|
 | 0 | no / no / no | no / no / no | no / no / no | no / no / no | no / no / no | no / no / no | no / no / no | no / no / no |
-| 1 | yes / no / no | yes / no / no | no / no / no | no / no / no | no / no / no | no / no / no | no / no / no | no / no / no |
-| 2 | yes / yes / yes | yes / yes / yes | yes / yes / yes | yes / yes / yes | yes / yes / no | yes / no / no | no / no / no | no / no / no |
+| 1 | yes / yes / yes | yes / yes / no | yes / no / no | no / no / no | no / no / no | no / no / no | no / no / no | no / no / no |
+| 2 | yes / yes / yes | yes / yes / yes | yes / yes / yes | yes / yes / yes | yes / yes / yes | yes / yes / yes | yes / no / no | no / no / no |
 
 ## Check against the release record
 
@@ -108,19 +108,19 @@ delay.
 
 | corner | hysteresis code | stayed set (margin mV) | smallest margin cleared (mV) | threshold (mV), model / with the shift | agrees | stayed set: record / model's tail / with the shift | model clear time (ns) | record, latest clear (ns) |
 |---|---|---|---|---|---|---|---|---|
-| ss_hot | 0 | none | 6.16 | 0.70 / 1.86 | yes / yes | 0 of 30 / 0.03 / 0.07 |  |  |
-| ss_hot | 1 | none | 6.16 | 1.60 / 2.75 | yes / yes | 0 of 30 / 0.06 / 0.13 |  |  |
-| ss_hot | 2 | none | 6.16 | 2.63 / 3.78 | yes / yes | 0 of 30 / 0.12 / 0.25 |  |  |
-| ss_hot | 3 | none | 6.16 | 3.43 / 4.58 | yes / yes | 0 of 30 / 0.20 / 0.40 |  |  |
-| ss_hot | 4 | 25 (6.16) | 7.82 | 4.39 / 5.54 | no / no | 1 of 30 / 0.36 / 0.69 | 84 | 261 |
-| ss_hot | 5 | 3 (7.82), 25 (6.16) | 8.67 | 5.38 / 6.54 | no / no | 2 of 30 / 0.64 / 1.17 | 107 | 395 |
-| ss_hot | 6 | 3 (7.82), 20 (8.67), 25 (6.16) | 10.18 | 6.29 / 7.44 | no / no | 3 of 30 / 1.03 / 1.81 | never | after 650 |
-| ss_hot | 7 | 3 (7.82), 20 (8.67), 25 (6.16) | 10.18 | 7.11 / 8.26 | no / no | 3 of 30 / 1.55 / 2.59 | never | after 650 |
-| ss_cold | 0 | none | 6.09 | 0.49 / 1.25 | yes / yes | 0 of 30 / 0.02 / 0.04 |  |  |
-| ss_cold | 1 | none | 6.09 | 1.57 / 2.33 | yes / yes | 0 of 30 / 0.05 / 0.09 |  |  |
-| ss_cold | 2 | none | 6.09 | 2.59 / 3.35 | yes / yes | 0 of 30 / 0.11 / 0.18 |  |  |
-| ss_cold | 3 | none | 6.09 | 3.65 / 4.41 | yes / yes | 0 of 30 / 0.21 / 0.34 |  |  |
-| ss_cold | 4 | 25 (6.09) | 8.84 | 4.73 / 5.50 | no / no | 1 of 30 / 0.41 / 0.62 | 75 | 258 |
-| ss_cold | 5 | 25 (6.09) | 8.84 | 5.79 / 6.56 | no / yes | 1 of 30 / 0.73 / 1.08 | 106 | after 650 |
-| ss_cold | 6 | 3 (9.45), 20 (8.84), 25 (6.09) | 10.09 | 6.82 / 7.58 | no / no | 3 of 30 / 1.23 / 1.75 | never | after 650 |
-| ss_cold | 7 | 3 (9.45), 20 (8.84), 25 (6.09) | 10.09 | 7.97 / 8.73 | no / no | 3 of 30 / 2.08 / 2.86 | never | after 650 |
+| ss_hot | 0 | none | 6.74 | 0.70 / 1.82 | yes / yes | 0 of 30 / 0.01 / 0.03 |  |  |
+| ss_hot | 1 | none | 6.74 | 1.58 / 2.70 | yes / yes | 0 of 30 / 0.02 / 0.06 |  |  |
+| ss_hot | 2 | none | 6.74 | 2.56 / 3.67 | yes / yes | 0 of 30 / 0.05 / 0.13 |  |  |
+| ss_hot | 3 | none | 6.74 | 3.43 / 4.54 | yes / yes | 0 of 30 / 0.11 / 0.23 |  |  |
+| ss_hot | 4 | 25 (6.74) | 8.34 | 4.39 / 5.50 | no / no | 1 of 30 / 0.21 / 0.44 | 76 | 261 |
+| ss_hot | 5 | 3 (8.34), 25 (6.74) | 9.05 | 5.37 / 6.49 | no / no | 2 of 30 / 0.41 / 0.79 | 91 | 395 |
+| ss_hot | 6 | 3 (8.34), 20 (9.36), 25 (6.74) | 9.05 | 6.28 / 7.40 | no / no | 3 of 30 / 0.71 / 1.31 | 123 | after 650 |
+| ss_hot | 7 | 3 (8.34), 20 (9.36), 25 (6.74) | 9.05 | 7.12 / 8.23 | no / no | 3 of 30 / 1.13 / 1.99 | never | after 650 |
+| ss_cold | 0 | none | 6.54 | 0.49 / 1.25 | yes / yes | 0 of 30 / 0.01 / 0.02 |  |  |
+| ss_cold | 1 | none | 6.54 | 1.57 / 2.33 | yes / yes | 0 of 30 / 0.03 / 0.05 |  |  |
+| ss_cold | 2 | none | 6.54 | 2.59 / 3.35 | yes / yes | 0 of 30 / 0.06 / 0.11 |  |  |
+| ss_cold | 3 | none | 6.54 | 3.65 / 4.41 | yes / yes | 0 of 30 / 0.13 / 0.22 |  |  |
+| ss_cold | 4 | 25 (6.54) | 9.43 | 4.76 / 5.52 | no / no | 1 of 30 / 0.28 / 0.45 | 69 | 258 |
+| ss_cold | 5 | 25 (6.54) | 9.43 | 5.80 / 6.56 | no / yes | 1 of 30 / 0.53 / 0.82 | 87 | after 650 |
+| ss_cold | 6 | 3 (9.84), 20 (9.43), 25 (6.54) | 9.74 | 6.82 / 7.58 | no / no | 3 of 30 / 0.95 / 1.41 | never | after 650 |
+| ss_cold | 7 | 3 (9.84), 20 (9.43), 25 (6.54) | 9.74 | 7.97 / 8.73 | no / no | 3 of 30 / 1.70 / 2.42 | never | after 650 |
