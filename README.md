@@ -307,8 +307,9 @@ reaches both comparator inputs and is left out.
 
 ### Recorded runs (outside CI)
 
-Each record names its run and the design it ran on. The records below the crossings ran on
-earlier designs and are not rerun.
+Each record names its run and the design it ran on. The crossings, the margin and late-release
+records and the code-4 release attempt ran on this step's circuit; the release record and the
+records listed after it ran on earlier designs and are not rerun.
 
 - `records/crossings.md` (`make crossings` on this step's design): the chain's shortest benches,
   the tap buffer's loop and the power-on hold's benches at four crossings of process, supply,
