@@ -8,7 +8,8 @@ SKY130 transistors, resistors and capacitors only. The hysteresis is internal to
 a second differential pair, driven from the output, feeds positive feedback into the preamp's
 load, and its tail is a 3-bit binary current DAC. The preamp runs on a constant-gm tail and the
 DAC on a copy of a Vgs/R current, so each step of the loop stays near 2 mV as process,
-temperature and the resistors move.
+temperature and the resistors move. Hysteresis codes 2 to 7 are for use: the loops of codes 0
+and 1 are too narrow for the filter's noise, and SD chatters on slow crossings there.
 
 The whole chain is on transistors and meets the specification's transistor rows at the four
 corners, with the comparator drawn in Magic and its extracted netlist in every chain bench; the
