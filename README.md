@@ -402,8 +402,9 @@ and the SKY130 kit under `$PDK_ROOT`, and the `signoff` command.
 - `make crossings`, `make mismatch-record`, `make zero-sigma`, `make model-hist`,
   `make slow-ramps`, `make release-record`, `make release-sweep`, `make margin-record`,
   `make late-release`: the recorded runs; each rewrites its committed table in `records/` and
-  names the commit it ran on. `make margin-record` takes about 46 CPU-minutes (600 runs) and
-  `make late-release`, which needs it first, about 45 (records/margin.md, records/late_release.md).
+  names the commit it ran on. `make margin-record` took 39 CPU-minutes (600 runs, on 06349a2)
+  and `make late-release`, which needs it first, about 19 (its cmp_offset runs 13.7, its model
+  bench about 5 in an earlier run).
 - `make flow`: the decoder's gate netlist through the kit's stock OpenROAD flow (sky130hd), its
   run folder under `build/flow` (`flow/logic_flow.sh`; about 45 s).
 - `make signoff-all` then `make datasheet`: both configurations' sign-off runs, then
