@@ -1,6 +1,6 @@
 # CI cost per bench
 
-From the CI run on 853103e: bash .ci/run in a clean clone with ../shared beside it, CI=true and an empty HOME, 33.8 minutes on this 8-core machine, which other runs shared for its first 15 minutes, written by records/ci_cost.py. The earlier run sampled beside it is the CI run on 1730f4a, run the same way on the same machine in 63.5 minutes while other runs shared it, its processes sampled once a second by an earlier form of records/cpu_sample.py (this run's, five times a second).
+From the CI run on 853103e: bash .ci/run in a clean clone with ../shared beside it, CI=true and an empty HOME, 33.8 minutes on this 8-core machine, which other runs (the end of the earlier run, a crossings record, then a margin record on three cores) shared throughout, written by records/ci_cost.py. The earlier run sampled beside it is the CI run on 1730f4a, run the same way on the same machine in 63.5 minutes while other runs shared it, its processes sampled once a second by an earlier form of records/cpu_sample.py (this run's, five times a second).
 
 A run's CPU time is that of its simulator, read from /proc by the deck as it ends
 (euclos_model/cpu.py), or for a command bench its own and its simulators'. A run that
@@ -41,9 +41,9 @@ A fault's rerun of its row has a line of its own.
 | euclos | logic_sim (fault thr_low_bits_crossed) | 1 | 0 | 0.0 | 0.0 | 0.0 | - | - |
 | all | total | 205 | 189 | 160.3 | 219.4 | 8.8 | 156.8 | 335.1 |
 
-This run's CPU time sampled from /proc: 156.8 CPU-minutes under the benches' run folders and 4.5 elsewhere (make test, the builds, DRC, LVS, extraction, signoff and the command benches' Python).
+This run's CPU time sampled from /proc: 156.8 CPU-minutes under the benches' run folders and 4.6 elsewhere (make test, the builds, DRC, LVS, extraction, signoff and the command benches' Python).
 
-The earlier run's CPU time sampled from /proc: 335.1 CPU-minutes under the benches' run folders and 2.5 elsewhere (make test, the builds, DRC, LVS, extraction, signoff and the command benches' Python).
+The earlier run's CPU time sampled from /proc: 335.1 CPU-minutes under the benches' run folders and 2.6 elsewhere (make test, the builds, DRC, LVS, extraction, signoff and the command benches' Python).
 
 Whole run, user and system time from /usr/bin/time: 162.5 CPU-minutes, against 340.6 for the earlier run (48 %).
 
