@@ -418,12 +418,12 @@ idd, deassert_max and the logic benches write none and are costed by wall time.
 
 The CI run on a clean clone of commit 853103e (CI=true, an empty HOME, `../shared` beside it)
 took 33.8 minutes and 162.5 CPU-minutes on this 8-core machine, which other runs shared
-throughout, and ended SIGNOFF PASS for both configurations, exit 0. The CI run of 1730f4a,
-run the same way on the same machine, took 63.5 minutes and 340.6 CPU-minutes, so this step's
-benches cost 48 % of that (records/ci_cost.md, bench by bench). The longest single run is hyst at
-ff_cold, 6.6 CPU-minutes (8.8 minutes of wall time on the shared machine), against about 15
-CPU-minutes for each hyst run of 1730f4a. A 2-core machine would take about 80 minutes (an
-estimate from the CPU time, not run).
+throughout, and ended SIGNOFF PASS for both configurations, exit 0. The CI run of 1730f4a, run
+the same way on the same machine and also shared with other runs, took 63.5 minutes and 340.6
+CPU-minutes, so this step's benches cost 48 % of that (records/ci_cost.md, bench by bench). The
+longest single run is hyst at ff_cold, 6.6 CPU-minutes (8.8 minutes of wall time on the shared
+machine), against about 15 CPU-minutes for each hyst run of 1730f4a. A 2-core machine would take
+about 80 minutes (an estimate from the CPU time, not run).
 
 ## Sign-off
 
