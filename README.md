@@ -423,7 +423,10 @@ the same way on the same machine and also shared with other runs, took 63.5 minu
 CPU-minutes, so this step's benches cost 48 % of that (records/ci_cost.md, bench by bench). The
 longest single run is hyst at ff_cold, 6.6 CPU-minutes (8.8 minutes of wall time on the shared
 machine), against about 15 CPU-minutes for each hyst run of 1730f4a. A 2-core machine would take
-about 80 minutes (an estimate from the CPU time, not run).
+about 80 minutes (an estimate from the CPU time, not run). A second CI run, on a clean clone of
+9d772c9 (the same design and benches; HOME set empty) with nothing else on the machine, took
+21.4 minutes and 141.9 CPU-minutes (the shell's `times`) and ended SIGNOFF PASS for both
+configurations; its longest single run took 6.3 minutes.
 
 ## Sign-off
 
