@@ -111,9 +111,17 @@ detector's trip, while either start-up detector is high, and for a timer's run a
 | nh | hysteresis DAC unit gate |
 | hold | power-on hold, high ties `vth` and `vthf` to vss |
 
-The idd bench prints the chain's operating point at rest at tt, threshold code 8 (README figures
-from the run named under Results): `zero`, `vth`, `vthf`, `filt`, `vb`, `nb`, `ncgm`, `nh`, the
-constant-gm cell's gate and source (ng, ns = I_c·R) and the Vgs/R cell's nvr and vx.
+The idd bench prints the chain's operating point at rest, threshold code 8. At tt in the spec
+run (the CI run on 853103e):
+
+| node | V |
+|---|---|
+| zero / filt | 1.2006 / 1.2004 |
+| vth / vthf (code 8) | 1.1172 / 1.1177 |
+| vb (squarer tail diode) | 0.577 |
+| nb / nh / ncgm | 0.640 / 0.641 / 0.542 |
+| constant-gm cell: ng / ns (I_c·R) | 0.410 / 0.0878 |
+| Vgs/R cell: nvr (Vgs) / vx | 0.559 / 1.082 |
 
 ### Tap buffer
 
