@@ -4,9 +4,9 @@ Design review
 This table holds every finding of the design reviews of EUCLOS: the review of the architecture
 plan (D1-D10), the second review of the plan (R1-R3), the review of the first landing and of the
 plan of the corner, layout and model steps (L1-L14), the review of the specification as built
-and of the plan beyond it (B1-B13), and the review of the repairs as built (F1-F6). Each row
-gives the failing case, its severity, the fix (or the reason for none) and the test or run that
-covers it.
+and of the plan beyond it (B1-B13), the review of the repairs as built (F1-F6), and a check of
+the datasheet against its records (F7). Each row gives the failing case, its severity, the fix
+(or the reason for none) and the test or run that covers it.
 
 Severity is *high* where the case breaks SD (a false, stuck or missing edge) or a row of the
 specification, *medium* where it takes away a margin or a check, and *low* where it is a matter of
@@ -243,7 +243,8 @@ entry of ``docs/failures.md``.
        tap did not see. The tap now reaches the comparator through a half-size copy of the
        follower (tap_buffer), so the offset reaches both inputs (item 41).
      - release_mismatch_c4_hot and release_mismatch_c4_cold, 30 samples each (spec run);
-       records/release_mc.md (``make release-record``) and the datasheet's table of allowed codes.
+       records/release_mc.md (``make release-record``); records/late_release.md and the datasheet's
+       table of hysteresis codes from it.
    * - B6
      - sd_burst drives the tt level at every corner, 1.32 to 1.74 times the corner's own level.
      - medium
@@ -362,3 +363,9 @@ entry of ``docs/failures.md``.
        attempt.
      - records/crossings.md (make crossings on bdb0c89, this step's design);
        records/filter_at_lowest_crossing/analysis.md; item 66.
+   * - F7
+     - The datasheet allowed hysteresis codes 2 and 3 at threshold code 0 (30 samples, earlier
+       design); a part whose rest margin lies below the lower threshold never clears SD.
+     - high
+     - Table from the late-release record (100 ppm).
+     - records/late_release.md (06349a2).

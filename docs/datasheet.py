@@ -221,16 +221,52 @@ def release_sweep(path):
     return sweep, run
 
 
-def allowed_codes(path):
-    """{threshold code: {hysteresis code: stayed-set counts by corner}} from records/release_mc.md."""
-    rows, run = record_table(path, 9)
-    counts = {}
-    for corner, thr, _burst, hyst, stayed, *_ in rows:
-        match = re.fullmatch(r"(\d+) of (\d+)", stayed)
-        if not match:
-            raise DatasheetError(f"{path}: unread count {stayed!r}")
-        counts.setdefault(int(thr), {}).setdefault(int(hyst), {})[corner] = int(match[1])
-    return counts, run
+def late_release_codes(path):
+    """{(threshold code, hysteresis code): (met at every corner, worst share in ppm as printed)} from
+    records/late_release.md, with the chain's shift and the comparator's spread counted."""
+    text = need_file(path).read_text()
+    run = re.search(r"^Runs: ([^;\n]+)", text, re.M)
+    if not run:
+        raise DatasheetError(f"{path} names no run")
+    if "## Fraction late" not in text or "## Codes that meet" not in text:
+        raise DatasheetError(f"{path} lacks its fraction-late or codes table")
+    fraction, summary = text.split("## Fraction late", 1)[1].split("## Codes that meet", 1)
+    summary = summary.split("\n## ", 1)[0]
+    shares = {}
+    for line in fraction.splitlines():
+        match = TABLE_ROW.match(line)
+        if not match or set(line) <= set("|-"):
+            continue
+        cells = [cell.strip() for cell in match[1].split("|")]
+        if cells[0] == "corner":
+            continue
+        if len(cells) != 13:
+            raise DatasheetError(f"a row of {path} has {len(cells)} cells, not 13: {line}")
+        corner, thr, hyst, tail, target = cells[0], int(cells[1]), int(cells[2]), cells[11], cells[12]
+        if target not in ("met", "not met"):
+            raise DatasheetError(f"{path}: unread target {target!r}")
+        shares.setdefault((thr, hyst), {})[corner] = (target == "met", float(tail), tail)
+    codes = {}
+    for key, by_corner in shares.items():
+        if {"ss_hot", "ss_cold"} - set(by_corner):
+            raise DatasheetError(f"{path}: threshold code {key[0]}, hysteresis code {key[1]} lacks a corner")
+        worst = max(by_corner.values(), key=lambda entry: entry[1])
+        codes[key] = (all(entry[0] for entry in by_corner.values()), worst[2])
+    checked = 0
+    for line in summary.splitlines():
+        match = TABLE_ROW.match(line)
+        if not match or set(line) <= set("|-") or not re.match(r"\|\s*\d", line):
+            continue
+        cells = [cell.strip() for cell in match[1].split("|")]
+        checked += len(cells) - 1
+        for hyst, cell in enumerate(cells[1:]):
+            said = cell.split(" / ")[-1] == "yes"
+            if codes.get((int(cells[0]), hyst), (None,))[0] != said:
+                raise DatasheetError(f"{path}: its codes table and its fraction-late table disagree "
+                                     f"at threshold code {cells[0]}, hysteresis code {hyst}")
+    if not codes or checked != len(codes):
+        raise DatasheetError(f"{path}: {len(codes)} code pairs in its fraction-late table, {checked} in its codes table")
+    return codes, run[1].strip()
 
 
 def plot_release(sweep, path):
@@ -350,7 +386,7 @@ def main(argv):
     inputs = {c: printed(cin_run / "spec" / "cin" / c / "run.log") for c in CORNERS}
     supply = printed(chain_run / "spec" / "idd" / "tt" / "run.log")
     sweep, sweep_run = release_sweep(Path("records/release_sweep.md"))
-    allowed, allowed_run = allowed_codes(Path("records/release_mc.md"))
+    allowed, allowed_run = late_release_codes(Path("records/late_release.md"))
     plot_release(sweep, docs / "datasheet_release.png")
     plot_levels(levels, docs / "datasheet_levels.png")
     plot_loops(loops, docs / "datasheet_hysteresis.png")
@@ -385,10 +421,13 @@ def main(argv):
          "Hysteresis codes 0 and 1 are not for use: their loops (about 0.9 and 2.9 mV at the",
          "comparator's input) are too narrow for the filter's output noise, and the behavioural model",
          "makes SD chatter on slow crossings there (see the model's section). Codes 2 to 7 make no extra",
-         "transition at any corner. During power-up SD is held low while the supply is below the bias block's trip",
-         "(1.19-1.48 V over the corners, crossings and mismatch), while either of its start-up",
-         "detectors is high, and for 2-5 us after: the bias block ties the selected tap and the tap",
-         "buffer's output to vss while the string's current and the squarer's bias settle.", "",
+         "transition at any corner. Once the comparator has its tail current, SD is held low during",
+         "power-up while the supply is below the bias block's trip (1.19-1.48 V over the corners,",
+         "crossings and mismatch), while either of its start-up detectors is high, and for 2-5 us",
+         "after: the bias block ties the selected tap and the tap buffer's output to vss while the",
+         "string's current and the squarer's bias settle. At lower supplies (below about 0.55 V at",
+         "ss_hot and 0.87 V at ss_cold) SD can follow the supply, up to 0.52 V at ss_hot, so a gate",
+         "on the same supply can read it high, though it stays below half of the final supply.", "",
          "## Pins", "", "| pin | kind | use |", "|---|---|---|"]
     L += [f"| {pin} | {kind} | {use} |" for pin, kind, use in PINS]
     L += ["", "## Input and supply (chain)", "",
@@ -484,30 +523,35 @@ def main(argv):
           f"From records/release_sweep.md ({sweep_run}). Bursts below a code's assert level do not",
           "set SD and are left out.", "",
           "![release time against amplitude](datasheet_release.png)", ""]
-    L += ["## Hysteresis codes at the lowest threshold codes (chain, comparator extracted; record)", "",
+    if any(allowed[(0, h)][0] for h in range(8)):
+        raise DatasheetError("records/late_release.md meets 100 ppm at threshold code 0: the words above "
+                             "the table of hysteresis codes no longer hold")
+    L += ["## Hysteresis codes at the lowest threshold codes (model threshold, chain margins; record)", "",
           "At the lowest threshold codes the hysteresis loop is a large part of the tap's drop, so",
-          "under mismatch a part can stay set after the signal is lost. A hysteresis code is allowed",
-          "at a threshold code only where no sample of the 30 stayed set, at ss_hot and at ss_cold",
-          f"(records/release_mc.md, {allowed_run}); a code not recorded at both corners is not allowed.", "",
+          "under mismatch a part can stay set after the signal is lost. At threshold code 0",
+          "hysteresis codes 2 and 3 fail, like every other code: a part whose rest margin (filt - vthf",
+          "with no input) lies below the comparator's lower threshold at its hysteresis code keeps SD",
+          "set after the signal is lost and never clears it, however long the input stays quiet. An",
+          "entry is met where at most 100 ppm of parts still hold SD 250 ns after a burst at 1.5 times",
+          "the threshold code's typical assert level, at ss_hot and at ss_cold, with the chain's shift",
+          "and the comparator's own spread counted. The share given is the worse corner's, and it",
+          f"includes the parts that never clear (records/late_release.md, {allowed_run}).", "",
           "| threshold code | " + " | ".join(f"hyst {h}" for h in range(8)) + " |",
           "|---|" + "---|" * 8]
-    for thr in sorted(allowed):
+    for thr in sorted({key[0] for key in allowed}):
         cells = []
         for h in range(8):
-            byc = allowed[thr].get(h, {})
-            if {"ss_hot", "ss_cold"} - set(byc):
-                cells.append("not recorded")
+            if (thr, h) not in allowed:
+                raise DatasheetError(f"records/late_release.md lacks threshold code {thr}, hysteresis code {h}")
+            met, share = allowed[(thr, h)]
+            if h < 2:
+                cells.append("not for use (chatter)")
             else:
-                worst = max(byc["ss_hot"], byc["ss_cold"])
-                if h < 2:
-                    cells.append("not for use (chatter)")
-                else:
-                    cells.append("allowed" if worst == 0 else f"no ({worst} of 30)")
+                cells.append(f"{'met' if met else 'not met'} ({share} ppm)")
         L.append(f"| {thr} | " + " | ".join(cells) + " |")
-    L += ["", "Threshold codes above those in the table are not in the record: their release under",
-          "mismatch was recorded at no hysteresis code. None of 30 samples late bounds the share of late",
-          "parts only near a few per cent: records/late_release.md gives that share for each code pair",
-          "from the rest margin's 300-sample records at ss_hot and ss_cold, against 100 ppm.", "",
+    L += ["", "Threshold codes above those in the table are not in the record. The release rows above",
+          "hold 30 samples each, and none late in 30 bounds the share of late parts only near a few",
+          "per cent.", "",
           "## Area", "",
           f"The comparator is drawn: {area:.0f} um2 (the comparator run's figure; layout below). The",
           "other blocks are not drawn; their areas are **estimates**: the transistor and resistor",
@@ -534,8 +578,10 @@ def main(argv):
           "  hysteresis codes 0-2, SD's edges counted.",
           "- records/model_hist.md: the model's assert and deassert histograms at the four corners.",
           "- records/release_sweep.md: release time against burst amplitude at tt and ss_hot.",
+          "- records/margin.md: the code-0 rest margin over 300 mismatch samples at ss_hot and ss_cold.",
+          "- records/late_release.md: from it, the share of parts late at each code pair against 100 ppm.",
           "- records/release_mc.md: the release under mismatch at hysteresis codes 0-7, threshold codes",
-          "  0-2, ss_hot and ss_cold.",
+          "  0-2, ss_hot and ss_cold, on a design before the tap buffer's resize.",
           "- records/hyst_kit_widths.md: the hysteresis step with the bias resistors at a kit width.", ""]
     (docs / "datasheet.md").write_text("\n".join(L))
     return 0

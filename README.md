@@ -9,7 +9,11 @@ a second differential pair, driven from the output, feeds positive feedback into
 load, and its tail is a 3-bit binary current DAC. The preamp runs on a constant-gm tail and the
 DAC on a copy of a Vgs/R current, so each step of the loop stays near 2 mV as process,
 temperature and the resistors move. Hysteresis codes 2 to 7 are for use: the loops of codes 0
-and 1 are too narrow for the filter's noise, and SD chatters on slow crossings there.
+and 1 are too narrow for the filter's noise, and SD chatters on slow crossings there. At
+threshold codes 0 and 1 none of them holds late releases under mismatch to 100 ppm, and a part
+whose rest margin lies below the comparator's lower threshold never clears SD after the signal
+is lost (the datasheet's table of hysteresis codes at the lowest threshold codes gives
+threshold codes 0 to 2).
 
 The whole chain is on transistors and meets the specification's transistor rows at the four
 corners, with the comparator drawn in Magic and its extracted netlist in every chain bench; the
@@ -369,7 +373,10 @@ records listed after it ran on earlier designs and are not rerun.
   ss_hot and ss_cold). Every release row is met in 30 samples at tt, ss_hot and ss_cold, but 30
   samples bound a late-release share only near a few per cent. records/late_release.md gives the
   share of each code pair against 100 ppm: at hysteresis code 4, threshold code 0, it is
-  0.7 to 1.7 % at ss_hot, by what it counts.
+  0.7 to 1.7 % at ss_hot, by what it counts. A part can be worse than late: where its rest margin
+  lies below the comparator's lower threshold, SD never clears after the signal is lost. At
+  threshold code 0 this fails every hysteresis code, 2 and 3 included (the datasheet's table of
+  hysteresis codes at the lowest threshold codes gives threshold codes 0 to 2).
 - Hysteresis codes 0 and 1 are not for use: the model makes SD chatter on slow noisy crossings at
   both (docs/failures.md item 57).
 - Supply current: 155.9 uA at tt against 160 uA; the four-copy replica costs ~50 uA of it and the

@@ -19,10 +19,13 @@ hysteresis.
 Hysteresis codes 0 and 1 are not for use: their loops (about 0.9 and 2.9 mV at the
 comparator's input) are too narrow for the filter's output noise, and the behavioural model
 makes SD chatter on slow crossings there (see the model's section). Codes 2 to 7 make no extra
-transition at any corner. During power-up SD is held low while the supply is below the bias block's trip
-(1.19-1.48 V over the corners, crossings and mismatch), while either of its start-up
-detectors is high, and for 2-5 us after: the bias block ties the selected tap and the tap
-buffer's output to vss while the string's current and the squarer's bias settle.
+transition at any corner. Once the comparator has its tail current, SD is held low during
+power-up while the supply is below the bias block's trip (1.19-1.48 V over the corners,
+crossings and mismatch), while either of its start-up detectors is high, and for 2-5 us
+after: the bias block ties the selected tap and the tap buffer's output to vss while the
+string's current and the squarer's bias settle. At lower supplies (below about 0.55 V at
+ss_hot and 0.87 V at ss_cold) SD can follow the supply, up to 0.52 V at ss_hot, so a gate
+on the same supply can read it high, though it stays below half of the final supply.
 
 ## Pins
 
@@ -255,21 +258,27 @@ set SD and are left out.
 
 ![release time against amplitude](datasheet_release.png)
 
-## Hysteresis codes at the lowest threshold codes (chain, comparator extracted; record)
+## Hysteresis codes at the lowest threshold codes (model threshold, chain margins; record)
 
 At the lowest threshold codes the hysteresis loop is a large part of the tap's drop, so
-under mismatch a part can stay set after the signal is lost. A hysteresis code is allowed
-at a threshold code only where no sample of the 30 stayed set, at ss_hot and at ss_cold
-(records/release_mc.md, make release-record on 2c960bc, 2026-12-26); a code not recorded at both corners is not allowed.
+under mismatch a part can stay set after the signal is lost. At threshold code 0
+hysteresis codes 2 and 3 fail, like every other code: a part whose rest margin (filt - vthf
+with no input) lies below the comparator's lower threshold at its hysteresis code keeps SD
+set after the signal is lost and never clears it, however long the input stays quiet. An
+entry is met where at most 100 ppm of parts still hold SD 250 ns after a burst at 1.5 times
+the threshold code's typical assert level, at ss_hot and at ss_cold, with the chain's shift
+and the comparator's own spread counted. The share given is the worse corner's, and it
+includes the parts that never clear (records/late_release.md, make late-release on 06349a2, 2026-12-26).
 
 | threshold code | hyst 0 | hyst 1 | hyst 2 | hyst 3 | hyst 4 | hyst 5 | hyst 6 | hyst 7 |
 |---|---|---|---|---|---|---|---|---|
-| 0 | not for use (chatter) | not for use (chatter) | allowed | allowed | no (1 of 30) | no (2 of 30) | no (3 of 30) | no (3 of 30) |
+| 0 | not for use (chatter) | not for use (chatter) | not met (5424 ppm) | not met (9658 ppm) | not met (18369 ppm) | not met (32146 ppm) | not met (53276 ppm) | not met (88813 ppm) |
+| 1 | not for use (chatter) | not for use (chatter) | not met (331 ppm) | not met (699 ppm) | not met (1648 ppm) | not met (3466 ppm) | not met (6873 ppm) | not met (13973 ppm) |
+| 2 | not for use (chatter) | not for use (chatter) | met (4 ppm) | met (12 ppm) | met (36 ppm) | met (96 ppm) | not met (240 ppm) | not met (628 ppm) |
 
-Threshold codes above those in the table are not in the record: their release under
-mismatch was recorded at no hysteresis code. None of 30 samples late bounds the share of late
-parts only near a few per cent: records/late_release.md gives that share for each code pair
-from the rest margin's 300-sample records at ss_hot and ss_cold, against 100 ppm.
+Threshold codes above those in the table are not in the record. The release rows above
+hold 30 samples each, and none late in 30 bounds the share of late parts only near a few
+per cent.
 
 ## Area
 
@@ -301,6 +310,8 @@ the decoder's is its cells' area from synthesis divided by a 0.6 placement densi
   hysteresis codes 0-2, SD's edges counted.
 - records/model_hist.md: the model's assert and deassert histograms at the four corners.
 - records/release_sweep.md: release time against burst amplitude at tt and ss_hot.
+- records/margin.md: the code-0 rest margin over 300 mismatch samples at ss_hot and ss_cold.
+- records/late_release.md: from it, the share of parts late at each code pair against 100 ppm.
 - records/release_mc.md: the release under mismatch at hysteresis codes 0-7, threshold codes
-  0-2, ss_hot and ss_cold.
+  0-2, ss_hot and ss_cold, on a design before the tap buffer's resize.
 - records/hyst_kit_widths.md: the hysteresis step with the bias resistors at a kit width.
