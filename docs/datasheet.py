@@ -188,6 +188,16 @@ def decoder_cell_area_um2(stat):
     return float(match[1])
 
 
+def table_cells(text):
+    """Cells of each markdown table row in text, separator rows left out."""
+    rows = []
+    for line in text.splitlines():
+        match = TABLE_ROW.match(line)
+        if match and not set(line) <= set("|-"):
+            rows.append([cell.strip() for cell in match[1].split("|")])
+    return rows
+
+
 def record_table(path, columns):
     """Rows of the one markdown table in a committed record, and the record's run line."""
     text = need_file(path).read_text()
@@ -195,15 +205,11 @@ def record_table(path, columns):
     if not run:
         raise DatasheetError(f"{path} names no run")
     rows = []
-    for line in text.splitlines():
-        match = TABLE_ROW.match(line)
-        if not match or set(line) <= set("|-"):
-            continue
-        cells = [cell.strip() for cell in match[1].split("|")]
+    for cells in table_cells(text):
         if cells[0] == "corner":
             continue
         if len(cells) != columns:
-            raise DatasheetError(f"a row of {path} has {len(cells)} cells, not {columns}: {line}")
+            raise DatasheetError(f"a row of {path} has {len(cells)} cells, not {columns}: {cells}")
         rows.append(cells)
     if not rows:
         raise DatasheetError(f"{path} holds no table rows")
@@ -233,15 +239,11 @@ def late_release_codes(path):
     fraction, summary = text.split("## Fraction late", 1)[1].split("## Codes that meet", 1)
     summary = summary.split("\n## ", 1)[0]
     shares = {}
-    for line in fraction.splitlines():
-        match = TABLE_ROW.match(line)
-        if not match or set(line) <= set("|-"):
-            continue
-        cells = [cell.strip() for cell in match[1].split("|")]
+    for cells in table_cells(fraction):
         if cells[0] == "corner":
             continue
         if len(cells) != 13:
-            raise DatasheetError(f"a row of {path} has {len(cells)} cells, not 13: {line}")
+            raise DatasheetError(f"a row of {path} has {len(cells)} cells, not 13: {cells}")
         corner, thr, hyst, tail, target = cells[0], int(cells[1]), int(cells[2]), cells[11], cells[12]
         if target not in ("met", "not met"):
             raise DatasheetError(f"{path}: unread target {target!r}")
@@ -253,11 +255,9 @@ def late_release_codes(path):
         worst = max(by_corner.values(), key=lambda entry: entry[1])
         codes[key] = (all(entry[0] for entry in by_corner.values()), worst[2])
     checked = 0
-    for line in summary.splitlines():
-        match = TABLE_ROW.match(line)
-        if not match or set(line) <= set("|-") or not re.match(r"\|\s*\d", line):
+    for cells in table_cells(summary):
+        if not cells[0].isdigit():
             continue
-        cells = [cell.strip() for cell in match[1].split("|")]
         checked += len(cells) - 1
         for hyst, cell in enumerate(cells[1:]):
             said = cell.split(" / ")[-1] == "yes"
